@@ -1,0 +1,56 @@
+# rideholdsampler
+SHELL := bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := rhs_input_stage rhs_main_stage rhs_aux_stage rhs_cmfb rhs_switches rhs_clockgen
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+BENCHES := function thd held offset readout wake startup stability power pd thd20
+TOML := signoff/rideholdsampler.toml
+
+.PHONY: all netlist schematics rtl typ test pytest signoff s1-ron clean
+
+all: netlist rtl
+
+# schematics from their sources
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/%.sch: xschem/src/%.spice tools/spice2sch.py
+	python3 tools/spice2sch.py $< $@
+
+# netlists from the schematics
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o ../build/netlist $*.sch
+
+# sequencer for d_cosim
+rtl: build/rtl/rhs_test_seq.vvp
+
+build/rtl/rhs_test_seq.vvp: rtl/rhs_test_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# whole sampler on transistors at typical
+typ: netlist rtl
+	@for bench in $(BENCHES); do \
+	  signoff sim $(TOML) $$bench --corner typ | grep -E ' = |rror|fail' || exit 1; \
+	done
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlist rtl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+# S1 on-resistance over the signal span at the cold corner, kept out of CI
+s1-ron: netlist
+	signoff sim $(TOML) s1_ron --corner cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,188 @@
+"""Figures from the waveforms that a bench wrote into its run folder.
+
+Called as a signoff post script: python3 -m measure.post BENCH
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import metrics, waves
+
+LSB = 0.78e-3
+WARMUP = 8
+RECORD = 64
+CYCLES = 31
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise metrics.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def half(vdd_wave):
+    return 0.5 * float(np.max(vdd_wave))
+
+
+def clock_windows(w, first=0):
+    level = half(w["clk"])
+    rises = metrics.crossings(w["time"], w["clk"], level)
+    return metrics.periods(rises, first)
+
+
+def function(folder):
+    w = waves.load(folder / "function.dat", ["time", "vin", "vout", "clk", "phse", "phh", "vopin"])
+    t = w["time"]
+    windows = clock_windows(w, first=1)
+    se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
+    refs = metrics.sample_references(t, w["vin"], se_falls, windows)
+    held = metrics.held_values(t, w["vout"], windows)
+    shares = metrics.hold_fractions(t, w["vout"], windows, LSB)
+    # op-amp input at each phi_se edge, against its median
+    starts = windows[:, 0]
+    edges = [se_falls[np.argmin(np.abs(se_falls - s))] for s in starts]
+    vopin = metrics.value_at(t, w["vopin"], edges)
+    # output when S5 opens, against the held value
+    h_falls = metrics.crossings(t, w["phh"], half(w["clk"]), rising=False)
+    s5 = [h_falls[(h_falls > a) & (h_falls < b)][-1] for a, b in windows]
+    s5_error = metrics.value_at(t, w["vout"], s5) - held
+    return {
+        "sample_error_mv": 1e3 * abs(metrics.worst(held - refs)),
+        "hold_fraction": float(np.min(shares)),
+        "opamp_input_error_mv": 1e3 * abs(metrics.worst(vopin - np.median(vopin))),
+        "s5_output_error_mv": 1e3 * abs(metrics.worst(s5_error)),
+        "periods": len(windows),
+    }
+
+
+def thd(folder, name="thd"):
+    w = waves.load(folder / f"{name}.dat", ["time", "vout", "clk"])
+    windows = clock_windows(w)
+    held = metrics.held_values(w["time"], w["vout"], windows)
+    if held.size < WARMUP + RECORD:
+        raise metrics.MeasureError(f"{held.size} held samples, need {WARMUP + RECORD}")
+    record = held[WARMUP:WARMUP + RECORD]
+    return {"thd_dbc": metrics.thd_dbc(record, CYCLES), "amplitude_v": float(np.ptp(record) / 2)}
+
+
+def held(folder):
+    w = waves.load(folder / "held.dat", ["time", "vin", "vout", "clk", "phse"])
+    t = w["time"]
+    windows = clock_windows(w, first=1)
+    se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
+    refs = metrics.sample_references(t, w["vin"], se_falls, windows)
+    values = metrics.held_values(t, w["vout"], windows)
+    # last period of each level
+    steps = np.nonzero(np.abs(np.diff(refs)) > 10e-3)[0]
+    lasts = np.append(steps, len(refs) - 1)
+    if lasts.size != 5:
+        raise metrics.MeasureError(f"found {lasts.size} input levels, expected 5")
+    return {"error_mv": 1e3 * abs(metrics.worst(values[lasts] - refs[lasts]))}
+
+
+def offset(folder):
+    w = waves.load(folder / "offset.dat", ["time", "vout", "clk"])
+    windows = clock_windows(w)
+    values = metrics.held_values(w["time"], w["vout"], windows)
+    if values.size < 6:
+        raise metrics.MeasureError("too few periods for the offset")
+    return {"residual_mv": 1e3 * float(np.mean(values[-4:]))}
+
+
+def settling(folder, name, start):
+    w = waves.load(folder / f"{name}.dat", ["time", "vout", "clk", "ref"])
+    t = w["time"]
+    if start == "pd":
+        level = half(w["ref"])
+        falls = metrics.crossings(t, w["ref"], level, rising=False)
+        if falls.size != 1:
+            raise metrics.MeasureError(f"{falls.size} PD falling edges")
+        t0 = falls[0]
+    else:
+        final = w["ref"][-1]
+        t0 = t[np.nonzero(w["ref"] < 0.999 * final)[0][-1] + 1]
+    windows = clock_windows(w)
+    windows = windows[windows[:, 0] > t0]
+    values = metrics.held_values(t, w["vout"], windows)
+    return metrics.settle_time(windows[:, 1], values, 1e-3) - t0
+
+
+def wake(folder):
+    return {"wake_us": 1e6 * settling(folder, "wake", "pd")}
+
+
+def startup(folder):
+    return {"settle_us": 1e6 * settling(folder, "startup", "vdd")}
+
+
+def readout(folder):
+    w = waves.load(folder / "readout.dat", ["time", "atb", "tcon"])
+    op = waves.load(folder / "readout_op.dat", ["time", "vos"])
+    vos = float(op["vos"][-1])
+    t = w["time"]
+    level = 0.5 * float(np.max(w["tcon"]))
+    falls = metrics.crossings(t, w["tcon"], level, rising=False)
+    rises = metrics.crossings(t, w["tcon"], level)
+    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+        raise metrics.MeasureError("TCON did not pulse once")
+    # settled reading just before TCON falls
+    reading = float(metrics.value_at(t, w["atb"], [falls[0] - 1e-9])[0])
+    ratio = abs(reading - vos) / (0.1 * abs(vos) + 0.2e-3)
+    return {"error_ratio": ratio, "readout_mv": 1e3 * reading, "offset_op_mv": 1e3 * vos}
+
+
+def stability(folder):
+    figures = {}
+    for phase in ("sample", "hold"):
+        for loop in ("dm", "cm"):
+            freq, a = waves.load_complex(folder / f"stab_{phase}_{loop}_v.dat", "a")
+            freq_i, d = waves.load_complex(folder / f"stab_{phase}_{loop}_i.dat", "d")
+            if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
+                raise metrics.MeasureError("the two injections have different frequencies")
+            gain = metrics.tian_loop_gain(a, d)
+            key = f"{phase}_{loop}"
+            figures[f"pm_{key}_deg"] = metrics.phase_margin(freq, gain)
+            figures[f"dc_gain_{key}_db"] = 20 * np.log10(abs(gain[0]))
+            figures[f"dc_sign_{key}"] = float(np.sign(gain[0].real))
+            figures[f"unity_{key}_mhz"] = 1e-6 * metrics.unity_frequency(freq, gain)
+    return figures
+
+
+def stability_lines(figures):
+    """The row figures, with the common-mode margin printed once for each phase."""
+    yield "pm_sample_deg", figures["pm_sample_dm_deg"]
+    yield "pm_hold_deg", figures["pm_hold_dm_deg"]
+    yield "pm_cm_deg", figures["pm_sample_cm_deg"]
+    yield "pm_cm_deg", figures["pm_hold_cm_deg"]
+    for name, value in figures.items():
+        if not name.startswith("pm_"):
+            yield name, value
+
+
+BENCHES = {
+    "function": function,
+    "thd": thd,
+    "thd20": lambda folder: thd(folder, "thd20"),
+    "held": held,
+    "offset": offset,
+    "wake": wake,
+    "startup": startup,
+    "readout": readout,
+    "stability": stability,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}")
+    figures = BENCHES[argv[1]](run_folder())
+    lines = stability_lines(figures) if argv[1] == "stability" else figures.items()
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,206 @@
+import numpy as np
+import pytest
+
+from measure import metrics, post, waves
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def tone(n=64, cycles=31, harmonics=()):
+    k = np.arange(n)
+    x = np.sin(2 * np.pi * cycles * k / n + 0.3)
+    for order, level_db in harmonics:
+        x = x + 10 ** (level_db / 20) * np.sin(2 * np.pi * order * cycles * k / n + 1.1)
+    return 0.4 * x + 0.6
+
+
+# THD
+
+def test_thd_two_harmonics():
+    expected = 10 * np.log10(10 ** (-50 / 10) + 10 ** (-56 / 10))
+    assert metrics.thd_dbc(tone(harmonics=[(2, -50), (3, -56)]), 31) == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_folds_ninth_harmonic():
+    # the 9th lands on bin 23 after folding
+    assert metrics.harmonic_bins(64, 31)[-1] == 23
+    assert metrics.thd_dbc(tone(harmonics=[(9, -70)]), 31) == pytest.approx(-70, abs=0.05)
+
+
+def test_thd_ignores_tenth_and_dc():
+    assert metrics.thd_dbc(tone(harmonics=[(10, -40)]) + 5.0, 31) < -200
+
+
+def test_thd_rejects_incoherent_record():
+    with pytest.raises(metrics.MeasureError):
+        metrics.thd_dbc(tone(n=64, cycles=32), 32)
+
+
+# edges and instants
+
+def test_crossings_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert metrics.crossings(t, v, 0.5) == pytest.approx([0.5])
+    assert metrics.crossings(t, v, 0.5, rising=False) == pytest.approx([2.5])
+
+
+def test_value_at_refuses_outside():
+    with pytest.raises(metrics.MeasureError):
+        metrics.value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
+
+
+# worst picks
+
+@pytest.mark.parametrize("values", [[1.0, -3.0, 2.0], [2.0, -3.0, 1.0], [-3.0, 2.0, 1.0]])
+def test_worst_keeps_sign_in_any_order(values):
+    assert metrics.worst(values) == -3.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(metrics.MeasureError):
+        metrics.worst([])
+
+
+# settling
+
+def test_settle_time_picks_last_excursion():
+    ends = np.arange(1, 9) * 100e-9
+    held = [0.0, 0.28, 0.2995, 0.303, 0.2998, 0.3001, 0.3002, 0.3]
+    # sample 3 is 3 mV off, so settling ends with period 4
+    assert metrics.settle_time(ends, held, 1e-3) == pytest.approx(500e-9)
+
+
+@pytest.mark.parametrize("held", [[0.2, 0.3, 0.25, 0.3, 0.3, 0.3], [0.25, 0.3, 0.2, 0.3, 0.3, 0.3]])
+def test_settle_time_in_both_orders(held):
+    ends = np.arange(1, 7) * 1.0
+    assert metrics.settle_time(ends, held, 1e-3) == 4.0
+
+
+def test_settle_time_not_settled_fails():
+    with pytest.raises(metrics.MeasureError):
+        metrics.settle_time(np.arange(4) * 1.0, [0.0, 0.1, 0.2, 0.3], 1e-3)
+
+
+# hold fraction
+
+def test_hold_fraction_of_a_late_settling_period():
+    t = np.array([0.0, 40e-9, 40.001e-9, 100e-9])
+    v = np.array([0.1, 0.1, 0.2, 0.2])
+    share = metrics.hold_fractions(t, v, np.array([[0.0, 100e-9]]), 0.78e-3)
+    assert share[0] == pytest.approx(0.6, abs=0.01)
+
+
+# waveform files
+
+def test_load_two_periods_case():
+    w = waves.load(CASES / "two_periods.dat", ["time", "vout", "clk"])
+    windows = post.clock_windows(w)
+    assert len(windows) == 2
+    assert metrics.held_values(w["time"], w["vout"], windows) == pytest.approx([0.1, 0.3], abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "missing.dat"])
+def test_load_refuses_bad_files(name):
+    with pytest.raises(waves.WaveError):
+        waves.load(CASES / name, ["time", "vout", "clk"])
+
+
+def test_load_refuses_missing_column():
+    with pytest.raises(waves.WaveError):
+        waves.load(CASES / "no_clock.dat", ["time", "vout", "clk"])
+
+
+# whole benches on synthetic waveforms
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[n] for n in names])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in rows:
+            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+
+
+def sampler_waves(levels, gain=1.0, shift=0.0, period=100e-9, step=0.1e-9):
+    """An ideal sampler: samples at each clock rise, output moves 5 ns later."""
+    n = len(levels)
+    t = np.arange(0, (n + 1) * period + step / 2, step)
+    phase = np.mod(t, period)
+    clk = np.where(phase >= period / 2, 1.2, 0.0)
+    phse = np.where(phase < period / 2 - 1e-9, 1.2, 0.0)
+    phh = clk.copy()
+    index = np.clip(np.floor((t - period / 2) / period).astype(int), 0, n - 1)
+    vin = np.asarray(levels)[np.clip(np.floor((t - period / 2 + 5e-9) / period).astype(int) + 0, 0, n - 1)]
+    out_index = np.floor((t - period / 2 - 5e-9) / period).astype(int)
+    vout = np.where(out_index >= 0, gain * np.asarray(levels)[np.clip(out_index, 0, n - 1)] + shift, 0.0)
+    del index
+    return {"time": t, "vin": vin, "vout": vout, "clk": clk, "phse": phse, "phh": phh,
+            "vopin": np.zeros_like(t)}
+
+
+def test_function_bench_known_gain_error(tmp_path, monkeypatch):
+    levels = [0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
+    write_table(tmp_path / "function.dat", sampler_waves(levels, gain=0.99))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = post.function(post.run_folder())
+    # 1 % of 0.4 V
+    assert figures["sample_error_mv"] == pytest.approx(4.0, abs=0.05)
+    assert 0.85 < figures["hold_fraction"] <= 1.0
+
+
+def test_function_bench_sign_swap_is_large(tmp_path, monkeypatch):
+    levels = [0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
+    write_table(tmp_path / "function.dat", sampler_waves(levels, gain=-1.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.function(post.run_folder())["sample_error_mv"] == pytest.approx(800, abs=1)
+
+
+def test_post_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(metrics.MeasureError):
+        post.run_folder()
+
+
+# loop gain
+
+def two_pole_loop(freq, dc=1000.0, p1=1e4, p2=10e6):
+    s = 1j * freq
+    return dc / ((1 + s / p1) * (1 + s / p2))
+
+
+def tian_probes(gain, ratio=0.1):
+    """Probe readings of a loop whose amplifier has output over input impedance = ratio."""
+    # controlled source K with T = K / (1 + ratio)
+    k = gain * (1 + ratio)
+    a = 1 / (1 + k + ratio)
+    d = (1 + k) / (ratio + 1 + k)
+    return a, d
+
+
+def test_tian_recovers_loop_gain():
+    freq = np.logspace(3, 10, 141)
+    gain = two_pole_loop(freq)
+    a, d = tian_probes(gain)
+    assert metrics.tian_loop_gain(a, d) == pytest.approx(gain, rel=1e-9)
+
+
+def test_phase_margin_of_two_pole_loop():
+    freq = np.logspace(3, 10, 1401)
+    gain = two_pole_loop(freq)
+    # crossover where |T| = 1, margin 180 - atan(fc/p1) - atan(fc/p2)
+    fc = metrics.unity_frequency(freq, gain)
+    expected = 180 - np.degrees(np.arctan(fc / 1e4) + np.arctan(fc / 10e6))
+    assert metrics.phase_margin(freq, gain) == pytest.approx(expected, abs=0.3)
+    assert 45 < expected < 60
+
+
+def test_positive_loop_has_no_margin():
+    freq = np.logspace(3, 10, 141)
+    assert metrics.phase_margin(freq, -two_pole_loop(freq)) == 0.0
+
+
+def test_complex_file_refused_when_garbled(tmp_path):
+    (tmp_path / "x.dat").write_text("frequency a a\n1 2\n")
+    with pytest.raises(waves.WaveError):
+        waves.load_complex(tmp_path / "x.dat", "a")
