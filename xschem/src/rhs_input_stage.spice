@@ -26,6 +26,9 @@ XMPICM VICM pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 ; 5 uA source
 XMRPAIR VICM VICM replica VSS sg13_lv_nmos w=3u l=0.5u ng=1 m=1 ; input pair replica, 1/6
 XMRTAIL replica VICM VSS VSS sg13_lv_nmos w=0.7u l=2u ng=1 m=1 ; replica tail, sets tail VDS
 XMOFFICM VICM PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
+* The reference cascodes take their gate from VICM, which needs the reference, so the
+* block also rests at zero current. A weak always-on source lifts VICM out of that state.
+XMSTART VICM PDI VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; start-up leak, well under 1 uA
 * CMFB reference replica
 XMPBCM VBCM pbias VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1 ; 2.5 uA source
 XMRCM VBCM VBCM cmreplica VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; CM pair replica, 1/4

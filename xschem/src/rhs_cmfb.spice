@@ -1,0 +1,85 @@
+* rhs_cmfb switched-capacitor common-mode feedback, main and aux sense pairs
+*.in  OUTP OUTN AUXP AUXN VCM VICM VBCM PHH PHHB PHS PHSB PRE PREB
+*.out VCTRL
+.subckt rhs_cmfb VDD VSS OUTP OUTN AUXP AUXN VCM VICM VBCM VCTRL PHH PHHB PHS PHSB PRE PREB
+
+* main sense caps, top plate on the control node
+XSENSEMP CTLM OUTP cap_cmim w=10u l=10u m=1 ; 150 fF, 7 % of the 2 pF load
+XSENSEMN CTLM OUTN cap_cmim w=10u l=10u m=1 ; 150 fF, 7 % of the 2 pF load
+
+* main refresh caps
+XREFRESHMP MAINP_CTL MAINP_OUT cap_cmim w=5.2u l=5.2u m=1 ; 40 fF, a quarter of the sense cap
+XREFRESHMN MAINN_CTL MAINN_OUT cap_cmim w=5.2u l=5.2u m=1 ; 40 fF, a quarter of the sense cap
+
+* main refresh switches, active in hold
+XMAINOUTPN OUTP PHH MAINP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINOUTPP OUTP PHHB MAINP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINCTLPN CTLM PHH MAINP_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINCTLPP CTLM PHHB MAINP_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINREFPN VCM PHS MAINP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINREFPP VCM PHSB MAINP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINBIASPN VBCM PHS MAINP_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINBIASPP VBCM PHSB MAINP_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINOUTNN OUTN PHH MAINN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINOUTNP OUTN PHHB MAINN_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINCTLNN CTLM PHH MAINN_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINCTLNP CTLM PHHB MAINN_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINREFNN VCM PHS MAINN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINREFNP VCM PHSB MAINN_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINBIASNN VBCM PHS MAINN_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINBIASNP VBCM PHSB MAINN_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+
+* aux sense caps, top plate on the control node
+XSENSEAP CTLA AUXP cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, light on the aux stage
+XSENSEAN CTLA AUXN cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, light on the aux stage
+
+* aux refresh caps
+XREFRESHAP AUXP_CTL AUXP_OUT cap_cmim w=4.1u l=4.1u m=1 ; 25 fF, a quarter of the sense cap
+XREFRESHAN AUXN_CTL AUXN_OUT cap_cmim w=4.1u l=4.1u m=1 ; 25 fF, a quarter of the sense cap
+
+* aux refresh switches, active in sample
+XAUXOUTPN AUXP PHS AUXP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXOUTPP AUXP PHSB AUXP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXCTLPN CTLA PHS AUXP_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXCTLPP CTLA PHSB AUXP_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXREFPN VICM PHH AUXP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXREFPP VICM PHHB AUXP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXBIASPN VBCM PHH AUXP_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXBIASPP VBCM PHHB AUXP_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXOUTNN AUXN PHS AUXN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXOUTNP AUXN PHSB AUXN_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXCTLNN CTLA PHS AUXN_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXCTLNP CTLA PHSB AUXN_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXREFNN VICM PHH AUXN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXREFNP VICM PHHB AUXN_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXBIASNN VBCM PHH AUXN_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XAUXBIASNP VBCM PHHB AUXN_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+
+* control mux
+XMUXMAINN CTLM PHH VCTRL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives the CM pair gate only
+XMUXMAINP CTLM PHHB VCTRL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; drives the CM pair gate only
+XMUXAUXN CTLA PHS VCTRL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives the CM pair gate only
+XMUXAUXP CTLA PHSB VCTRL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; drives the CM pair gate only
+
+* preset
+XPRESETMN VBCM PRE CTLM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, VBCM has little drive
+XPRESETMP VBCM PREB CTLM VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, VBCM has little drive
+XPRESETAN VBCM PRE CTLA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, VBCM has little drive
+XPRESETAP VBCM PREB CTLA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, VBCM has little drive
+XPRESETCN VBCM PRE VCTRL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, VBCM has little drive
+XPRESETCP VBCM PREB VCTRL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, VBCM has little drive
+* PRE forces PHH high, so the main refresh caps also see the outputs; the park switches hold those at VCM
+XPRESETRPN VCM PRE MAINP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XPRESETRPP VCM PREB MAINP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XPRESETRNN VCM PRE MAINN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XPRESETRNP VCM PREB MAINN_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+
+* wire loads
+C1 CTLM VSS 5f ; wire load estimate
+C2 CTLA VSS 5f ; wire load estimate
+C3 VCTRL VSS 10f ; wire load estimate, route to the CM pair
+C4 OUTP VSS 3f ; wire load estimate, sense cap bottom plate
+C5 OUTN VSS 3f ; wire load estimate, sense cap bottom plate
+C6 AUXP VSS 2f ; wire load estimate, sense cap bottom plate
+C7 AUXN VSS 2f ; wire load estimate, sense cap bottom plate
+.ends

@@ -1,0 +1,111 @@
+* rhs_switches sampling switches, sampling capacitors, test mux and park switches
+*.in  INP INN VCM VICM PHS PHSB PHP PHPB PHSE PHSEB PHH PHHB PRE PREB TM TMB
+.subckt rhs_switches VDD VSS INP INN OUTP OUTN AUXP AUXN O1P O1N MIA MIB XIA XIB RP RN VCM VICM ATBP ATBN
++ PHS PHSB PHP PHPB PHSE PHSEB PHH PHHB PRE PREB TM TMB
+
+* S1 positive side, bootstrapped
+XS1P INP GATEP LP VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; RON near 50 ohm, flat
+XBOOTP TOPP BOTTOMP cap_cmim w=18u l=18u m=1 ; 490 fF, ten times the gate load
+XCHARGEP TOPP GATEP VDD TOPP sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; recharges boot cap in hold, well on TOPP
+XGROUNDP BOTTOMP PHSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; bottom plate to VSS in hold
+XFOLLOWP INP GATEP BOTTOMP VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; bottom plate to input, fast at the boost
+XPASSP GATEP CONTROLP TOPP TOPP sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; boot cap onto gate, well on TOPP
+XOFFP CONTROLP GATEP TOPP TOPP sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; holds pass device off in hold
+XKICKP CONTROLP PHS BOTTOMP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; starts the boost
+XTRACKP CONTROLP GATEP BOTTOMP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; keeps pass VSG at VDD
+XCASCP GATEP VDD MIDP VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1 ; wide, so MIDP leads the gate down
+XLIFTP MIDP PHSB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; MIDP at VDD in sample
+XDISCP MIDP PHSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; gate off well inside the gap
+
+* S1 negative side, bootstrapped
+XS1N INN GATEN LN VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; RON near 50 ohm, flat
+XBOOTN TOPN BOTTOMN cap_cmim w=18u l=18u m=1 ; 490 fF, ten times the gate load
+XCHARGEN TOPN GATEN VDD TOPN sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; recharges boot cap in hold, well on TOPN
+XGROUNDN BOTTOMN PHSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; bottom plate to VSS in hold
+XFOLLOWN INN GATEN BOTTOMN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; bottom plate to input, fast at the boost
+XPASSN GATEN CONTROLN TOPN TOPN sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; boot cap onto gate, well on TOPN
+XOFFN CONTROLN GATEN TOPN TOPN sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; holds pass device off in hold
+XKICKN CONTROLN PHS BOTTOMN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; starts the boost
+XTRACKN CONTROLN GATEN BOTTOMN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; keeps pass VSG at VDD
+XCASCN GATEN VDD MIDN VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1 ; wide, so MIDN leads the gate down
+XLIFTN MIDN PHSB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; MIDN at VDD in sample
+XDISCN MIDN PHSB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; gate off well inside the gap
+
+* sampling capacitors, top plate on the op-amp input
+XCP RP LP cap_cmim w=27.7u l=27.7u m=1 ; 1.15 pF
+XCN RN LN cap_cmim w=27.7u l=27.7u m=1 ; 1.15 pF
+
+* S6
+XS6 RP PHP RN VSS sg13_lv_nmos w=12u l=0.13u ng=4 m=1 ; 1 ns charge transfer in phi_p
+
+* S2 with dummies on the aux input
+XS2NA O1N PHSE XIA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
+XS2PA O1N PHSEB XIA VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
+XS2DNA XIA PHSEB XIA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
+XS2DPA XIA PHSE XIA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
+XS2NB O1P PHSE XIB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
+XS2PB O1P PHSEB XIB VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
+XS2DNB XIB PHSEB XIB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
+XS2DPB XIB PHSE XIB VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
+
+* S3 with dummies on the op-amp input
+XS3P AUXP PHSE RP VSS sg13_lv_nmos w=14u l=0.13u ng=4 m=1 ; about 250 ohm at VICM, typical
+XS3DP RP PHSEB RP VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1 ; half-size dummy
+XS3N AUXN PHSE RN VSS sg13_lv_nmos w=14u l=0.13u ng=4 m=1 ; about 250 ohm at VICM, typical
+XS3DN RN PHSEB RN VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1 ; half-size dummy
+
+* S4 flip-around
+XS4NP OUTP PHH LP VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; 300 ohm at mid-rail, typical
+XS4PP OUTP PHHB LP VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; 300 ohm at mid-rail, typical
+XS4NN OUTN PHH LN VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; 300 ohm at mid-rail, typical
+XS4PN OUTN PHHB LN VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; 300 ohm at mid-rail, typical
+
+* S5 with dummies on the main stage input
+XS5NA O1N PHH MIA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
+XS5PA O1N PHHB MIA VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
+XS5DNA MIA PHHB MIA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
+XS5DPA MIA PHH MIA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
+XS5NB O1P PHH MIB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
+XS5PB O1P PHHB MIB VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
+XS5DNB MIB PHHB MIB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
+XS5DPB MIB PHH MIB VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
+
+* test mux
+XTESTNP AUXP TM ATBP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; 5 pF bus, tau under 5 ns
+XTESTPP AUXP TMB ATBP VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; 5 pF bus, tau under 5 ns
+XTESTNN AUXN TM ATBN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; 5 pF bus, tau under 5 ns
+XTESTPN AUXN TMB ATBN VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; 5 pF bus, tau under 5 ns
+
+* park
+XPARKNOP OUTP PRE VCM VSS sg13_lv_nmos w=10u l=0.13u ng=4 m=1 ; about 200 ohm, wins against the main stage
+XPARKPOP OUTP PREB VCM VDD sg13_lv_pmos w=20u l=0.13u ng=8 m=1 ; about 200 ohm, wins against the main stage
+XPARKNON OUTN PRE VCM VSS sg13_lv_nmos w=10u l=0.13u ng=4 m=1 ; about 200 ohm, wins against the main stage
+XPARKPON OUTN PREB VCM VDD sg13_lv_pmos w=20u l=0.13u ng=8 m=1 ; about 200 ohm, wins against the main stage
+* The auxiliary outputs and the op-amp inputs park at VCM, not VICM. The live auxiliary
+* stage would drag the weak VICM line down and stall the bias start-up, and VCM lies
+* within 60 mV of VICM, inside the pair's working range.
+XPARKNAP AUXP PRE VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; holds against 30 uA
+XPARKPAP AUXP PREB VCM VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1 ; holds against 30 uA
+XPARKNAN AUXN PRE VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; holds against 30 uA
+XPARKPAN AUXN PREB VCM VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1 ; holds against 30 uA
+XPARKNRP RP PRE VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; gate and plate only
+XPARKPRP RP PREB VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; gate and plate only
+XPARKNRN RN PRE VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; gate and plate only
+XPARKPRN RN PREB VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; gate and plate only
+
+* wire loads
+C1 LP VSS 25f ; wire load estimate, CP bottom plate
+C2 LN VSS 25f ; wire load estimate, CN bottom plate
+C3 RP VSS 5f ; wire load estimate
+C4 RN VSS 5f ; wire load estimate
+C5 BOTTOMP VSS 12f ; wire load estimate, boot cap bottom plate
+C6 BOTTOMN VSS 12f ; wire load estimate, boot cap bottom plate
+C7 GATEP VSS 3f ; wire load estimate
+C8 GATEN VSS 3f ; wire load estimate
+C9 TOPP VSS 2f ; wire load estimate
+C10 TOPN VSS 2f ; wire load estimate
+C11 OUTP VSS 10f ; wire load estimate
+C12 OUTN VSS 10f ; wire load estimate
+C13 AUXP VSS 5f ; wire load estimate
+C14 AUXN VSS 5f ; wire load estimate
+.ends
