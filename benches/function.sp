@@ -12,7 +12,7 @@ vpd pd 0 0
 vpark park 0 0
 vtcon tcon 0 0
 
-.tran 50p {18.7*per}
+.tran 0.5n {18.7*per}
 .save v(vd) v(outp) v(outn) v(clk) v(xdut.phse) v(xdut.phh) v(xdut.rp) v(xdut.rn)
 .control
 run

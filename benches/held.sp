@@ -14,7 +14,7 @@ vpd pd 0 0
 vpark park 0 0
 vtcon tcon 0 0
 
-.tran 50p {22.7*per}
+.tran 0.5n {22.7*per}
 .save v(vd) v(outp) v(outn) v(clk) v(xdut.phse)
 .control
 run

@@ -11,7 +11,7 @@ vpd pd 0 0
 vpark park 0 0
 vtcon tcon 0 0
 
-.tran 50p {10.7*per}
+.tran 0.5n {10.7*per}
 .save v(outp) v(outn) v(clk)
 .control
 run

@@ -3,18 +3,30 @@ stability bench: loop gains by Tian's method with the clock held in each phase
 vdd vdd 0 {vdd}
 .include $ROOT/benches/fixture.inc
 
-* clock held low (sampling) or high (hold) through vsel
+* floating switch nodes need a path to ground for the operating point
+.option rshunt=1e10
+
+* phases held for sampling (sel = 0) or hold (sel = 1), preset and power-down off
 vsel sel 0 0
-bclk clk_src 0 v = v(vdd)*v(sel)
+bphs phs 0 v = v(vdd)*(1 - v(sel))
+bphsb phsb 0 v = v(vdd)*v(sel)
+bphse phse 0 v = v(vdd)*(1 - v(sel))
+bphseb phseb 0 v = v(vdd)*v(sel)
+bphh phh 0 v = v(vdd)*v(sel)
+bphhb phhb 0 v = v(vdd)*(1 - v(sel))
+vphp php 0 0
+bphpb phpb 0 v = v(vdd)
+vpre pre 0 0
+bpreb preb 0 v = v(vdd)
+vpdi pdi 0 0
+bpdib pdib 0 v = v(vdd)
+vtm tm 0 0
+btmb tmb 0 v = v(vdd)
 vinp_src inp_src vcm 0
 vinn_src inn_src vcm 0
-vpd pd 0 0
-vpark park 0 0
-vtcon tcon 0 0
 
 * the sampler drawn out, with probes at the op-amp inputs (differential) and at the
 * outputs of the stage that closes the loop (common mode)
-xclock vdd 0 clk pd park tcon phs phsb php phpb phse phseb phh phhb pre preb pdi pdib tm tmb rhs_clockgen
 xinput vdd 0 ibias pdi pdib rn_amp rp_amp o1p o1n vctrl vbcm vicm vbn vbna rhs_input_stage
 xmain vdd 0 mia mib mp_x mn_x vbn pre preb rhs_main_stage
 xaux vdd 0 xia xib ap_x an_x vbna rhs_aux_stage
@@ -26,36 +38,44 @@ vprobe_p rp_amp rp dc 0 ac 0
 iprobe_p 0 rp_amp dc 0 ac 0
 vprobe_n rn_amp rn dc 0 ac 0
 iprobe_n 0 rn_amp dc 0 ac 0
-vprobe_mp mp_x outp dc 0 ac 0
-iprobe_mp 0 mp_x dc 0 ac 0
-vprobe_mn mn_x outn dc 0 ac 0
-iprobe_mn 0 mn_x dc 0 ac 0
-vprobe_ap ap_x auxp dc 0 ac 0
-iprobe_ap 0 ap_x dc 0 ac 0
-vprobe_an an_x auxn dc 0 ac 0
-iprobe_an 0 an_x dc 0 ac 0
+vprobe_mp outp mp_x dc 0 ac 0
+iprobe_mp 0 outp dc 0 ac 0
+vprobe_mn outn mn_x dc 0 ac 0
+iprobe_mn 0 outn dc 0 ac 0
+vprobe_ap auxp ap_x dc 0 ac 0
+iprobe_ap 0 auxp dc 0 ac 0
+vprobe_an auxn an_x dc 0 ac 0
+iprobe_an 0 auxn dc 0 ac 0
 
-* DC only: the charge that the capacitors hold in operation. 10 Gohm puts these
-* poles below 100 Hz, far under every loop's crossover.
-brp_ref rp_ref 0 v = v(outp) - v(vcm) + v(vicm)
-brn_ref rn_ref 0 v = v(outn) - v(vcm) + v(vicm)
-rrp_dc rp rp_ref 10G
-rrn_dc rn rn_ref 10G
+* DC only: the charge that the capacitors hold in operation. The op-amp inputs take
+* their common mode from VICM, as they do once the output sits at VCM. 100 H chokes set
+* the DC and open above a few kHz, so no latched operating point can be chosen.
+brp_ref rp_ref 0 v = v(vicm) + (v(outp) - v(outn))/2
+brn_ref rn_ref 0 v = v(vicm) - (v(outp) - v(outn))/2
+lrp_dc rp rp_ref 100
+lrn_dc rn rn_ref 100
 bctl_ref ctl_ref 0 v = v(vbcm) + v(sel)*((v(outp)+v(outn))/2 - v(vcm))
 + + (1-v(sel))*((v(auxp)+v(auxn))/2 - v(vicm))
-rctl_dc vctrl ctl_ref 10G
+lctl_dc vctrl ctl_ref 100
 bxa_ref xa_ref 0 v = v(o1n)
 bxb_ref xb_ref 0 v = v(o1p)
-rxa_dc xia xa_ref 10G
-rxb_dc xib xb_ref 10G
-rma_dc mia xa_ref 10G
-rmb_dc mib xb_ref 10G
+rxa_dc xia xa_ref 1meg
+rxb_dc xib xb_ref 1meg
+rma_dc mia xa_ref 1meg
+rmb_dc mib xb_ref 1meg
+
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(rp)={0.48*vdd} v(rn)={0.48*vdd}
++ v(auxp)={0.48*vdd} v(auxn)={0.48*vdd} v(o1p)={vdd-0.45} v(o1n)={vdd-0.45}
++ v(mia)={vdd-0.45} v(mib)={vdd-0.45} v(xia)={vdd-0.45} v(xib)={vdd-0.45} v(vctrl)={vdd/2}
+* The boot capacitors hold no charge at DC, so S1 sits at its DC gate voltage here
+* (about 0.45 V above the input) rather than its boosted one.
 
 .control
 set wr_singlescale
 set wr_vecnames
 let phase = 0
 set cm = a
+set node = aux
 foreach name sample hold
   if phase = 1
     alter vsel dc = 1
@@ -64,7 +84,7 @@ foreach name sample hold
   alter vprobe_p acmag = 1
   alter vprobe_n acmag = 1
   alter @vprobe_n[acphase] = 180
-  ac dec 20 1k 10g
+  ac dec 20 10k 10g
   let a = (v(rp_amp) - v(rn_amp))/2
   wrdata stab_{$name}_dm_v.dat a
   alter vprobe_p acmag = 0
@@ -72,7 +92,7 @@ foreach name sample hold
   alter iprobe_p acmag = 1
   alter iprobe_n acmag = 1
   alter @iprobe_n[acphase] = 180
-  ac dec 20 1k 10g
+  ac dec 20 10k 10g
   let d = (i(vprobe_p) - i(vprobe_n))/2
   wrdata stab_{$name}_dm_i.dat d
   alter iprobe_p acmag = 0
@@ -80,19 +100,20 @@ foreach name sample hold
   * common mode at the outputs of the stage in the loop
   alter vprobe_{$cm}p acmag = 1
   alter vprobe_{$cm}n acmag = 1
-  ac dec 20 1k 10g
-  let a = (v({$cm}p_x) + v({$cm}n_x))/2
+  ac dec 20 10k 10g
+  let a = (v({$node}p) + v({$node}n))/2
   wrdata stab_{$name}_cm_v.dat a
   alter vprobe_{$cm}p acmag = 0
   alter vprobe_{$cm}n acmag = 0
   alter iprobe_{$cm}p acmag = 1
   alter iprobe_{$cm}n acmag = 1
-  ac dec 20 1k 10g
+  ac dec 20 10k 10g
   let d = (i(vprobe_{$cm}p) + i(vprobe_{$cm}n))/2
   wrdata stab_{$name}_cm_i.dat d
   alter iprobe_{$cm}p acmag = 0
   alter iprobe_{$cm}n acmag = 0
   set cm = m
+  set node = out
   let phase = phase + 1
 end
 .endc

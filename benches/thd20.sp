@@ -13,7 +13,7 @@ vpd pd 0 0
 vpark park 0 0
 vtcon tcon 0 0
 
-.tran 50p {73*per}
+.tran 0.5n {73*per}
 .save v(outp) v(outn) v(clk)
 .control
 run

@@ -68,6 +68,9 @@ def thd(folder, name="thd"):
     return {"thd_dbc": metrics.thd_dbc(record, CYCLES), "amplitude_v": float(np.ptp(record) / 2)}
 
 
+HELD_LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
+
+
 def held(folder):
     w = waves.load(folder / "held.dat", ["time", "vin", "vout", "clk", "phse"])
     t = w["time"]
@@ -75,12 +78,18 @@ def held(folder):
     se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
     refs = metrics.sample_references(t, w["vin"], se_falls, windows)
     values = metrics.held_values(t, w["vout"], windows)
-    # last period of each level
-    steps = np.nonzero(np.abs(np.diff(refs)) > 10e-3)[0]
-    lasts = np.append(steps, len(refs) - 1)
-    if lasts.size != 5:
-        raise metrics.MeasureError(f"found {lasts.size} input levels, expected 5")
-    return {"error_mv": 1e3 * abs(metrics.worst(values[lasts] - refs[lasts]))}
+    # last period of each level, counted from the first level
+    first = np.nonzero(np.abs(refs - HELD_LEVELS[0]) < 5e-3)[0]
+    if first.size == 0:
+        raise metrics.MeasureError("the first input level never appears")
+    errors = []
+    for level in HELD_LEVELS:
+        at = np.nonzero(np.abs(refs - level) < 5e-3)[0]
+        at = at[at >= first[0]]
+        if at.size < 2:
+            raise metrics.MeasureError(f"level {level} V held for fewer than two periods")
+        errors.append(values[at[-1]] - refs[at[-1]])
+    return {"error_mv": 1e3 * abs(metrics.worst(errors))}
 
 
 def offset(folder):
