@@ -101,12 +101,12 @@ def offset(folder):
     return {"residual_mv": 1e3 * float(np.mean(values[-4:]))}
 
 
-def settling(folder, name, start):
-    w = waves.load(folder / f"{name}.dat", ["time", "vout", "clk", "ref"])
+def settling(folder, name, start, extra=()):
+    """Time to a held sample within 1 mV of the final one, from PD falling or VDD settling."""
+    w = waves.load(folder / name, ["time", "vout", "clk", "ref", *extra])
     t = w["time"]
     if start == "pd":
-        level = half(w["ref"])
-        falls = metrics.crossings(t, w["ref"], level, rising=False)
+        falls = metrics.crossings(t, w["ref"], half(w["ref"]), rising=False)
         if falls.size != 1:
             raise metrics.MeasureError(f"{falls.size} PD falling edges")
         t0 = falls[0]
@@ -116,22 +116,46 @@ def settling(folder, name, start):
     windows = clock_windows(w)
     windows = windows[windows[:, 0] > t0]
     values = metrics.held_values(t, w["vout"], windows)
-    return metrics.settle_time(windows[:, 1], values, 1e-3) - t0
+    valid = metrics.settle_time(windows[:, 1], values, 1e-3)
+    return valid - t0, valid, w
 
 
 def wake(folder):
-    return {"wake_us": 1e6 * settling(folder, "wake", "pd")}
+    delay, valid, w = settling(folder, "wake.dat", "pd", extra=("x", "out_cm", "in_cm"))
+    t = w["time"]
+    # state at the first valid hold against the end of the run
+    logs = {}
+    for name in ("x", "out_cm", "in_cm"):
+        at_valid = metrics.value_at(t, w[name], [valid])[0]
+        logs[f"{name}_error_mv"] = 1e3 * (at_valid - w[name][-1])
+    return {"wake_us": 1e6 * delay, **logs}
 
 
 def startup(folder):
-    return {"settle_us": 1e6 * settling(folder, "startup", "vdd")}
+    # armed and finished counter states, each judged
+    return [("settle_us", 1e6 * settling(folder, name, "vdd")[0])
+            for name in ("startup.dat", "startup_finished.dat")]
 
 
 def readout(folder):
-    w = waves.load(folder / "readout.dat", ["time", "atb", "tcon"])
-    op = waves.load(folder / "readout_op.dat", ["time", "vos"])
-    vos = float(op["vos"][-1])
+    w = waves.load(folder / "readout.dat", ["time", "atb", "tcon", "vos", "vcm_in", "pre", "clk"])
     t = w["time"]
+    # offset at the end of the longest low clock phase
+    level = half(w["clk"])
+    falls = metrics.crossings(t, w["clk"], level, rising=False)
+    rises = metrics.crossings(t, w["clk"], level)
+    lows = [(f, rises[rises > f][0]) for f in falls if np.any(rises > f)]
+    if not lows:
+        raise metrics.MeasureError("no low clock phase")
+    start, end = max(lows, key=lambda pair: pair[1] - pair[0])
+    if end - start < 300e-9:
+        raise metrics.MeasureError("no clock phase held low for 300 ns")
+    at = end - 10e-9
+    vos, vcm_in, pre = (float(metrics.value_at(t, w[name], [at])[0]) for name in ("vos", "vcm_in", "pre"))
+    if pre > level:
+        raise metrics.MeasureError("offset taken with the preset parking the inputs")
+    if abs(vcm_in) > 0.1:
+        raise metrics.MeasureError(f"input CM {1e3 * vcm_in:.0f} mV from VICM when the offset is taken")
     level = 0.5 * float(np.max(w["tcon"]))
     falls = metrics.crossings(t, w["tcon"], level, rising=False)
     rises = metrics.crossings(t, w["tcon"], level)
@@ -180,7 +204,7 @@ BENCHES = {
     "wake": wake,
     "startup": startup,
     "readout": readout,
-    "stability": stability,
+    "stability": lambda folder: list(stability_lines(stability(folder))),
 }
 
 
@@ -188,7 +212,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}")
     figures = BENCHES[argv[1]](run_folder())
-    lines = stability_lines(figures) if argv[1] == "stability" else figures.items()
+    lines = figures.items() if isinstance(figures, dict) else figures
     for name, value in lines:
         print(f"{name} = {value:.6g}")
 

@@ -1,0 +1,37 @@
+startup bench: supply ramp with PD low from every node at 0 V, 0.3 V in
+.param per=100n counter_state=0
+vdd vdd 0 pwl(0 0 1u {vdd})
+.include $ROOT/benches/fixture.inc
+xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
+
+vclku clku 0 pulse(0 1 {per/2} 200p 200p {per/2-200p} {per})
+bclk clk_src 0 v = v(vdd)*v(clku)
+vpd pd 0 0
+vpark park 0 0
+vtcon tcon 0 0
+binp inp_src 0 v = v(vcm) + 0.15
+binn inn_src 0 v = v(vcm) - 0.15
+
+* A slight lead on the true outputs tips the counter flip-flops to 'finished' as the
+* supply rises (counter_state = 1), as silicon may power up; 0 leaves every node at 0 V.
+.ic v(xdut.xclock.first_q)={0.05*counter_state} v(xdut.xclock.second_q)={0.05*counter_state}
+
+.tran 1n 4u uic
+.save v(outp) v(outn) v(clk) v(vdd) v(xdut.pre)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vout = v(outp) - v(outn)
+let clk = v(clk)
+let ref = v(vdd)
+wrdata startup.dat vout clk ref
+alterparam counter_state = 1
+reset
+run
+let vout = v(outp) - v(outn)
+let clk = v(clk)
+let ref = v(vdd)
+wrdata startup_finished.dat vout clk ref
+.endc
+.end
