@@ -20,6 +20,9 @@ schematics: $(CELLS:%=xschem/%.sch)
 xschem/%.sch: xschem/src/%.spice tools/spice2sch.py
 	python3 tools/spice2sch.py $< $@
 
+xschem/src/rhs_clockgen.spice: tools/gen_clockgen.py
+	python3 tools/gen_clockgen.py > $@
+
 # netlists from the schematics
 netlist: $(CELLS:%=build/netlist/%.spice)
 

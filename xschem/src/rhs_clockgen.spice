@@ -1,4 +1,5 @@
 * rhs_clockgen: phase generator, wake preset and power-on reset
+* typed out by tools/gen_clockgen.py; edit the generator
 *.in CLK PD PARK TCON
 *.out PHS PHSB PHP PHPB PHSE PHSEB PHH PHHB PRE PREB PDI PDIB TM TMB
 .subckt rhs_clockgen VDD VSS CLK PD PARK TCON PHS PHSB PHP PHPB PHSE PHSEB PHH PHHB PRE PREB PDI PDIB TM TMB

@@ -1,7 +1,7 @@
 * rhs_input_stage: telescopic first stage with bias block
-*.in  IBIAS PDI PDIB INP INN VCTRL
+*.in  IBIAS PDI PDIB INP INN VCTRL VCM
 *.out O1P O1N VBCM VICM VBN VBNA
-.subckt rhs_input_stage VDD VSS IBIAS PDI PDIB INP INN O1P O1N VCTRL VBCM VICM VBN VBNA
+.subckt rhs_input_stage VDD VSS IBIAS PDI PDIB INP INN O1P O1N VCTRL VBCM VICM VBN VBNA VCM
 * reference diode and power-down
 XMBLOCK IBIAS PDIB nbias VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; blocks IBIAS in power-down
 XMREFC nbias VICM refdrain VSS sg13_lv_nmos w=6u l=0.5u ng=2 m=1 ; pair density, copies tail VDS
@@ -25,7 +25,10 @@ XMOFFNC ncascode PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
 XMPICM VICM pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 ; 5 uA source
 XMRPAIR VICM VICM replica VSS sg13_lv_nmos w=3u l=0.5u ng=1 m=1 ; input pair replica, 1/6
 XMRTAIL replica VICM VSS VSS sg13_lv_nmos w=0.7u l=2u ng=1 m=1 ; replica tail, sets tail VDS
-XMOFFICM VICM PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
+* VICM waits at VCM in power-down, so the VICM-gated reference cascodes conduct as soon
+* as PD falls and the bias settles well inside the wake preset.
+XMPARKICMN VICM PDI VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; park at VCM
+XMPARKICMP VICM PDIB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; park at VCM
 * The reference cascodes take their gate from VICM, which needs the reference, so the
 * block also rests at zero current. A weak always-on source lifts VICM out of that state.
 XMSTART VICM PDI VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; start-up leak, well under 1 uA
@@ -35,8 +38,11 @@ XMRCM VBCM VBCM cmreplica VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; CM pair replic
 XMRCMTAIL cmreplica VBCM VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1 ; replica tail, sets CM tail VDS
 XMOFFBCM VBCM PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
 * main stage NMOS bias
-XMPBN VBN pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 ; 5 uA source
-XMBN VBN VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; 1/20 of main NMOS
+XMPBN VBN pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 m=1 ; 10 uA source, recharges the X nodes
+XMBN VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; 1/8.5 of main NMOS
+* The preset ties both X nodes, and through their battery caps both first-stage outputs,
+* onto VBN, so VBN gets a bypass capacitor to stay put while they move.
+XCBN VBN VSS cap_cmim w=25.8u l=25.8u m=1 ; 1 pF bypass
 XMOFFBN VBN PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
 * aux stage load bias
 XMPBNA VBNA pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 ; 5 uA source

@@ -1,0 +1,108 @@
+Design notes
+============
+
+Each design failure met so far, with its cause and the fix or the reason it is still open.
+Figures are from the schematic at the typical corner unless a corner is named.
+
+Bias block resting at zero current
+----------------------------------
+
+The first run of the whole sampler showed VICM at 24 mV and the IBIAS pin at VDD. The
+reference and PMOS-mirror cascodes of ``rhs_input_stage`` take their gate from VICM so that
+they copy the tail's drain voltage, but VICM is made from those same mirrors. With VICM low
+the reference carries no current and the block stays off. The fix is a weak always-on PMOS
+(0.15/10 um, gated off by PDI) into VICM, which lifts it out of the zero state. It adds
+well under 1 uA to the VICM line.
+
+Preset fighting the live stages
+-------------------------------
+
+The preset first parked the auxiliary outputs and the op-amp inputs at VICM. The live
+auxiliary stage pulled that weak line down and stalled the bias start-up. The main-output
+park switches (2/4 um) also lost against the class-AB stage, so the outputs sat at 0.44 V
+under the preset. At release the hold loop then ran into the latched state described
+below, with both outputs at 0 V. The auxiliary outputs and op-amp inputs now park at VCM,
+which lies within 30 mV of VICM at typical, and the main-output park switches are 10/20 um
+(about 200 ohm). After that the function bench passed at typical.
+
+Latched operating point of the op-amp
+-------------------------------------
+
+Both feedback configurations have a second DC solution: op-amp inputs near 0 V, input pair
+off, first-stage outputs at VDD, outputs at 0 V. The CMFB cannot pull out of it because the
+fixed half of the PMOS loads keeps the first-stage outputs high while the pair is off. In
+operation the preset starts every wake-up and power-up from the working state, and no run
+so far has left it. It is still a hazard for any disturbance that drives the inputs far
+below VICM, and a clamp on the input common mode is the candidate fix. The ngspice
+operating point finds the latched state readily, which is why the stability bench sets its
+DC through chokes and the readout bench measures the offset after the preset has run.
+
+Stability bench operating point
+-------------------------------
+
+The switched-capacitor nodes have no DC path, and off-switch leakage outweighs any DC helper
+above a few megohm. The bench therefore sets the op-amp input common mode, the stored
+differential charge and the CMFB control charge through 100 H chokes from bench sources
+that follow the outputs, and drives the phases from DC sources. The boot capacitors of S1 hold no charge at DC, so in the sampling
+configuration S1 sits at its DC gate voltage (about 0.45 V over the input) and not its
+boosted one. That lightens the load on the auxiliary stage and can make ``pm_sample``
+optimistic. It stays open until an extracted-core bench with a charged boot node replaces
+it.
+
+Floating switch nodes
+---------------------
+
+Runs stopped with 'timestep too small' (reported at the bench's bias reference node) in the
+held bench at ``incm_mv = -50`` and in the start-up bench, and the stability bench's
+operating point did not converge. The internal nodes of open switches, the boot
+capacitors and the SC CMFB have no DC path. Every simulation now runs with
+``rshunt=1e10``, 10 Gohm from each node to ground, which is far below any leakage that
+matters here.
+
+Readout offset reference
+------------------------
+
+The readout bench was to take the offset from an ``.op`` with CLK low. The co-simulator
+that runs the sequencer can run once per ngspice session, so a separate ``.op`` leaves the
+transient without a sequencer, and the operating point itself lands with the preset
+active. The offset is therefore read at the end of a 600 ns phase with CLK held low, after
+the preset has released, which is the same steady state.
+
+Simulation time
+---------------
+
+With ``reltol=1e-4`` the THD bench took 11.5 minutes of one core at typical, against a
+5 minute aim, and ngspice spends most of it evaluating about 400 PSP devices (220 in the
+clock generator). At ``reltol=1e-3`` the function bench gives the same figures (sample error
+0.637 mV both ways, hold fraction 0.549 against 0.557) in half the time, so the project runs
+at ``reltol=1e-3``. The THD bench is still about 5 minutes, and the clock generator is
+the first place to cut devices.
+
+Misses against the plan's budgets
+---------------------------------
+
+* Main Miller capacitor is 1.0 pF, not 0.7 pF. With an input-pair gm of about 550 uS the
+  smaller capacitor gave an 87 MHz hold loop; 1.0 pF gives 63 MHz and 58 degrees.
+* Auxiliary Miller capacitor is 1.5 pF with 5 kohm, not a quarter of the main one. A
+  quarter-size capacitor would cross near 280 MHz, above the auxiliary stage's second pole.
+* Telescopic stack at the cold corner, nominal VICM: tail 47 mV, pair 69 mV, NMOS cascode
+  66 mV and PMOS loads 18 mV above VDSAT, against 50 mV. The +-45 mV input CM range is not
+  met for the tail.
+* VICM is 0.56 V at typical and 0.61 V at cold (body effect of the pair), not 0.5 V, which
+  moves S3 and S6 to a worse gate drive.
+* S3 is 229 ohm at typical but 676 ohm at the cold corner, against 300 ohm. Meeting it needs
+  about 36 um, with 2.5 times the charge injection.
+* S4 reaches 1.1 kohm at mid-rail at the cold corner, where both of its devices are near
+  threshold.
+* Bootstrap overstress: 1.27 V across the gate-discharge cascode and 1.28 V gate to drain on
+  the boost kick device for a few tens of picoseconds at the phase edges, from the boot
+  capacitor's bottom plate undershooting. Junctions and wells reach about 1.9 V, which the
+  oxide does not see.
+* The output common mode sits at about 0.56 V against VCM at 0.6 V, and the CMFB control
+  nodes 1.5 to 3 mV off their ideal level, from switch injection and charge sharing in the
+  control mux. Not yet traced.
+* The output moves by up to 2.8 mV after S5 opens (``s5_output_error_mv``), which keeps the
+  hold fraction at about 0.55. The sample error is unaffected because it is taken at the
+  period end.
+* The clock generator's operating point fails with 'timestep too small' at the cold corner
+  when run alone; the power-on reset was checked at typical only.

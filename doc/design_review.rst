@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and
+the plan, and a second set of cases came from a later reading of the plan. Each finding is
+kept below with the case that fails, its severity, what was done about it and the run that
+covers it. "Typical only" means the covering bench has run at the typical corner on the
+schematic so far; the corner runs and the extracted core come later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - A passive SC CMFB acting on the PMOS loads closes a positive loop through the inverting
+       second stage, and the output CM runs to a rail.
+     - fatal
+     - The CMFB acts through a separate CM pair whose control-side current is mirrored into
+       the loads, so a rising control node lifts the first-stage outputs (see R14).
+     - ``stability``: the CM loop gain is broken at the outputs of the stage that closes the
+       loop and its sign at low frequency is printed (``dc_sign_*_cm``, +1 is negative
+       feedback). Both phases give +1 at typical.
+   * - R2
+     - At the start of sampling the left plates step by up to 0.4 V per side, and a 20 uA
+       class-A stage would slew for about 16 ns to move that charge.
+     - serious
+     - Pre-phase of about 5 ns with S2 and S3 open and S6 shorting the right plates, so the
+       source moves the charge.
+     - ``function`` prints ``opamp_input_error_mv`` at the phi_se edge: 0.05 mV at typical.
+       The slow corner has not run yet.
+   * - R3
+     - The sampling loop has too little phase margin with the planned auxiliary current and
+       a 1 kohm S3.
+     - serious
+     - Auxiliary stage 30 uA per side, S3 sized for 230 ohm at typical.
+     - ``stability`` (``pm_sample_deg``, with C, S1, S3 and the 500 ohm source in the loop):
+       74 degrees at typical. S3 is 676 ohm at the cold corner, over its 300 ohm budget;
+       see the design notes.
+   * - R4
+     - The hold loop cannot slew and settle within phi_h at the slow corner.
+     - serious
+     - Hold-loop unity gain near 60 MHz, first stage about 80 uA, main stage 100 uA per side.
+     - ``function`` prints ``s5_output_error_mv`` (output at the S5 edge against the held
+       value): 2.8 mV at typical, which is droop during the following sample phase rather
+       than settling. ``thd`` at the slow corner has not run yet.
+   * - R5
+     - A transmission-gate S1 distorts at the cold corner (RON from 300 ohm down to 60 ohm).
+     - serious
+     - S1 is a bootstrapped NMOS, budgeted on RON variation.
+     - ``make s1-ron`` at the cold corner: 54.5 to 63.3 ohm over 0.32 to 0.82 V, a spread of
+       8.8 ohm against 15 ohm.
+   * - R6
+     - Coherent THD terms were summed as random.
+     - serious
+     - Terms budgeted by amplitude at their own worst corner.
+     - ``thd``: -77.4 dBc at typical. The other corners have not run yet, and there is no
+       model yet to split the mechanisms.
+   * - R7
+     - The input CM moves the op-amp inputs in hold beyond the stack's margins.
+     - serious
+     - Input CM limited to VCM +- 50 mV and VICM from a replica bias.
+     - ``held`` at ``incm_mv`` -50, 0 and 50. The tail has 47 mV over VDSAT at the cold
+       corner at nominal VICM, short of the 50 mV budget; see the design notes.
+   * - R8
+     - The class-AB battery node X discharges in a long power-down and droops the output
+       after wake.
+     - serious
+     - PD parks X at VBN through the preset switch; the preset holds it until the second
+       rising CLK edge.
+     - ``wake`` logs ``x_error_mv`` at the first valid hold.
+   * - R9
+     - The SC CMFB wakes with about 0.6 V of error on its sense capacitors.
+     - serious
+     - The preset ties the control nodes to VBCM while the outputs sit at VCM.
+     - ``wake`` logs ``out_cm_error_mv`` and ``in_cm_error_mv`` at the first valid hold.
+   * - R10
+     - The test sequencer ignored PD.
+     - serious
+     - PD clears PARK, TCON and the count and gates the sequencer clock.
+     - ``wake`` runs with TEST high across PD through the sequencer in d_cosim. The
+       sequencer's own self-checking bench is not in the project yet.
+   * - R11
+     - The flip-around equation gave OUTP - OUTN = -(INP - INN).
+     - minor
+     - Cross-wired so that OUTP - OUTN = INP - INN.
+     - ``function`` and ``held`` compare with sign; a swapped sign gives an 800 mV error in
+       the measurement tests.
+   * - R12
+     - The noise budget was low.
+     - note
+     - Restated as 150 uV rms differential, an estimate from .noise.
+     - No noise estimate has run yet.
+   * - R13
+     - Power-up with PD low was not covered.
+     - serious
+     - The preset is armed at power-up as at a PD release (see R15).
+     - ``startup``.
+   * - R14
+     - With a CM steering pair sharing the input pair's tail, the input CM is compared with
+       the control node, so in sampling the CM loop through the input pair is positive and
+       in hold the net feedback is near zero.
+     - fatal
+     - A separate CM pair with its own tail compares the control node with VBCM, and only
+       its current reaches the loads. The input pair's own CM path remains, about a seventh
+       of the CMFB path.
+     - ``stability`` breaks the CM loop at the outputs, where every CM path passes, and
+       gives 69 degrees (sampling) and 64 degrees (hold) at typical with negative feedback
+       at low frequency.
+   * - R15
+     - With PD low through the supply ramp nothing armed the preset counter, and flip-flops
+       that power up 'finished' would skip the preset.
+     - serious
+     - A power-on reset in the clock generator (slow RC node and Schmitt trigger) clears the
+       counter while VDD rises.
+     - ``startup`` runs twice, once from all nodes at 0 V and once with the counter tipped
+       to 'finished', and prints ``settle_us`` for each.
