@@ -3,9 +3,6 @@ stability bench: loop gains by Tian's method with the clock held in each phase
 vdd vdd 0 {vdd}
 .include $ROOT/benches/fixture.inc
 
-* floating switch nodes need a path to ground for the operating point
-.option rshunt=1e10
-
 * phases held for sampling (sel = 0) or hold (sel = 1), preset and power-down off
 vsel sel 0 0
 bphs phs 0 v = v(vdd)*(1 - v(sel))
@@ -27,7 +24,7 @@ vinn_src inn_src vcm 0
 
 * the sampler drawn out, with probes at the op-amp inputs (differential) and at the
 * outputs of the stage that closes the loop (common mode)
-xinput vdd 0 ibias pdi pdib rn_amp rp_amp o1p o1n vctrl vbcm vicm vbn vbna rhs_input_stage
+xinput vdd 0 ibias pdi pdib rn_amp rp_amp o1p o1n vctrl vbcm vicm vbn vbna vcm rhs_input_stage
 xmain vdd 0 mia mib mp_x mn_x vbn pre preb rhs_main_stage
 xaux vdd 0 xia xib ap_x an_x vbna rhs_aux_stage
 xcmfb vdd 0 outp outn auxp auxn vcm vicm vbcm vctrl phh phhb phs phsb pre preb rhs_cmfb
