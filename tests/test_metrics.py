@@ -204,3 +204,64 @@ def test_complex_file_refused_when_garbled(tmp_path):
     (tmp_path / "x.dat").write_text("frequency a a\n1 2\n")
     with pytest.raises(waves.WaveError):
         waves.load_complex(tmp_path / "x.dat", "a")
+
+
+# held, readout and wake benches on synthetic waveforms
+
+HELD_LEVELS = [0.0, 0.0] + [v for v in (-0.4, -0.2, 0.0, 0.2, 0.4) for _ in range(4)]
+
+
+@pytest.mark.parametrize("shift, worst_mv", [(1e-3, 5.0), (-1e-3, 5.0), (3e-3, 7.0)])
+def test_held_bench_picks_worst_level(tmp_path, monkeypatch, shift, worst_mv):
+    waves_in = sampler_waves(HELD_LEVELS, gain=0.99, shift=shift)
+    write_table(tmp_path / "held.dat", {k: waves_in[k] for k in ("time", "vin", "vout", "clk", "phse")})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.held(post.run_folder())["error_mv"] == pytest.approx(worst_mv, abs=0.05)
+
+
+def readout_waves(vos, reading, pre_high=False):
+    step = 1e-9
+    t = np.arange(0, 3e-6, step)
+    period = 100e-9
+    clk = np.where(np.mod(t, period) >= period / 2, 1.2, 0.0)
+    clk[(t > 300e-9) & (t < 900e-9)] = 0.0
+    tcon = np.where((t > 1.5e-6) & (t < 2.3e-6), 1.2, 0.0)
+    return {"time": t, "atb": np.where(tcon > 0, reading, 0.0), "tcon": tcon,
+            "vos": np.full_like(t, vos), "vcm_in": np.zeros_like(t),
+            "pre": np.full_like(t, 1.2 if pre_high else 0.0), "clk": clk}
+
+
+def test_readout_ratio(tmp_path, monkeypatch):
+    write_table(tmp_path / "readout.dat", readout_waves(2e-3, 2.1e-3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # 0.1 mV over 0.2 + 0.2 mV
+    assert post.readout(post.run_folder())["error_ratio"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_readout_sign_swap_fails_the_row(tmp_path, monkeypatch):
+    write_table(tmp_path / "readout.dat", readout_waves(2e-3, -2e-3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.readout(post.run_folder())["error_ratio"] > 1
+
+
+def test_readout_refuses_parked_offset(tmp_path, monkeypatch):
+    write_table(tmp_path / "readout.dat", readout_waves(2e-3, 2e-3, pre_high=True))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(metrics.MeasureError):
+        post.readout(post.run_folder())
+
+
+def test_wake_time_from_pd_falling(tmp_path, monkeypatch):
+    levels = [0.0] * 20 + [0.25, 0.29, 0.2995, 0.3004] + [0.3] * 10
+    w = sampler_waves(levels)
+    t = w["time"]
+    # PD falls 2 ns after the 20th hold-start edge
+    t_pd = 20 * 100e-9 + 50e-9 + 2e-9
+    pd = np.where(t < t_pd, 1.2, 0.0)
+    table = {"time": t, "vout": w["vout"], "clk": w["clk"], "ref": pd,
+             "x": np.zeros_like(t), "out_cm": np.zeros_like(t), "in_cm": np.zeros_like(t)}
+    write_table(tmp_path / "wake.dat", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # samples 20 and 21 are off by more than 1 mV; sample 22 is the first valid one and
+    # its period ends at the next hold-start edge, 2.35 us, 0.298 us after PD falls
+    assert post.wake(post.run_folder())["wake_us"] == pytest.approx(0.298, abs=1e-3)
