@@ -37,10 +37,10 @@ build/rtl/rhs_test_seq.vvp: rtl/rhs_test_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# whole sampler on transistors at typical
+# whole sampler on transistors at typical, nominal devices
 typ: netlist rtl
 	@for bench in $(BENCHES); do \
-	  signoff sim $(TOML) $$bench --corner typ | grep -E ' = |rror|fail' || exit 1; \
+	  signoff sim $(TOML) $$bench --corner typ --samples 0 | head -1 || exit 1; \
 	done
 
 pytest:

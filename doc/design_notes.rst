@@ -71,12 +71,59 @@ the preset has released, which is the same steady state.
 Simulation time
 ---------------
 
-With ``reltol=1e-4`` the THD bench took 11.5 minutes of one core at typical, against a
-5 minute aim, and ngspice spends most of it evaluating about 400 PSP devices (220 in the
-clock generator). At ``reltol=1e-3`` the function bench gives the same figures (sample error
-0.637 mV both ways, hold fraction 0.549 against 0.557) in half the time, so the project runs
-at ``reltol=1e-3``. The THD bench is still about 5 minutes, and the clock generator is
-the first place to cut devices.
+With ``reltol=1e-4`` the THD bench took 11.5 minutes of one core at typical with other
+runs beside it, against a 5 minute aim, and ngspice spends most of it evaluating about 400
+PSP devices (220 in the clock generator). At ``reltol=1e-3`` the function bench gives the
+same figures (sample error 0.637 mV both ways, hold fraction 0.549 against 0.557) in half
+the time, and the THD bench gives -63.3 dBc at either tolerance, so the project runs at
+``reltol=1e-3``. The THD bench still takes 7 to 8 minutes of one core with the machine
+loaded, over the 5 minute aim, and the clock generator is the first place to cut devices.
+
+Wake-up
+-------
+
+The wake bench gives 1.85 to 1.95 us against 1.5 us. The held value is within 1 mV of its
+final value only after the output and input common modes have settled, which takes about
+1.5 us after the preset releases. At release the output common mode steps up by about
+0.17 V and then decays through the switched-capacitor CMFB, and the differential held
+value drifts by 2 mV on the way. Two causes were found and fixed: the battery nodes X were
+captured 75 mV low because VBN was still rising and was dragged by the battery capacitors
+under the preset (VBN now has 10 uA and a 1 pF bypass, which brought X to within 17 mV),
+and the bias started late from VICM at 0 V (VICM now waits at VCM in power-down). The
+remaining cause is that the bias lines, VBCM above all (2.5 uA into the CMFB capacitors
+that the preset ties to it), are still rising during most of the 180 ns preset, so the
+CMFB capacitors are not at their working charge at release. Candidate fixes are a stiffer
+VBCM and a preset that lasts until four rising edges.
+
+Start-up drift in the THD bench
+-------------------------------
+
+The THD record is the 64 held samples after 8 warm-up periods, and the same wake-up
+transient is still in it. Fitted against a sine, the residual is an exponential of about
+7 mV decaying with a 2 us time constant, so the low harmonic bins read the drift and not
+distortion. The figure moved between -77 dBc and -51 dBc with changes that only move the
+starting operating point (solver options), and reads -63 dBc with ``rshunt``. The THD row
+follows the wake-up fix.
+
+Slow and cold corners
+---------------------
+
+At ss (slow and cold) the sampler latches in the first hold after the preset: the outputs
+go to 0 V and the op-amp inputs below ground. At cold VICM is 0.61 V against VCM at
+0.57 V, so the inputs parked at VCM leave the tail, with 47 mV of margin at nominal VICM,
+in triode. The pair then starves, the first-stage outputs rise and the hold loop falls
+into the latched state. Under the preset the live main stage also pulls its outputs 0.1 V
+off VCM through the 200 ohm park switches, because its input node floats in the sample
+phase.
+
+One attempt made the preset force the hold phase (as PD and PARK do) and parked the op-amp
+inputs at VICM, which the open S3 now allows. At cold the sampler then ran without
+latching, but with a 97 mV sample error (87 mV at the op-amp inputs at the phi_se edge).
+At typical it broke the function row (59 mV): with the control node tied to VBCM the
+first stage has no CM loop under the preset, its outputs drift to 0.9 V, and at release
+the battery nodes X are kicked 90 mV low through the battery capacitors. The attempt was
+reverted. The corners need the input stack reworked for margin at cold and a preset that
+leaves the CM loop closed.
 
 Misses against the plan's budgets
 ---------------------------------

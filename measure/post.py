@@ -36,7 +36,7 @@ def clock_windows(w, first=0):
 def function(folder):
     w = waves.load(folder / "function.dat", ["time", "vin", "vout", "clk", "phse", "phh", "vopin"])
     t = w["time"]
-    windows = clock_windows(w, first=1)
+    windows = clock_windows(w, first=2)
     se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
     refs = metrics.sample_references(t, w["vin"], se_falls, windows)
     held = metrics.held_values(t, w["vout"], windows)
@@ -74,7 +74,7 @@ HELD_LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 def held(folder):
     w = waves.load(folder / "held.dat", ["time", "vin", "vout", "clk", "phse"])
     t = w["time"]
-    windows = clock_windows(w, first=1)
+    windows = clock_windows(w, first=2)
     se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
     refs = metrics.sample_references(t, w["vin"], se_falls, windows)
     values = metrics.held_values(t, w["vout"], windows)

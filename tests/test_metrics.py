@@ -140,7 +140,7 @@ def sampler_waves(levels, gain=1.0, shift=0.0, period=100e-9, step=0.1e-9):
 
 
 def test_function_bench_known_gain_error(tmp_path, monkeypatch):
-    levels = [0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
+    levels = [0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
     write_table(tmp_path / "function.dat", sampler_waves(levels, gain=0.99))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     figures = post.function(post.run_folder())
@@ -150,7 +150,7 @@ def test_function_bench_known_gain_error(tmp_path, monkeypatch):
 
 
 def test_function_bench_sign_swap_is_large(tmp_path, monkeypatch):
-    levels = [0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
+    levels = [0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
     write_table(tmp_path / "function.dat", sampler_waves(levels, gain=-1.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.function(post.run_folder())["sample_error_mv"] == pytest.approx(800, abs=1)
