@@ -68,16 +68,26 @@ transient without a sequencer, and the operating point itself lands with the pre
 active. The offset is therefore read at the end of a 600 ns phase with CLK held low, after
 the preset has released, which is the same steady state.
 
-Simulation time
----------------
+Simulation time and solver settings
+-----------------------------------
 
 With ``reltol=1e-4`` the THD bench took 11.5 minutes of one core at typical with other
 runs beside it, against a 5 minute aim, and ngspice spends most of it evaluating about 400
-PSP devices (220 in the clock generator). At ``reltol=1e-3`` the function bench gives the
-same figures (sample error 0.637 mV both ways, hold fraction 0.549 against 0.557) in half
-the time, and the THD bench gives -63.3 dBc at either tolerance, so the project runs at
-``reltol=1e-3``. The THD bench still takes 7 to 8 minutes of one core with the machine
-loaded, over the 5 minute aim, and the clock generator is the first place to cut devices.
+PSP devices (220 in the clock generator). At ``reltol=1e-3`` the function bench gave the
+same figures (sample error 0.637 mV both ways) in half the time and the THD bench the same
+-63.3 dBc, but in a whole run at ``reltol=1e-3`` eight runs stopped with 'timestep too
+small' (function and THD at the slow corner, three offset samples, one held run, the power
+bench). None of them did at ``reltol=1e-4``, so the project runs at ``reltol=1e-4`` and
+accepts the longer CI. The THD bench stays over the 5 minute aim, and the clock generator
+is the first place to cut devices.
+
+Active power
+------------
+
+The power bench gives 0.81 mW at typical against 0.6 mW. A split with an ammeter in each
+cell's supply gave the main stage 475 uA, the input stage 117 uA, the auxiliary stage
+60 uA, the clock generator 9.5 uA and the switches 5 uA, with 10 uA more at IBIAS. The
+class-AB main stage draws 2.4 times its planned 200 uA with the full-scale tone.
 
 Wake-up
 -------

@@ -21,27 +21,23 @@ def inv(a, y, wn=0.3, wp=0.6, l=0.13, ng=1, note=""):
     dev("p", y, a, "VDD", wp, l, ng, note)
     dev("n", y, a, "VSS", wn, l, ng, note)
 
-def nand(ins, y, wn=None, wp=0.6, note=""):
-    k = len(ins)
-    wn = wn or 0.3 * k
+def stack_gate(ins, y, parallel, series, w_parallel, w_series, note):
+    """Parallel devices of one kind to their rail, a series stack of the other kind."""
+    rails = {"p": "VDD", "n": "VSS"}
     for a in ins:
-        dev("p", y, a, "VDD", wp, note=note)
-    prev = "VSS"
+        dev(parallel, y, a, rails[parallel], w_parallel, note=note)
+    prev = rails[series]
+    k = len(ins)
     for i, a in enumerate(reversed(ins)):
         node = y if i == k - 1 else f"{y}_s{i + 1}"
-        dev("n", node, a, prev, wn, note=note)
+        dev(series, node, a, prev, w_series, note=note)
         prev = node
 
+def nand(ins, y, wn=None, wp=0.6, note=""):
+    stack_gate(ins, y, "p", "n", wp, wn or 0.3 * len(ins), note)
+
 def nor(ins, y, wn=0.3, wp=None, note=""):
-    k = len(ins)
-    wp = wp or 0.6 * k
-    for a in ins:
-        dev("n", y, a, "VSS", wn, note=note)
-    prev = "VDD"
-    for i, a in enumerate(reversed(ins)):
-        node = y if i == k - 1 else f"{y}_s{i + 1}"
-        dev("p", node, a, prev, wp, note=note)
-        prev = node
+    stack_gate(ins, y, "n", "p", wn, wp or 0.6 * len(ins), note)
 
 def label(text):
     lines.append("")

@@ -2,10 +2,20 @@
 *.in  IA IB VBN PRE PREB
 *.out OA OB
 .subckt rhs_main_stage VDD VSS IA IB OA OB VBN PRE PREB
+* During the preset the park switches hold the outputs, so IA sits far from its
+* operating point. The battery therefore charges against a replica PMOS gate,
+* not against IA, or X would start up to 0.12 V high and relax over microseconds.
+* quiescent PMOS gate replica
+XMNQ gatequiet VBN VSS VSS sg13_lv_nmos w=0.85u l=0.5u ng=1 m=1 ; 1/20 of main NMOS
+XMPQ gatequiet gatequiet VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1 ; 1/20 of main PMOS
 * half A
 XMPA OA IA VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 m=1 ; 100 uA at VSG near 0.53 V
 XMNA OA XA VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 17x the VBN diode, drain sits higher
-XCBATA XA IA cap_cmim w=18u l=18.5u m=1 ; battery 0.5 pF, bottom plate on IA
+XCBATA XA batterya cap_cmim w=18u l=18.5u m=1 ; battery 0.5 pF, bottom plate switched
+XMCONNA batterya PREB IA VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; battery onto IA outside preset
+XMCONPA batterya PRE IA VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; battery onto IA, PMOS half
+XMQUIETNA batterya PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; battery onto replica in preset
+XMQUIETPA batterya PREB gatequiet VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; replica, PMOS half
 XRBIASA XA VBN VSS rhigh w=0.5u l=40u b=8 m=1 ; about 1.1 Mohm, 0.55 us with Cbat
 XMPRENA XA PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; preset X to VBN
 XMPREPA XA PREB VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; preset, PMOS half
@@ -16,7 +26,11 @@ C2 OA VSS 20f ; wire load estimate, Cc bottom plate
 * half B
 XMPB OB IB VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 m=1 ; 100 uA at VSG near 0.53 V
 XMNB OB XB VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 17x the VBN diode, drain sits higher
-XCBATB XB IB cap_cmim w=18u l=18.5u m=1 ; battery 0.5 pF, bottom plate on IB
+XCBATB XB batteryb cap_cmim w=18u l=18.5u m=1 ; battery 0.5 pF, bottom plate switched
+XMCONNB batteryb PREB IB VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; battery onto IB outside preset
+XMCONPB batteryb PRE IB VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; battery onto IB, PMOS half
+XMQUIETNB batteryb PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; battery onto replica in preset
+XMQUIETPB batteryb PREB gatequiet VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; replica, PMOS half
 XRBIASB XB VBN VSS rhigh w=0.5u l=40u b=8 m=1 ; about 1.1 Mohm, 0.55 us with Cbat
 XMPRENB XB PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; preset X to VBN
 XMPREPB XB PREB VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; preset, PMOS half
