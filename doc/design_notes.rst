@@ -81,39 +81,44 @@ bench). None of them did at ``reltol=1e-4``, so the project runs at ``reltol=1e-
 accepts the longer CI. The THD bench stays over the 5 minute aim, and the clock generator
 is the first place to cut devices.
 
-Active power
-------------
+Battery capacitors charged under the preset
+-------------------------------------------
 
-The power bench gives 0.81 mW at typical against 0.6 mW. A split with an ammeter in each
-cell's supply gave the main stage 475 uA, the input stage 117 uA, the auxiliary stage
-60 uA, the clock generator 9.5 uA and the switches 5 uA, with 10 uA more at IBIAS. The
-class-AB main stage draws 2.4 times its planned 200 uA with the full-scale tone.
+The power bench first gave 0.81 mW at typical against 0.6 mW. An ammeter in each cell's
+supply put 475 uA in the main stage against a planned 200 uA, and the figure was the same
+with the tone at zero amplitude, so it was no class-AB dynamic current. Under the preset
+the park switches hold the outputs, the main stage's input IA sits at 0.37 V with its PMOS
+fully on, and the preset ties X to VBN. The battery capacitor thus stored 0.37 - 0.40 V,
+and when PRE fell and IA moved to about 0.53 V, X rose 0.12 V above VBN and relaxed only
+over microseconds, with the main stage drawing up to 300 uA a side meanwhile. The same
+offset on X is what held the output common mode high after wake-up. The battery's lower
+plate now switches to a replica of the quiescent PMOS gate (a 1/20 copy of the main stage
+on VBN) during the preset and to IA outside it, so the battery starts at its working
+charge. Power fell to 0.48 mW, THD to -80 dBc and wake-up to 0.85 us at typical, and
+``pm_hold`` moved from 58 to 56 degrees.
 
 Wake-up
 -------
 
-The wake bench gives 1.85 to 1.95 us against 1.5 us. The held value is within 1 mV of its
-final value only after the output and input common modes have settled, which takes about
-1.5 us after the preset releases. At release the output common mode steps up by about
-0.17 V and then decays through the switched-capacitor CMFB, and the differential held
-value drifts by 2 mV on the way. Two causes were found and fixed: the battery nodes X were
-captured 75 mV low because VBN was still rising and was dragged by the battery capacitors
-under the preset (VBN now has 10 uA and a 1 pF bypass, which brought X to within 17 mV),
-and the bias started late from VICM at 0 V (VICM now waits at VCM in power-down). The
-remaining cause is that the bias lines, VBCM above all (2.5 uA into the CMFB capacitors
-that the preset ties to it), are still rising during most of the 180 ns preset, so the
-CMFB capacitors are not at their working charge at release. Candidate fixes are a stiffer
-VBCM and a preset that lasts until four rising edges.
+The wake bench first gave 1.85 to 1.95 us against 1.5 us. The held value came within 1 mV
+of its final value only after the output and input common modes had settled, about 1.5 us
+after the preset released. At release the output common mode stepped up by about 0.17 V
+and then decayed through the switched-capacitor CMFB, and the differential held value
+drifted by 2 mV on the way. Two smaller causes were fixed first. VBN was still rising and
+was dragged by the battery capacitors under the preset, so it now has 10 uA and a 1 pF
+bypass. The bias also started late from VICM at 0 V, so VICM now waits at VCM in
+power-down. The main cause was the battery charge stored under the preset, described
+above, and with that fixed the wake bench gives 0.85 us at typical.
 
 Start-up drift in the THD bench
 -------------------------------
 
 The THD record is the 64 held samples after 8 warm-up periods, and the same wake-up
-transient is still in it. Fitted against a sine, the residual is an exponential of about
-7 mV decaying with a 2 us time constant, so the low harmonic bins read the drift and not
-distortion. The figure moved between -77 dBc and -51 dBc with changes that only move the
-starting operating point (solver options), and reads -63 dBc with ``rshunt``. The THD row
-follows the wake-up fix.
+transient was in it. Fitted against a sine, the residual was an exponential of about 7 mV
+decaying with a 2 us time constant, so the low harmonic bins read the drift and not
+distortion. The figure moved between -77 dBc and -51 dBc with changes that only moved the
+starting operating point (solver options). With the battery charged correctly under the
+preset it reads -80 dBc.
 
 Slow and cold corners
 ---------------------
