@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 the plan, and a second set of cases came from a later reading of the plan. Each finding is
 kept below with the case that fails, its severity, what was done about it and the run that
 covers it. "Typical only" means the covering bench has run at the typical corner on the
-schematic so far; the corner runs and the extracted core come later.
+schematic; figures are from one whole run over the four corners on the schematic, and the
+extracted core comes later.
 
 .. list-table::
    :header-rows: 1
@@ -31,23 +32,24 @@ schematic so far; the corner runs and the extracted core come later.
      - serious
      - Pre-phase of about 5 ns with S2 and S3 open and S6 shorting the right plates, so the
        source moves the charge.
-     - ``function`` prints ``opamp_input_error_mv`` at the phi_se edge: 0.05 mV at typical.
-       The slow corner has not run yet.
+     - ``function`` prints ``opamp_input_error_mv`` at the phi_se edge: 0.04 mV at typical,
+       0.55 mV at fast. At the slow corner the sampler latches, so the figure says nothing
+       yet.
    * - R3
      - The sampling loop has too little phase margin with the planned auxiliary current and
        a 1 kohm S3.
      - serious
      - Auxiliary stage 30 uA per side, S3 sized for 230 ohm at typical.
      - ``stability`` (``pm_sample_deg``, with C, S1, S3 and the 500 ohm source in the loop):
-       74 degrees at typical. S3 is 676 ohm at the cold corner, over its 300 ohm budget;
-       see the design notes.
+       74.6 degrees at typical, 63 at cold, 20.6 at fast (pending). S3 is 676 ohm at the
+       cold corner, over its 300 ohm budget; see the design notes.
    * - R4
      - The hold loop cannot slew and settle within phi_h at the slow corner.
      - serious
      - Hold-loop unity gain near 60 MHz, first stage about 80 uA, main stage 100 uA per side.
      - ``function`` prints ``s5_output_error_mv`` (output at the S5 edge against the held
-       value): 2.8 mV at typical, which is droop during the following sample phase rather
-       than settling. ``thd`` at the slow corner has not run yet.
+       value): 3.4 mV at typical and 4.5 mV at fast, a step during the following sample
+       phase rather than settling. ``thd`` at the slow corner fails with the latch.
    * - R5
      - A transmission-gate S1 distorts at the cold corner (RON from 300 ohm down to 60 ohm).
      - serious
@@ -58,8 +60,8 @@ schematic so far; the corner runs and the extracted core come later.
      - Coherent THD terms were summed as random.
      - serious
      - Terms budgeted by amplitude at their own worst corner.
-     - ``thd``: -77.4 dBc at typical. The other corners have not run yet, and there is no
-       model yet to split the mechanisms.
+     - ``thd``: -80.3 dBc at typical and -83.2 dBc at fast; the ss corners latch. There is
+       no model yet to split the mechanisms.
    * - R7
      - The input CM moves the op-amp inputs in hold beyond the stack's margins.
      - serious
@@ -72,12 +74,14 @@ schematic so far; the corner runs and the extracted core come later.
      - serious
      - PD parks X at VBN through the preset switch; the preset holds it until the second
        rising CLK edge.
-     - ``wake`` logs ``x_error_mv`` at the first valid hold.
+     - ``wake`` logs ``x_error_mv`` at the first valid hold: -78 mV at typical, where the
+       main-stage battery is now charged against a quiescent replica under the preset.
    * - R9
      - The SC CMFB wakes with about 0.6 V of error on its sense capacitors.
      - serious
      - The preset ties the control nodes to VBCM while the outputs sit at VCM.
-     - ``wake`` logs ``out_cm_error_mv`` and ``in_cm_error_mv`` at the first valid hold.
+     - ``wake`` logs ``out_cm_error_mv`` and ``in_cm_error_mv`` at the first valid hold:
+       56 and 49 mV at typical, read at 0.85 us, against 10 mV in the finding. Still open.
    * - R10
      - The test sequencer ignored PD.
      - serious
@@ -99,7 +103,7 @@ schematic so far; the corner runs and the extracted core come later.
      - Power-up with PD low was not covered.
      - serious
      - The preset is armed at power-up as at a PD release (see R15).
-     - ``startup``.
+     - ``startup``: 0.65 us at typical, 0.85 us at worst (slow).
    * - R14
      - With a CM steering pair sharing the input pair's tail, the input CM is compared with
        the control node, so in sampling the CM loop through the input pair is positive and
@@ -109,8 +113,8 @@ schematic so far; the corner runs and the extracted core come later.
        its current reaches the loads. The input pair's own CM path remains, about a seventh
        of the CMFB path.
      - ``stability`` breaks the CM loop at the outputs, where every CM path passes, and
-       gives 69 degrees (sampling) and 64 degrees (hold) at typical with negative feedback
-       at low frequency.
+       gives 69 degrees (sampling) and 63 degrees (hold) at typical, 56.7 at worst, with
+       negative feedback at low frequency at every corner.
    * - R15
      - With PD low through the supply ramp nothing armed the preset counter, and flip-flops
        that power up 'finished' would skip the preset.
@@ -118,4 +122,5 @@ schematic so far; the corner runs and the extracted core come later.
      - A power-on reset in the clock generator (slow RC node and Schmitt trigger) clears the
        counter while VDD rises.
      - ``startup`` runs twice, once from all nodes at 0 V and once with the counter tipped
-       to 'finished', and prints ``settle_us`` for each.
+       to 'finished', and prints ``settle_us`` for each: equal at every corner, 0.55 to
+       0.85 us.

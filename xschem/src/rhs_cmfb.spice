@@ -68,7 +68,7 @@ XPRESETAN VBCM PRE CTLA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, VBCM h
 XPRESETAP VBCM PREB CTLA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, VBCM has little drive
 XPRESETCN VBCM PRE VCTRL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, VBCM has little drive
 XPRESETCP VBCM PREB VCTRL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, VBCM has little drive
-* PRE forces PHH high, so the main refresh caps also see the outputs; the park switches hold those at VCM
+* Under PD the hold phase is forced, so the main refresh caps also see the outputs, which the park switches hold at VCM.
 XPRESETRPN VCM PRE MAINP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
 XPRESETRPP VCM PREB MAINP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
 XPRESETRNN VCM PRE MAINN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
