@@ -110,6 +110,13 @@ bypass. The bias also started late from VICM at 0 V, so VICM now waits at VCM in
 power-down. The main cause was the battery charge stored under the preset, described
 above, and with that fixed the wake bench gives 0.85 us at typical.
 
+A separate run, without the battery replica, tried two other changes and gave 0.35 us for
+wake-up and 0.65 us for start-up at typical: VBCM from 10 uA instead of 2.5 uA (it was still
+0.11 V short of its level when the preset released), and a third flip-flop that keeps the
+battery nodes on VBN until the first falling CLK edge after the preset, so that X is held
+through the first hold with the loops closed. These are not in the design yet; the cold
+corner's wake-up (2.05 us, X still 32 mV off) is where they would be tried first.
+
 Start-up drift in the THD bench
 -------------------------------
 
