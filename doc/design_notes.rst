@@ -68,6 +68,16 @@ transient without a sequencer, and the operating point itself lands with the pre
 active. The offset is therefore read at the end of a 600 ns phase with CLK held low, after
 the preset has released, which is the same steady state.
 
+Readout common mode with mismatch
+---------------------------------
+
+In 12 of the 30 mismatch samples of the readout bench the op-amp input common mode sits
+about 176 mV above VICM at the end of the long sample phase in which the offset is taken,
+so the bench refuses the sample rather than compare offsets taken off the working point.
+The auxiliary CM loop runs out of range with mismatch: its control node cannot move far
+enough to pull the auxiliary outputs back. The 18 samples that read give error ratios up
+to 0.45. Not yet fixed.
+
 Simulation time and solver settings
 -----------------------------------
 
