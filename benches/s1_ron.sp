@@ -6,7 +6,7 @@ rclk clk_src clk 50
 vpd pd 0 0
 vpark park 0 0
 vtcon tcon 0 0
-xclock vdd 0 clk pd park tcon phs phsb php phpb phse phseb phh phhb pre preb pdi pdib tm tmb rhs_clockgen
+xclock vdd 0 clk pd park tcon phs phsb php phpb phse phseb phh phhb phhe phheb pre preb pdi pdib tm tmb rhs_clockgen
 
 * input ramps 0.32 to 0.82 V through the second half of each sample phase
 vin inp 0 pwl(0 0.32 {per+20n} 0.32 {per+45n} 0.82 {per+55n} 0.32 {2*per+20n} 0.32 {2*per+45n} 0.82 {2*per+55n} 0.32)
@@ -28,7 +28,7 @@ cxib xib 0 0.2p
 catbp atbp 0 5p
 catbn atbn 0 5p
 xswitch vdd 0 inp inn outp outn auxp auxn o1p o1n mia mib xia xib rp rn vcm vicm atbp atbn
-+ phs phsb php phpb phse phseb phh phhb pre preb tm tmb rhs_switches
++ phs phsb php phpb phse phseb phh phhb phhe phheb pre preb tm tmb rhs_switches
 
 .tran 20p {2*per+60n}
 .meas tran i_mid find i(vin) at={2*per+32.5n}

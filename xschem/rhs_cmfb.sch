@@ -17,10 +17,12 @@ C {ipin.sym} 1120 -120 0 0 {name=p8 lab=VBCM}
 C {opin.sym} 1260 -120 0 0 {name=p9 lab=VCTRL}
 C {ipin.sym} 1400 -120 0 0 {name=p10 lab=PHH}
 C {ipin.sym} 1540 -120 0 0 {name=p11 lab=PHHB}
-C {ipin.sym} 1680 -120 0 0 {name=p12 lab=PHS}
-C {ipin.sym} 1820 -120 0 0 {name=p13 lab=PHSB}
-C {ipin.sym} 1960 -120 0 0 {name=p14 lab=PRE}
-C {ipin.sym} 2100 -120 0 0 {name=p15 lab=PREB}
+C {ipin.sym} 1680 -120 0 0 {name=p12 lab=PHHE}
+C {ipin.sym} 1820 -120 0 0 {name=p13 lab=PHHEB}
+C {ipin.sym} 1960 -120 0 0 {name=p14 lab=PHS}
+C {ipin.sym} 2100 -120 0 0 {name=p15 lab=PHSB}
+C {ipin.sym} 2240 -120 0 0 {name=p16 lab=PRE}
+C {ipin.sym} 2380 -120 0 0 {name=p17 lab=PREB}
 C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=SENSEMP model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
 C {lab_pin.sym} 0 30 0 1 {name=l1 sig_type=std_logic lab=CTLM}
 C {lab_pin.sym} 0 90 0 1 {name=l2 sig_type=std_logic lab=OUTP}
@@ -39,25 +41,25 @@ C {lab_pin.sym} 1260 90 0 1 {name=l8 sig_type=std_logic lab=MAINN_OUT}
 T {40 fF, a quarter of the sense cap} 1200 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=MAINOUTPN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 1700 30 0 1 {name=l9 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1660 60 0 0 {name=l10 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 1660 60 0 0 {name=l10 sig_type=std_logic lab=PHHE}
 C {lab_pin.sym} 1700 90 0 1 {name=l11 sig_type=std_logic lab=MAINP_OUT}
 C {lab_pin.sym} 1700 60 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {small, Cr only} 1620 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 60 0 0 {name=MAINOUTPP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 2120 90 0 1 {name=l13 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2080 60 0 0 {name=l14 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2080 60 0 0 {name=l14 sig_type=std_logic lab=PHHEB}
 C {lab_pin.sym} 2120 30 0 1 {name=l15 sig_type=std_logic lab=MAINP_OUT}
 C {lab_pin.sym} 2120 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {small, Cr only} 2040 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 60 0 0 {name=MAINCTLPN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 2540 30 0 1 {name=l17 sig_type=std_logic lab=CTLM}
-C {lab_pin.sym} 2500 60 0 0 {name=l18 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 2500 60 0 0 {name=l18 sig_type=std_logic lab=PHHE}
 C {lab_pin.sym} 2540 90 0 1 {name=l19 sig_type=std_logic lab=MAINP_CTL}
 C {lab_pin.sym} 2540 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {small, Cr only} 2460 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 60 0 0 {name=MAINCTLPP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 2960 90 0 1 {name=l21 sig_type=std_logic lab=CTLM}
-C {lab_pin.sym} 2920 60 0 0 {name=l22 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2920 60 0 0 {name=l22 sig_type=std_logic lab=PHHEB}
 C {lab_pin.sym} 2960 30 0 1 {name=l23 sig_type=std_logic lab=MAINP_CTL}
 C {lab_pin.sym} 2960 60 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {small, Cr only} 2880 110 0 0 0.18 0.18 {}
@@ -87,25 +89,25 @@ C {lab_pin.sym} 1280 320 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {small, Cr only} 1200 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 320 0 0 {name=MAINOUTNN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 1700 290 0 1 {name=l41 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1660 320 0 0 {name=l42 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 1660 320 0 0 {name=l42 sig_type=std_logic lab=PHHE}
 C {lab_pin.sym} 1700 350 0 1 {name=l43 sig_type=std_logic lab=MAINN_OUT}
 C {lab_pin.sym} 1700 320 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {small, Cr only} 1620 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 320 0 0 {name=MAINOUTNP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 2120 350 0 1 {name=l45 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2080 320 0 0 {name=l46 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2080 320 0 0 {name=l46 sig_type=std_logic lab=PHHEB}
 C {lab_pin.sym} 2120 290 0 1 {name=l47 sig_type=std_logic lab=MAINN_OUT}
 C {lab_pin.sym} 2120 320 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {small, Cr only} 2040 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 320 0 0 {name=MAINCTLNN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 2540 290 0 1 {name=l49 sig_type=std_logic lab=CTLM}
-C {lab_pin.sym} 2500 320 0 0 {name=l50 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 2500 320 0 0 {name=l50 sig_type=std_logic lab=PHHE}
 C {lab_pin.sym} 2540 350 0 1 {name=l51 sig_type=std_logic lab=MAINN_CTL}
 C {lab_pin.sym} 2540 320 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {small, Cr only} 2460 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 320 0 0 {name=MAINCTLNP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 2960 350 0 1 {name=l53 sig_type=std_logic lab=CTLM}
-C {lab_pin.sym} 2920 320 0 0 {name=l54 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2920 320 0 0 {name=l54 sig_type=std_logic lab=PHHEB}
 C {lab_pin.sym} 2960 290 0 1 {name=l55 sig_type=std_logic lab=MAINN_CTL}
 C {lab_pin.sym} 2960 320 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {small, Cr only} 2880 370 0 0 0.18 0.18 {}

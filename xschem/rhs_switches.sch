@@ -33,10 +33,12 @@ C {ipin.sym} 3360 -120 0 0 {name=p24 lab=PHSE}
 C {ipin.sym} 3500 -120 0 0 {name=p25 lab=PHSEB}
 C {ipin.sym} 3640 -120 0 0 {name=p26 lab=PHH}
 C {ipin.sym} 3780 -120 0 0 {name=p27 lab=PHHB}
-C {ipin.sym} 3920 -120 0 0 {name=p28 lab=PRE}
-C {ipin.sym} 4060 -120 0 0 {name=p29 lab=PREB}
-C {ipin.sym} 4200 -120 0 0 {name=p30 lab=TM}
-C {ipin.sym} 4340 -120 0 0 {name=p31 lab=TMB}
+C {ipin.sym} 3920 -120 0 0 {name=p28 lab=PHHE}
+C {ipin.sym} 4060 -120 0 0 {name=p29 lab=PHHEB}
+C {ipin.sym} 4200 -120 0 0 {name=p30 lab=PRE}
+C {ipin.sym} 4340 -120 0 0 {name=p31 lab=PREB}
+C {ipin.sym} 4480 -120 0 0 {name=p32 lab=TM}
+C {ipin.sym} 4620 -120 0 0 {name=p33 lab=TMB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=S1P model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.13u}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -20 60 0 0 {name=l2 sig_type=std_logic lab=GATEP}
@@ -289,49 +291,49 @@ C {lab_pin.sym} 860 1360 0 1 {name=l164 sig_type=std_logic lab=VDD}
 T {300 ohm at mid-rail, typical} 780 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1360 0 0 {name=S5NA model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 1280 1330 0 1 {name=l165 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 1240 1360 0 0 {name=l166 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 1240 1360 0 0 {name=l166 sig_type=std_logic lab=PHHE}
 C {lab_pin.sym} 1280 1390 0 1 {name=l167 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 1280 1360 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {high-impedance load} 1200 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1360 0 0 {name=S5PA model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
 C {lab_pin.sym} 1700 1390 0 1 {name=l169 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 1660 1360 0 0 {name=l170 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 1660 1360 0 0 {name=l170 sig_type=std_logic lab=PHHEB}
 C {lab_pin.sym} 1700 1330 0 1 {name=l171 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 1700 1360 0 1 {name=l172 sig_type=std_logic lab=VDD}
 T {pairs the NMOS at 0.6 V} 1620 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1360 0 0 {name=S5DNA model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 2120 1330 0 1 {name=l173 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 2080 1360 0 0 {name=l174 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2080 1360 0 0 {name=l174 sig_type=std_logic lab=PHHEB}
 C {lab_pin.sym} 2120 1390 0 1 {name=l175 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 2120 1360 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {half-size dummy} 2040 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1360 0 0 {name=S5DPA model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 2540 1390 0 1 {name=l177 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 2500 1360 0 0 {name=l178 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 2500 1360 0 0 {name=l178 sig_type=std_logic lab=PHHE}
 C {lab_pin.sym} 2540 1330 0 1 {name=l179 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 2540 1360 0 1 {name=l180 sig_type=std_logic lab=VDD}
 T {half-size dummy} 2460 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1360 0 0 {name=S5NB model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 2960 1330 0 1 {name=l181 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 2920 1360 0 0 {name=l182 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 2920 1360 0 0 {name=l182 sig_type=std_logic lab=PHHE}
 C {lab_pin.sym} 2960 1390 0 1 {name=l183 sig_type=std_logic lab=MIB}
 C {lab_pin.sym} 2960 1360 0 1 {name=l184 sig_type=std_logic lab=VSS}
 T {high-impedance load} 2880 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=S5PB model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
 C {lab_pin.sym} 20 1650 0 1 {name=l185 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} -20 1620 0 0 {name=l186 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} -20 1620 0 0 {name=l186 sig_type=std_logic lab=PHHEB}
 C {lab_pin.sym} 20 1590 0 1 {name=l187 sig_type=std_logic lab=MIB}
 C {lab_pin.sym} 20 1620 0 1 {name=l188 sig_type=std_logic lab=VDD}
 T {pairs the NMOS at 0.6 V} -60 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1620 0 0 {name=S5DNB model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 440 1590 0 1 {name=l189 sig_type=std_logic lab=MIB}
-C {lab_pin.sym} 400 1620 0 0 {name=l190 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 400 1620 0 0 {name=l190 sig_type=std_logic lab=PHHEB}
 C {lab_pin.sym} 440 1650 0 1 {name=l191 sig_type=std_logic lab=MIB}
 C {lab_pin.sym} 440 1620 0 1 {name=l192 sig_type=std_logic lab=VSS}
 T {half-size dummy} 360 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1620 0 0 {name=S5DPB model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 860 1650 0 1 {name=l193 sig_type=std_logic lab=MIB}
-C {lab_pin.sym} 820 1620 0 0 {name=l194 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 820 1620 0 0 {name=l194 sig_type=std_logic lab=PHHE}
 C {lab_pin.sym} 860 1590 0 1 {name=l195 sig_type=std_logic lab=MIB}
 C {lab_pin.sym} 860 1620 0 1 {name=l196 sig_type=std_logic lab=VDD}
 T {half-size dummy} 780 1670 0 0 0.18 0.18 {}

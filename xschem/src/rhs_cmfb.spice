@@ -1,7 +1,7 @@
 * rhs_cmfb switched-capacitor common-mode feedback, main and aux sense pairs
-*.in  OUTP OUTN AUXP AUXN VCM VICM VBCM PHH PHHB PHS PHSB PRE PREB
+*.in  OUTP OUTN AUXP AUXN VCM VICM VBCM PHH PHHB PHHE PHHEB PHS PHSB PRE PREB
 *.out VCTRL
-.subckt rhs_cmfb VDD VSS OUTP OUTN AUXP AUXN VCM VICM VBCM VCTRL PHH PHHB PHS PHSB PRE PREB
+.subckt rhs_cmfb VDD VSS OUTP OUTN AUXP AUXN VCM VICM VBCM VCTRL PHH PHHB PHHE PHHEB PHS PHSB PRE PREB
 
 * main sense caps, top plate on the control node
 XSENSEMP CTLM OUTP cap_cmim w=10u l=10u m=1 ; 150 fF, 7 % of the 2 pF load
@@ -11,19 +11,19 @@ XSENSEMN CTLM OUTN cap_cmim w=10u l=10u m=1 ; 150 fF, 7 % of the 2 pF load
 XREFRESHMP MAINP_CTL MAINP_OUT cap_cmim w=5.2u l=5.2u m=1 ; 40 fF, a quarter of the sense cap
 XREFRESHMN MAINN_CTL MAINN_OUT cap_cmim w=5.2u l=5.2u m=1 ; 40 fF, a quarter of the sense cap
 
-* main refresh switches, active in hold
-XMAINOUTPN OUTP PHH MAINP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
-XMAINOUTPP OUTP PHHB MAINP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
-XMAINCTLPN CTLM PHH MAINP_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
-XMAINCTLPP CTLM PHHB MAINP_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+* main refresh switches, active in the early hold phase
+XMAINOUTPN OUTP PHHE MAINP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINOUTPP OUTP PHHEB MAINP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINCTLPN CTLM PHHE MAINP_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINCTLPP CTLM PHHEB MAINP_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
 XMAINREFPN VCM PHS MAINP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
 XMAINREFPP VCM PHSB MAINP_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
 XMAINBIASPN VBCM PHS MAINP_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
 XMAINBIASPP VBCM PHSB MAINP_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
-XMAINOUTNN OUTN PHH MAINN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
-XMAINOUTNP OUTN PHHB MAINN_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
-XMAINCTLNN CTLM PHH MAINN_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
-XMAINCTLNP CTLM PHHB MAINN_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINOUTNN OUTN PHHE MAINN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINOUTNP OUTN PHHEB MAINN_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINCTLNN CTLM PHHE MAINN_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
+XMAINCTLNP CTLM PHHEB MAINN_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
 XMAINREFNN VCM PHS MAINN_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
 XMAINREFNP VCM PHSB MAINN_OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
 XMAINBIASNN VBCM PHS MAINN_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only

@@ -1,7 +1,7 @@
 * rhs_switches sampling switches, sampling capacitors, test mux and park switches
-*.in  INP INN VCM VICM PHS PHSB PHP PHPB PHSE PHSEB PHH PHHB PRE PREB TM TMB
+*.in  INP INN VCM VICM PHS PHSB PHP PHPB PHSE PHSEB PHH PHHB PHHE PHHEB PRE PREB TM TMB
 .subckt rhs_switches VDD VSS INP INN OUTP OUTN AUXP AUXN O1P O1N MIA MIB XIA XIB RP RN VCM VICM ATBP ATBN
-+ PHS PHSB PHP PHPB PHSE PHSEB PHH PHHB PRE PREB TM TMB
++ PHS PHSB PHP PHPB PHSE PHSEB PHH PHHB PHHE PHHEB PRE PREB TM TMB
 
 * S1 positive side, bootstrapped
 XS1P INP GATEP LP VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; RON near 50 ohm, flat
@@ -60,15 +60,15 @@ XS4PP OUTP PHHB LP VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; 300 ohm at mid-rail
 XS4NN OUTN PHH LN VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; 300 ohm at mid-rail, typical
 XS4PN OUTN PHHB LN VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; 300 ohm at mid-rail, typical
 
-* S5 with dummies on the main stage input
-XS5NA O1N PHH MIA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
-XS5PA O1N PHHB MIA VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
-XS5DNA MIA PHHB MIA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
-XS5DPA MIA PHH MIA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
-XS5NB O1P PHH MIB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
-XS5PB O1P PHHB MIB VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
-XS5DNB MIB PHHB MIB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
-XS5DPB MIB PHH MIB VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
+* S5 with dummies on the main stage input, opened early so S4's charge never reaches the output
+XS5NA O1N PHHE MIA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
+XS5PA O1N PHHEB MIA VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
+XS5DNA MIA PHHEB MIA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
+XS5DPA MIA PHHE MIA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
+XS5NB O1P PHHE MIB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
+XS5PB O1P PHHEB MIB VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
+XS5DNB MIB PHHEB MIB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
+XS5DPB MIB PHHE MIB VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
 
 * test mux
 XTESTNP AUXP TM ATBP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; 5 pF bus, tau under 5 ns
