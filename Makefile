@@ -7,10 +7,12 @@ CELLS := rhs_input_stage rhs_main_stage rhs_aux_stage rhs_cmfb rhs_switches rhs_
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := function thd held offset readout wake startup stability power pd thd20
+BENCHES := function thd held wake startup stability power pd thd20 clockgen
 TOML := signoff/rideholdsampler.toml
+JOBS ?= $(shell nproc)
+RUNS := build/signoff
 
-.PHONY: all netlist schematics rtl typ test pytest signoff s1-ron clean
+.PHONY: all netlist schematics rtl typ corners mismatch test pytest signoff s1-ron clean
 
 all: netlist rtl
 
@@ -37,11 +39,19 @@ build/rtl/rhs_test_seq.vvp: rtl/rhs_test_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# whole sampler on transistors at typical, nominal devices
+# whole sampler on transistors at typical, nominal devices, benches side by side
 typ: netlist rtl
-	@for bench in $(BENCHES); do \
-	  signoff sim $(TOML) $$bench --corner typ --samples 0 | head -1 || exit 1; \
-	done
+	signoff sim $(TOML) $(BENCHES) --corner typ --samples 0 -j $(JOBS) --out $(RUNS)/typ
+
+# every bench at the four corners, and offset and readout over 30 samples at the other three;
+# both kept out of CI, each writing its table into doc/
+corners: netlist rtl
+	-signoff sim $(TOML) $(BENCHES) --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/corners
+	python3 tools/results_table.py $(TOML) $(RUNS)/corners "Results at the corners" "make corners" > doc/corners.rst
+
+mismatch: netlist rtl
+	-signoff sim $(TOML) offset readout --corner slow,cold,fast --samples 30 -j $(JOBS) --out $(RUNS)/mismatch
+	python3 tools/results_table.py $(TOML) $(RUNS)/mismatch "Mismatch at the corners" "make mismatch" > doc/mismatch.rst
 
 pytest:
 	python3 -m pytest -q tests

@@ -4,8 +4,9 @@
 
 * bias current from a kit PMOS mirror
 ibref ibref 0 10u
-* An ideal source alone on the diode node stalled the step control in some runs.
-cibref ibref 0 1p
+* An ideal source on a lightly loaded diode node stalled the step control at looser
+* tolerances, so the bench reference is decoupled as a bias line would be.
+cibref ibref 0 10p
 rbref ibref 0 10meg
 xmref ibref ibref vdd_bias vdd_bias sg13_lv_pmos w=4u l=2u ng=1 m=1
 xmout ibias_m ibref vdd_bias vdd_bias sg13_lv_pmos w=4u l=2u ng=1 m=1

@@ -4,9 +4,9 @@ vdd vdd 0 {vdd}
 .include $ROOT/benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
 
-* two warm-up periods, then four periods a level
-vdiff vd 0 pwl(0 0 {1.55*per} 0 {1.56*per} -0.4 {5.55*per} -0.4 {5.56*per} -0.2
-+ {9.55*per} -0.2 {9.56*per} 0 {13.55*per} 0 {13.56*per} 0.2 {17.55*per} 0.2 {17.56*per} 0.4)
+* two warm-up periods, then two periods a level
+vdiff vd 0 pwl(0 0 {1.55*per} 0 {1.56*per} -0.4 {3.55*per} -0.4 {3.56*per} -0.2
++ {5.55*per} -0.2 {5.56*per} 0 {7.55*per} 0 {7.56*per} 0.2 {9.55*per} 0.2 {9.56*per} 0.4)
 binp inp_src 0 v = v(vcm) + {incm_mv*1m} + v(vd)/2
 binn inn_src 0 v = v(vcm) + {incm_mv*1m} - v(vd)/2
 vclk clk_src 0 pulse(0 {vdd} {per/2} 200p 200p {per/2-200p} {per})
@@ -14,7 +14,7 @@ vpd pd 0 0
 vpark park 0 0
 vtcon tcon 0 0
 
-.tran 0.5n {22.7*per}
+.tran 0.5n {12.7*per}
 .save v(vd) v(outp) v(outn) v(clk) v(xdut.phse)
 .control
 run

@@ -1,26 +1,4 @@
-thd20 bench: 0.8 Vpp differential at 31/64 of 20 MS/s
-.param per=50n fin={31/(64*per)}
-vdd vdd 0 {vdd}
-.include $ROOT/benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
-
-* 8 warm-up periods, then 64 held samples
-vdiff vd 0 sin(0 0.4 {fin})
-binp inp_src 0 v = v(vcm) + v(vd)/2
-binn inn_src 0 v = v(vcm) - v(vd)/2
-vclk clk_src 0 pulse(0 {vdd} {per/2} 200p 200p {per/2-200p} {per})
-vpd pd 0 0
-vpark park 0 0
-vtcon tcon 0 0
-
-.tran 0.5n {73*per}
-.save v(outp) v(outn) v(clk)
-.control
-run
-let vout = v(outp) - v(outn)
-let clk = v(clk)
-set wr_singlescale
-set wr_vecnames
-wrdata thd20.dat vout clk
-.endc
+thd20 bench: the thd bench at 20 MS/s
+.param per=50n
+.include $ROOT/benches/thd.inc
 .end

@@ -58,8 +58,8 @@ def function(folder):
     }
 
 
-def thd(folder, name="thd"):
-    w = waves.load(folder / f"{name}.dat", ["time", "vout", "clk"])
+def thd(folder):
+    w = waves.load(folder / "thd.dat", ["time", "vout", "clk"])
     windows = clock_windows(w)
     held = metrics.held_values(w["time"], w["vout"], windows)
     if held.size < WARMUP + RECORD:
@@ -137,36 +137,6 @@ def startup(folder):
             for name in ("startup.dat", "startup_finished.dat")]
 
 
-def readout(folder):
-    w = waves.load(folder / "readout.dat", ["time", "atb", "tcon", "vos", "vcm_in", "pre", "clk"])
-    t = w["time"]
-    # offset at the end of the longest low clock phase
-    level = half(w["clk"])
-    falls = metrics.crossings(t, w["clk"], level, rising=False)
-    rises = metrics.crossings(t, w["clk"], level)
-    lows = [(f, rises[rises > f][0]) for f in falls if np.any(rises > f)]
-    if not lows:
-        raise metrics.MeasureError("no low clock phase")
-    start, end = max(lows, key=lambda pair: pair[1] - pair[0])
-    if end - start < 300e-9:
-        raise metrics.MeasureError("no clock phase held low for 300 ns")
-    at = end - 10e-9
-    vos, vcm_in, pre = (float(metrics.value_at(t, w[name], [at])[0]) for name in ("vos", "vcm_in", "pre"))
-    if pre > level:
-        raise metrics.MeasureError("offset taken with the preset parking the inputs")
-    if abs(vcm_in) > 0.1:
-        raise metrics.MeasureError(f"input CM {1e3 * vcm_in:.0f} mV from VICM when the offset is taken")
-    level = 0.5 * float(np.max(w["tcon"]))
-    falls = metrics.crossings(t, w["tcon"], level, rising=False)
-    rises = metrics.crossings(t, w["tcon"], level)
-    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
-        raise metrics.MeasureError("TCON did not pulse once")
-    # settled reading just before TCON falls
-    reading = float(metrics.value_at(t, w["atb"], [falls[0] - 1e-9])[0])
-    ratio = abs(reading - vos) / (0.1 * abs(vos) + 0.2e-3)
-    return {"error_ratio": ratio, "readout_mv": 1e3 * reading, "offset_op_mv": 1e3 * vos}
-
-
 def stability(folder):
     figures = {}
     for phase in ("sample", "hold"):
@@ -198,12 +168,11 @@ def stability_lines(figures):
 BENCHES = {
     "function": function,
     "thd": thd,
-    "thd20": lambda folder: thd(folder, "thd20"),
+    "thd20": thd,
     "held": held,
     "offset": offset,
     "wake": wake,
     "startup": startup,
-    "readout": readout,
     "stability": lambda folder: list(stability_lines(stability(folder))),
 }
 

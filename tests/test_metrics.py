@@ -1,7 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
-from measure import metrics, post, waves
+from measure import metrics, post, readout, waves
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -219,36 +221,57 @@ def test_held_bench_picks_worst_level(tmp_path, monkeypatch, shift, worst_mv):
     assert post.held(post.run_folder())["error_mv"] == pytest.approx(worst_mv, abs=0.05)
 
 
-def readout_waves(vos, reading, pre_high=False):
-    step = 1e-9
-    t = np.arange(0, 3e-6, step)
-    period = 100e-9
-    clk = np.where(np.mod(t, period) >= period / 2, 1.2, 0.0)
-    clk[(t > 300e-9) & (t < 900e-9)] = 0.0
-    tcon = np.where((t > 1.5e-6) & (t < 2.3e-6), 1.2, 0.0)
-    return {"time": t, "atb": np.where(tcon > 0, reading, 0.0), "tcon": tcon,
-            "vos": np.full_like(t, vos), "vcm_in": np.zeros_like(t),
-            "pre": np.full_like(t, 1.2 if pre_high else 0.0), "clk": clk}
+def readout_waves(reading, pulses=1):
+    t = np.arange(0, 2e-6, 1e-9)
+    tcon = np.zeros_like(t)
+    for k in range(pulses):
+        tcon[(t > 0.8e-6 + 0.5e-6 * k) & (t < 1.1e-6 + 0.5e-6 * k)] = 1.2
+    return {"time": t, "atb": np.where(tcon > 0, reading, 0.0), "tcon": tcon, "park": tcon}
 
 
-def test_readout_ratio(tmp_path, monkeypatch):
-    write_table(tmp_path / "readout.dat", readout_waves(2e-3, 2.1e-3))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_readout_ratio_from_reading():
     # 0.1 mV over 0.2 + 0.2 mV
-    assert post.readout(post.run_folder())["error_ratio"] == pytest.approx(0.25, rel=1e-3)
+    assert readout.error_ratio(2.1e-3, 2e-3) == pytest.approx(0.25, rel=1e-6)
+    assert readout.error_ratio(-2e-3, 2e-3) > 1
 
 
-def test_readout_sign_swap_fails_the_row(tmp_path, monkeypatch):
-    write_table(tmp_path / "readout.dat", readout_waves(2e-3, -2e-3))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.readout(post.run_folder())["error_ratio"] > 1
+def test_readout_reads_before_tcon_falls(tmp_path):
+    write_table(tmp_path / "readout.dat", readout_waves(1.5e-3))
+    assert readout.reading(tmp_path / "readout.dat") == pytest.approx(1.5e-3, rel=1e-6)
 
 
-def test_readout_refuses_parked_offset(tmp_path, monkeypatch):
-    write_table(tmp_path / "readout.dat", readout_waves(2e-3, 2e-3, pre_high=True))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_readout_refuses_two_pulses(tmp_path):
+    write_table(tmp_path / "readout.dat", readout_waves(1.5e-3, pulses=2))
     with pytest.raises(metrics.MeasureError):
-        post.readout(post.run_folder())
+        readout.reading(tmp_path / "readout.dat")
+
+
+DC_LOG = """Circuit: readout reference
+offset = 1.5e-03
+input_cm = 2.0e-03
+preset = 1.0e-06
+sample = 1.2e+00
+"""
+
+
+def test_readout_reference_from_dc_print():
+    values = readout.printed_values(DC_LOG, ["offset", "input_cm", "preset", "sample"])
+    assert readout.reference_offset(values, 1.2) == pytest.approx(1.5e-3)
+
+
+@pytest.mark.parametrize("change", [("preset", "1.2e+00"), ("sample", "0.0e+00"), ("input_cm", "9.0e-02")])
+def test_readout_reference_refuses_wrong_dc_point(change):
+    name, value = change
+    log = re.sub(rf"^{name} = .*$", f"{name} = {value}", DC_LOG, flags=re.M)
+    values = readout.printed_values(log, ["offset", "input_cm", "preset", "sample"])
+    with pytest.raises(metrics.MeasureError):
+        readout.reference_offset(values, 1.2)
+
+
+@pytest.mark.parametrize("log", [DC_LOG.replace("offset = 1.5e-03\n", ""), DC_LOG.replace("1.5e-03", "nan?")])
+def test_readout_reference_missing_or_garbled_fails(log):
+    with pytest.raises(metrics.MeasureError):
+        readout.printed_values(log, ["offset", "input_cm", "preset", "sample"])
 
 
 def test_wake_time_from_pd_falling(tmp_path, monkeypatch):

@@ -1,0 +1,117 @@
+"""Readout bench: the DC offset of one mismatch sample against its test-mode reading.
+
+Run by signoff as a command bench: python3 -m measure.readout
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import metrics, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+TROUBLE = re.compile(r"error|timestep too small|mismatched xspice|simulation interrupted", re.I)
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def inline(text, root):
+    """Bench text with $ROOT spelled out and the bench's own include files written in place,
+    because d_cosim takes its file names literally."""
+    lines = []
+    for line in text.replace("$ROOT", str(root)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).parent == root / "benches":
+            lines.append(inline(Path(words[1]).read_text(), root))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def prepare(deck, header, netlist, root=ROOT):
+    """A bench deck with the run's models and cells after its title line."""
+    title, body = Path(deck).read_text().split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{inline(body, root)}\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in the run folder and return its log; any ngspice complaint fails."""
+    (folder / name).write_text(text)
+    env = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{Path(name).stem}.log").write_text(log)
+    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
+    if result.returncode != 0 or trouble:
+        raise metrics.MeasureError(f"{name}: ngspice exit {result.returncode}; {trouble[:3]}")
+    return log
+
+
+def printed_values(log, names):
+    """Scalars that an ngspice print line wrote as 'name = value'."""
+    found = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise metrics.MeasureError(f"unreadable value in '{line.strip()}'") from None
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise metrics.MeasureError(f"not printed: {missing}")
+    return found
+
+
+def reference_offset(values, vdd):
+    """The DC offset, refused unless the preset is off, phi_se on and the input CM sane."""
+    if values["preset"] > vdd / 2:
+        raise metrics.MeasureError("the DC point has the preset active")
+    if values["sample"] < vdd / 2:
+        raise metrics.MeasureError("the DC point is not in the sample phase")
+    if abs(values["input_cm"]) > 0.05:
+        raise metrics.MeasureError(f"input CM {1e3 * values['input_cm']:.0f} mV from VICM at DC")
+    return values["offset"]
+
+
+def reading(path):
+    """The test-bus voltage just before TCON opens the test mux."""
+    w = waves.load(path, ["time", "atb", "tcon", "park"])
+    t = w["time"]
+    level = 0.5 * float(np.max(w["tcon"]))
+    rises = metrics.crossings(t, w["tcon"], level)
+    falls = metrics.crossings(t, w["tcon"], level, rising=False)
+    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+        raise metrics.MeasureError("TCON did not pulse once")
+    return float(metrics.value_at(t, w["atb"], [falls[0] - 1e-9])[0])
+
+
+def error_ratio(read, offset):
+    return abs(read - offset) / (0.1 * abs(offset) + 0.2e-3)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (folder.is_dir() and header and netlist):
+        raise metrics.MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    log = simulate(folder, "dc.sp", prepare(ROOT / "benches" / "readout_dc.sp", header, netlist))
+    offset = reference_offset(printed_values(log, ["offset", "input_cm", "preset", "sample"]), vdd)
+
+    simulate(folder, "test.sp", prepare(ROOT / "benches" / "readout.sp", header, netlist))
+    read = reading(folder / "readout.dat")
+
+    print(f"offset_dc_mv = {1e3 * offset:.6g}")
+    print(f"readout_mv = {1e3 * read:.6g}")
+    print(f"error_ratio = {error_ratio(read, offset):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (metrics.MeasureError, waves.WaveError, KeyError, ValueError) as err:
+        sys.exit(f"readout: {err}")
