@@ -1,4 +1,5 @@
 * rideholdsampler bench fixture
+.include $ROOT/netlist/rhs_opamp_core.spice
 .include $ROOT/netlist/rhs_opamp.spice
 .include $ROOT/netlist/rhs_sampler.spice
 

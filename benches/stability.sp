@@ -24,9 +24,8 @@ vinn_src inn_src vcm 0
 
 * the sampler drawn out, with probes at the op-amp inputs (differential) and at the
 * outputs of the stage that closes the loop (common mode)
-xinput vdd 0 ibias pdi pdib rn_amp rp_amp o1p o1n vctrl vbcm vicm vbn vbna vcm rhs_input_stage
-xmain vdd 0 mia mib mp_x mn_x vbn pre preb rhs_main_stage
-xaux vdd 0 xia xib ap_x an_x vbna rhs_aux_stage
+xcore vdd 0 ibias pdi pdib rn_amp rp_amp o1p o1n mia mib xia xib mp_x mn_x ap_x an_x
++ vcm vicm vbcm vctrl pre preb rhs_opamp_core
 xcmfb vdd 0 outp outn auxp auxn vcm vicm vbcm vctrl phh phhb phs phsb pre preb rhs_cmfb
 xswitch vdd 0 inp inn outp outn auxp auxn o1p o1n mia mib xia xib rp rn vcm vicm atbp atbn
 + phs phsb php phpb phse phseb phh phhb pre preb tm tmb rhs_switches
@@ -44,13 +43,22 @@ iprobe_ap 0 auxp dc 0 ac 0
 vprobe_an auxn an_x dc 0 ac 0
 iprobe_an 0 auxn dc 0 ac 0
 
-* DC only: the charge that the capacitors hold in operation. The op-amp inputs take
-* their common mode from VICM, as they do once the output sits at VCM. 100 H chokes set
-* the DC and open above a few kHz, so no latched operating point can be chosen.
-brp_ref rp_ref 0 v = v(vicm) + (v(outp) - v(outn))/2
-brn_ref rn_ref 0 v = v(vicm) - (v(outp) - v(outn))/2
+* DC only: the charge that the capacitors hold in operation. 100 H chokes set the DC and
+* open above a few kHz. In hold the op-amp inputs take their common mode from VICM, as they
+* do once the output sits at VCM. In sampling they follow the auxiliary outputs, so S3
+* carries no DC current, and the floor at VICM - 0.15 V keeps the latched point out.
+brp_ref rp_ref 0 v = v(sel)*(v(vicm) + (v(outp) - v(outn))/2)
++ + (1 - v(sel))*max(v(auxp), v(vicm) - 0.15)
+brn_ref rn_ref 0 v = v(sel)*(v(vicm) - (v(outp) - v(outn))/2)
++ + (1 - v(sel))*max(v(auxn), v(vicm) - 0.15)
 lrp_dc rp rp_ref 100
 lrn_dc rn rn_ref 100
+
+* boot capacitors charged to VDD, so S1 conducts with its gate VDD above the input in sampling
+bgatep_ref gatep_ref 0 v = (1 - v(sel))*(v(inp) + v(vdd))
+bgaten_ref gaten_ref 0 v = (1 - v(sel))*(v(inn) + v(vdd))
+lgatep_dc xswitch.gatep gatep_ref 100
+lgaten_dc xswitch.gaten gaten_ref 100
 bctl_ref ctl_ref 0 v = v(vbcm) + v(sel)*((v(outp)+v(outn))/2 - v(vcm))
 + + (1-v(sel))*((v(auxp)+v(auxn))/2 - v(vicm))
 lctl_dc vctrl ctl_ref 100
@@ -64,8 +72,6 @@ rmb_dc mib xb_ref 1meg
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(rp)={0.48*vdd} v(rn)={0.48*vdd}
 + v(auxp)={0.48*vdd} v(auxn)={0.48*vdd} v(o1p)={vdd-0.45} v(o1n)={vdd-0.45}
 + v(mia)={vdd-0.45} v(mib)={vdd-0.45} v(xia)={vdd-0.45} v(xib)={vdd-0.45} v(vctrl)={vdd/2}
-* The boot capacitors hold no charge at DC, so S1 sits at its DC gate voltage here
-* (about 0.45 V above the input) rather than its boosted one.
 
 .control
 set wr_singlescale

@@ -18,13 +18,13 @@ binp inp_src 0 v = v(vcm) + 0.15
 binn inn_src 0 v = v(vcm) - 0.15
 
 .tran 1n {tpd+3u} uic
-.save v(outp) v(outn) v(clk) v(pd) v(xdut.rp) v(xdut.rn) v(xdut.xamp.xmain.xa) v(xdut.vicm) v(vcm)
+.save v(outp) v(outn) v(clk) v(pd) v(xdut.rp) v(xdut.rn) v(xdut.xamp.xcore.xmain.xa) v(xdut.vicm) v(vcm)
 .control
 run
 let vout = v(outp) - v(outn)
 let clk = v(clk)
 let ref = v(pd)
-let x = v(xdut.xamp.xmain.xa)
+let x = v(xdut.xamp.xcore.xmain.xa)
 let out_cm = (v(outp) + v(outn))/2 - v(vcm)
 let in_cm = (v(xdut.rp) + v(xdut.rn))/2 - v(xdut.vicm)
 set wr_singlescale

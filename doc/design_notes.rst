@@ -43,11 +43,100 @@ Stability bench operating point
 The switched-capacitor nodes have no DC path, and off-switch leakage outweighs any DC helper
 above a few megohm. The bench therefore sets the op-amp input common mode, the stored
 differential charge and the CMFB control charge through 100 H chokes from bench sources
-that follow the outputs, and drives the phases from DC sources. The boot capacitors of S1 hold no charge at DC, so in the sampling
-configuration S1 sits at its DC gate voltage (about 0.45 V over the input) and not its
-boosted one. That lightens the load on the auxiliary stage and can make ``pm_sample``
-optimistic. It stays open until an extracted-core bench with a charged boot node replaces
-it.
+that follow the outputs, and drives the phases from DC sources.
+
+Two parts of that set-up were wrong in the sampling configuration, and both are fixed. The
+boot capacitors of S1 held no charge at DC, so S1 sat at its DC gate voltage (about 0.45 V
+over the input). That is near threshold at typical and off at cold, so C dropped out of the
+auxiliary stage's load there. A choke now holds each S1 gate at VDD above its input in
+sampling, which is the charge the boot capacitor carries in operation. The chokes also
+pinned the op-amp inputs to VICM in sampling, where S3 is closed. The auxiliary stage's
+current mismatch then flowed through S3 into the choke instead of moving the first-stage
+outputs. At fast that was 17 uA, so the auxiliary PMOS ran at 14 uA instead of 31 uA with
+half its gm, and ``pm_sample`` read 20.6 degrees. In sampling the input chokes now follow
+the auxiliary outputs, so S3 carries no DC current. Following them alone let the operating
+point fall into the latched state described above, so the reference has a floor at
+VICM - 0.15 V, which the working point never reaches.
+
+The table gives ``pm_sample`` in degrees from the old bench to the new one, before any
+change to the circuit (schematic, stability deck run by hand with the same cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench set-up
+     - typ
+     - slow
+     - cold
+     - fast
+   * - S1 unboosted, inputs pinned to VICM
+     - 74.6
+     - 84.1
+     - 63.1
+     - 20.6
+   * - S1 boosted, inputs pinned to VICM
+     - 56.5
+     - 50.6
+     - 43.7
+     - 19.1
+   * - S1 boosted, inputs following the auxiliary outputs
+     - 69.0
+     - 53.4
+     - 49.8
+     - 59.6
+
+Sampling loop at the ss corners
+-------------------------------
+
+With the bench corrected, ``pm_sample`` was 49.8 degrees at cold and 53.4 at slow. The
+cause was S3. VICM sits at 0.61 V at cold, so the 14 um NMOS had 0.53 V of gate drive
+with 0.6 V of source-bulk bias and measured 6.3 kohm from its operating point (3.6 kohm at
+slow, 420 ohm at typical). With C that put a pole near 22 MHz, inside the loop. A 56 um
+NMOS brought cold to 61 degrees. We chose a transmission gate instead (28 um NMOS and 28 um
+PMOS, half-size dummies of both types), because at mid-rail the PMOS carries what the NMOS
+cannot. It gave 63 degrees at cold for the same gate area, and its injected charges partly
+cancel. S3 is now 173 ohm at typical, 490 ohm at slow and 1.07 kohm at cold.
+
+The auxiliary stage's nulling resistor then went from 5.2 to 7.3 kohm (rppd 0.5/14 um), which
+puts its zero below the pole of the C load and lifts every corner by 8 to 19 degrees.
+
+Hold loop at cold
+-----------------
+
+``pm_hold`` was 38.5 degrees at cold against 55.8 at typical. S5 is the first cause. Its 1/2
+um transmission gate passes about 0.57 V at cold, where both devices are near threshold, and
+it measured 27 kohm (4.2 kohm at typical). It sits between the high-impedance first-stage
+output and the main Miller node, so with the first-stage output capacitance it adds a pole
+near 100 MHz. The following were run at cold by hand (stability deck, schematic):
+
+* S5 at 4/8 um (5.9 kohm at cold) gave 47.0 degrees.
+* S5 at 40/80 um gave only 45.9 degrees and cost ``pm_sample`` 13 degrees, because the
+  open switch loads the first-stage output in sampling. So S5 alone could not close it.
+* S5 at 4/8 um with the main nulling resistor doubled to 1.6 kohm (rppd 1/6 um) gave 57.2
+  degrees, with a gain margin of 9 dB.
+* Adding a 1.2 pF main Miller capacitor (from 1.0 pF) gave 67.3 degrees.
+
+The design now has S5 at 4/8 um with 2/4 um dummies, a 1.6 kohm nulling resistor and a
+1.2 pF Miller capacitor. The hold loop crosses at 46 MHz at slow and 65 MHz at cold. The
+slew rate falls by a sixth with the larger capacitor. The function bench still gives a
+sample error of 0.59 mV at typical and 1.15 mV at fast, the THD bench -77.7 dBc at typical
+(-80.3 dBc before) and the power bench 0.484 mW (schematic, runs of the committed benches).
+
+The remaining loss at cold comes from the battery capacitor's switch in the main stage. The
+2/4 um transmission gate that connects the battery to IA outside the preset is 11.8 kohm at
+cold, in series with the 0.5 pF battery. In a hand run with S5 at 8/16 um, making that switch
+four times wider raised ``pm_hold`` at cold from 58.4 to 65.3 degrees. That switch belongs
+to the preset, so it is left as it is.
+
+Op-amp core bench
+-----------------
+
+The core bench measures the hold loop of ``rhs_opamp_core`` alone, so that it can run on the
+extracted core. It contains the core and kit devices only. The hold-phase network is written
+out in the bench: the sampling capacitors as cap_cmim, S4 and S5 closed, S1, S2, S3, S6 and
+the park switches open, the 2 pF loads and the main CMFB sense capacitors. The CMFB itself is
+replaced by a choke that sets the control node at DC, as in the stability bench. On the
+schematic it agrees with the stability bench to within 0.4 degrees.
 
 Floating switch nodes
 ---------------------
@@ -160,17 +249,19 @@ leaves the CM loop closed.
 Misses against the plan's budgets
 ---------------------------------
 
-* Main Miller capacitor is 1.0 pF, not 0.7 pF. With an input-pair gm of about 550 uS the
-  smaller capacitor gave an 87 MHz hold loop; 1.0 pF gives 63 MHz and 58 degrees.
-* Auxiliary Miller capacitor is 1.5 pF with 5 kohm, not a quarter of the main one. A
+* Main Miller capacitor is 1.2 pF, not 0.7 pF. With an input-pair gm of about 550 uS the
+  0.7 pF capacitor gave an 87 MHz hold loop, and 1.0 pF left only 38.5 degrees at cold
+  (see the hold loop at cold above).
+* Auxiliary Miller capacitor is 1.5 pF with 7.3 kohm, not a quarter of the main one. A
   quarter-size capacitor would cross near 280 MHz, above the auxiliary stage's second pole.
 * Telescopic stack at the cold corner, nominal VICM: tail 47 mV, pair 69 mV, NMOS cascode
   66 mV and PMOS loads 18 mV above VDSAT, against 50 mV. The +-45 mV input CM range is not
   met for the tail.
 * VICM is 0.56 V at typical and 0.61 V at cold (body effect of the pair), not 0.5 V, which
   moves S3 and S6 to a worse gate drive.
-* S3 is 229 ohm at typical but 676 ohm at the cold corner, against 300 ohm. Meeting it needs
-  about 36 um, with 2.5 times the charge injection.
+* S3 is a transmission gate of 173 ohm at typical but 1.07 kohm at the cold corner, against
+  300 ohm. Its pole with C sits about twice the sampling loop's crossing at cold, not four
+  times, and the loop still has 71 degrees there.
 * S4 reaches 1.1 kohm at mid-rail at the cold corner, where both of its devices are near
   threshold.
 * Bootstrap overstress: 1.27 V across the gate-discharge cascode and 1.28 V gate to drain on

@@ -39,10 +39,10 @@ extracted core comes later.
      - The sampling loop has too little phase margin with the planned auxiliary current and
        a 1 kohm S3.
      - serious
-     - Auxiliary stage 30 uA per side, S3 sized for 230 ohm at typical.
-     - ``stability`` (``pm_sample_deg``, with C, S1, S3 and the 500 ohm source in the loop):
-       74.6 degrees at typical, 63 at cold, 20.6 at fast (pending). S3 is 676 ohm at the
-       cold corner, over its 300 ohm budget; see the design notes.
+     - Auxiliary stage 30 uA per side, S3 a transmission gate of 173 ohm at typical.
+     - ``stability`` (``pm_sample_deg``, with C, the boosted S1, S3 and the 500 ohm source in
+       the loop): 82.5 degrees at typical and 71.3 at cold, the worst corner (see V2). S3 is
+       1.07 kohm at the cold corner, over its 300 ohm budget; see the design notes.
    * - R4
      - The hold loop cannot slew and settle within phi_h at the slow corner.
      - serious
@@ -113,8 +113,8 @@ extracted core comes later.
        its current reaches the loads. The input pair's own CM path remains, about a seventh
        of the CMFB path.
      - ``stability`` breaks the CM loop at the outputs, where every CM path passes, and
-       gives 69 degrees (sampling) and 63 degrees (hold) at typical, 56.7 at worst, with
-       negative feedback at low frequency at every corner.
+       gives 79 degrees (sampling) and 72 degrees (hold) at typical, 71 at worst (cold, hold),
+       with negative feedback at low frequency at every corner.
    * - R15
      - With PD low through the supply ramp nothing armed the preset counter, and flip-flops
        that power up 'finished' would skip the preset.
@@ -124,3 +124,15 @@ extracted core comes later.
      - ``startup`` runs twice, once from all nodes at 0 V and once with the counter tipped
        to 'finished', and prints ``settle_us`` for each: equal at every corner, 0.55 to
        0.85 us.
+   * - V2
+     - ``pm_sample`` was 20.6 degrees at fast with S1 unboosted in the AC bench, and
+       ``pm_hold`` 38.5 degrees at cold with the on-resistance of S5 in series with the main
+       Miller capacitor.
+     - serious
+     - The stability bench now charges the boot capacitors and lets S3 carry no DC current,
+       which showed the fast figure to be a bench error and the ss corners to be short. S3
+       became a 28/28 um transmission gate, the auxiliary nulling resistor 7.3 kohm, S5 4/8
+       um, the main nulling resistor 1.6 kohm and the main Miller capacitor 1.2 pF.
+     - ``stability`` at every corner: ``pm_sample`` 71 to 82, ``pm_hold`` 67 to 77 and
+       ``pm_cm`` 71 to 82 degrees, with ``dc_sign_*_cm`` at +1. ``core`` (the hold loop of
+       the op-amp core alone, for the extracted core) gives 67 to 77 degrees.

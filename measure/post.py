@@ -167,21 +167,36 @@ def readout(folder):
     return {"error_ratio": ratio, "readout_mv": 1e3 * reading, "offset_op_mv": 1e3 * vos}
 
 
+def loop_gain(folder, stem):
+    """Loop gain from the two Tian injections written as STEM_v.dat and STEM_i.dat."""
+    freq, a = waves.load_complex(folder / f"{stem}_v.dat", "a")
+    freq_i, d = waves.load_complex(folder / f"{stem}_i.dat", "d")
+    if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
+        raise metrics.MeasureError("the two injections have different frequencies")
+    return freq, metrics.tian_loop_gain(a, d)
+
+
 def stability(folder):
     figures = {}
     for phase in ("sample", "hold"):
         for loop in ("dm", "cm"):
-            freq, a = waves.load_complex(folder / f"stab_{phase}_{loop}_v.dat", "a")
-            freq_i, d = waves.load_complex(folder / f"stab_{phase}_{loop}_i.dat", "d")
-            if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
-                raise metrics.MeasureError("the two injections have different frequencies")
-            gain = metrics.tian_loop_gain(a, d)
+            freq, gain = loop_gain(folder, f"stab_{phase}_{loop}")
             key = f"{phase}_{loop}"
             figures[f"pm_{key}_deg"] = metrics.phase_margin(freq, gain)
             figures[f"dc_gain_{key}_db"] = 20 * np.log10(abs(gain[0]))
             figures[f"dc_sign_{key}"] = float(np.sign(gain[0].real))
             figures[f"unity_{key}_mhz"] = 1e-6 * metrics.unity_frequency(freq, gain)
     return figures
+
+
+def core(folder):
+    freq, gain = loop_gain(folder, "core_hold")
+    return {
+        "pm_hold_deg": metrics.phase_margin(freq, gain),
+        "dc_gain_hold_db": 20 * np.log10(abs(gain[0])),
+        "dc_sign_hold": float(np.sign(gain[0].real)),
+        "unity_hold_mhz": 1e-6 * metrics.unity_frequency(freq, gain),
+    }
 
 
 def stability_lines(figures):
@@ -205,6 +220,7 @@ BENCHES = {
     "startup": startup,
     "readout": readout,
     "stability": lambda folder: list(stability_lines(stability(folder))),
+    "core": core,
 }
 
 

@@ -200,6 +200,36 @@ def test_positive_loop_has_no_margin():
     assert metrics.phase_margin(freq, -two_pole_loop(freq)) == 0.0
 
 
+def write_complex(path, name, freq, values):
+    with open(path, "w") as f:
+        f.write(f"frequency {name} {name}\n")
+        for x, v in zip(freq, values):
+            f.write(f"{x:.9e} {v.real:.12e} {v.imag:.12e}\n")
+
+
+def test_core_bench_margin_of_known_loop(tmp_path, monkeypatch):
+    freq = np.logspace(4, 10, 121)
+    gain = two_pole_loop(freq, p2=100e6)
+    a, d = tian_probes(gain)
+    write_complex(tmp_path / "core_hold_v.dat", "a", freq, a)
+    write_complex(tmp_path / "core_hold_i.dat", "d", freq, d)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = post.core(post.run_folder())
+    fc = metrics.unity_frequency(freq, gain)
+    expected = 180 - np.degrees(np.arctan(fc / 1e4) + np.arctan(fc / 100e6))
+    assert figures["pm_hold_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["dc_sign_hold"] == 1.0
+
+
+def test_core_bench_without_current_injection_fails(tmp_path, monkeypatch):
+    freq = np.logspace(4, 10, 121)
+    a, _ = tian_probes(two_pole_loop(freq))
+    write_complex(tmp_path / "core_hold_v.dat", "a", freq, a)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waves.WaveError):
+        post.core(post.run_folder())
+
+
 def test_complex_file_refused_when_garbled(tmp_path):
     (tmp_path / "x.dat").write_text("frequency a a\n1 2\n")
     with pytest.raises(waves.WaveError):

@@ -24,10 +24,10 @@ C {lab_pin.sym} 400 60 0 0 {name=l6 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 440 90 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {5x the VBNA diode, drain sits higher} 360 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 840 60 0 0 {name=RZA model=rppd spiceprefix=X m=1 b=0 w=0.5u l=10u body=VSS}
+C {sg13g2_pr/rppd.sym} 840 60 0 0 {name=RZA model=rppd spiceprefix=X m=1 b=0 w=0.5u l=14u body=VSS}
 C {lab_pin.sym} 840 30 0 1 {name=l9 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 840 90 0 1 {name=l10 sig_type=std_logic lab=millera}
-T {nulling resistor, zero near the load pole} 780 110 0 0 0.18 0.18 {}
+T {7.3 kohm, zero under the C load pole} 780 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 60 0 0 {name=CCA model=cap_cmim spiceprefix=X m=1 w=31.6u l=31.6u}
 C {lab_pin.sym} 1260 30 0 1 {name=l11 sig_type=std_logic lab=millera}
 C {lab_pin.sym} 1260 90 0 1 {name=l12 sig_type=std_logic lab=OA}
@@ -48,10 +48,10 @@ C {lab_pin.sym} 2500 60 0 0 {name=l20 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 2540 90 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2540 60 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {5x the VBNA diode, drain sits higher} 2460 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2940 60 0 0 {name=RZB model=rppd spiceprefix=X m=1 b=0 w=0.5u l=10u body=VSS}
+C {sg13g2_pr/rppd.sym} 2940 60 0 0 {name=RZB model=rppd spiceprefix=X m=1 b=0 w=0.5u l=14u body=VSS}
 C {lab_pin.sym} 2940 30 0 1 {name=l23 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2940 90 0 1 {name=l24 sig_type=std_logic lab=millerb}
-T {nulling resistor, zero near the load pole} 2880 110 0 0 0.18 0.18 {}
+T {7.3 kohm, zero under the C load pole} 2880 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=CCB model=cap_cmim spiceprefix=X m=1 w=31.6u l=31.6u}
 C {lab_pin.sym} 0 290 0 1 {name=l25 sig_type=std_logic lab=millerb}
 C {lab_pin.sym} 0 350 0 1 {name=l26 sig_type=std_logic lab=OB}

@@ -82,14 +82,14 @@ C {lab_pin.sym} 1240 320 0 0 {name=l42 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 1280 290 0 1 {name=l43 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1280 320 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {preset, PMOS half} 1200 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1680 320 0 0 {name=RZA model=rppd spiceprefix=X m=1 b=0 w=1u l=3u body=VSS}
+C {sg13g2_pr/rppd.sym} 1680 320 0 0 {name=RZA model=rppd spiceprefix=X m=1 b=0 w=1u l=6u body=VSS}
 C {lab_pin.sym} 1680 290 0 1 {name=l45 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 1680 350 0 1 {name=l46 sig_type=std_logic lab=millera}
-T {nulling resistor} 1620 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 320 0 0 {name=CCA model=cap_cmim spiceprefix=X m=1 w=25.8u l=25.8u}
+T {1.6 kohm, zero near the output pole} 1620 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 320 0 0 {name=CCA model=cap_cmim spiceprefix=X m=1 w=28.3u l=28.3u}
 C {lab_pin.sym} 2100 290 0 1 {name=l47 sig_type=std_logic lab=millera}
 C {lab_pin.sym} 2100 350 0 1 {name=l48 sig_type=std_logic lab=OA}
-T {Miller 1.0 pF, bottom plate on OA} 2040 370 0 0 0.18 0.18 {}
+T {Miller 1.2 pF for margin at cold, bottom plate on OA} 2040 370 0 0 0.18 0.18 {}
 C {capa.sym} 2520 320 0 0 {name=C1 m=1 value=10f}
 C {lab_pin.sym} 2520 290 0 1 {name=l49 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 2520 350 0 1 {name=l50 sig_type=std_logic lab=VSS}
@@ -154,14 +154,14 @@ C {lab_pin.sym} 400 840 0 0 {name=l86 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 440 810 0 1 {name=l87 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 440 840 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {preset, PMOS half} 360 890 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 840 840 0 0 {name=RZB model=rppd spiceprefix=X m=1 b=0 w=1u l=3u body=VSS}
+C {sg13g2_pr/rppd.sym} 840 840 0 0 {name=RZB model=rppd spiceprefix=X m=1 b=0 w=1u l=6u body=VSS}
 C {lab_pin.sym} 840 810 0 1 {name=l89 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 840 870 0 1 {name=l90 sig_type=std_logic lab=millerb}
-T {nulling resistor} 780 890 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 840 0 0 {name=CCB model=cap_cmim spiceprefix=X m=1 w=25.8u l=25.8u}
+T {1.6 kohm, zero near the output pole} 780 890 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 840 0 0 {name=CCB model=cap_cmim spiceprefix=X m=1 w=28.3u l=28.3u}
 C {lab_pin.sym} 1260 810 0 1 {name=l91 sig_type=std_logic lab=millerb}
 C {lab_pin.sym} 1260 870 0 1 {name=l92 sig_type=std_logic lab=OB}
-T {Miller 1.0 pF, bottom plate on OB} 1200 890 0 0 0.18 0.18 {}
+T {Miller 1.2 pF for margin at cold, bottom plate on OB} 1200 890 0 0 0.18 0.18 {}
 C {capa.sym} 1680 840 0 0 {name=C3 m=1 value=10f}
 C {lab_pin.sym} 1680 810 0 1 {name=l93 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1680 870 0 1 {name=l94 sig_type=std_logic lab=VSS}

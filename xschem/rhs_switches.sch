@@ -239,251 +239,275 @@ C {lab_pin.sym} 820 1100 0 0 {name=l130 sig_type=std_logic lab=PHSE}
 C {lab_pin.sym} 860 1070 0 1 {name=l131 sig_type=std_logic lab=XIB}
 C {lab_pin.sym} 860 1100 0 1 {name=l132 sig_type=std_logic lab=VDD}
 T {half-size dummy} 780 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1100 0 0 {name=S3P model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=14u l=0.13u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1100 0 0 {name=S3NP model=sg13_lv_nmos spiceprefix=X ng=8 m=1 w=28u l=0.13u}
 C {lab_pin.sym} 1280 1070 0 1 {name=l133 sig_type=std_logic lab=AUXP}
 C {lab_pin.sym} 1240 1100 0 0 {name=l134 sig_type=std_logic lab=PHSE}
 C {lab_pin.sym} 1280 1130 0 1 {name=l135 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1280 1100 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {about 250 ohm at VICM, typical} 1200 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1100 0 0 {name=S3DP model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=7u l=0.13u}
-C {lab_pin.sym} 1700 1070 0 1 {name=l137 sig_type=std_logic lab=RP}
+T {sampling-loop pole with C above 100 MHz at cold} 1200 1150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1100 0 0 {name=S3PP model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=28u l=0.13u}
+C {lab_pin.sym} 1700 1130 0 1 {name=l137 sig_type=std_logic lab=AUXP}
 C {lab_pin.sym} 1660 1100 0 0 {name=l138 sig_type=std_logic lab=PHSEB}
-C {lab_pin.sym} 1700 1130 0 1 {name=l139 sig_type=std_logic lab=RP}
-C {lab_pin.sym} 1700 1100 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {half-size dummy} 1620 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=S3N model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=14u l=0.13u}
-C {lab_pin.sym} 2120 1070 0 1 {name=l141 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 2080 1100 0 0 {name=l142 sig_type=std_logic lab=PHSE}
-C {lab_pin.sym} 2120 1130 0 1 {name=l143 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1700 1070 0 1 {name=l139 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 1700 1100 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {carries S3 at cold, where the NMOS is near threshold} 1620 1150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=S3DNP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=14u l=0.13u}
+C {lab_pin.sym} 2120 1070 0 1 {name=l141 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 2080 1100 0 0 {name=l142 sig_type=std_logic lab=PHSEB}
+C {lab_pin.sym} 2120 1130 0 1 {name=l143 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 2120 1100 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {about 250 ohm at VICM, typical} 2040 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1100 0 0 {name=S3DN model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=7u l=0.13u}
-C {lab_pin.sym} 2540 1070 0 1 {name=l145 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 2500 1100 0 0 {name=l146 sig_type=std_logic lab=PHSEB}
-C {lab_pin.sym} 2540 1130 0 1 {name=l147 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 2540 1100 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {half-size dummy} 2040 1150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1100 0 0 {name=S3DPP model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=14u l=0.13u}
+C {lab_pin.sym} 2540 1130 0 1 {name=l145 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 2500 1100 0 0 {name=l146 sig_type=std_logic lab=PHSE}
+C {lab_pin.sym} 2540 1070 0 1 {name=l147 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 2540 1100 0 1 {name=l148 sig_type=std_logic lab=VDD}
 T {half-size dummy} 2460 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1100 0 0 {name=S4NP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.13u}
-C {lab_pin.sym} 2960 1070 0 1 {name=l149 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2920 1100 0 0 {name=l150 sig_type=std_logic lab=PHH}
-C {lab_pin.sym} 2960 1130 0 1 {name=l151 sig_type=std_logic lab=LP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1100 0 0 {name=S3NN model=sg13_lv_nmos spiceprefix=X ng=8 m=1 w=28u l=0.13u}
+C {lab_pin.sym} 2960 1070 0 1 {name=l149 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 2920 1100 0 0 {name=l150 sig_type=std_logic lab=PHSE}
+C {lab_pin.sym} 2960 1130 0 1 {name=l151 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 2960 1100 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {300 ohm at mid-rail, typical} 2880 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=S4PP model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=32u l=0.13u}
-C {lab_pin.sym} 20 1390 0 1 {name=l153 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -20 1360 0 0 {name=l154 sig_type=std_logic lab=PHHB}
-C {lab_pin.sym} 20 1330 0 1 {name=l155 sig_type=std_logic lab=LP}
+T {sampling-loop pole with C above 100 MHz at cold} 2880 1150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=S3PN model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=28u l=0.13u}
+C {lab_pin.sym} 20 1390 0 1 {name=l153 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} -20 1360 0 0 {name=l154 sig_type=std_logic lab=PHSEB}
+C {lab_pin.sym} 20 1330 0 1 {name=l155 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 20 1360 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {300 ohm at mid-rail, typical} -60 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1360 0 0 {name=S4NN model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.13u}
-C {lab_pin.sym} 440 1330 0 1 {name=l157 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 400 1360 0 0 {name=l158 sig_type=std_logic lab=PHH}
-C {lab_pin.sym} 440 1390 0 1 {name=l159 sig_type=std_logic lab=LN}
+T {carries S3 at cold, where the NMOS is near threshold} -60 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1360 0 0 {name=S3DNN model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=14u l=0.13u}
+C {lab_pin.sym} 440 1330 0 1 {name=l157 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 400 1360 0 0 {name=l158 sig_type=std_logic lab=PHSEB}
+C {lab_pin.sym} 440 1390 0 1 {name=l159 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 440 1360 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {300 ohm at mid-rail, typical} 360 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1360 0 0 {name=S4PN model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=32u l=0.13u}
-C {lab_pin.sym} 860 1390 0 1 {name=l161 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 820 1360 0 0 {name=l162 sig_type=std_logic lab=PHHB}
-C {lab_pin.sym} 860 1330 0 1 {name=l163 sig_type=std_logic lab=LN}
+T {half-size dummy} 360 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1360 0 0 {name=S3DPN model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=14u l=0.13u}
+C {lab_pin.sym} 860 1390 0 1 {name=l161 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 820 1360 0 0 {name=l162 sig_type=std_logic lab=PHSE}
+C {lab_pin.sym} 860 1330 0 1 {name=l163 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 860 1360 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {300 ohm at mid-rail, typical} 780 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1360 0 0 {name=S5NA model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
-C {lab_pin.sym} 1280 1330 0 1 {name=l165 sig_type=std_logic lab=O1N}
+T {half-size dummy} 780 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1360 0 0 {name=S4NP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.13u}
+C {lab_pin.sym} 1280 1330 0 1 {name=l165 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1240 1360 0 0 {name=l166 sig_type=std_logic lab=PHH}
-C {lab_pin.sym} 1280 1390 0 1 {name=l167 sig_type=std_logic lab=MIA}
+C {lab_pin.sym} 1280 1390 0 1 {name=l167 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 1280 1360 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {high-impedance load} 1200 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1360 0 0 {name=S5PA model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 1700 1390 0 1 {name=l169 sig_type=std_logic lab=O1N}
+T {300 ohm at mid-rail, typical} 1200 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1360 0 0 {name=S4PP model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=32u l=0.13u}
+C {lab_pin.sym} 1700 1390 0 1 {name=l169 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1660 1360 0 0 {name=l170 sig_type=std_logic lab=PHHB}
-C {lab_pin.sym} 1700 1330 0 1 {name=l171 sig_type=std_logic lab=MIA}
+C {lab_pin.sym} 1700 1330 0 1 {name=l171 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 1700 1360 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {pairs the NMOS at 0.6 V} 1620 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1360 0 0 {name=S5DNA model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
-C {lab_pin.sym} 2120 1330 0 1 {name=l173 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 2080 1360 0 0 {name=l174 sig_type=std_logic lab=PHHB}
-C {lab_pin.sym} 2120 1390 0 1 {name=l175 sig_type=std_logic lab=MIA}
+T {300 ohm at mid-rail, typical} 1620 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1360 0 0 {name=S4NN model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.13u}
+C {lab_pin.sym} 2120 1330 0 1 {name=l173 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2080 1360 0 0 {name=l174 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 2120 1390 0 1 {name=l175 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 2120 1360 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {half-size dummy} 2040 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1360 0 0 {name=S5DPA model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
-C {lab_pin.sym} 2540 1390 0 1 {name=l177 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 2500 1360 0 0 {name=l178 sig_type=std_logic lab=PHH}
-C {lab_pin.sym} 2540 1330 0 1 {name=l179 sig_type=std_logic lab=MIA}
+T {300 ohm at mid-rail, typical} 2040 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1360 0 0 {name=S4PN model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=32u l=0.13u}
+C {lab_pin.sym} 2540 1390 0 1 {name=l177 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2500 1360 0 0 {name=l178 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2540 1330 0 1 {name=l179 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 2540 1360 0 1 {name=l180 sig_type=std_logic lab=VDD}
-T {half-size dummy} 2460 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1360 0 0 {name=S5NB model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
-C {lab_pin.sym} 2960 1330 0 1 {name=l181 sig_type=std_logic lab=O1P}
+T {300 ohm at mid-rail, typical} 2460 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1360 0 0 {name=S5NA model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 2960 1330 0 1 {name=l181 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 2920 1360 0 0 {name=l182 sig_type=std_logic lab=PHH}
-C {lab_pin.sym} 2960 1390 0 1 {name=l183 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 2960 1390 0 1 {name=l183 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 2960 1360 0 1 {name=l184 sig_type=std_logic lab=VSS}
-T {high-impedance load} 2880 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=S5PB model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 20 1650 0 1 {name=l185 sig_type=std_logic lab=O1P}
+T {in series with the main Miller loop, about 7 kohm at cold} 2880 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=S5PA model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
+C {lab_pin.sym} 20 1650 0 1 {name=l185 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} -20 1620 0 0 {name=l186 sig_type=std_logic lab=PHHB}
-C {lab_pin.sym} 20 1590 0 1 {name=l187 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 20 1590 0 1 {name=l187 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 20 1620 0 1 {name=l188 sig_type=std_logic lab=VDD}
 T {pairs the NMOS at 0.6 V} -60 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1620 0 0 {name=S5DNB model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
-C {lab_pin.sym} 440 1590 0 1 {name=l189 sig_type=std_logic lab=MIB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1620 0 0 {name=S5DNA model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 440 1590 0 1 {name=l189 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 400 1620 0 0 {name=l190 sig_type=std_logic lab=PHHB}
-C {lab_pin.sym} 440 1650 0 1 {name=l191 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 440 1650 0 1 {name=l191 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 440 1620 0 1 {name=l192 sig_type=std_logic lab=VSS}
 T {half-size dummy} 360 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1620 0 0 {name=S5DPB model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
-C {lab_pin.sym} 860 1650 0 1 {name=l193 sig_type=std_logic lab=MIB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1620 0 0 {name=S5DPA model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 860 1650 0 1 {name=l193 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 820 1620 0 0 {name=l194 sig_type=std_logic lab=PHH}
-C {lab_pin.sym} 860 1590 0 1 {name=l195 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 860 1590 0 1 {name=l195 sig_type=std_logic lab=MIA}
 C {lab_pin.sym} 860 1620 0 1 {name=l196 sig_type=std_logic lab=VDD}
 T {half-size dummy} 780 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1620 0 0 {name=TESTNP model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 1280 1590 0 1 {name=l197 sig_type=std_logic lab=AUXP}
-C {lab_pin.sym} 1240 1620 0 0 {name=l198 sig_type=std_logic lab=TM}
-C {lab_pin.sym} 1280 1650 0 1 {name=l199 sig_type=std_logic lab=ATBP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1620 0 0 {name=S5NB model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 1280 1590 0 1 {name=l197 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 1240 1620 0 0 {name=l198 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 1280 1650 0 1 {name=l199 sig_type=std_logic lab=MIB}
 C {lab_pin.sym} 1280 1620 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {5 pF bus, tau under 5 ns} 1200 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1620 0 0 {name=TESTPP model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 1700 1650 0 1 {name=l201 sig_type=std_logic lab=AUXP}
-C {lab_pin.sym} 1660 1620 0 0 {name=l202 sig_type=std_logic lab=TMB}
-C {lab_pin.sym} 1700 1590 0 1 {name=l203 sig_type=std_logic lab=ATBP}
+T {in series with the main Miller loop, about 7 kohm at cold} 1200 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1620 0 0 {name=S5PB model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
+C {lab_pin.sym} 1700 1650 0 1 {name=l201 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 1660 1620 0 0 {name=l202 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 1700 1590 0 1 {name=l203 sig_type=std_logic lab=MIB}
 C {lab_pin.sym} 1700 1620 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {5 pF bus, tau under 5 ns} 1620 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1620 0 0 {name=TESTNN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 2120 1590 0 1 {name=l205 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 2080 1620 0 0 {name=l206 sig_type=std_logic lab=TM}
-C {lab_pin.sym} 2120 1650 0 1 {name=l207 sig_type=std_logic lab=ATBN}
+T {pairs the NMOS at 0.6 V} 1620 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1620 0 0 {name=S5DNB model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 2120 1590 0 1 {name=l205 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 2080 1620 0 0 {name=l206 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2120 1650 0 1 {name=l207 sig_type=std_logic lab=MIB}
 C {lab_pin.sym} 2120 1620 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {5 pF bus, tau under 5 ns} 2040 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1620 0 0 {name=TESTPN model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 2540 1650 0 1 {name=l209 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 2500 1620 0 0 {name=l210 sig_type=std_logic lab=TMB}
-C {lab_pin.sym} 2540 1590 0 1 {name=l211 sig_type=std_logic lab=ATBN}
+T {half-size dummy} 2040 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1620 0 0 {name=S5DPB model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 2540 1650 0 1 {name=l209 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 2500 1620 0 0 {name=l210 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 2540 1590 0 1 {name=l211 sig_type=std_logic lab=MIB}
 C {lab_pin.sym} 2540 1620 0 1 {name=l212 sig_type=std_logic lab=VDD}
-T {5 pF bus, tau under 5 ns} 2460 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1620 0 0 {name=PARKNOP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=10u l=0.13u}
-C {lab_pin.sym} 2960 1590 0 1 {name=l213 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2920 1620 0 0 {name=l214 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 2960 1650 0 1 {name=l215 sig_type=std_logic lab=VCM}
+T {half-size dummy} 2460 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1620 0 0 {name=TESTNP model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 2960 1590 0 1 {name=l213 sig_type=std_logic lab=AUXP}
+C {lab_pin.sym} 2920 1620 0 0 {name=l214 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 2960 1650 0 1 {name=l215 sig_type=std_logic lab=ATBP}
 C {lab_pin.sym} 2960 1620 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {about 200 ohm, wins against the main stage} 2880 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=PARKPOP model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=20u l=0.13u}
-C {lab_pin.sym} 20 1910 0 1 {name=l217 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -20 1880 0 0 {name=l218 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 20 1850 0 1 {name=l219 sig_type=std_logic lab=VCM}
+T {5 pF bus, tau under 5 ns} 2880 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=TESTPP model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 20 1910 0 1 {name=l217 sig_type=std_logic lab=AUXP}
+C {lab_pin.sym} -20 1880 0 0 {name=l218 sig_type=std_logic lab=TMB}
+C {lab_pin.sym} 20 1850 0 1 {name=l219 sig_type=std_logic lab=ATBP}
 C {lab_pin.sym} 20 1880 0 1 {name=l220 sig_type=std_logic lab=VDD}
-T {about 200 ohm, wins against the main stage} -60 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1880 0 0 {name=PARKNON model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=10u l=0.13u}
-C {lab_pin.sym} 440 1850 0 1 {name=l221 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 400 1880 0 0 {name=l222 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 440 1910 0 1 {name=l223 sig_type=std_logic lab=VCM}
+T {5 pF bus, tau under 5 ns} -60 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1880 0 0 {name=TESTNN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 440 1850 0 1 {name=l221 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 400 1880 0 0 {name=l222 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 440 1910 0 1 {name=l223 sig_type=std_logic lab=ATBN}
 C {lab_pin.sym} 440 1880 0 1 {name=l224 sig_type=std_logic lab=VSS}
-T {about 200 ohm, wins against the main stage} 360 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1880 0 0 {name=PARKPON model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=20u l=0.13u}
-C {lab_pin.sym} 860 1910 0 1 {name=l225 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 820 1880 0 0 {name=l226 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 860 1850 0 1 {name=l227 sig_type=std_logic lab=VCM}
+T {5 pF bus, tau under 5 ns} 360 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1880 0 0 {name=TESTPN model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 860 1910 0 1 {name=l225 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 820 1880 0 0 {name=l226 sig_type=std_logic lab=TMB}
+C {lab_pin.sym} 860 1850 0 1 {name=l227 sig_type=std_logic lab=ATBN}
 C {lab_pin.sym} 860 1880 0 1 {name=l228 sig_type=std_logic lab=VDD}
-T {about 200 ohm, wins against the main stage} 780 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1880 0 0 {name=PARKNAP model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 1280 1850 0 1 {name=l229 sig_type=std_logic lab=AUXP}
+T {5 pF bus, tau under 5 ns} 780 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1880 0 0 {name=PARKNOP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=10u l=0.13u}
+C {lab_pin.sym} 1280 1850 0 1 {name=l229 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1240 1880 0 0 {name=l230 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1280 1910 0 1 {name=l231 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1280 1880 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {holds against 30 uA} 1200 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1880 0 0 {name=PARKPAP model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
-C {lab_pin.sym} 1700 1910 0 1 {name=l233 sig_type=std_logic lab=AUXP}
+T {about 200 ohm, wins against the main stage} 1200 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1880 0 0 {name=PARKPOP model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=20u l=0.13u}
+C {lab_pin.sym} 1700 1910 0 1 {name=l233 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1660 1880 0 0 {name=l234 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 1700 1850 0 1 {name=l235 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1700 1880 0 1 {name=l236 sig_type=std_logic lab=VDD}
-T {holds against 30 uA} 1620 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1880 0 0 {name=PARKNAN model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 2120 1850 0 1 {name=l237 sig_type=std_logic lab=AUXN}
+T {about 200 ohm, wins against the main stage} 1620 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1880 0 0 {name=PARKNON model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=10u l=0.13u}
+C {lab_pin.sym} 2120 1850 0 1 {name=l237 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2080 1880 0 0 {name=l238 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2120 1910 0 1 {name=l239 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2120 1880 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {holds against 30 uA} 2040 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1880 0 0 {name=PARKPAN model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
-C {lab_pin.sym} 2540 1910 0 1 {name=l241 sig_type=std_logic lab=AUXN}
+T {about 200 ohm, wins against the main stage} 2040 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1880 0 0 {name=PARKPON model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=20u l=0.13u}
+C {lab_pin.sym} 2540 1910 0 1 {name=l241 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2500 1880 0 0 {name=l242 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 2540 1850 0 1 {name=l243 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2540 1880 0 1 {name=l244 sig_type=std_logic lab=VDD}
-T {holds against 30 uA} 2460 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1880 0 0 {name=PARKNRP model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
-C {lab_pin.sym} 2960 1850 0 1 {name=l245 sig_type=std_logic lab=RP}
+T {about 200 ohm, wins against the main stage} 2460 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1880 0 0 {name=PARKNAP model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 2960 1850 0 1 {name=l245 sig_type=std_logic lab=AUXP}
 C {lab_pin.sym} 2920 1880 0 0 {name=l246 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2960 1910 0 1 {name=l247 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2960 1880 0 1 {name=l248 sig_type=std_logic lab=VSS}
-T {gate and plate only} 2880 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2140 0 0 {name=PARKPRP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 20 2170 0 1 {name=l249 sig_type=std_logic lab=RP}
+T {holds against 30 uA} 2880 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2140 0 0 {name=PARKPAP model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
+C {lab_pin.sym} 20 2170 0 1 {name=l249 sig_type=std_logic lab=AUXP}
 C {lab_pin.sym} -20 2140 0 0 {name=l250 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 20 2110 0 1 {name=l251 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 2140 0 1 {name=l252 sig_type=std_logic lab=VDD}
-T {gate and plate only} -60 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2140 0 0 {name=PARKNRN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
-C {lab_pin.sym} 440 2110 0 1 {name=l253 sig_type=std_logic lab=RN}
+T {holds against 30 uA} -60 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2140 0 0 {name=PARKNAN model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 440 2110 0 1 {name=l253 sig_type=std_logic lab=AUXN}
 C {lab_pin.sym} 400 2140 0 0 {name=l254 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 440 2170 0 1 {name=l255 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 440 2140 0 1 {name=l256 sig_type=std_logic lab=VSS}
-T {gate and plate only} 360 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2140 0 0 {name=PARKPRN model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 860 2170 0 1 {name=l257 sig_type=std_logic lab=RN}
+T {holds against 30 uA} 360 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2140 0 0 {name=PARKPAN model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
+C {lab_pin.sym} 860 2170 0 1 {name=l257 sig_type=std_logic lab=AUXN}
 C {lab_pin.sym} 820 2140 0 0 {name=l258 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 860 2110 0 1 {name=l259 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 860 2140 0 1 {name=l260 sig_type=std_logic lab=VDD}
-T {gate and plate only} 780 2190 0 0 0.18 0.18 {}
-C {capa.sym} 1260 2140 0 0 {name=C1 m=1 value=25f}
-C {lab_pin.sym} 1260 2110 0 1 {name=l261 sig_type=std_logic lab=LP}
-C {lab_pin.sym} 1260 2170 0 1 {name=l262 sig_type=std_logic lab=VSS}
-T {wire load estimate, CP bottom plate} 1200 2190 0 0 0.18 0.18 {}
-C {capa.sym} 1680 2140 0 0 {name=C2 m=1 value=25f}
-C {lab_pin.sym} 1680 2110 0 1 {name=l263 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 1680 2170 0 1 {name=l264 sig_type=std_logic lab=VSS}
-T {wire load estimate, CN bottom plate} 1620 2190 0 0 0.18 0.18 {}
-C {capa.sym} 2100 2140 0 0 {name=C3 m=1 value=5f}
-C {lab_pin.sym} 2100 2110 0 1 {name=l265 sig_type=std_logic lab=RP}
-C {lab_pin.sym} 2100 2170 0 1 {name=l266 sig_type=std_logic lab=VSS}
-T {wire load estimate} 2040 2190 0 0 0.18 0.18 {}
-C {capa.sym} 2520 2140 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 2520 2110 0 1 {name=l267 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 2520 2170 0 1 {name=l268 sig_type=std_logic lab=VSS}
-T {wire load estimate} 2460 2190 0 0 0.18 0.18 {}
-C {capa.sym} 2940 2140 0 0 {name=C5 m=1 value=12f}
-C {lab_pin.sym} 2940 2110 0 1 {name=l269 sig_type=std_logic lab=BOTTOMP}
-C {lab_pin.sym} 2940 2170 0 1 {name=l270 sig_type=std_logic lab=VSS}
-T {wire load estimate, boot cap bottom plate} 2880 2190 0 0 0.18 0.18 {}
-C {capa.sym} 0 2400 0 0 {name=C6 m=1 value=12f}
-C {lab_pin.sym} 0 2370 0 1 {name=l271 sig_type=std_logic lab=BOTTOMN}
-C {lab_pin.sym} 0 2430 0 1 {name=l272 sig_type=std_logic lab=VSS}
-T {wire load estimate, boot cap bottom plate} -60 2450 0 0 0.18 0.18 {}
-C {capa.sym} 420 2400 0 0 {name=C7 m=1 value=3f}
-C {lab_pin.sym} 420 2370 0 1 {name=l273 sig_type=std_logic lab=GATEP}
-C {lab_pin.sym} 420 2430 0 1 {name=l274 sig_type=std_logic lab=VSS}
+T {holds against 30 uA} 780 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=PARKNRP model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 1280 2110 0 1 {name=l261 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 1240 2140 0 0 {name=l262 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1280 2170 0 1 {name=l263 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1280 2140 0 1 {name=l264 sig_type=std_logic lab=VSS}
+T {gate and plate only} 1200 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2140 0 0 {name=PARKPRP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 1700 2170 0 1 {name=l265 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 1660 2140 0 0 {name=l266 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 1700 2110 0 1 {name=l267 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1700 2140 0 1 {name=l268 sig_type=std_logic lab=VDD}
+T {gate and plate only} 1620 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2140 0 0 {name=PARKNRN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 2120 2110 0 1 {name=l269 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 2080 2140 0 0 {name=l270 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2120 2170 0 1 {name=l271 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2120 2140 0 1 {name=l272 sig_type=std_logic lab=VSS}
+T {gate and plate only} 2040 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 2140 0 0 {name=PARKPRN model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 2540 2170 0 1 {name=l273 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 2500 2140 0 0 {name=l274 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2540 2110 0 1 {name=l275 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2540 2140 0 1 {name=l276 sig_type=std_logic lab=VDD}
+T {gate and plate only} 2460 2190 0 0 0.18 0.18 {}
+C {capa.sym} 2940 2140 0 0 {name=C1 m=1 value=25f}
+C {lab_pin.sym} 2940 2110 0 1 {name=l277 sig_type=std_logic lab=LP}
+C {lab_pin.sym} 2940 2170 0 1 {name=l278 sig_type=std_logic lab=VSS}
+T {wire load estimate, CP bottom plate} 2880 2190 0 0 0.18 0.18 {}
+C {capa.sym} 0 2400 0 0 {name=C2 m=1 value=25f}
+C {lab_pin.sym} 0 2370 0 1 {name=l279 sig_type=std_logic lab=LN}
+C {lab_pin.sym} 0 2430 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {wire load estimate, CN bottom plate} -60 2450 0 0 0.18 0.18 {}
+C {capa.sym} 420 2400 0 0 {name=C3 m=1 value=5f}
+C {lab_pin.sym} 420 2370 0 1 {name=l281 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 420 2430 0 1 {name=l282 sig_type=std_logic lab=VSS}
 T {wire load estimate} 360 2450 0 0 0.18 0.18 {}
-C {capa.sym} 840 2400 0 0 {name=C8 m=1 value=3f}
-C {lab_pin.sym} 840 2370 0 1 {name=l275 sig_type=std_logic lab=GATEN}
-C {lab_pin.sym} 840 2430 0 1 {name=l276 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 2400 0 0 {name=C4 m=1 value=5f}
+C {lab_pin.sym} 840 2370 0 1 {name=l283 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 840 2430 0 1 {name=l284 sig_type=std_logic lab=VSS}
 T {wire load estimate} 780 2450 0 0 0.18 0.18 {}
-C {capa.sym} 1260 2400 0 0 {name=C9 m=1 value=2f}
-C {lab_pin.sym} 1260 2370 0 1 {name=l277 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 1260 2430 0 1 {name=l278 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1200 2450 0 0 0.18 0.18 {}
-C {capa.sym} 1680 2400 0 0 {name=C10 m=1 value=2f}
-C {lab_pin.sym} 1680 2370 0 1 {name=l279 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 1680 2430 0 1 {name=l280 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1620 2450 0 0 0.18 0.18 {}
-C {capa.sym} 2100 2400 0 0 {name=C11 m=1 value=10f}
-C {lab_pin.sym} 2100 2370 0 1 {name=l281 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2100 2430 0 1 {name=l282 sig_type=std_logic lab=VSS}
+C {capa.sym} 1260 2400 0 0 {name=C5 m=1 value=12f}
+C {lab_pin.sym} 1260 2370 0 1 {name=l285 sig_type=std_logic lab=BOTTOMP}
+C {lab_pin.sym} 1260 2430 0 1 {name=l286 sig_type=std_logic lab=VSS}
+T {wire load estimate, boot cap bottom plate} 1200 2450 0 0 0.18 0.18 {}
+C {capa.sym} 1680 2400 0 0 {name=C6 m=1 value=12f}
+C {lab_pin.sym} 1680 2370 0 1 {name=l287 sig_type=std_logic lab=BOTTOMN}
+C {lab_pin.sym} 1680 2430 0 1 {name=l288 sig_type=std_logic lab=VSS}
+T {wire load estimate, boot cap bottom plate} 1620 2450 0 0 0.18 0.18 {}
+C {capa.sym} 2100 2400 0 0 {name=C7 m=1 value=3f}
+C {lab_pin.sym} 2100 2370 0 1 {name=l289 sig_type=std_logic lab=GATEP}
+C {lab_pin.sym} 2100 2430 0 1 {name=l290 sig_type=std_logic lab=VSS}
 T {wire load estimate} 2040 2450 0 0 0.18 0.18 {}
-C {capa.sym} 2520 2400 0 0 {name=C12 m=1 value=10f}
-C {lab_pin.sym} 2520 2370 0 1 {name=l283 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2520 2430 0 1 {name=l284 sig_type=std_logic lab=VSS}
+C {capa.sym} 2520 2400 0 0 {name=C8 m=1 value=3f}
+C {lab_pin.sym} 2520 2370 0 1 {name=l291 sig_type=std_logic lab=GATEN}
+C {lab_pin.sym} 2520 2430 0 1 {name=l292 sig_type=std_logic lab=VSS}
 T {wire load estimate} 2460 2450 0 0 0.18 0.18 {}
-C {capa.sym} 2940 2400 0 0 {name=C13 m=1 value=5f}
-C {lab_pin.sym} 2940 2370 0 1 {name=l285 sig_type=std_logic lab=AUXP}
-C {lab_pin.sym} 2940 2430 0 1 {name=l286 sig_type=std_logic lab=VSS}
+C {capa.sym} 2940 2400 0 0 {name=C9 m=1 value=2f}
+C {lab_pin.sym} 2940 2370 0 1 {name=l293 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} 2940 2430 0 1 {name=l294 sig_type=std_logic lab=VSS}
 T {wire load estimate} 2880 2450 0 0 0.18 0.18 {}
-C {capa.sym} 0 2660 0 0 {name=C14 m=1 value=5f}
-C {lab_pin.sym} 0 2630 0 1 {name=l287 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 0 2690 0 1 {name=l288 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2660 0 0 {name=C10 m=1 value=2f}
+C {lab_pin.sym} 0 2630 0 1 {name=l295 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} 0 2690 0 1 {name=l296 sig_type=std_logic lab=VSS}
 T {wire load estimate} -60 2710 0 0 0.18 0.18 {}
+C {capa.sym} 420 2660 0 0 {name=C11 m=1 value=10f}
+C {lab_pin.sym} 420 2630 0 1 {name=l297 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 420 2690 0 1 {name=l298 sig_type=std_logic lab=VSS}
+T {wire load estimate} 360 2710 0 0 0.18 0.18 {}
+C {capa.sym} 840 2660 0 0 {name=C12 m=1 value=10f}
+C {lab_pin.sym} 840 2630 0 1 {name=l299 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 840 2690 0 1 {name=l300 sig_type=std_logic lab=VSS}
+T {wire load estimate} 780 2710 0 0 0.18 0.18 {}
+C {capa.sym} 1260 2660 0 0 {name=C13 m=1 value=5f}
+C {lab_pin.sym} 1260 2630 0 1 {name=l301 sig_type=std_logic lab=AUXP}
+C {lab_pin.sym} 1260 2690 0 1 {name=l302 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1200 2710 0 0 0.18 0.18 {}
+C {capa.sym} 1680 2660 0 0 {name=C14 m=1 value=5f}
+C {lab_pin.sym} 1680 2630 0 1 {name=l303 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 1680 2690 0 1 {name=l304 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1620 2710 0 0 0.18 0.18 {}

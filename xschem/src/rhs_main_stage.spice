@@ -19,8 +19,8 @@ XMQUIETPA batterya PREB gatequiet VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; repli
 XRBIASA XA VBN VSS rhigh w=0.5u l=40u b=8 m=1 ; about 1.1 Mohm, 0.55 us with Cbat
 XMPRENA XA PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; preset X to VBN
 XMPREPA XA PREB VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; preset, PMOS half
-XRZA IA millera VSS rppd w=1u l=3u b=0 m=1 ; nulling resistor
-XCCA millera OA cap_cmim w=25.8u l=25.8u m=1 ; Miller 1.0 pF, bottom plate on OA
+XRZA IA millera VSS rppd w=1u l=6u b=0 m=1 ; 1.6 kohm, zero near the output pole
+XCCA millera OA cap_cmim w=28.3u l=28.3u m=1 ; Miller 1.2 pF for margin at cold, bottom plate on OA
 C1 IA VSS 10f ; wire load estimate, Cbat bottom plate
 C2 OA VSS 20f ; wire load estimate, Cc bottom plate
 * half B
@@ -34,8 +34,8 @@ XMQUIETPB batteryb PREB gatequiet VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; repli
 XRBIASB XB VBN VSS rhigh w=0.5u l=40u b=8 m=1 ; about 1.1 Mohm, 0.55 us with Cbat
 XMPRENB XB PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; preset X to VBN
 XMPREPB XB PREB VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; preset, PMOS half
-XRZB IB millerb VSS rppd w=1u l=3u b=0 m=1 ; nulling resistor
-XCCB millerb OB cap_cmim w=25.8u l=25.8u m=1 ; Miller 1.0 pF, bottom plate on OB
+XRZB IB millerb VSS rppd w=1u l=6u b=0 m=1 ; 1.6 kohm, zero near the output pole
+XCCB millerb OB cap_cmim w=28.3u l=28.3u m=1 ; Miller 1.2 pF for margin at cold, bottom plate on OB
 C3 IB VSS 10f ; wire load estimate, Cbat bottom plate
 C4 OB VSS 20f ; wire load estimate, Cc bottom plate
 .ends

@@ -49,10 +49,16 @@ XS2DNB XIB PHSEB XIB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
 XS2DPB XIB PHSE XIB VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
 
 * S3 with dummies on the op-amp input
-XS3P AUXP PHSE RP VSS sg13_lv_nmos w=14u l=0.13u ng=4 m=1 ; about 250 ohm at VICM, typical
-XS3DP RP PHSEB RP VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1 ; half-size dummy
-XS3N AUXN PHSE RN VSS sg13_lv_nmos w=14u l=0.13u ng=4 m=1 ; about 250 ohm at VICM, typical
-XS3DN RN PHSEB RN VSS sg13_lv_nmos w=7u l=0.13u ng=2 m=1 ; half-size dummy
+* S3 is a transmission gate because VICM sits near mid-rail, where at ss and 0 C an NMOS
+* alone of this width is about 6 kohm and puts a pole with C inside the sampling loop.
+XS3NP AUXP PHSE RP VSS sg13_lv_nmos w=28u l=0.13u ng=8 m=1 ; sampling-loop pole with C above 100 MHz at cold
+XS3PP AUXP PHSEB RP VDD sg13_lv_pmos w=28u l=0.13u ng=8 m=1 ; carries S3 at cold, where the NMOS is near threshold
+XS3DNP RP PHSEB RP VSS sg13_lv_nmos w=14u l=0.13u ng=4 m=1 ; half-size dummy
+XS3DPP RP PHSE RP VDD sg13_lv_pmos w=14u l=0.13u ng=4 m=1 ; half-size dummy
+XS3NN AUXN PHSE RN VSS sg13_lv_nmos w=28u l=0.13u ng=8 m=1 ; sampling-loop pole with C above 100 MHz at cold
+XS3PN AUXN PHSEB RN VDD sg13_lv_pmos w=28u l=0.13u ng=8 m=1 ; carries S3 at cold, where the NMOS is near threshold
+XS3DNN RN PHSEB RN VSS sg13_lv_nmos w=14u l=0.13u ng=4 m=1 ; half-size dummy
+XS3DPN RN PHSE RN VDD sg13_lv_pmos w=14u l=0.13u ng=4 m=1 ; half-size dummy
 
 * S4 flip-around
 XS4NP OUTP PHH LP VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; 300 ohm at mid-rail, typical
@@ -61,14 +67,14 @@ XS4NN OUTN PHH LN VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; 300 ohm at mid-rail,
 XS4PN OUTN PHHB LN VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; 300 ohm at mid-rail, typical
 
 * S5 with dummies on the main stage input
-XS5NA O1N PHH MIA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
-XS5PA O1N PHHB MIA VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
-XS5DNA MIA PHHB MIA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
-XS5DPA MIA PHH MIA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
-XS5NB O1P PHH MIB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; high-impedance load
-XS5PB O1P PHHB MIB VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; pairs the NMOS at 0.6 V
-XS5DNB MIB PHHB MIB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; half-size dummy
-XS5DPB MIB PHH MIB VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; half-size dummy
+XS5NA O1N PHH MIA VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; in series with the main Miller loop, about 7 kohm at cold
+XS5PA O1N PHHB MIA VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1 ; pairs the NMOS at 0.6 V
+XS5DNA MIA PHHB MIA VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; half-size dummy
+XS5DPA MIA PHH MIA VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; half-size dummy
+XS5NB O1P PHH MIB VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; in series with the main Miller loop, about 7 kohm at cold
+XS5PB O1P PHHB MIB VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1 ; pairs the NMOS at 0.6 V
+XS5DNB MIB PHHB MIB VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; half-size dummy
+XS5DPB MIB PHH MIB VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; half-size dummy
 
 * test mux
 XTESTNP AUXP TM ATBP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; 5 pF bus, tau under 5 ns

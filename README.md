@@ -88,7 +88,7 @@ about 36 minutes on 8 cores (245 CPU minutes), and the THD bench alone about 8 C
 |---|---|
 | `xschem/src/*.spice` | leaf cells as SPICE sources, with the reason for each size beside the device |
 | `xschem/*.sch` | the leaf-cell schematics, typed out from the sources by `tools/spice2sch.py` |
-| `netlist/` | hand-written levels above: `rhs_opamp.spice`, `rhs_sampler.spice` |
+| `netlist/` | hand-written levels above: `rhs_opamp_core.spice` (the drawn core), `rhs_opamp.spice`, `rhs_sampler.spice` |
 | `rtl/rhs_test_seq.sv` | test sequencer |
 | `benches/` | ngspice decks; `function_levels.inc` is typed out by `tools/make_levels.py` |
 | `measure/` | THD, sample error, settling and loop-gain figures computed from the decks' output |
