@@ -26,9 +26,9 @@ vinn_src inn_src vcm 0
 * outputs of the stage that closes the loop (common mode)
 xcore vdd 0 ibias pdi pdib rn_amp rp_amp o1p o1n mia mib xia xib mp_x mn_x ap_x an_x
 + vcm vicm vbcm vctrl pre preb rhs_opamp_core
-xcmfb vdd 0 outp outn auxp auxn vcm vicm vbcm vctrl phh phhb phs phsb pre preb rhs_cmfb
+xcmfb vdd 0 outp outn auxp auxn vcm vicm vbcm vctrl phh phhb phh phhb phs phsb pre preb rhs_cmfb
 xswitch vdd 0 inp inn outp outn auxp auxn o1p o1n mia mib xia xib rp rn vcm vicm atbp atbn
-+ phs phsb php phpb phse phseb phh phhb pre preb tm tmb rhs_switches
++ phs phsb php phpb phse phseb phh phhb phh phhb pre preb tm tmb rhs_switches
 
 vprobe_p rp_amp rp dc 0 ac 0
 iprobe_p 0 rp_amp dc 0 ac 0
