@@ -118,15 +118,30 @@ near 100 MHz. The following were run at cold by hand (stability deck, schematic)
 
 The design now has S5 at 4/8 um with 2/4 um dummies, a 1.6 kohm nulling resistor and a
 1.2 pF Miller capacitor. The hold loop crosses at 46 MHz at slow and 65 MHz at cold. The
-slew rate falls by a sixth with the larger capacitor. The function bench still gives a
-sample error of 0.59 mV at typical and 1.15 mV at fast, the THD bench -77.7 dBc at typical
-(-80.3 dBc before) and the power bench 0.484 mW (schematic, runs of the committed benches).
+slew rate falls by a sixth with the larger capacitor. With the early hold phase for S5 in
+place, the function bench gives a sample error of 0.62 mV at typical and 1.00 mV at fast,
+the THD bench -77.9 dBc at typical (-80.3 dBc in the last whole run) and the power bench
+0.487 mW (schematic, committed benches).
+
+The offset bench at typical now gives -1.13 to 1.08 mV (mean and 3 sigma over 30 samples),
+against 0.64 mV in the last whole run and 3 mV allowed. The wider S3 and S5 inject more
+charge, and the clock generator changed in between, so the share of each is not known.
 
 The remaining loss at cold comes from the battery capacitor's switch in the main stage. The
 2/4 um transmission gate that connects the battery to IA outside the preset is 11.8 kohm at
 cold, in series with the 0.5 pF battery. In a hand run with S5 at 8/16 um, making that switch
 four times wider raised ``pm_hold`` at cold from 58.4 to 65.3 degrees. That switch belongs
 to the preset, so it is left as it is.
+
+Hold fraction at fast
+---------------------
+
+With S5 on the early hold phase the function bench at fast gives a hold fraction of 0.449
+against 0.5. The output is flat from about 15 ns into the hold phase, and the periods that
+miss are the full-scale steps, where it then moves by 1.3 to 1.6 mV in the 6 ns after S5
+opens, so it only enters the 0.78 mV band inside the sample phase. The second stages do not
+set this. Hand runs of the same deck at fast gave 0.451 with the old 1/2 um S5 and 0.431 with
+all of the old stage sizes. Still open.
 
 Op-amp core bench
 -----------------

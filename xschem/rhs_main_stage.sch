@@ -94,7 +94,7 @@ C {capa.sym} 2520 320 0 0 {name=C1 m=1 value=10f}
 C {lab_pin.sym} 2520 290 0 1 {name=l49 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 2520 350 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {wire load estimate, Cbat bottom plate} 2460 370 0 0 0.18 0.18 {}
-C {capa.sym} 2940 320 0 0 {name=C2 m=1 value=20f}
+C {capa.sym} 2940 320 0 0 {name=C2 m=1 value=24f}
 C {lab_pin.sym} 2940 290 0 1 {name=l51 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 2940 350 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {wire load estimate, Cc bottom plate} 2880 370 0 0 0.18 0.18 {}
@@ -166,7 +166,7 @@ C {capa.sym} 1680 840 0 0 {name=C3 m=1 value=10f}
 C {lab_pin.sym} 1680 810 0 1 {name=l93 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1680 870 0 1 {name=l94 sig_type=std_logic lab=VSS}
 T {wire load estimate, Cbat bottom plate} 1620 890 0 0 0.18 0.18 {}
-C {capa.sym} 2100 840 0 0 {name=C4 m=1 value=20f}
+C {capa.sym} 2100 840 0 0 {name=C4 m=1 value=24f}
 C {lab_pin.sym} 2100 810 0 1 {name=l95 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 2100 870 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {wire load estimate, Cc bottom plate} 2040 890 0 0 0.18 0.18 {}

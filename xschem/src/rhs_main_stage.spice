@@ -22,7 +22,7 @@ XMPREPA XA PREB VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; preset, PMOS half
 XRZA IA millera VSS rppd w=1u l=6u b=0 m=1 ; 1.6 kohm, zero near the output pole
 XCCA millera OA cap_cmim w=28.3u l=28.3u m=1 ; Miller 1.2 pF for margin at cold, bottom plate on OA
 C1 IA VSS 10f ; wire load estimate, Cbat bottom plate
-C2 OA VSS 20f ; wire load estimate, Cc bottom plate
+C2 OA VSS 24f ; wire load estimate, Cc bottom plate
 * half B
 XMPB OB IB VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 m=1 ; 100 uA at VSG near 0.53 V
 XMNB OB XB VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 17x the VBN diode, drain sits higher
@@ -37,5 +37,5 @@ XMPREPB XB PREB VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; preset, PMOS half
 XRZB IB millerb VSS rppd w=1u l=6u b=0 m=1 ; 1.6 kohm, zero near the output pole
 XCCB millerb OB cap_cmim w=28.3u l=28.3u m=1 ; Miller 1.2 pF for margin at cold, bottom plate on OB
 C3 IB VSS 10f ; wire load estimate, Cbat bottom plate
-C4 OB VSS 20f ; wire load estimate, Cc bottom plate
+C4 OB VSS 24f ; wire load estimate, Cc bottom plate
 .ends
