@@ -152,9 +152,9 @@ dev("n", "por_down", "por_raw", "VDD", 0.3, 0.13, note="Schmitt feedback")
 
 label("wake preset counter")
 lines.append("* Two flip-flops with clear count rising CLK edges inside hold, so the preset is released")
-lines.append("* only once PHH is high.")
+lines.append("* only once PHH is high. Their clock stops once the preset is off.")
 nor(["PDI", "por_raw"], "clear_n", note="counter clear")
-nand(["clk_buf", "PHH"], "count_clk_n", note="count edges inside hold")
+nand(["clk_buf", "PHH", "PRE"], "count_clk_n", note="count edges inside hold")
 inv("count_clk_n", "count_clk")
 
 
