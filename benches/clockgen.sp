@@ -6,7 +6,8 @@ xclock vdd 0 clk pd park tcon phs phsb php phpb phse phseb phh phhb phhe phheb p
 + pdi pdib tm tmb rhs_clockgen
 rclk clk_src clk 50
 vclk clk_src 0 pulse(0 {vdd} {per/2} 200p 200p {per/2-200p} {per})
-vpd pd 0 0
+* power-down released at 120 ns, so the preset ends at the second rising CLK edge after it
+vpd pd 0 pwl(0 {vdd} 120n {vdd} 120.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 
@@ -41,4 +42,6 @@ cpreb preb 0 210f
 .meas tran phhe_lead_ns param='1e9*(hold_fall - hold_early_fall)'
 .meas tran php_gap_ns param='1e9*(early_rise - pre_fall)'
 .meas tran php_width_ns param='1e9*(pre_fall - sample_rise)'
+.meas tran preset_end when v(pre)={vdd/2} fall=1
+.meas tran preset_release_ns param='1e9*(preset_end - 120n)'
 .end

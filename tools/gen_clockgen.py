@@ -152,25 +152,35 @@ dev("n", "por_down", "por_raw", "VDD", 0.3, 0.13, note="Schmitt feedback")
 
 label("wake preset counter")
 lines.append("* Two flip-flops with clear count rising CLK edges inside hold, so the preset is released")
-lines.append("* only once PHH is high. Their clock stops once the preset is off.")
+lines.append("* only once PHH is high.")
 nor(["PDI", "por_raw"], "clear_n", note="counter clear")
-nand(["clk_buf", "PHH", "PRE"], "count_clk_n", note="count edges inside hold")
+nand(["clk_buf", "PHH"], "count_clk_n", note="count edges inside hold")
 inv("count_clk_n", "count_clk")
 
 
-def flipflop(name, d, ck, q, qb):
-    lines.append(f"* {name} stage, six-NAND D flip-flop with clear")
-    n1, n2, n3, n4 = (f"{name}_{k}" for k in ("n1", "n2", "n3", "n4"))
-    nand([n4, n2], n1)
-    nand([n1, "clear_n", ck], n2)
-    nand([n2, ck, n4], n3)
-    nand([n3, "clear_n"] + ([d] if d else []), n4)
-    nand([n2, qb], q)
-    nand([q, n3, "clear_n"], qb)
+def gate_pass(a, y, n_gate, p_gate, note=""):
+    """Transmission gate between a and y, on while n_gate is high."""
+    dev("n", y, n_gate, a, 0.3, note=note)
+    dev("p", y, p_gate, a, 0.6, note=note)
 
 
-flipflop("first", None, "count_clk", "first_q", "first_qb")
-flipflop("second", "first_q", "count_clk", "second_q", "second_qb")
+def flipflop(name, d, q):
+    """Master-slave flip-flop on count_clk with an asynchronous clear; q and q's complement."""
+    lines.append(f"* {name} stage")
+    master, master_n, master_back, slave = (f"{name}_{k}" for k in ("m", "mn", "mb", "s"))
+    gate_pass(d, master, "count_clk_n", "count_clk")
+    nand([master, "clear_n"], master_n)
+    inv(master_n, master_back)
+    gate_pass(master_back, master, "count_clk", "count_clk_n")
+    gate_pass(master_n, slave, "count_clk", "count_clk_n")
+    nor([slave, "clear"], q)
+    inv(q, f"{q}b")
+    gate_pass(f"{q}b", slave, "count_clk_n", "count_clk")
+
+
+inv("clear_n", "clear")
+flipflop("first", "VDD", "first_q")
+flipflop("second", "first_q", "second_q")
 inv("second_q", "PRE", 0.6, 1.2, note="PRE driver")
 inv("second_qb", "PREB", 0.6, 1.2, note="PREB driver")
 

@@ -145,87 +145,65 @@ XM110 por_down por_raw VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; Schmitt fe
 
 * wake preset counter
 * Two flip-flops with clear count rising CLK edges inside hold, so the preset is released
-* only once PHH is high. Their clock stops once the preset is off.
+* only once PHH is high.
 XM111 clear_n PDI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; counter clear
 XM112 clear_n por_raw VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; counter clear
 XM113 clear_n_s1 por_raw VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; counter clear
 XM114 clear_n PDI clear_n_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; counter clear
 XM115 count_clk_n clk_buf VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
 XM116 count_clk_n PHH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
-XM117 count_clk_n PRE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
-XM118 count_clk_n_s1 PRE VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1 ; count edges inside hold
-XM119 count_clk_n_s2 PHH count_clk_n_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1 ; count edges inside hold
-XM120 count_clk_n clk_buf count_clk_n_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1 ; count edges inside hold
-XM121 count_clk count_clk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM122 count_clk count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* first stage, six-NAND D flip-flop with clear
-XM123 first_n1 first_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM124 first_n1 first_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM125 first_n1_s1 first_n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM126 first_n1 first_n4 first_n1_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM127 first_n2 first_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM128 first_n2 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM129 first_n2 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM130 first_n2_s1 count_clk VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM131 first_n2_s2 clear_n first_n2_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM132 first_n2 first_n1 first_n2_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM133 first_n3 first_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM134 first_n3 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM135 first_n3 first_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM136 first_n3_s1 first_n4 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM137 first_n3_s2 count_clk first_n3_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM138 first_n3 first_n2 first_n3_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM139 first_n4 first_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM140 first_n4 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM141 first_n4_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM142 first_n4 first_n3 first_n4_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM143 first_q first_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM144 first_q first_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM145 first_q_s1 first_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM146 first_q first_n2 first_q_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM147 first_qb first_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM148 first_qb first_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM149 first_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM150 first_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM151 first_qb_s2 first_n3 first_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM152 first_qb first_q first_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-* second stage, six-NAND D flip-flop with clear
-XM153 second_n1 second_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM154 second_n1 second_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM155 second_n1_s1 second_n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM156 second_n1 second_n4 second_n1_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM157 second_n2 second_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM158 second_n2 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM159 second_n2 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM160 second_n2_s1 count_clk VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM161 second_n2_s2 clear_n second_n2_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM162 second_n2 second_n1 second_n2_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM163 second_n3 second_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM164 second_n3 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM165 second_n3 second_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM166 second_n3_s1 second_n4 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM167 second_n3_s2 count_clk second_n3_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM168 second_n3 second_n2 second_n3_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM169 second_n4 second_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM170 second_n4 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM171 second_n4 first_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM172 second_n4_s1 first_q VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM173 second_n4_s2 clear_n second_n4_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM174 second_n4 second_n3 second_n4_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM175 second_q second_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM176 second_q second_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM177 second_q_s1 second_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM178 second_q second_n2 second_q_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM179 second_qb second_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM180 second_qb second_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM181 second_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM182 second_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM183 second_qb_s2 second_n3 second_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM184 second_qb second_q second_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM185 PRE second_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
-XM186 PRE second_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
-XM187 PREB second_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
-XM188 PREB second_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
+XM117 count_clk_n_s1 PHH VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
+XM118 count_clk_n clk_buf count_clk_n_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
+XM119 count_clk count_clk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM120 count_clk count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM121 clear clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM122 clear clear_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* first stage
+XM123 first_m count_clk_n VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM124 first_m count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM125 first_mn first_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM126 first_mn clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM127 first_mn_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM128 first_mn first_m first_mn_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM129 first_mb first_mn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM130 first_mb first_mn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM131 first_m count_clk first_mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM132 first_m count_clk_n first_mb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM133 first_s count_clk first_mn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM134 first_s count_clk_n first_mn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM135 first_q first_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM136 first_q clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM137 first_q_s1 clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM138 first_q first_s first_q_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM139 first_qb first_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM140 first_qb first_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM141 first_s count_clk_n first_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM142 first_s count_clk first_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+* second stage
+XM143 second_m count_clk_n first_q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM144 second_m count_clk first_q VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM145 second_mn second_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM146 second_mn clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM147 second_mn_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM148 second_mn second_m second_mn_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM149 second_mb second_mn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM150 second_mb second_mn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM151 second_m count_clk second_mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM152 second_m count_clk_n second_mb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM153 second_s count_clk second_mn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM154 second_s count_clk_n second_mn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM155 second_q second_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM156 second_q clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM157 second_q_s1 clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM158 second_q second_s second_q_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM159 second_qb second_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM160 second_qb second_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM161 second_s count_clk_n second_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM162 second_s count_clk second_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM163 PRE second_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
+XM164 PRE second_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
+XM165 PREB second_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
+XM166 PREB second_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
 
 * wire load estimates
 C1 s_core VSS 2f ; wire load estimate
