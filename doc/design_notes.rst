@@ -166,11 +166,23 @@ matters here.
 Readout offset reference
 ------------------------
 
-The readout bench was to take the offset from an ``.op`` with CLK low. The co-simulator
-that runs the sequencer can run once per ngspice session, so a separate ``.op`` leaves the
-transient without a sequencer, and the operating point itself lands with the preset
-active. The offset is therefore read at the end of a 600 ns phase with CLK held low, after
-the preset has released, which is the same steady state.
+The readout bench first took its reference offset from the same transient, at the end of a
+600 ns phase with CLK held low. An error in the auxiliary loop's state then moved the
+reference and the reading alike. The reference now comes from its own DC deck
+(``benches/readout_dc.sp``), which the command bench ``measure/readout.py`` runs beside the
+test-mode deck with the same seed. Both decks instantiate the fixture and the sampler first
+and in the same order, so ngspice draws the same mismatch sample in both. Three samples at
+typical gave DC offsets of -2.08, -1.40 and 2.01 mV and readings within 0.25 to 0.61 of the
+bound, which a different draw would not.
+
+Two things needed care in the DC deck. The preset counter has two stable DC states and a
+nodeset did not hold it, so 100 ohm from each output of its last stage forces the finished
+state. The CMFB control node has no DC path, so a choke gives it its switched-capacitor
+level (VBCM plus the auxiliary CM error), and 1 Mohm ties each main-stage input to its
+first-stage output as S5 would. The deck also refuses a point with the preset on, outside
+the sample phase, or with the input CM more than 50 mV from VICM. With the first input
+stage the DC point fell into the latched state at every sample; with the latch breaker
+it converges to the working point.
 
 Readout common mode with mismatch
 ---------------------------------
@@ -185,15 +197,63 @@ to 0.45. Not yet fixed.
 Simulation time and solver settings
 -----------------------------------
 
-With ``reltol=1e-4`` the THD bench took 11.5 minutes of one core at typical with other
-runs beside it, against a 5 minute aim, and ngspice spends most of it evaluating about 400
-PSP devices (220 in the clock generator). At ``reltol=1e-3`` the function bench gave the
-same figures (sample error 0.637 mV both ways) in half the time and the THD bench the same
--63.3 dBc, but in a whole run at ``reltol=1e-3`` eight runs stopped with 'timestep too
-small' (function and THD at the slow corner, three offset samples, one held run, the power
-bench). None of them did at ``reltol=1e-4``, so the project runs at ``reltol=1e-4`` and
-accepts the longer CI. The THD bench stays over the 5 minute aim, and the clock generator
-is the first place to cut devices.
+About 90 % of ngspice's time goes into evaluating the PSP devices, so the run time of a
+bench is set by its device count and its time points. A whole-sampler period cost about 5
+CPU seconds at typical, and the THD bench (73 periods) over 6 minutes.
+
+The clock generator held 220 of about 400 devices. It now has 166: each phase driver is
+three inverters, each non-overlap delay is one long-channel inverter into a small MIM
+capacitor instead of a chain of three, the input buffers double as the PDI and TM drivers,
+and the preset counter is built from transmission-gate flip-flops of 20 devices a stage
+instead of six-NAND ones of about 31. The function bench fell from 157 to 96 CPU seconds.
+
+Solver settings were compared on the function bench at typical (18.7 periods) and on the
+THD bench at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Iterations (function)
+     - Sample error, hold fraction
+     - THD
+   * - ``reltol=1e-4`` (reference)
+     - 48 852
+     - 0.658 mV, 0.668
+     - -80.15 dBc, 374 s
+   * - ``trtol=20``
+     - 37 844
+     - 0.657 mV, 0.667
+     - -79.83 dBc, 318 s
+   * - ``reltol=3e-4``
+     - 36 501
+     - 0.657 mV, 0.668
+     - -80.00 dBc, 285 s
+   * - ``chgtol=1e-13``
+     - 29 091
+     - 0.657 mV, 0.668
+     - stopped, 'timestep too small'
+   * - ``.tran`` step 2 ns
+     - 44 897
+     - 0.636 mV, 0.613
+     - -81.11 dBc, 344 s
+
+``reltol=3e-4`` moved one readout sample from 1.77 mV to 8.04 mV against a DC reference of
+2.01 mV. The test mode holds the auxiliary stage's input floating for a microsecond, and the
+looser Newton tolerance lets charge errors build up there, so every bench keeps
+``reltol=1e-4``. ``trtol=20`` loosens only the truncation error, moved no readout or offset
+figure by more than 4 uV, and is used everywhere. A coarser print step moves the hold
+fraction through the interpolation of the output and is kept at 0.5 ns where that figure
+is measured.
+
+Runs that stopped with 'timestep too small' named the bench's reference node ``ibref`` or
+the IBIAS pin. The mirror's diode node now has 10 pF, as a bias line would, and the THD
+bench at ``reltol=3e-4`` with a 2 ns step, which had stopped, ran through.
+
+The readout bench costs about 80 CPU seconds a sample, twice what the same length of plain
+transient costs. Any XSPICE element in the deck (one ``adc_bridge`` on a constant node is
+enough) raised the accepted time points of the first 600 ns from 1 758 to 4 697, and the
+sequencer needs six and a half periods after reset before PARK rises.
 
 Battery capacitors charged under the preset
 -------------------------------------------
@@ -286,8 +346,5 @@ Misses against the plan's budgets
 * The output common mode sits at about 0.56 V against VCM at 0.6 V, and the CMFB control
   nodes 1.5 to 3 mV off their ideal level, from switch injection and charge sharing in the
   control mux. Not yet traced.
-* The output moves by up to 2.8 mV after S5 opens (``s5_output_error_mv``), which keeps the
-  hold fraction at about 0.55. The sample error is unaffected because it is taken at the
-  period end.
-* The clock generator's operating point fails with 'timestep too small' at the cold corner
-  when run alone; the power-on reset was checked at typical only.
+* The output still moves by about 0.6 to 0.8 mV after S5 opens at typical
+  (``s5_output_error_mv``), against half an LSB. See the early hold phase above.
