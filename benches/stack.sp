@@ -55,7 +55,8 @@ foreach stage xhold xsample
 end
 run
 
-* window: VICM +- 45 mV, widened to reach VCM, where the preset parks the inputs
+* window: VICM +- 45 mV, widened to reach VCM, where the preset parks the inputs.
+* The operating margin leaves the park level out.
 let offset = v(vcm)[0] - v(vicmh)[0]
 let low = -0.045
 let high = 0.045
@@ -66,6 +67,7 @@ if offset gt high
   let high = offset
 end
 let outside = 10*((v(shift) lt low - 1e-6) + (v(shift) gt high + 1e-6))
+let beyond = 10*((v(shift) lt -0.045 - 1e-6) + (v(shift) gt 0.045 + 1e-6))
 let vicm_v = v(vicmh)[0]
 let window_low_mv = 1e3*low
 let window_high_mv = 1e3*high
@@ -74,23 +76,34 @@ echo "window_low_mv = $&window_low_mv"
 echo "window_high_mv = $&window_high_mv"
 
 let worst = 1e4
+let operating = 1e4
 foreach stage xhold xsample
   foreach dev $ndevices
     let margin = 1e3*vecmin(@n.{$stage}.{$dev}.nsg13_lv_nmos[vsat] + outside)
+    let inside = 1e3*vecmin(@n.{$stage}.{$dev}.nsg13_lv_nmos[vsat] + beyond)
     echo "margin_{$stage}_{$dev}_mv = $&margin"
     if margin lt worst
       let worst = margin
+    end
+    if inside lt operating
+      let operating = inside
     end
   end
   foreach dev $pdevices
     let margin = 1e3*vecmin(@n.{$stage}.{$dev}.nsg13_lv_pmos[vsat] + outside)
+    let inside = 1e3*vecmin(@n.{$stage}.{$dev}.nsg13_lv_pmos[vsat] + beyond)
     echo "margin_{$stage}_{$dev}_mv = $&margin"
     if margin lt worst
       let worst = margin
     end
+    if inside lt operating
+      let operating = inside
+    end
   end
 end
 let stack_margin_mv = worst
+let operating_margin_mv = operating
 echo "stack_margin_mv = $&stack_margin_mv"
+echo "operating_margin_mv = $&operating_margin_mv"
 .endc
 .end

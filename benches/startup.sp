@@ -1,6 +1,6 @@
 startup bench: supply ramp with PD low from every node at 0 V, 0.3 V in
-.param per=100n counter_state=0
-vdd vdd 0 pwl(0 0 1u {vdd})
+.param per=100n counter_state=0 latched=0
+vdd vdd 0 pwl(0 {latched*vdd} 1u {vdd})
 .include $ROOT/benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
 
@@ -14,7 +14,15 @@ binn inn_src 0 v = v(vcm) - 0.15
 
 * A slight lead on the true outputs tips the counter flip-flops to 'finished' as the
 * supply rises (counter_state = 1), as silicon may power up; 0 leaves every node at 0 V.
-.ic v(xdut.xclock.first_q)={0.05*counter_state} v(xdut.xclock.second_q)={0.05*counter_state}
+.ic v(xdut.xclock.first_q)={0.05*counter_state + latched*vdd}
++ v(xdut.xclock.second_q)={0.05*counter_state + latched*vdd}
+
+* latched start (latched = 1): supply up, power-on reset and counter done, so no preset
+* helps. The op-amp inputs and outputs sit at 0 V and the first-stage outputs and both
+* second-stage gates at VDD, which is the latched operating point of the op-amp.
+.ic v(xdut.xclock.por_node)={latched*vdd} v(xdut.xclock.por_raw)=0
++ v(xdut.o1p)={latched*vdd} v(xdut.o1n)={latched*vdd} v(xdut.mia)={latched*vdd} v(xdut.mib)={latched*vdd}
++ v(xdut.xia)={latched*vdd} v(xdut.xib)={latched*vdd} v(xdut.rp)=0 v(xdut.rn)=0 v(outp)=0 v(outn)=0
 
 .tran 1n 4u uic
 .save v(outp) v(outn) v(clk) v(vdd) v(xdut.pre)
@@ -33,5 +41,13 @@ let vout = v(outp) - v(outn)
 let clk = v(clk)
 let ref = v(vdd)
 wrdata startup_finished.dat vout clk ref
+alterparam counter_state = 0
+alterparam latched = 1
+reset
+run
+let vout = v(outp) - v(outn)
+let clk = v(clk)
+let ref = v(vdd)
+wrdata startup_latched.dat vout clk ref
 .endc
 .end

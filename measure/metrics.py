@@ -86,6 +86,43 @@ def settle_time(ends, held, band):
     return ends[k]
 
 
+def recovery_periods(refs, held, full_scale, band, least_after=3):
+    """Worst count, over the overload bursts, of periods from a burst's end to the first
+    sample from which every sample up to the next burst lies within band of its input.
+
+    A sample is overload where its input lies beyond full_scale. 1 means the first normal
+    sample after the burst is already valid.
+    """
+    refs = np.asarray(refs, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if refs.shape != held.shape:
+        raise MeasureError("references and held samples differ in number")
+    over = np.abs(refs) > full_scale
+    if not over.any():
+        raise MeasureError("no overload sample")
+    worst = 0
+    k = 0
+    while k < refs.size:
+        if not over[k]:
+            k += 1
+            continue
+        end = k
+        while end + 1 < refs.size and over[end + 1]:
+            end += 1
+        stop = end + 1
+        while stop < refs.size and not over[stop]:
+            stop += 1
+        if stop - end - 1 < least_after:
+            raise MeasureError(f"only {stop - end - 1} normal samples after the burst at {end}")
+        valid = np.abs(held[end + 1:stop] - refs[end + 1:stop]) <= band
+        if not valid[-1]:
+            raise MeasureError(f"the burst ending at sample {end} is not recovered from")
+        bad = np.nonzero(~valid)[0]
+        worst = max(worst, 1 if bad.size == 0 else bad[-1] + 2)
+        k = stop
+    return worst
+
+
 def harmonic_bins(n, cycles, orders=range(2, 10)):
     bins = []
     for h in orders:

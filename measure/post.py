@@ -68,6 +68,21 @@ def thd(folder, name="thd"):
     return {"thd_dbc": metrics.thd_dbc(record, CYCLES), "amplitude_v": float(np.ptp(record) / 2)}
 
 
+FULL_SCALE = 0.4
+VALID = 5e-3
+
+
+def overload(folder):
+    """Periods after each out-of-range burst until every held sample is valid again."""
+    w = waves.load(folder / "overload.dat", ["time", "vin", "vout", "clk", "phse"])
+    t = w["time"]
+    windows = clock_windows(w, first=2)
+    se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
+    refs = metrics.sample_references(t, w["vin"], se_falls, windows)
+    values = metrics.held_values(t, w["vout"], windows)
+    return {"recovery_periods": float(metrics.recovery_periods(refs, values, FULL_SCALE, VALID))}
+
+
 HELD_LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 
 
@@ -111,8 +126,12 @@ def settling(folder, name, start, extra=()):
             raise metrics.MeasureError(f"{falls.size} PD falling edges")
         t0 = falls[0]
     else:
+        # a supply that is up from the start counts from the first instant
         final = w["ref"][-1]
-        t0 = t[np.nonzero(w["ref"] < 0.999 * final)[0][-1] + 1]
+        if final < 0.5:
+            raise metrics.MeasureError(f"supply at {final:.3g} V at the end of the run")
+        low = np.nonzero(w["ref"] < 0.999 * final)[0]
+        t0 = t[low[-1] + 1] if low.size else t[0]
     windows = clock_windows(w)
     windows = windows[windows[:, 0] > t0]
     values = metrics.held_values(t, w["vout"], windows)
@@ -132,9 +151,9 @@ def wake(folder):
 
 
 def startup(folder):
-    # armed and finished counter states, each judged
+    # armed, finished and latched start states, each judged
     return [("settle_us", 1e6 * settling(folder, name, "vdd")[0])
-            for name in ("startup.dat", "startup_finished.dat")]
+            for name in ("startup.dat", "startup_finished.dat", "startup_latched.dat")]
 
 
 def readout(folder):
@@ -200,6 +219,7 @@ BENCHES = {
     "thd": thd,
     "thd20": lambda folder: thd(folder, "thd20"),
     "held": held,
+    "overload": overload,
     "offset": offset,
     "wake": wake,
     "startup": startup,

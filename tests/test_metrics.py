@@ -265,3 +265,87 @@ def test_wake_time_from_pd_falling(tmp_path, monkeypatch):
     # samples 20 and 21 are off by more than 1 mV; sample 22 is the first valid one and
     # its period ends at the next hold-start edge, 2.35 us, 0.298 us after PD falls
     assert post.wake(post.run_folder())["wake_us"] == pytest.approx(0.298, abs=1e-3)
+
+
+# overload recovery
+
+OVER_REFS = [0.2, -0.2, 1.2, -1.2, 1.2, 0.3, -0.1, 0.25, 0.1, 1.2, -1.2, 0.1, 0.2, 0.3, -0.3]
+
+
+def test_recovery_counts_from_the_burst_end():
+    held = list(OVER_REFS)
+    held[2:5] = [0.4, -0.4, 0.4]
+    held[9:11] = [0.4, -0.4]
+    # first normal sample after the first burst 10 mV off, second one 6 mV off
+    held[5] += 10e-3
+    held[6] -= 6e-3
+    assert metrics.recovery_periods(OVER_REFS, held, 0.4, 5e-3) == 3
+
+
+@pytest.mark.parametrize("late", [5, 11])
+def test_recovery_worst_burst_in_either_order(late):
+    held = list(OVER_REFS)
+    held[late] += 20e-3
+    assert metrics.recovery_periods(OVER_REFS, held, 0.4, 5e-3) == 2
+
+
+def test_recovery_clean_stream_is_one():
+    assert metrics.recovery_periods(OVER_REFS, OVER_REFS, 0.4, 5e-3) == 1
+
+
+def test_recovery_never_recovered_fails():
+    held = list(OVER_REFS)
+    held[-1] -= 50e-3
+    with pytest.raises(metrics.MeasureError):
+        metrics.recovery_periods(OVER_REFS, held, 0.4, 5e-3)
+
+
+def test_recovery_without_overload_fails():
+    with pytest.raises(metrics.MeasureError):
+        metrics.recovery_periods([0.1, 0.2, 0.3, 0.1], [0.1, 0.2, 0.3, 0.1], 0.4, 5e-3)
+
+
+def test_recovery_burst_at_the_end_fails():
+    refs = [0.1, 0.2, 0.3, 0.1, 1.2, 0.1]
+    with pytest.raises(metrics.MeasureError):
+        metrics.recovery_periods(refs, refs, 0.4, 5e-3)
+
+
+def test_overload_bench_on_a_sampler_that_clips(tmp_path, monkeypatch):
+    levels = [0.0, 0.0, 0.2, -0.2, 1.2, -1.2, 1.2, 0.3, -0.1, 0.25, -0.3, 0.1]
+    w = sampler_waves(levels)
+    # the output clips at full scale and the first normal sample carries 8 mV
+    w["vout"] = np.clip(w["vout"], -0.4, 0.4)
+    first_normal = (w["time"] > 7 * 100e-9 + 55e-9) & (w["time"] < 8 * 100e-9 + 55e-9)
+    w["vout"][first_normal] += 8e-3
+    write_table(tmp_path / "overload.dat", {k: w[k] for k in ("time", "vin", "vout", "clk", "phse")})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.overload(post.run_folder())["recovery_periods"] == 2
+
+
+# start-up from a supply that is already up
+
+def startup_table(path, supply):
+    levels = [0.0] * 4 + [0.25, 0.2998] + [0.3] * 8
+    w = sampler_waves(levels)
+    write_table(path, {"time": w["time"], "vout": w["vout"], "clk": w["clk"], "ref": supply(w["time"])})
+
+
+def test_startup_latched_counts_from_the_first_instant(tmp_path, monkeypatch):
+    startup_table(tmp_path / "flat.dat", lambda t: np.full_like(t, 1.14))
+    delay = post.settling(tmp_path, "flat.dat", "vdd")[0]
+    # sample 4 (0.25 V) is the last one off, so sample 5 is the first valid one and its
+    # period ends at the hold-start edge of 650 ns
+    assert delay == pytest.approx(650e-9, abs=1e-9)
+
+
+def test_startup_ramp_counts_from_the_supply(tmp_path):
+    startup_table(tmp_path / "ramp.dat", lambda t: np.minimum(1.14, 1.14 * t / 200e-9))
+    # the same 650 ns, counted from the supply reaching its final value at 200 ns
+    assert post.settling(tmp_path, "ramp.dat", "vdd")[0] == pytest.approx(450e-9, abs=2e-9)
+
+
+def test_startup_without_supply_fails(tmp_path):
+    startup_table(tmp_path / "dead.dat", lambda t: np.zeros_like(t))
+    with pytest.raises(metrics.MeasureError):
+        post.settling(tmp_path, "dead.dat", "vdd")

@@ -56,7 +56,7 @@ C {lab_pin.sym} 2080 60 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 60 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {5 uA reference, PMOS unit} 2040 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 60 0 0 {name=MPREFC model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=4u l=0.5u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 60 0 0 {name=MPREFC model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.5u}
 C {lab_pin.sym} 2540 90 0 1 {name=l25 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2500 60 0 0 {name=l26 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 2540 30 0 1 {name=l27 sig_type=std_logic lab=prefdrain}
@@ -74,7 +74,7 @@ C {lab_pin.sym} -20 320 0 0 {name=l34 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 350 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 320 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {5 uA sink} -60 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 320 0 0 {name=MPCAS model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.55u l=1.5u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 320 0 0 {name=MPCAS model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.55u l=1.75u}
 C {lab_pin.sym} 440 350 0 1 {name=l37 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 400 320 0 0 {name=l38 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 440 290 0 1 {name=l39 sig_type=std_logic lab=VDD}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1660 320 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 290 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 320 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {2.5 uA source} 1620 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 320 0 0 {name=MNCAS model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1.5u l=1u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 320 0 0 {name=MNCAS model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1.1u l=1u}
 C {lab_pin.sym} 2120 350 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 320 0 0 {name=l54 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 2120 290 0 1 {name=l55 sig_type=std_logic lab=ncascode}
@@ -232,42 +232,42 @@ C {lab_pin.sym} 1240 1100 0 0 {name=l138 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1280 1130 0 1 {name=l139 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 1100 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {input pair} 1200 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1100 0 0 {name=MBREAKP model=sg13_lv_nmos spiceprefix=X ng=6 m=1 w=18u l=0.5u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1100 0 0 {name=MBREAKP model=sg13_lv_nmos spiceprefix=X ng=3 m=1 w=9u l=0.5u}
 C {lab_pin.sym} 1700 1070 0 1 {name=l141 sig_type=std_logic lab=pairp}
 C {lab_pin.sym} 1660 1100 0 0 {name=l142 sig_type=std_logic lab=breakgate}
 C {lab_pin.sym} 1700 1130 0 1 {name=l143 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1700 1100 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {pair size, carries the tail when tripped} 1620 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=MBREAKN model=sg13_lv_nmos spiceprefix=X ng=6 m=1 w=18u l=0.5u}
+T {half the pair, light on the cascode source} 1620 1150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=MBREAKN model=sg13_lv_nmos spiceprefix=X ng=3 m=1 w=9u l=0.5u}
 C {lab_pin.sym} 2120 1070 0 1 {name=l145 sig_type=std_logic lab=pairn}
 C {lab_pin.sym} 2080 1100 0 0 {name=l146 sig_type=std_logic lab=breakgate}
 C {lab_pin.sym} 2120 1130 0 1 {name=l147 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2120 1100 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {pair size, carries the tail when tripped} 2040 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1100 0 0 {name=MNCP model=sg13_lv_nmos spiceprefix=X ng=6 m=1 w=24u l=0.5u}
+T {half the pair, light on the cascode source} 2040 1150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1100 0 0 {name=MNCP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.5u}
 C {lab_pin.sym} 2540 1070 0 1 {name=l149 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 2500 1100 0 0 {name=l150 sig_type=std_logic lab=ncascode}
 C {lab_pin.sym} 2540 1130 0 1 {name=l151 sig_type=std_logic lab=pairp}
 C {lab_pin.sym} 2540 1100 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {NMOS cascode} 2460 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1100 0 0 {name=MNCN model=sg13_lv_nmos spiceprefix=X ng=6 m=1 w=24u l=0.5u}
+T {NMOS cascode, kept small for the loop poles} 2460 1150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1100 0 0 {name=MNCN model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.5u}
 C {lab_pin.sym} 2960 1070 0 1 {name=l153 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 2920 1100 0 0 {name=l154 sig_type=std_logic lab=ncascode}
 C {lab_pin.sym} 2960 1130 0 1 {name=l155 sig_type=std_logic lab=pairn}
 C {lab_pin.sym} 2960 1100 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {NMOS cascode} 2880 1150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=MPCP model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=24u l=0.5u}
+T {NMOS cascode, kept small for the loop poles} 2880 1150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=MPCP model=sg13_lv_pmos spiceprefix=X ng=3 m=1 w=12u l=0.5u}
 C {lab_pin.sym} 20 1390 0 1 {name=l157 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} -20 1360 0 0 {name=l158 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 20 1330 0 1 {name=l159 sig_type=std_logic lab=loadp}
 C {lab_pin.sym} 20 1360 0 1 {name=l160 sig_type=std_logic lab=VDD}
-T {PMOS cascode} -60 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1360 0 0 {name=MPCN model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=24u l=0.5u}
+T {PMOS cascode, kept small for the loop poles} -60 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1360 0 0 {name=MPCN model=sg13_lv_pmos spiceprefix=X ng=3 m=1 w=12u l=0.5u}
 C {lab_pin.sym} 440 1390 0 1 {name=l161 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 400 1360 0 0 {name=l162 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 440 1330 0 1 {name=l163 sig_type=std_logic lab=loadn}
 C {lab_pin.sym} 440 1360 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {PMOS cascode} 360 1410 0 0 0.18 0.18 {}
+T {PMOS cascode, kept small for the loop poles} 360 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1360 0 0 {name=MLP model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=24u l=1u}
 C {lab_pin.sym} 860 1390 0 1 {name=l165 sig_type=std_logic lab=loadp}
 C {lab_pin.sym} 820 1360 0 0 {name=l166 sig_type=std_logic lab=pbias}
@@ -280,18 +280,18 @@ C {lab_pin.sym} 1240 1360 0 0 {name=l170 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1280 1330 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 1360 0 1 {name=l172 sig_type=std_logic lab=VDD}
 T {fixed load, 15 uA} 1200 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1360 0 0 {name=MLCP model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=24u l=1u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1360 0 0 {name=MLCP model=sg13_lv_pmos spiceprefix=X ng=3 m=1 w=12u l=1u}
 C {lab_pin.sym} 1700 1390 0 1 {name=l173 sig_type=std_logic lab=loadp}
 C {lab_pin.sym} 1660 1360 0 0 {name=l174 sig_type=std_logic lab=cmload}
 C {lab_pin.sym} 1700 1330 0 1 {name=l175 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 1360 0 1 {name=l176 sig_type=std_logic lab=VDD}
-T {CM controlled load, 15 uA} 1620 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1360 0 0 {name=MLCN model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=24u l=1u}
+T {CM controlled load, 15 uA, small for the CM pole} 1620 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1360 0 0 {name=MLCN model=sg13_lv_pmos spiceprefix=X ng=3 m=1 w=12u l=1u}
 C {lab_pin.sym} 2120 1390 0 1 {name=l177 sig_type=std_logic lab=loadn}
 C {lab_pin.sym} 2080 1360 0 0 {name=l178 sig_type=std_logic lab=cmload}
 C {lab_pin.sym} 2120 1330 0 1 {name=l179 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1360 0 1 {name=l180 sig_type=std_logic lab=VDD}
-T {CM controlled load, 15 uA} 2040 1410 0 0 0.18 0.18 {}
+T {CM controlled load, 15 uA, small for the CM pole} 2040 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1360 0 0 {name=MOFFOP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 2540 1390 0 1 {name=l181 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 2500 1360 0 0 {name=l182 sig_type=std_logic lab=PDIB}
@@ -322,25 +322,25 @@ C {lab_pin.sym} 820 1620 0 0 {name=l198 sig_type=std_logic lab=VBCM}
 C {lab_pin.sym} 860 1650 0 1 {name=l199 sig_type=std_logic lab=cmtail}
 C {lab_pin.sym} 860 1620 0 1 {name=l200 sig_type=std_logic lab=VSS}
 T {reference side} 780 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1620 0 0 {name=MCMLOAD model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=16u l=1u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1620 0 0 {name=MCMLOAD model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=8u l=1u}
 C {lab_pin.sym} 1280 1650 0 1 {name=l201 sig_type=std_logic lab=cmloaddrain}
 C {lab_pin.sym} 1240 1620 0 0 {name=l202 sig_type=std_logic lab=cmload}
 C {lab_pin.sym} 1280 1590 0 1 {name=l203 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 1620 0 1 {name=l204 sig_type=std_logic lab=VDD}
 T {drives CM loads 1:1.5} 1200 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1620 0 0 {name=MCMLOADC model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=8u l=0.5u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1620 0 0 {name=MCMLOADC model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=4u l=0.5u}
 C {lab_pin.sym} 1700 1650 0 1 {name=l205 sig_type=std_logic lab=cmload}
 C {lab_pin.sym} 1660 1620 0 0 {name=l206 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 1700 1590 0 1 {name=l207 sig_type=std_logic lab=cmloaddrain}
 C {lab_pin.sym} 1700 1620 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {copies load VSD} 1620 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1620 0 0 {name=MCMDUMP model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=16u l=1u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1620 0 0 {name=MCMDUMP model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=8u l=1u}
 C {lab_pin.sym} 2120 1650 0 1 {name=l209 sig_type=std_logic lab=cmdumpdrain}
 C {lab_pin.sym} 2080 1620 0 0 {name=l210 sig_type=std_logic lab=cmdump}
 C {lab_pin.sym} 2120 1590 0 1 {name=l211 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1620 0 1 {name=l212 sig_type=std_logic lab=VDD}
 T {matching load} 2040 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1620 0 0 {name=MCMDUMPC model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=8u l=0.5u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1620 0 0 {name=MCMDUMPC model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=4u l=0.5u}
 C {lab_pin.sym} 2540 1650 0 1 {name=l213 sig_type=std_logic lab=cmdump}
 C {lab_pin.sym} 2500 1620 0 0 {name=l214 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 2540 1590 0 1 {name=l215 sig_type=std_logic lab=cmdumpdrain}

@@ -10,16 +10,16 @@ XMOFFN nbias PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; mirrors off
 XMOFFP pbias PDIB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; PMOS mirrors off
 * PMOS mirror gate
 XMPREF prefdrain pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 m=1 ; 5 uA reference, PMOS unit
-XMPREFC pbias pcascode prefdrain VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1 ; cascode density, copies load VSD
+XMPREFC pbias pcascode prefdrain VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1 ; cascode density, copies load VSD
 XMNPREFC pbias VICM prefsink VSS sg13_lv_nmos w=3u l=0.5u ng=1 m=1 ; pair density, copies tail VDS
 XMNPREF prefsink nbias VSS VSS sg13_lv_nmos w=7.5u l=1u ng=3 m=1 ; 5 uA sink
 * PMOS cascode bias
-XMPCAS pcascode pcascode VDD VDD sg13_lv_pmos w=0.55u l=1.5u ng=1 m=1 ; weak diode, VSG = cascode + load VDS
+XMPCAS pcascode pcascode VDD VDD sg13_lv_pmos w=0.55u l=1.75u ng=1 m=1 ; weak diode, VSG = cascode + load VDS
 XMNPCAS pcascode nbias VSS VSS sg13_lv_nmos w=3.75u l=1u ng=1 m=1 ; 2.5 uA sink
 XMOFFPC pcascode PDIB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; off rail
 * NMOS cascode bias
 XMPNCAS ncascode pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 ; 2.5 uA source
-XMNCAS VSS replica ncascode ncascode sg13_lv_pmos w=1.5u l=1u ng=1 m=1 ; follower, pair VDS tracks the tail
+XMNCAS VSS replica ncascode ncascode sg13_lv_pmos w=1.1u l=1u ng=1 m=1 ; follower, pair VDS tracks the tail
 XMOFFNC ncascode PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
 * input CM replica
 XMPICM VICM pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 m=1 ; 5 uA source
@@ -57,25 +57,25 @@ XMINN pairp INN tail VSS sg13_lv_nmos w=18u l=0.5u ng=6 m=1 ; input pair, gm for
 XMINP pairn INP tail VSS sg13_lv_nmos w=18u l=0.5u ng=6 m=1 ; input pair
 * The breaker pair takes the tail current whenever both inputs fall far below VICM,
 * so the first-stage outputs are pulled down and the latched state has no hold.
-XMBREAKP pairp breakgate tail VSS sg13_lv_nmos w=18u l=0.5u ng=6 m=1 ; pair size, carries the tail when tripped
-XMBREAKN pairn breakgate tail VSS sg13_lv_nmos w=18u l=0.5u ng=6 m=1 ; pair size, carries the tail when tripped
-XMNCP O1P ncascode pairp VSS sg13_lv_nmos w=24u l=0.5u ng=6 m=1 ; NMOS cascode
-XMNCN O1N ncascode pairn VSS sg13_lv_nmos w=24u l=0.5u ng=6 m=1 ; NMOS cascode
-XMPCP O1P pcascode loadp VDD sg13_lv_pmos w=24u l=0.5u ng=6 m=1 ; PMOS cascode
-XMPCN O1N pcascode loadn VDD sg13_lv_pmos w=24u l=0.5u ng=6 m=1 ; PMOS cascode
+XMBREAKP pairp breakgate tail VSS sg13_lv_nmos w=9u l=0.5u ng=3 m=1 ; half the pair, light on the cascode source
+XMBREAKN pairn breakgate tail VSS sg13_lv_nmos w=9u l=0.5u ng=3 m=1 ; half the pair, light on the cascode source
+XMNCP O1P ncascode pairp VSS sg13_lv_nmos w=16u l=0.5u ng=4 m=1 ; NMOS cascode, kept small for the loop poles
+XMNCN O1N ncascode pairn VSS sg13_lv_nmos w=16u l=0.5u ng=4 m=1 ; NMOS cascode, kept small for the loop poles
+XMPCP O1P pcascode loadp VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; PMOS cascode, kept small for the loop poles
+XMPCN O1N pcascode loadn VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; PMOS cascode, kept small for the loop poles
 XMLP loadp pbias VDD VDD sg13_lv_pmos w=24u l=1u ng=6 m=1 ; fixed load, 15 uA
 XMLN loadn pbias VDD VDD sg13_lv_pmos w=24u l=1u ng=6 m=1 ; fixed load, 15 uA
-XMLCP loadp cmload VDD VDD sg13_lv_pmos w=24u l=1u ng=6 m=1 ; CM controlled load, 15 uA
-XMLCN loadn cmload VDD VDD sg13_lv_pmos w=24u l=1u ng=6 m=1 ; CM controlled load, 15 uA
+XMLCP loadp cmload VDD VDD sg13_lv_pmos w=12u l=1u ng=3 m=1 ; CM controlled load, 15 uA, small for the CM pole
+XMLCN loadn cmload VDD VDD sg13_lv_pmos w=12u l=1u ng=3 m=1 ; CM controlled load, 15 uA, small for the CM pole
 XMOFFOP O1P PDIB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; main PMOS gate off
 XMOFFON O1N PDIB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; main PMOS gate off
 * CM control pair
 XMCMTAIL cmtail nbias VSS VSS sg13_lv_nmos w=30u l=1u ng=12 m=1 ; 20 uA CM tail
 XMCMC cmload VCTRL cmtail VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; VCTRL side
 XMCMR cmdump VBCM cmtail VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; reference side
-XMCMLOAD cmloaddrain cmload VDD VDD sg13_lv_pmos w=16u l=1u ng=4 m=1 ; drives CM loads 1:1.5
-XMCMLOADC cmload pcascode cmloaddrain VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1 ; copies load VSD
-XMCMDUMP cmdumpdrain cmdump VDD VDD sg13_lv_pmos w=16u l=1u ng=4 m=1 ; matching load
-XMCMDUMPC cmdump pcascode cmdumpdrain VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1 ; matching cascode
+XMCMLOAD cmloaddrain cmload VDD VDD sg13_lv_pmos w=8u l=1u ng=2 m=1 ; drives CM loads 1:1.5
+XMCMLOADC cmload pcascode cmloaddrain VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1 ; copies load VSD
+XMCMDUMP cmdumpdrain cmdump VDD VDD sg13_lv_pmos w=8u l=1u ng=2 m=1 ; matching load
+XMCMDUMPC cmdump pcascode cmdumpdrain VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1 ; matching cascode
 XMOFFCM cmload PDIB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; CM loads off
 .ends
