@@ -7,7 +7,7 @@ CELLS := rhs_input_stage rhs_main_stage rhs_aux_stage rhs_cmfb rhs_switches rhs_
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := function thd held offset readout wake startup stability power pd thd20
+BENCHES := function thd held offset readout wake startup stability power pd thd20 stack overload
 TOML := signoff/rideholdsampler.toml
 
 .PHONY: all netlist schematics rtl typ test pytest signoff s1-ron clean

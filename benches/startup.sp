@@ -44,7 +44,7 @@ wrdata startup_finished.dat vout clk ref
 alterparam counter_state = 0
 alterparam latched = 1
 reset
-run
+tran 1n 3u uic
 let vout = v(outp) - v(outn)
 let clk = v(clk)
 let ref = v(vdd)
