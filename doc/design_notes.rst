@@ -29,13 +29,35 @@ Latched operating point of the op-amp
 -------------------------------------
 
 Both feedback configurations have a second DC solution: op-amp inputs near 0 V, input pair
-off, first-stage outputs at VDD, outputs at 0 V. The CMFB cannot pull out of it because the
-fixed half of the PMOS loads keeps the first-stage outputs high while the pair is off. In
-operation the preset starts every wake-up and power-up from the working state, and no run
-so far has left it. It is still a hazard for any disturbance that drives the inputs far
-below VICM, and a clamp on the input common mode is the candidate fix. The ngspice
-operating point finds the latched state readily, which is why the stability bench sets its
-DC through chokes and the readout bench measures the offset after the preset has run.
+off, first-stage outputs at VDD, outputs at 0 V. While the pair is off nothing pulls the
+first-stage outputs down, because the fixed half of the PMOS loads keeps them high and the
+CMFB only acts on the other half, so the state holds. It is what the sampler fell into at
+ss (see below).
+
+A latch breaker now removes that state. Two NMOS devices (``XMBREAKP``, ``XMBREAKN``, half
+the pair's size) sit on the pair's tail with their drains on the cascode sources and their
+gates on ``breakgate``, about 120 mV under VICM. In normal operation they take a few
+percent of the tail current, equally into both sides, which only the CM balance sees. When
+both inputs fall well below VICM the tail current moves to them, pulls the first-stage
+outputs down and turns the second stages back on. ``breakgate`` is the drain of the VICM
+replica pair, one 28 kohm rppd drop under VICM, so it follows VICM over the corners (118 to
+128 mV under it) and adds no load to VICM.
+
+A first version made ``breakgate`` with a 2.5 uA sink hung off VICM through a resistor. In
+the sampler that sink ran at full strength while the reference was still off, held VICM at
+20 mV, and the bias never started, because VICM gates the reference cascode. Feeding the
+breaker from the replica's own current fixed it.
+
+In a hand DC run of the input and main stages (schematic) with both inputs forced to 0 V,
+the first-stage outputs come back to 0.58 V at cold with the breaker carrying 25 uA a side.
+With a weaker breaker (gates 220 mV under VICM) they stayed at 1.04 V. The start-up bench now also
+starts from the latched state (see below), and with the breaker gates grounded that run
+(a hand run at cold, schematic) stays latched: outputs at 0 V and op-amp inputs at -0.35 V
+from 0.7 us to the end at 2 us.
+
+The ngspice operating point finds the latched state readily, which is why the stability
+bench sets its DC through chokes, the stack bench uses a nodeset and the readout bench
+measures the offset after the preset has run.
 
 Stability bench operating point
 -------------------------------
@@ -140,22 +162,167 @@ preset it reads -80 dBc.
 Slow and cold corners
 ---------------------
 
-At ss (slow and cold) the sampler latches in the first hold after the preset: the outputs
-go to 0 V and the op-amp inputs below ground. At cold VICM is 0.61 V against VCM at
-0.57 V, so the inputs parked at VCM leave the tail, with 47 mV of margin at nominal VICM,
-in triode. The pair then starves, the first-stage outputs rise and the hold loop falls
-into the latched state. Under the preset the live main stage also pulls its outputs 0.1 V
-off VCM through the 200 ohm park switches, because its input node floats in the sample
-phase.
+At ss (slow and cold) the sampler latched in the first hold after the preset: the outputs
+went to 0 V and the op-amp inputs below ground. The stack bench (below) on the first input
+stage showed why. At slow the NMOS cascode sat 41 to 52 mV inside triode, because its gate
+came from a long diode to ground whose VGS rises with temperature while the cascode's
+falls. At cold the tail had 18 mV left with the inputs parked at VCM, 50 mV under VICM, and
+the CM-controlled loads had 12 mV. At release the pair starved through its tail, and the
+latched state described above took over.
 
-One attempt made the preset force the hold phase (as PD and PARK do) and parked the op-amp
-inputs at VICM, which the open S3 now allows. At cold the sampler then ran without
+One earlier attempt made the preset force the hold phase (as PD and PARK do) and parked the
+op-amp inputs at VICM, which the open S3 allows. At cold the sampler then ran without
 latching, but with a 97 mV sample error (87 mV at the op-amp inputs at the phi_se edge).
 At typical it broke the function row (59 mV): with the control node tied to VBCM the
 first stage has no CM loop under the preset, its outputs drift to 0.9 V, and at release
-the battery nodes X are kicked 90 mV low through the battery capacitors. The attempt was
-reverted. The corners need the input stack reworked for margin at cold and a preset that
-leaves the CM loop closed.
+the battery nodes X are kicked 90 mV low through the battery capacitors. It was reverted.
+
+The input stage was then reworked:
+
+* The tail, the reference and every nbias mirror are three times wider (0.67 uA per
+  square), and the fixed loads and every pbias mirror twice as wide.
+* The NMOS cascode gate comes from a PMOS source follower on the replica's tail node
+  (``replica``), so the pair's VDS follows the tail drain over the corners rather than
+  ground.
+* The PMOS cascode diode is shorter (0.55/1.75 um), which moves margin from the PMOS
+  cascodes to the loads.
+* The latch breaker described above.
+
+Wider cascodes (24 um) gave 20 to 30 mV more stack margin, but the stability bench at cold
+(schematic) lost 8 degrees of ``pm_sample`` and 5 of ``pm_hold`` with them, and ``pm_cm``
+fell to 48.5 degrees with CM loads of twice the width. The cascodes and CM loads therefore
+keep their first sizes, and the reworked stage gives 65.1, 38.7 and 53.5 degrees there,
+the same as before. The breaker costs nothing measurable in the stability bench.
+
+The figures below are from ``signoff sim`` runs of the committed benches on the schematic,
+one bench and corner at a time (``--samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - cold
+     - fast
+   * - function sample error (mV)
+     - FTYP
+     - 2.82
+     - 3.93
+     - FFAST
+   * - hold fraction
+     - HTYP
+     - 0.59
+     - 0.62
+     - HFAST
+   * - THD (dBc)
+     - TTYP
+     - -44.5
+     - -40.7
+     - TFAST
+   * - held error, worst of incm_mv -50, 0, 50 (mV)
+     - ETYP
+     - 0.77
+     - 0.58
+     - EFAST
+   * - start-up, armed / finished / latched (us)
+     - STYP
+     - 0.75 / 0.75 / 0.85
+     - 0.75 / 0.75 / 0.85
+     - SFAST
+   * - overload recovery (periods)
+     - OTYP
+     - 2
+     - 5
+     - OFAST
+   * - stack_margin_mv
+     - KTYP
+     - KSLOW
+     - KCOLD
+     - KFAST
+
+THD at ss and overload recovery at cold are still short; see the next sections.
+
+THD at the ss corners
+---------------------
+
+With the latch gone, THD at ss is -44.5 dBc at slow and -40.7 dBc at cold. The held samples
+carry a memory of the previous one: fitted against the tone, the cold residual is up to
+13 mV and changes sign with every sample, and the fitted amplitude is 4 % high. The function
+bench shows the same at its late full-scale alternations, with 3.9 mV of sample error at cold
+and 3 mV still across the op-amp inputs when phi_se falls.
+
+In a hand run of the function bench at cold (schematic), S6 left 67 mV of a 253 mV step
+across the right plates at the end of phi_p. The first-stage outputs rail meanwhile, since
+S2 is open, and the sampling loop then rings through phi_se. S6 and S3 are NMOS switches on
+the op-amp inputs, and at ss with VICM at 0.62 V they get only about 0.5 V of gate drive.
+The error also grows as the input CM settles up towards VICM after the preset, which points
+the same way. The same hand run with S6 five times wider (60 um) gave 1.7 mV instead of
+3.9 mV. So the fix belongs in the switch array and the pre-phase (a stronger or boosted S6
+and S3, or a longer phi_p). VICM can come down only a little, because the tail margin at
+cold is what sets it. Nothing of this is in the design yet, and ``thd`` stays pending at
+slow and cold.
+
+Overload recovery
+-----------------
+
+The overload bench drives 1.2 V differential for five periods with the input CM 0.2 V
+above VCM, six normal levels, then five more periods with the CM 0.2 V below VCM and six
+normal levels. ``recovery_periods`` counts, for the worse burst, the periods until every
+later sample is within 5 mV of its input. Neither burst latches the sampler at any corner.
+After the upper burst every corner is valid from the first normal sample.
+
+The lower burst is the hard one: in hold it lifts the op-amp input CM about 170 mV over
+VICM, where the pair and NMOS cascode are in triode, and INN goes 0.23 V below ground. At
+cold the samples after it are 17, -139, -5, 51, -3 and 1 mV off, so the figure is 5
+periods against 2. The error moves over several periods, which suggests that the CM loops
+recover slowly from the charge the burst left on the CMFB capacitors. This is not traced
+further yet, and ``overload_recovery`` stays pending at cold.
+
+Stack margins
+-------------
+
+The stack bench runs the input stage into the main stage (hold) and into the auxiliary
+stage (sample) at DC, sweeps both inputs together around VICM, and prints VDS - VDSAT of
+the tail, the pair, the cascodes, the fixed and CM-controlled loads, the CM pair and the CM
+tail, with the model's own saturation voltage (PSP ``vdss``). The switched-capacitor CMFB
+has no DC path, so the bench writes its steady state (control node at VBCM plus the sensed
+CM error) with a behavioural source. ``stack_margin_mv`` takes the least margin over VICM
++- 45 mV widened to reach VCM, where the preset parks the inputs, and
+``operating_margin_mv`` leaves the park level out. The bench reads device operating points
+by name, so it runs on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Window (mV)
+     - First stage
+     - Reworked
+     - Reworked, VICM +- 45 mV
+     - Least device
+   STACKROWS
+
+The margin is short at slow and fast, and the sum is what is missing. At slow the
+first-stage output sits at 0.59 V, the gate level of the second stages' PMOS, and the tail
+drain 0.25 V, which leaves 0.34 V for the pair and the NMOS cascode. Their saturation
+voltages near 0.13 V at 85 C, 100 mV of margin and the 45 mV CM window need about 0.40 V.
+At fast the window reaches VCM, 75 mV over VICM, and the PMOS loads and cascodes share
+only the 0.46 V between VDD and the first-stage output. Reaching 50 mV at every corner
+needs a first-stage output level 60 mV higher at ss (wider second-stage PMOS), or the
+inputs parked at VICM rather than VCM, which shrinks the window to +-45 mV, and most likely
+both.
+
+Three attempts are recorded:
+
+1. Lower densities, the follower bias for the NMOS cascode and 24 um cascodes: -27 mV at
+   fast, with the phase margins lost as above.
+2. A grid of hand runs of the stack bench over the follower width, the replica tail and
+   the PMOS cascode diode: at best -22.6 mV. The bias moves the miss between the tail, the
+   pair, the NMOS cascode and the PMOS side, but the sum at slow stays short.
+3. Cascodes back to their first sizes, biases retuned: the committed figures above.
+
+``stack_margin`` stays pending with its best figure.
 
 Misses against the plan's budgets
 ---------------------------------
@@ -164,9 +331,8 @@ Misses against the plan's budgets
   smaller capacitor gave an 87 MHz hold loop; 1.0 pF gives 63 MHz and 58 degrees.
 * Auxiliary Miller capacitor is 1.5 pF with 5 kohm, not a quarter of the main one. A
   quarter-size capacitor would cross near 280 MHz, above the auxiliary stage's second pole.
-* Telescopic stack at the cold corner, nominal VICM: tail 47 mV, pair 69 mV, NMOS cascode
-  66 mV and PMOS loads 18 mV above VDSAT, against 50 mV. The +-45 mV input CM range is not
-  met for the tail.
+* Telescopic stack: short of 50 mV over the input CM window at slow and fast; see the
+  stack margins above.
 * VICM is 0.56 V at typical and 0.61 V at cold (body effect of the pair), not 0.5 V, which
   moves S3 and S6 to a worse gate drive.
 * S3 is 229 ohm at typical but 676 ohm at the cold corner, against 300 ohm. Meeting it needs

@@ -124,3 +124,17 @@ extracted core comes later.
      - ``startup`` runs twice, once from all nodes at 0 V and once with the counter tipped
        to 'finished', and prints ``settle_us`` for each: equal at every corner, 0.55 to
        0.85 us.
+   * - V1
+     - At ss (slow and cold) the sampler latched in the first hold after the preset, with
+       the outputs at 0 V, the op-amp inputs below ground and the first-stage outputs at
+       VDD. The NMOS cascode sat in triode at slow and the tail had 18 mV left at cold with
+       the inputs parked at VCM. Once the pair was off, nothing pulled the first-stage
+       outputs down.
+     - serious
+     - Input stage reworked: lower-density tail, loads and mirrors, the NMOS cascode gate
+       from a follower on the replica's tail node, and a latch breaker pair on the tail
+       with its gates about 120 mV under VICM.
+     - ``function``, ``held`` and ``thd`` at every corner, ``startup`` from a latched start
+       state, ``overload`` (``recovery_periods``) and ``stack`` (``stack_margin_mv``). The
+       latch is gone and function and held pass at every corner. THD at slow and cold and
+       the stack margin at slow and fast are still short; see the design notes.

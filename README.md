@@ -90,7 +90,7 @@ about 36 minutes on 8 cores (245 CPU minutes), and the THD bench alone about 8 C
 | `xschem/*.sch` | the leaf-cell schematics, typed out from the sources by `tools/spice2sch.py` |
 | `netlist/` | hand-written levels above: `rhs_opamp.spice`, `rhs_sampler.spice` |
 | `rtl/rhs_test_seq.sv` | test sequencer |
-| `benches/` | ngspice decks; `function_levels.inc` is typed out by `tools/make_levels.py` |
+| `benches/` | ngspice decks; `function_levels.inc` and `overload_levels.inc` are typed out by `tools/make_levels.py` and `tools/make_overload_levels.py` |
 | `measure/` | THD, sample error, settling and loop-gain figures computed from the decks' output |
 | `tests/` | tests of the measurement code; `tests/cases/` holds our own inputs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
