@@ -293,13 +293,16 @@ The input stage was then reworked:
 * The latch breaker described above.
 
 Wider cascodes (24 um) gave 20 to 30 mV more stack margin, but the stability bench at cold
-(schematic) lost 8 degrees of ``pm_sample`` and 5 of ``pm_hold`` with them, and ``pm_cm``
-fell to 48.5 degrees with CM loads of twice the width. The cascodes and CM loads therefore
-keep their first sizes, and the reworked stage gives 65.1, 38.7 and 53.5 degrees there,
-the same as before. The breaker costs nothing measurable in the stability bench.
+(schematic, before the stages were recompensated) lost 8 degrees of ``pm_sample`` and 5 of
+``pm_hold`` with them, and ``pm_cm`` fell to 48.5 degrees with CM loads of twice the width.
+The cascodes and CM loads therefore keep their first sizes. Hand runs of the same bench then
+gave 65.1 degrees for ``pm_sample`` and 38.7 for ``pm_hold``, as with the first stage, and
+grounding the breaker gates changed them by under a degree. Active power at typical is
+0.49 mW (power bench, after the merge).
 
 The figures below are from ``signoff sim`` runs of the committed benches on the schematic,
-one bench and corner at a time (``--samples 0``).
+one bench and corner at a time (``--samples 0``). The upper rows were run after the merge of
+the recompensated second stages (S3 now a transmission gate), the lower ones before it.
 
 .. list-table::
    :header-rows: 1
@@ -309,48 +312,74 @@ one bench and corner at a time (``--samples 0``).
      - slow
      - cold
      - fast
-   * - function sample error (mV)
-     - FTYP
+   * - function sample error (mV), after the merge
+     -
+     - 1.86
+     - 46.9
+     -
+   * - hold fraction, after the merge
+     -
+     - 0.63
+     - 0.48
+     -
+   * - THD (dBc), after the merge
+     -
+     - -66.6
+     - -67.2
+     -
+   * - overload recovery (periods), after the merge
+     - 1
+     -
+     -
+     - 1
+   * - stack_margin_mv, after the merge
+     - 20.9
+     - -22.8
+     - 21.8
+     - -18.7
+   * - function sample error (mV), before the merge
+     - 0.66
      - 2.82
      - 3.93
-     - FFAST
-   * - hold fraction
-     - HTYP
+     - 2.22
+   * - hold fraction, before the merge
+     - 0.67
      - 0.59
      - 0.62
-     - HFAST
-   * - THD (dBc)
-     - TTYP
+     - 0.44
+   * - THD (dBc), before the merge
+     - -79.2
      - -44.5
      - -40.7
-     - TFAST
-   * - held error, worst of incm_mv -50, 0, 50 (mV)
-     - ETYP
+     - -83.4
+   * - held error, worst of incm_mv -50, 0, 50 (mV), before the merge
+     - 0.58
      - 0.77
      - 0.58
-     - EFAST
-   * - start-up, armed / finished / latched (us)
-     - STYP
+     - 1.42
+   * - start-up, armed / finished / latched (us), before the merge
+     - 0.65 / 0.65 / 0.75
      - 0.75 / 0.75 / 0.85
      - 0.75 / 0.75 / 0.85
-     - SFAST
-   * - overload recovery (periods)
-     - OTYP
+     - 0.55 / 0.55 / 0.55
+   * - overload recovery (periods), before the merge
+     -
      - 2
      - 5
-     - OFAST
-   * - stack_margin_mv
-     - KTYP
-     - KSLOW
-     - KCOLD
-     - KFAST
+     -
 
-THD at ss and overload recovery at cold are still short; see the next sections.
+After the merge the cold function run misses only in its first two judged samples, 47 and
+28 mV off, which follow the preset's release. Every later sample is within 1.5 mV, and the
+op-amp input error at the phi_se edge stays under 5 mV, so the error is in the hold loop's
+wake-up rather than in sampling. Before the merge the same samples were 1.1 and 0.0 mV off.
+This is not traced yet. The fast hold fraction (0.44) comes from the output moving 1.6 mV
+after S5 opens, and the input stage plays no part in it.
 
 THD at the ss corners
 ---------------------
 
-With the latch gone, THD at ss is -44.5 dBc at slow and -40.7 dBc at cold. The held samples
+Before the merge of the recompensated second stages, with the latch gone, THD at ss was
+-44.5 dBc at slow and -40.7 dBc at cold. The held samples
 carry a memory of the previous one: fitted against the tone, the cold residual is up to
 13 mV and changes sign with every sample, and the fitted amplitude is 4 % high. The function
 bench shows the same at its late full-scale alternations, with 3.9 mV of sample error at cold
@@ -362,10 +391,10 @@ S2 is open, and the sampling loop then rings through phi_se. S6 and S3 are NMOS 
 the op-amp inputs, and at ss with VICM at 0.62 V they get only about 0.5 V of gate drive.
 The error also grows as the input CM settles up towards VICM after the preset, which points
 the same way. The same hand run with S6 five times wider (60 um) gave 1.7 mV instead of
-3.9 mV. So the fix belongs in the switch array and the pre-phase (a stronger or boosted S6
-and S3, or a longer phi_p). VICM can come down only a little, because the tail margin at
-cold is what sets it. Nothing of this is in the design yet, and ``thd`` stays pending at
-slow and cold.
+3.9 mV. So the fix belongs in the switch array. After the merge, with S3 a 28/28 um
+transmission gate and the stages recompensated, THD is -66.6 dBc at slow and -67.2 dBc at
+cold, and the function bench's alternation errors at cold are under 1.5 mV. S6 is still
+the NMOS switch of the plan.
 
 Overload recovery
 -----------------
@@ -380,8 +409,10 @@ The lower burst is the hard one: in hold it lifts the op-amp input CM about 170 
 VICM, where the pair and NMOS cascode are in triode, and INN goes 0.23 V below ground. At
 cold the samples after it are 17, -139, -5, 51, -3 and 1 mV off, so the figure is 5
 periods against 2. The error moves over several periods, which suggests that the CM loops
-recover slowly from the charge the burst left on the CMFB capacitors. This is not traced
-further yet, and ``overload_recovery`` stays pending at cold.
+recover slowly from the charge the burst left on the CMFB capacitors. That run was before
+the merge of the recompensated stages, and typical and fast after it recover in one period.
+It is not traced further yet and has not been rerun at slow and cold after the merge, so
+``overload_recovery`` stays pending at cold.
 
 Stack margins
 -------------
@@ -401,11 +432,34 @@ by name, so it runs on the schematic.
 
    * - Corner
      - Window (mV)
-     - First stage
-     - Reworked
-     - Reworked, VICM +- 45 mV
-     - Least device
-   STACKROWS
+     - First stage (mV)
+     - Reworked (mV)
+     - Reworked, VICM +- 45 mV (mV)
+     - Least device, reworked
+   * - typ
+     - -45 to 45
+     - 23.8
+     - 20.9
+     - 20.9
+     - pair
+   * - slow
+     - -68 to 45
+     - -53.3
+     - -22.8
+     - -22.5
+     - NMOS cascode
+   * - cold
+     - -50 to 45
+     - 11.9
+     - 21.8
+     - 21.8
+     - pair
+   * - fast
+     - -45 to 75
+     - -8.0
+     - -18.7
+     - -15.6
+     - pair (PMOS cascode without the park level)
 
 The margin is short at slow and fast, and the sum is what is missing. At slow the
 first-stage output sits at 0.59 V, the gate level of the second stages' PMOS, and the tail
@@ -426,7 +480,10 @@ Three attempts are recorded:
    pair, the NMOS cascode and the PMOS side, but the sum at slow stays short.
 3. Cascodes back to their first sizes, biases retuned: the committed figures above.
 
-``stack_margin`` stays pending with its best figure.
+The reworked figures come from the ``signoff sim`` runs of the stack bench, and the first
+stage's from a hand run of the same bench on its first netlist (schematic). At the first
+stage the least devices were the CM-controlled loads at typical and cold, the NMOS cascode
+at slow and the PMOS cascode at fast. ``stack_margin`` stays pending with its best figure.
 
 Misses against the plan's budgets
 ---------------------------------

@@ -136,8 +136,10 @@ extracted core comes later.
        with its gates about 120 mV under VICM.
      - ``function``, ``held`` and ``thd`` at every corner, ``startup`` from a latched start
        state, ``overload`` (``recovery_periods``) and ``stack`` (``stack_margin_mv``). The
-       latch is gone and function and held pass at every corner. THD at slow and cold and
-       the stack margin at slow and fast are still short; see the design notes.
+       latch is gone in every run. Held passed at every corner and THD at slow and cold
+       gives -66.6 and -67.2 dBc. The first samples after the preset at cold, overload
+       recovery at cold and the stack margin at slow and fast are still short; see the
+       design notes.
    * - V2
      - ``pm_sample`` was 20.6 degrees at fast with S1 unboosted in the AC bench, and
        ``pm_hold`` 38.5 degrees at cold with the on-resistance of S5 in series with the main
