@@ -372,7 +372,10 @@ After the merge the cold function run misses only in its first two judged sample
 28 mV off, which follow the preset's release. Every later sample is within 1.5 mV, and the
 op-amp input error at the phi_se edge stays under 5 mV, so the error is in the hold loop's
 wake-up rather than in sampling. Before the merge the same samples were 1.1 and 0.0 mV off.
-This is not traced yet. The fast hold fraction (0.44) comes from the output moving 1.6 mV
+This is not traced yet. After the later merge of the transmission-gate preset counter, the
+typical function run (``signoff sim``, schematic) gave 288 mV, again only in the first six
+samples after the preset release, against 0.66 mV before that merge. The start-up bench at
+cold after that merge gives 0.75, 0.75 and 0.95 us for the armed, finished and latched starts. The fast hold fraction (0.44) comes from the output moving 1.6 mV
 after S5 opens, and the input stage plays no part in it.
 
 THD at the ss corners
