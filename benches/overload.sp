@@ -9,7 +9,8 @@ xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
 binp inp_src 0 v = v(vcm) + v(vcmshift) + v(vd)/2
 binn inn_src 0 v = v(vcm) + v(vcmshift) - v(vd)/2
 vclk clk_src 0 pulse(0 {vdd} {per/2} 200p 200p {per/2-200p} {per})
-vpd pd 0 0
+* PD for the first 10 ns, so every run starts parked and the preset counts from a known state
+vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 

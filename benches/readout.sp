@@ -9,7 +9,8 @@ vclku clku 0 pulse(0 1 {per/2} 200p 200p {per/2-200p} {per})
 bclk clk_src 0 v = v(vdd)*v(clku)
 vinp_src inp_src vcm 0
 vinn_src inn_src vcm 0
-vpd pd 0 0
+* PD for the first 10 ns, so every run starts parked and the preset counts from a known state
+vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vrstu rstu 0 pwl(0 0 20n 0 20.2n 1)
 brst rst 0 v = v(vdd)*v(rstu)
 vtestu testu 0 pwl(0 0 360n 0 360.2n 1)
