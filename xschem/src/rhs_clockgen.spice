@@ -244,14 +244,47 @@ XM207 second_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM208 second_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
 XM209 second_qb_s2 second_n3 second_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
 XM210 second_qb second_q second_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM211 preset_q second_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM212 preset_q second_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM213 preset_qb preset_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM214 preset_qb preset_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM215 PRE preset_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
-XM216 PRE preset_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
-XM217 PREB preset_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
-XM218 PREB preset_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
+* third stage, six-NAND D flip-flop with clear
+XM211 third_n1 third_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM212 third_n1 third_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM213 third_n1_s1 third_n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM214 third_n1 third_n4 third_n1_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM215 third_n2 third_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM216 third_n2 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM217 third_n2 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM218 third_n2_s1 count_clk VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM219 third_n2_s2 clear_n third_n2_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM220 third_n2 third_n1 third_n2_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM221 third_n3 third_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM222 third_n3 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM223 third_n3 third_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM224 third_n3_s1 third_n4 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM225 third_n3_s2 count_clk third_n3_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM226 third_n3 third_n2 third_n3_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM227 third_n4 third_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM228 third_n4 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM229 third_n4 second_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM230 third_n4_s1 second_q VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM231 third_n4_s2 clear_n third_n4_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM232 third_n4 third_n3 third_n4_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM233 third_q third_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM234 third_q third_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM235 third_q_s1 third_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM236 third_q third_n2 third_q_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM237 third_qb third_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM238 third_qb third_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM239 third_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM240 third_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM241 third_qb_s2 third_n3 third_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM242 third_qb third_q third_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM243 preset_q third_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM244 preset_q third_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM245 preset_qb preset_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM246 preset_qb preset_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM247 PRE preset_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
+XM248 PRE preset_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
+XM249 PREB preset_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
+XM250 PREB preset_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
 
 * wire load estimates
 C2 s_core VSS 2f ; wire load estimate
