@@ -26,7 +26,7 @@ vinn_src inn_src vcm 0
 * outputs of the stage that closes the loop (common mode)
 xinput vdd 0 ibias pdi pdib rn_amp rp_amp o1p o1n vctrl vbcm vicm vbn vbna vcm rhs_input_stage
 xmain vdd 0 mia mib mp_x mn_x vbn pre preb rhs_main_stage
-xaux vdd 0 xia xib ap_x an_x vbna rhs_aux_stage
+xaux vdd 0 xia xib ap_x an_x vbna pre preb pdib rhs_aux_stage
 xcmfb vdd 0 outp outn auxp auxn vcm vicm vbcm vctrl phh phhb phs phsb pre preb rhs_cmfb
 xswitch vdd 0 inp inn outp outn auxp auxn o1p o1n mia mib xia xib rp rn vcm vicm atbp atbn
 + phs phsb php phpb phse phseb phh phhb pre preb tm tmb rhs_switches

@@ -24,7 +24,10 @@ XMOFFNC ncascode PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
 * input CM replica
 XMPICM VICM pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1 ; 5 uA source
 XMRPAIR VICM VICM replica VSS sg13_lv_nmos w=3u l=0.5u ng=1 m=1 ; input pair replica, 1/6
-XMRTAIL replica VICM VSS VSS sg13_lv_nmos w=0.7u l=2u ng=1 m=1 ; replica tail, sets tail VDS
+XMRTAIL replica VICM replicafoot VSS sg13_lv_nmos w=0.7u l=2u ng=1 m=1 ; replica tail, sets tail VDS
+* VICM is parked at VCM in power-down, where the replica would draw about 5 uA from the
+* VCM pin, so its foot is opened. Wide, so it drops well under 1 mV.
+XMRFOOT replicafoot PDIB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1 ; cuts the replica in power-down
 * VICM waits at VCM in power-down, so the VICM-gated reference cascodes conduct as soon
 * as PD falls and the bias settles well inside the wake preset.
 XMPARKICMN VICM PDI VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; park at VCM
@@ -33,9 +36,11 @@ XMPARKICMP VICM PDIB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; park at VCM
 * block also rests at zero current. A weak always-on source lifts VICM out of that state.
 XMSTART VICM PDI VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; start-up leak, well under 1 uA
 * CMFB reference replica
-XMPBCM VBCM pbias VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1 ; 2.5 uA source
-XMRCM VBCM VBCM cmreplica VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1 ; CM pair replica, 1/4
-XMRCMTAIL cmreplica VBCM VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1 ; replica tail, sets CM tail VDS
+* Under the wake preset VBCM charges the CMFB control nodes and sense capacitors, about
+* 0.6 pF, and at 2.5 uA it was still 50 mV short at release at the cold corner.
+XMPBCM VBCM pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 m=1 ; 10 uA source, slews the preset load
+XMRCM VBCM VBCM cmreplica VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; CM pair replica, 1:1
+XMRCMTAIL cmreplica VBCM VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=1 ; replica tail, sets CM tail VDS
 XMOFFBCM VBCM PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
 * main stage NMOS bias
 XMPBN VBN pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2 m=1 ; 10 uA source, recharges the X nodes

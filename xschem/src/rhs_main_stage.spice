@@ -2,12 +2,14 @@
 *.in  IA IB VBN PRE PREB
 *.out OA OB
 .subckt rhs_main_stage VDD VSS IA IB OA OB VBN PRE PREB
-* During the preset the park switches hold the outputs, so IA sits far from its
-* operating point. The battery therefore charges against a replica PMOS gate,
-* not against IA, or X would start up to 0.12 V high and relax over microseconds.
-* quiescent PMOS gate replica
-XMNQ gatequiet VBN VSS VSS sg13_lv_nmos w=0.85u l=0.5u ng=1 m=1 ; 1/20 of main NMOS
-XMPQ gatequiet gatequiet VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1 ; 1/20 of main PMOS
+* Under the preset both inputs and both battery plates sit on a replica of the
+* quiescent PMOS gate, so the stage idles at its own operating point and the output
+* park switches carry nothing. Through S5 the replica also holds the first-stage
+* outputs, whose CM loop is open while the CMFB control is preset.
+* quiescent PMOS gate replica, on only under the preset
+XMNQ quietdrain VBN VSS VSS sg13_lv_nmos w=4.25u l=0.5u ng=2 m=1 ; 1/4 of main NMOS, slews IA from VDD in 70 ns
+XMQON gatequiet PRE quietdrain VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; on the drain side, so the copy stays exact
+XMPQ gatequiet gatequiet VDD VDD sg13_lv_pmos w=10u l=0.5u ng=5 m=1 ; 1/4 of main PMOS
 * half A
 XMPA OA IA VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 m=1 ; 100 uA at VSG near 0.53 V
 XMNA OA XA VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 17x the VBN diode, drain sits higher
@@ -18,6 +20,8 @@ XMQUIETNA batterya PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; batter
 XMQUIETPA batterya PREB gatequiet VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; replica, PMOS half
 XRBIASA XA VBN VSS rhigh w=0.5u l=40u b=8 m=1 ; about 1.1 Mohm, 0.55 us with Cbat
 XMPRENA XA PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; preset X to VBN
+XMIDLENA IA PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; idles the stage in preset
+XMIDLEPA IA PREB gatequiet VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; idle, PMOS half
 XMPREPA XA PREB VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; preset, PMOS half
 XRZA IA millera VSS rppd w=1u l=3u b=0 m=1 ; nulling resistor
 XCCA millera OA cap_cmim w=25.8u l=25.8u m=1 ; Miller 1.0 pF, bottom plate on OA
@@ -33,6 +37,8 @@ XMQUIETNB batteryb PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; batter
 XMQUIETPB batteryb PREB gatequiet VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; replica, PMOS half
 XRBIASB XB VBN VSS rhigh w=0.5u l=40u b=8 m=1 ; about 1.1 Mohm, 0.55 us with Cbat
 XMPRENB XB PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; preset X to VBN
+XMIDLENB IB PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; idles the stage in preset
+XMIDLEPB IB PREB gatequiet VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; idle, PMOS half
 XMPREPB XB PREB VBN VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; preset, PMOS half
 XRZB IB millerb VSS rppd w=1u l=3u b=0 m=1 ; nulling resistor
 XCCB millerb OB cap_cmim w=25.8u l=25.8u m=1 ; Miller 1.0 pF, bottom plate on OB
