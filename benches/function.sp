@@ -13,7 +13,7 @@ vpark park 0 0
 vtcon tcon 0 0
 
 .tran 0.5n {18.7*per}
-.save v(vd) v(outp) v(outn) v(clk) v(xdut.phse) v(xdut.phh) v(xdut.rp) v(xdut.rn)
+.save v(vd) v(outp) v(outn) v(clk) v(xdut.phse) v(xdut.phh) v(xdut.rp) v(xdut.rn) v(vcm)
 .control
 run
 let vin = v(vd)
@@ -22,8 +22,9 @@ let clk = v(clk)
 let phse = v(xdut.phse)
 let phh = v(xdut.phh)
 let vopin = v(xdut.rp) - v(xdut.rn)
+let outcm = (v(outp) + v(outn))/2 - v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat vin vout clk phse phh vopin
+wrdata function.dat vin vout clk phse phh vopin outcm
 .endc
 .end

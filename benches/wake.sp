@@ -1,5 +1,5 @@
 wake bench: supply ramp in power-down with TEST high across it, then wake with 0.3 V in
-.param per=100n tpd=10u
+.param per=100n tpd=3u
 vdd vdd 0 pwl(0 0 1u {vdd})
 .include $ROOT/benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
@@ -12,13 +12,26 @@ vpdu pdu 0 pwl(0 1 {tpd} 1 {tpd+200p} 0)
 bpd pd 0 v = v(vdd)*v(pdu)
 vrstu rstu 0 pwl(0 0 1.5u 0 1.5002u 1)
 brst rst 0 v = v(vdd)*v(rstu)
-vtestu testu 0 pwl(0 0 3u 0 3.0002u 1)
+vtestu testu 0 pwl(0 0 2.5u 0 2.5002u 1)
 btest test 0 v = v(vdd)*v(testu)
 binp inp_src 0 v = v(vcm) + 0.15
 binn inn_src 0 v = v(vcm) - 0.15
 
-.tran 1n {tpd+3u} uic
-.save v(outp) v(outn) v(clk) v(pd) v(xdut.rp) v(xdut.rn) v(xdut.xamp.xmain.xa) v(xdut.vicm) v(vcm)
+* Every storage node is parked in power-down, so 2 us of sleep after the ramp stands for
+* any longer one. The park levels are printed just before PD falls to show it.
+.meas tran park_out_v find v(outp,vcm) at={tpd-2n}
+.meas tran park_outn_v find v(outn,vcm) at={tpd-2n}
+.meas tran park_aux_v find v(xdut.auxp,xdut.vicm) at={tpd-2n}
+.meas tran park_input_v find v(xdut.rp,xdut.vicm) at={tpd-2n}
+.meas tran park_x_v find v(xdut.xamp.xmain.xa,xdut.xamp.vbn) at={tpd-2n}
+.meas tran park_control_v find v(xdut.xamp.vctrl,xdut.xamp.vbcm) at={tpd-2n}
+.meas tran park_aux_gate_v find v(vdd,xdut.xia) at={tpd-2n}
+.meas tran park_main_gate_v find v(vdd,xdut.mia) at={tpd-2n}
+.meas tran park_worst_mv param='1e3*max(max(max(abs(park_out_v), abs(park_outn_v)), max(abs(park_aux_v), abs(park_input_v))), max(max(abs(park_x_v), abs(park_control_v)), max(abs(park_aux_gate_v), abs(park_main_gate_v))))'
+
+.tran 1n {tpd+2u} uic
+.save v(outp) v(outn) v(clk) v(pd) v(vdd) v(xdut.rp) v(xdut.rn) v(xdut.vicm) v(vcm) v(xdut.auxp)
+.save v(xdut.xamp.xmain.xa) v(xdut.xamp.vbn) v(xdut.xamp.vctrl) v(xdut.xamp.vbcm) v(xdut.xia) v(xdut.mia)
 .control
 run
 let vout = v(outp) - v(outn)

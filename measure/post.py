@@ -34,7 +34,7 @@ def clock_windows(w, first=0):
 
 
 def function(folder):
-    w = waves.load(folder / "function.dat", ["time", "vin", "vout", "clk", "phse", "phh", "vopin"])
+    w = waves.load(folder / "function.dat", ["time", "vin", "vout", "clk", "phse", "phh", "vopin", "outcm"])
     t = w["time"]
     windows = clock_windows(w, first=2)
     se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
@@ -49,11 +49,13 @@ def function(folder):
     h_falls = metrics.crossings(t, w["phh"], half(w["clk"]), rising=False)
     s5 = [h_falls[(h_falls > a) & (h_falls < b)][-1] for a, b in windows]
     s5_error = metrics.value_at(t, w["vout"], s5) - held
+    held_cm = metrics.held_values(t, w["outcm"], windows)
     return {
         "sample_error_mv": 1e3 * abs(metrics.worst(held - refs)),
         "hold_fraction": float(np.min(shares)),
         "opamp_input_error_mv": 1e3 * abs(metrics.worst(vopin - np.median(vopin))),
         "s5_output_error_mv": 1e3 * abs(metrics.worst(s5_error)),
+        "output_cm_mv": 1e3 * metrics.worst(held_cm),
         "periods": len(windows),
     }
 
