@@ -15,7 +15,7 @@ binn inn_src 0 v = v(vcm) - 0.15
 * A slight lead on the true outputs tips the counter flip-flops to 'finished' as the
 * supply rises (counter_state = 1), as silicon may power up; 0 leaves every node at 0 V.
 .ic v(xdut.xclock.first_q)={0.05*counter_state} v(xdut.xclock.second_q)={0.05*counter_state}
-+ v(xdut.xclock.third_q)={0.05*counter_state}
++ v(xdut.xclock.third_q)={0.05*counter_state} v(xdut.xclock.fourth_q)={0.05*counter_state}
 
 .tran 1n 4u uic
 .save v(outp) v(outn) v(clk) v(vdd) v(xdut.pre)

@@ -144,8 +144,9 @@ XM109 por_raw por_node por_down VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
 XM110 por_down por_raw VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; Schmitt feedback
 
 * wake preset counter
-* Three flip-flops with clear count rising CLK edges inside hold, so the preset is released
-* only once PHH is high.
+* Four flip-flops with clear count rising CLK edges inside hold, so the preset is released
+* only once PHH is high. Four edges give the bias 300 ns after PD falls, which it needs at
+* the cold corner before the replicas under the preset are at their levels.
 XM111 clear_n PDI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; counter clear
 XM112 clear_n por_raw VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; counter clear
 XM113 clear_n_s1 por_raw VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; counter clear
@@ -253,10 +254,43 @@ XM211 third_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM212 third_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
 XM213 third_qb_s2 third_n3 third_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
 XM214 third_qb third_q third_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM215 PRE third_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
-XM216 PRE third_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
-XM217 PREB third_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
-XM218 PREB third_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
+* fourth stage, six-NAND D flip-flop with clear
+XM215 fourth_n1 fourth_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM216 fourth_n1 fourth_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM217 fourth_n1_s1 fourth_n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM218 fourth_n1 fourth_n4 fourth_n1_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM219 fourth_n2 fourth_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM220 fourth_n2 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM221 fourth_n2 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM222 fourth_n2_s1 count_clk VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM223 fourth_n2_s2 clear_n fourth_n2_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM224 fourth_n2 fourth_n1 fourth_n2_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM225 fourth_n3 fourth_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM226 fourth_n3 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM227 fourth_n3 fourth_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM228 fourth_n3_s1 fourth_n4 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM229 fourth_n3_s2 count_clk fourth_n3_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM230 fourth_n3 fourth_n2 fourth_n3_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM231 fourth_n4 fourth_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM232 fourth_n4 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM233 fourth_n4 third_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM234 fourth_n4_s1 third_q VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM235 fourth_n4_s2 clear_n fourth_n4_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM236 fourth_n4 fourth_n3 fourth_n4_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM237 fourth_q fourth_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM238 fourth_q fourth_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM239 fourth_q_s1 fourth_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM240 fourth_q fourth_n2 fourth_q_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM241 fourth_qb fourth_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM242 fourth_qb fourth_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM243 fourth_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM244 fourth_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM245 fourth_qb_s2 fourth_n3 fourth_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM246 fourth_qb fourth_q fourth_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+XM247 PRE fourth_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
+XM248 PRE fourth_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
+XM249 PREB fourth_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
+XM250 PREB fourth_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
 
 * wire load estimates
 C1 s_core VSS 2f ; wire load estimate
