@@ -19,15 +19,24 @@ binn inn_src 0 v = v(vcm) - 0.15
 
 * Every storage node is parked in power-down, so 2 us of sleep after the ramp stands for
 * any longer one. The park levels are printed just before PD falls to show it.
-.meas tran park_out_v find v(outp,vcm) at={tpd-2n}
-.meas tran park_outn_v find v(outn,vcm) at={tpd-2n}
-.meas tran park_aux_v find v(xdut.auxp,xdut.vicm) at={tpd-2n}
-.meas tran park_input_v find v(xdut.rp,xdut.vicm) at={tpd-2n}
-.meas tran park_x_v find v(xdut.xamp.xmain.xa,xdut.xamp.vbn) at={tpd-2n}
-.meas tran park_control_v find v(xdut.xamp.vctrl,xdut.xamp.vbcm) at={tpd-2n}
-.meas tran park_aux_gate_v find v(vdd,xdut.xia) at={tpd-2n}
-.meas tran park_main_gate_v find v(vdd,xdut.mia) at={tpd-2n}
-.meas tran park_worst_mv param='1e3*max(max(max(abs(park_out_v), abs(park_outn_v)), max(abs(park_aux_v), abs(park_input_v))), max(max(abs(park_x_v), abs(park_control_v)), max(abs(park_aux_gate_v), abs(park_main_gate_v))))'
+.meas tran outp_at_sleep find v(outp) at={tpd-2n}
+.meas tran outn_at_sleep find v(outn) at={tpd-2n}
+.meas tran vcm_at_sleep find v(vcm) at={tpd-2n}
+.meas tran auxp_at_sleep find v(xdut.auxp) at={tpd-2n}
+.meas tran input_at_sleep find v(xdut.rp) at={tpd-2n}
+.meas tran vicm_at_sleep find v(xdut.vicm) at={tpd-2n}
+.meas tran x_at_sleep find v(xdut.xamp.xmain.xa) at={tpd-2n}
+.meas tran vbn_at_sleep find v(xdut.xamp.vbn) at={tpd-2n}
+.meas tran control_at_sleep find v(xdut.xamp.vctrl) at={tpd-2n}
+.meas tran vbcm_at_sleep find v(xdut.xamp.vbcm) at={tpd-2n}
+.meas tran aux_gate_at_sleep find v(xdut.xia) at={tpd-2n}
+.meas tran main_gate_at_sleep find v(xdut.mia) at={tpd-2n}
+.meas tran vdd_at_sleep find v(vdd) at={tpd-2n}
+.meas tran park_out_mv param='1e3*max(abs(outp_at_sleep - vcm_at_sleep), abs(outn_at_sleep - vcm_at_sleep))'
+.meas tran park_aux_mv param='1e3*max(abs(auxp_at_sleep - vicm_at_sleep), abs(input_at_sleep - vicm_at_sleep))'
+.meas tran park_x_mv param='1e3*abs(x_at_sleep - vbn_at_sleep)'
+.meas tran park_control_mv param='1e3*abs(control_at_sleep - vbcm_at_sleep)'
+.meas tran park_gates_mv param='1e3*max(abs(vdd_at_sleep - aux_gate_at_sleep), abs(vdd_at_sleep - main_gate_at_sleep))'
 
 .tran 1n {tpd+2u} uic
 .save v(outp) v(outn) v(clk) v(pd) v(vdd) v(xdut.rp) v(xdut.rn) v(xdut.vicm) v(vcm) v(xdut.auxp)
