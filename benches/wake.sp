@@ -17,27 +17,6 @@ btest test 0 v = v(vdd)*v(testu)
 binp inp_src 0 v = v(vcm) + 0.15
 binn inn_src 0 v = v(vcm) - 0.15
 
-* Every storage node is parked in power-down, so 2 us of sleep after the ramp stands for
-* any longer one. The park levels are printed just before PD falls to show it.
-.meas tran outp_at_sleep find v(outp) at={tpd-2n}
-.meas tran outn_at_sleep find v(outn) at={tpd-2n}
-.meas tran vcm_at_sleep find v(vcm) at={tpd-2n}
-.meas tran auxp_at_sleep find v(xdut.auxp) at={tpd-2n}
-.meas tran input_at_sleep find v(xdut.rp) at={tpd-2n}
-.meas tran vicm_at_sleep find v(xdut.vicm) at={tpd-2n}
-.meas tran x_at_sleep find v(xdut.xamp.xmain.xa) at={tpd-2n}
-.meas tran vbn_at_sleep find v(xdut.xamp.vbn) at={tpd-2n}
-.meas tran control_at_sleep find v(xdut.xamp.vctrl) at={tpd-2n}
-.meas tran vbcm_at_sleep find v(xdut.xamp.vbcm) at={tpd-2n}
-.meas tran aux_gate_at_sleep find v(xdut.xia) at={tpd-2n}
-.meas tran main_gate_at_sleep find v(xdut.mia) at={tpd-2n}
-.meas tran vdd_at_sleep find v(vdd) at={tpd-2n}
-.meas tran park_out_mv param='1e3*max(abs(outp_at_sleep - vcm_at_sleep), abs(outn_at_sleep - vcm_at_sleep))'
-.meas tran park_aux_mv param='1e3*max(abs(auxp_at_sleep - vicm_at_sleep), abs(input_at_sleep - vicm_at_sleep))'
-.meas tran park_x_mv param='1e3*abs(x_at_sleep - vbn_at_sleep)'
-.meas tran park_control_mv param='1e3*abs(control_at_sleep - vbcm_at_sleep)'
-.meas tran park_gates_mv param='1e3*max(abs(vdd_at_sleep - aux_gate_at_sleep), abs(vdd_at_sleep - main_gate_at_sleep))'
-
 .tran 1n {tpd+2u} uic
 .save v(outp) v(outn) v(clk) v(pd) v(vdd) v(xdut.rp) v(xdut.rn) v(xdut.vicm) v(vcm) v(xdut.auxp)
 .save v(xdut.xamp.xmain.xa) v(xdut.xamp.vbn) v(xdut.xamp.vctrl) v(xdut.xamp.vbcm) v(xdut.xia) v(xdut.mia)
@@ -52,5 +31,30 @@ let in_cm = (v(xdut.rp) + v(xdut.rn))/2 - v(xdut.vicm)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat vout clk ref x out_cm in_cm
+
+* Every storage node is parked in power-down, so 2 us of sleep after the ramp stands for
+* any longer one. The park levels are printed as PD falls to show it.
+meas tran outp_sleep find v(outp) when v(pd)=0.5 fall=1
+meas tran outn_sleep find v(outn) when v(pd)=0.5 fall=1
+meas tran vcm_sleep find v(vcm) when v(pd)=0.5 fall=1
+meas tran auxp_sleep find v(xdut.auxp) when v(pd)=0.5 fall=1
+meas tran input_sleep find v(xdut.rp) when v(pd)=0.5 fall=1
+meas tran x_sleep find v(xdut.xamp.xmain.xa) when v(pd)=0.5 fall=1
+meas tran vbn_sleep find v(xdut.xamp.vbn) when v(pd)=0.5 fall=1
+meas tran control_sleep find v(xdut.xamp.vctrl) when v(pd)=0.5 fall=1
+meas tran vbcm_sleep find v(xdut.xamp.vbcm) when v(pd)=0.5 fall=1
+meas tran aux_gate_sleep find v(xdut.xia) when v(pd)=0.5 fall=1
+meas tran main_gate_sleep find v(xdut.mia) when v(pd)=0.5 fall=1
+meas tran vdd_sleep find v(vdd) when v(pd)=0.5 fall=1
+let park_outp_mv = 1e3*abs(outp_sleep - vcm_sleep)
+let park_outn_mv = 1e3*abs(outn_sleep - vcm_sleep)
+let park_aux_mv = 1e3*abs(auxp_sleep - vcm_sleep)
+let park_input_mv = 1e3*abs(input_sleep - vcm_sleep)
+let park_x_mv = 1e3*abs(x_sleep - vbn_sleep)
+let park_control_mv = 1e3*abs(control_sleep - vbcm_sleep)
+let park_aux_gate_mv = 1e3*abs(vdd_sleep - aux_gate_sleep)
+let park_main_gate_mv = 1e3*abs(vdd_sleep - main_gate_sleep)
+print park_outp_mv park_outn_mv park_aux_mv park_input_mv park_x_mv park_control_mv
+print park_aux_gate_mv park_main_gate_mv
 .endc
 .end
