@@ -120,12 +120,63 @@ bypass. The bias also started late from VICM at 0 V, so VICM now waits at VCM in
 power-down. The main cause was the battery charge stored under the preset, described
 above, and with that fixed the wake bench gives 0.85 us at typical.
 
-A separate run, without the battery replica, tried two other changes and gave 0.35 us for
-wake-up and 0.65 us for start-up at typical: VBCM from 10 uA instead of 2.5 uA (it was still
-0.11 V short of its level when the preset released), and a third flip-flop that keeps the
-battery nodes on VBN until the first falling CLK edge after the preset, so that X is held
-through the first hold with the loops closed. These are not in the design yet; the cold
-corner's wake-up (2.05 us, X still 32 mV off) is where they would be tried first.
+That left 2.05 us at the cold corner, with X still 32 mV off. The next section covers the
+preset rework that closed it.
+
+Preset with the first-stage CM loop open
+----------------------------------------
+
+Under the preset the CMFB control node is tied to VBCM, so the first stage has no CM loop,
+while both second stages stayed live. A short wake deck (the wake bench with 2 us of sleep
+and probes on every preset node, schematic, typical) showed what this did. The preset
+released 150 ns after PD fell. VBCM was then at 0.45 V against its 0.62 V level, because
+its 2.5 uA source slews about 0.6 pF of control nodes and sense capacitors. The main-stage
+gate replica sat at 0.98 V against 0.68 V, because VBN was still rising. The sense
+capacitors therefore stored the wrong charge, the output common mode stepped 180 mV at
+release and lost only a fifth of it per period, and X started 0.1 V low. The first-stage
+outputs, with no CM loop, drifted between the rails during the preset and dragged both
+second stages with them.
+
+The fix has three parts.
+
+* Both second stages idle under the preset. The main stage inputs IA and IB join its
+  quiescent gate replica (now a quarter-size copy, on only under the preset), and the
+  auxiliary stage gets a replica of its own (half size, also on only under the preset)
+  that holds XIA and XIB. The output park switches then carry only the mismatch between a
+  stage and its replica. Through S5 and S2 the replicas also hold the first-stage outputs
+  at their working level while the CM loop is open.
+* VBCM comes from 10 uA with a replica scaled to match, so it reaches its level within
+  about 100 ns.
+* The preset counts four rising CLK edges instead of two, so it releases 300 to 400 ns
+  after PD falls. With three edges the cold corner still released with VBN 15 mV short and
+  the main replica at 0.60 V against 0.57 V.
+
+One attempt that failed parked the auxiliary outputs and the op-amp inputs at VICM instead
+of VCM, so that the auxiliary sense capacitors would start at VBCM - VICM. VICM collapsed
+to 0.25 V under the preset (at typical), because it is part of the bias loop and the
+auxiliary stage's replica needs that bias, and the sampler latched after release at typical
+and at cold. It was reverted, and the auxiliary CM error of VCM - VICM (about 25 mV at
+typical, 50 mV at cold) is still stored at release. It decays at a fifth per period and
+does not reach the differential held value in the wake runs.
+
+With the three parts in, the short wake deck gives a held value within 1 mV 0.55 us after
+PD falls at typical and at cold, and the output common mode steps by 9 mV at release at
+typical instead of 180 mV.
+
+Power-down current
+------------------
+
+Run at typical, the pd bench gave 544 uA. In power-down S2 is open and nothing drove the
+auxiliary gates XIA and XIB, which the operating point left at 0.28 V, so the auxiliary
+PMOS ran fully on into the park switches on its outputs. The bench ran only at the fast
+corner, where the same nodes happened to land high. The auxiliary replica node is now
+pulled to VDD in power-down, and since PRE is high in power-down the idle switches carry
+that level to XIA and XIB. A second path appeared once the VCM pin was counted: VICM waits
+at VCM in power-down, and the VICM replica drew about 5 uA from the VCM pin through it.
+The replica's foot is now opened in power-down.
+
+The pd bench now starts every analog gate node at VSS and then at VDD (two runs), prints
+the worse of the two, and counts the VCM pin with the supply and the IBIAS pin.
 
 Start-up drift in the THD bench
 -------------------------------
