@@ -20,19 +20,19 @@ vtcon tcon 0 0
 + v(xdut.auxp)={start_level*vdd} v(xdut.auxn)={start_level*vdd}
 + v(outp)={start_level*vdd} v(outn)={start_level*vdd}
 + v(xdut.vicm)={start_level*vdd} v(xdut.xamp.vbcm)={start_level*vdd}
-+ v(xdut.xamp.vbn)={start_level*vdd} v(xdut.xamp.vbna)={start_level*vdd}
++ v(xdut.xamp.xcore.vbn)={start_level*vdd} v(xdut.xamp.xcore.vbna)={start_level*vdd}
 + v(xdut.xamp.vctrl)={start_level*vdd}
-+ v(xdut.xamp.xinput.nbias)={start_level*vdd} v(xdut.xamp.xinput.pbias)={start_level*vdd}
-+ v(xdut.xamp.xinput.pcascode)={start_level*vdd} v(xdut.xamp.xinput.ncascode)={start_level*vdd}
-+ v(xdut.xamp.xinput.cmload)={start_level*vdd} v(xdut.xamp.xinput.cmdump)={start_level*vdd}
-+ v(xdut.xamp.xmain.xa)={start_level*vdd} v(xdut.xamp.xmain.xb)={start_level*vdd}
-+ v(xdut.xamp.xmain.gatequiet)={start_level*vdd} v(xdut.xamp.xaux.gatequiet)={start_level*vdd}
++ v(xdut.xamp.xcore.xinput.nbias)={start_level*vdd} v(xdut.xamp.xcore.xinput.pbias)={start_level*vdd}
++ v(xdut.xamp.xcore.xinput.pcascode)={start_level*vdd} v(xdut.xamp.xcore.xinput.ncascode)={start_level*vdd}
++ v(xdut.xamp.xcore.xinput.cmload)={start_level*vdd} v(xdut.xamp.xcore.xinput.cmdump)={start_level*vdd}
++ v(xdut.xamp.xcore.xmain.xa)={start_level*vdd} v(xdut.xamp.xcore.xmain.xb)={start_level*vdd}
++ v(xdut.xamp.xcore.xmain.gatequiet)={start_level*vdd} v(xdut.xamp.xcore.xaux.gatequiet)={start_level*vdd}
 + v(xdut.xamp.xcmfb.ctlm)={start_level*vdd} v(xdut.xamp.xcmfb.ctla)={start_level*vdd}
 + v(xdut.xswitch.gatep)={start_level*vdd} v(xdut.xswitch.gaten)={start_level*vdd}
 + v(xdut.xswitch.controlp)={start_level*vdd} v(xdut.xswitch.controln)={start_level*vdd}
 
 .tran 1n 3u
-.save i(vdd) i(vibias) i(evcm) v(xdut.xia) v(xdut.xamp.xmain.xa)
+.save i(vdd) i(vibias) i(evcm) v(xdut.xia) v(xdut.xamp.xcore.xmain.xa)
 .control
 
 * The VCM pin's current counts too, because the ADC's reference supplies it.

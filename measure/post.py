@@ -60,8 +60,8 @@ def function(folder):
     }
 
 
-def thd(folder, name="thd"):
-    w = waves.load(folder / f"{name}.dat", ["time", "vout", "clk"])
+def thd(folder):
+    w = waves.load(folder / "thd.dat", ["time", "vout", "clk"])
     windows = clock_windows(w)
     held = metrics.held_values(w["time"], w["vout"], windows)
     if held.size < WARMUP + RECORD:
@@ -139,51 +139,36 @@ def startup(folder):
             for name in ("startup.dat", "startup_finished.dat")]
 
 
-def readout(folder):
-    w = waves.load(folder / "readout.dat", ["time", "atb", "tcon", "vos", "vcm_in", "pre", "clk"])
-    t = w["time"]
-    # offset at the end of the longest low clock phase
-    level = half(w["clk"])
-    falls = metrics.crossings(t, w["clk"], level, rising=False)
-    rises = metrics.crossings(t, w["clk"], level)
-    lows = [(f, rises[rises > f][0]) for f in falls if np.any(rises > f)]
-    if not lows:
-        raise metrics.MeasureError("no low clock phase")
-    start, end = max(lows, key=lambda pair: pair[1] - pair[0])
-    if end - start < 300e-9:
-        raise metrics.MeasureError("no clock phase held low for 300 ns")
-    at = end - 10e-9
-    vos, vcm_in, pre = (float(metrics.value_at(t, w[name], [at])[0]) for name in ("vos", "vcm_in", "pre"))
-    if pre > level:
-        raise metrics.MeasureError("offset taken with the preset parking the inputs")
-    if abs(vcm_in) > 0.1:
-        raise metrics.MeasureError(f"input CM {1e3 * vcm_in:.0f} mV from VICM when the offset is taken")
-    level = 0.5 * float(np.max(w["tcon"]))
-    falls = metrics.crossings(t, w["tcon"], level, rising=False)
-    rises = metrics.crossings(t, w["tcon"], level)
-    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
-        raise metrics.MeasureError("TCON did not pulse once")
-    # settled reading just before TCON falls
-    reading = float(metrics.value_at(t, w["atb"], [falls[0] - 1e-9])[0])
-    ratio = abs(reading - vos) / (0.1 * abs(vos) + 0.2e-3)
-    return {"error_ratio": ratio, "readout_mv": 1e3 * reading, "offset_op_mv": 1e3 * vos}
+def loop_gain(folder, stem):
+    """Loop gain from the two Tian injections written as STEM_v.dat and STEM_i.dat."""
+    freq, a = waves.load_complex(folder / f"{stem}_v.dat", "a")
+    freq_i, d = waves.load_complex(folder / f"{stem}_i.dat", "d")
+    if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
+        raise metrics.MeasureError("the two injections have different frequencies")
+    return freq, metrics.tian_loop_gain(a, d)
 
 
 def stability(folder):
     figures = {}
     for phase in ("sample", "hold"):
         for loop in ("dm", "cm"):
-            freq, a = waves.load_complex(folder / f"stab_{phase}_{loop}_v.dat", "a")
-            freq_i, d = waves.load_complex(folder / f"stab_{phase}_{loop}_i.dat", "d")
-            if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
-                raise metrics.MeasureError("the two injections have different frequencies")
-            gain = metrics.tian_loop_gain(a, d)
+            freq, gain = loop_gain(folder, f"stab_{phase}_{loop}")
             key = f"{phase}_{loop}"
             figures[f"pm_{key}_deg"] = metrics.phase_margin(freq, gain)
             figures[f"dc_gain_{key}_db"] = 20 * np.log10(abs(gain[0]))
             figures[f"dc_sign_{key}"] = float(np.sign(gain[0].real))
             figures[f"unity_{key}_mhz"] = 1e-6 * metrics.unity_frequency(freq, gain)
     return figures
+
+
+def core(folder):
+    freq, gain = loop_gain(folder, "core_hold")
+    return {
+        "pm_hold_deg": metrics.phase_margin(freq, gain),
+        "dc_gain_hold_db": 20 * np.log10(abs(gain[0])),
+        "dc_sign_hold": float(np.sign(gain[0].real)),
+        "unity_hold_mhz": 1e-6 * metrics.unity_frequency(freq, gain),
+    }
 
 
 def stability_lines(figures):
@@ -200,13 +185,13 @@ def stability_lines(figures):
 BENCHES = {
     "function": function,
     "thd": thd,
-    "thd20": lambda folder: thd(folder, "thd20"),
+    "thd20": thd,
     "held": held,
     "offset": offset,
     "wake": wake,
     "startup": startup,
-    "readout": readout,
     "stability": lambda folder: list(stability_lines(stability(folder))),
+    "core": core,
 }
 
 

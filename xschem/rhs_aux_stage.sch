@@ -75,10 +75,10 @@ C {lab_pin.sym} 400 320 0 0 {name=l38 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 440 350 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 320 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {5x the VBNA diode, drain sits higher} 360 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 840 320 0 0 {name=RZA model=rppd spiceprefix=X m=1 b=0 w=0.5u l=10u body=VSS}
+C {sg13g2_pr/rppd.sym} 840 320 0 0 {name=RZA model=rppd spiceprefix=X m=1 b=0 w=0.5u l=14u body=VSS}
 C {lab_pin.sym} 840 290 0 1 {name=l41 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 840 350 0 1 {name=l42 sig_type=std_logic lab=millera}
-T {nulling resistor, zero near the load pole} 780 370 0 0 0.18 0.18 {}
+T {7.3 kohm, zero under the C load pole} 780 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 320 0 0 {name=CCA model=cap_cmim spiceprefix=X m=1 w=31.6u l=31.6u}
 C {lab_pin.sym} 1260 290 0 1 {name=l43 sig_type=std_logic lab=millera}
 C {lab_pin.sym} 1260 350 0 1 {name=l44 sig_type=std_logic lab=OA}
@@ -99,10 +99,10 @@ C {lab_pin.sym} 2500 320 0 0 {name=l52 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 2540 350 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2540 320 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {5x the VBNA diode, drain sits higher} 2460 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2940 320 0 0 {name=RZB model=rppd spiceprefix=X m=1 b=0 w=0.5u l=10u body=VSS}
+C {sg13g2_pr/rppd.sym} 2940 320 0 0 {name=RZB model=rppd spiceprefix=X m=1 b=0 w=0.5u l=14u body=VSS}
 C {lab_pin.sym} 2940 290 0 1 {name=l55 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2940 350 0 1 {name=l56 sig_type=std_logic lab=millerb}
-T {nulling resistor, zero near the load pole} 2880 370 0 0 0.18 0.18 {}
+T {7.3 kohm, zero under the C load pole} 2880 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 580 0 0 {name=CCB model=cap_cmim spiceprefix=X m=1 w=31.6u l=31.6u}
 C {lab_pin.sym} 0 550 0 1 {name=l57 sig_type=std_logic lab=millerb}
 C {lab_pin.sym} 0 610 0 1 {name=l58 sig_type=std_logic lab=OB}

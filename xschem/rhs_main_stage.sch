@@ -100,19 +100,19 @@ C {lab_pin.sym} 2500 320 0 0 {name=l54 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 2540 290 0 1 {name=l55 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2540 320 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {preset, PMOS half} 2460 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2940 320 0 0 {name=RZA model=rppd spiceprefix=X m=1 b=0 w=1u l=3u body=VSS}
+C {sg13g2_pr/rppd.sym} 2940 320 0 0 {name=RZA model=rppd spiceprefix=X m=1 b=0 w=1u l=6u body=VSS}
 C {lab_pin.sym} 2940 290 0 1 {name=l57 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 2940 350 0 1 {name=l58 sig_type=std_logic lab=millera}
-T {nulling resistor} 2880 370 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 580 0 0 {name=CCA model=cap_cmim spiceprefix=X m=1 w=25.8u l=25.8u}
+T {1.6 kohm, zero near the output pole} 2880 370 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 580 0 0 {name=CCA model=cap_cmim spiceprefix=X m=1 w=28.3u l=28.3u}
 C {lab_pin.sym} 0 550 0 1 {name=l59 sig_type=std_logic lab=millera}
 C {lab_pin.sym} 0 610 0 1 {name=l60 sig_type=std_logic lab=OA}
-T {Miller 1.0 pF, bottom plate on OA} -60 630 0 0 0.18 0.18 {}
+T {Miller 1.2 pF for margin at cold, bottom plate on OA} -60 630 0 0 0.18 0.18 {}
 C {capa.sym} 420 580 0 0 {name=C1 m=1 value=10f}
 C {lab_pin.sym} 420 550 0 1 {name=l61 sig_type=std_logic lab=IA}
 C {lab_pin.sym} 420 610 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {wire load estimate, Cbat bottom plate} 360 630 0 0 0.18 0.18 {}
-C {capa.sym} 840 580 0 0 {name=C2 m=1 value=20f}
+C {capa.sym} 840 580 0 0 {name=C2 m=1 value=24f}
 C {lab_pin.sym} 840 550 0 1 {name=l63 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 840 610 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {wire load estimate, Cc bottom plate} 780 630 0 0 0.18 0.18 {}
@@ -184,19 +184,19 @@ C {lab_pin.sym} 2500 840 0 0 {name=l106 sig_type=std_logic lab=PREB}
 C {lab_pin.sym} 2540 810 0 1 {name=l107 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2540 840 0 1 {name=l108 sig_type=std_logic lab=VDD}
 T {preset, PMOS half} 2460 890 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2940 840 0 0 {name=RZB model=rppd spiceprefix=X m=1 b=0 w=1u l=3u body=VSS}
+C {sg13g2_pr/rppd.sym} 2940 840 0 0 {name=RZB model=rppd spiceprefix=X m=1 b=0 w=1u l=6u body=VSS}
 C {lab_pin.sym} 2940 810 0 1 {name=l109 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2940 870 0 1 {name=l110 sig_type=std_logic lab=millerb}
-T {nulling resistor} 2880 890 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CCB model=cap_cmim spiceprefix=X m=1 w=25.8u l=25.8u}
+T {1.6 kohm, zero near the output pole} 2880 890 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=CCB model=cap_cmim spiceprefix=X m=1 w=28.3u l=28.3u}
 C {lab_pin.sym} 0 1070 0 1 {name=l111 sig_type=std_logic lab=millerb}
 C {lab_pin.sym} 0 1130 0 1 {name=l112 sig_type=std_logic lab=OB}
-T {Miller 1.0 pF, bottom plate on OB} -60 1150 0 0 0.18 0.18 {}
+T {Miller 1.2 pF for margin at cold, bottom plate on OB} -60 1150 0 0 0.18 0.18 {}
 C {capa.sym} 420 1100 0 0 {name=C3 m=1 value=10f}
 C {lab_pin.sym} 420 1070 0 1 {name=l113 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 1130 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {wire load estimate, Cbat bottom plate} 360 1150 0 0 0.18 0.18 {}
-C {capa.sym} 840 1100 0 0 {name=C4 m=1 value=20f}
+C {capa.sym} 840 1100 0 0 {name=C4 m=1 value=24f}
 C {lab_pin.sym} 840 1070 0 1 {name=l115 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 840 1130 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {wire load estimate, Cc bottom plate} 780 1150 0 0 0.18 0.18 {}
