@@ -263,9 +263,28 @@ and at cold. It was reverted, and the auxiliary CM error of VCM - VICM (about 25
 typical, 50 mV at cold) is still stored at release. It decays at a fifth per period and
 does not reach the differential held value in the wake runs.
 
-With the three parts in, the short wake deck gives a held value within 1 mV 0.55 us after
-PD falls at typical and at cold, and the output common mode steps by 9 mV at release at
-typical instead of 180 mV.
+With the three parts in, the wake bench (schematic, ``signoff sim
+signoff/rideholdsampler.toml wake --corner CORNER``) gives these figures. The CM errors are
+read at the first valid hold against the end of the run.
+
+======  =======  ===========  ==============  =============
+corner  wake_us  x_error_mv   out_cm_error_mv in_cm_error_mv
+======  =======  ===========  ==============  =============
+typ     0.55     0.2          7.0             17
+slow    0.55     -2.7         -16.6           -59
+cold    0.55     -2.7         -94             -70
+fast    0.55     1.1          15.0            66
+======  =======  ===========  ==============  =============
+
+The held difference settles well ahead of the common modes. At cold the output CM is still
+94 mV off at the first valid hold, from the first hold after release, and it does not reach
+the differential figure in this bench. Note that the ss corners still sit close to the
+latched state of the input stage, and one earlier version of this fix latched at cold.
+
+The wake bench now sleeps 2 us after the supply ramp instead of 10 us and runs 5 us in all.
+It prints every park level as PD falls (outputs, auxiliary outputs and op-amp inputs against
+VCM, X against VBN, the control node against VBCM, both second-stage gates against VDD), and
+every one was within 0.3 mV at all four corners.
 
 Power-down current
 ------------------
@@ -280,7 +299,12 @@ at VCM in power-down, and the VICM replica drew about 5 uA from the VCM pin thro
 The replica's foot is now opened in power-down.
 
 The pd bench now starts every analog gate node at VSS and then at VDD (two runs), prints
-the worse of the two, and counts the VCM pin with the supply and the IBIAS pin.
+the worse of the two, and counts the VCM pin with the supply and the IBIAS pin. On the
+schematic (``signoff sim signoff/rideholdsampler.toml pd --corner CORNER``) it gives 79 nA at
+typical, 104 nA at slow and 43 nA at cold, against 200 nA in the project's own row. At fast
+it gives 1.25 uA, of which 0.48 uA flows from the VCM pin. Both start states give the same
+figure there, so it is leakage of the off devices at ff and 85 C rather than a floating
+gate. Which devices dominate has not been traced, and the stretch row stays missed.
 
 Start-up drift in the THD bench
 -------------------------------

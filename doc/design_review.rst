@@ -136,3 +136,29 @@ extracted core comes later.
      - ``stability`` at every corner: ``pm_sample`` 71 to 82, ``pm_hold`` 67 to 77 and
        ``pm_cm`` 71 to 82 degrees, with ``dc_sign_*_cm`` at +1. ``core`` (the hold loop of
        the op-amp core alone, for the extracted core) gives 67 to 77 degrees.
+   * - V3
+     - Under the preset the CMFB control node is tied to VBCM, so the first stage has no CM
+       loop while both second stages stay live. They pull the outputs off VCM through the
+       park switches, and the sense capacitors store that error, which decays by a fifth
+       per period: slow wake-up at cold and readout samples off the working point.
+     - serious
+     - Both second stages idle on replicas of their quiescent PMOS gate under the preset,
+       which through S5 and S2 also hold the first-stage outputs. VBCM comes from 10 uA,
+       and the preset counts four rising CLK edges, so the bias has settled at release.
+     - ``wake`` at every corner, with the park levels printed as PD falls: 0.55 us at all four corners (0.85 to 2.05 us before), with every park level within 0.3 mV.
+       The readout with mismatch is not rerun yet.
+   * - V5
+     - The output common mode sat about 40 mV below VCM.
+     - minor
+     - V5_FIX
+     - ``function`` prints ``output_cm_mv``, the worst held output CM against VCM:
+       V5_FIGURES.
+   * - V7
+     - In power-down S2 is open and nothing drove the auxiliary gates XIA and XIB. At
+       typical they sat at 0.28 V and the sampler drew 544 uA; the pd row ran only at fast.
+     - serious
+     - The auxiliary replica node is pulled to VDD in power-down and the idle switches
+       (closed while PRE is high, as it is in power-down) carry it to XIA and XIB. The VICM
+       replica's foot opens in power-down, since it drew 5 uA from the VCM pin.
+     - ``pd`` starts every analog gate node at VSS and at VDD and counts the VCM pin; the
+       row ``pd_current_all`` holds it to 200 nA at typical, slow and cold: 79 nA typical, 104 nA slow, 43 nA cold. At fast the off devices leak 1.25 uA, so the stretch row stays missed.

@@ -36,7 +36,9 @@ def clock_windows(w, first=0):
 def function(folder):
     w = waves.load(folder / "function.dat", ["time", "vin", "vout", "clk", "phse", "phh", "vopin", "outcm"])
     t = w["time"]
-    windows = clock_windows(w, first=2)
+    # The wake preset holds until the fourth rising CLK edge, and its last sample is taken
+    # with the inputs parked, so judging starts with the first full period after it.
+    windows = clock_windows(w, first=4)
     se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
     refs = metrics.sample_references(t, w["vin"], se_falls, windows)
     held = metrics.held_values(t, w["vout"], windows)

@@ -142,7 +142,7 @@ def sampler_waves(levels, gain=1.0, shift=0.0, period=100e-9, step=0.1e-9):
 
 
 def test_function_bench_known_gain_error(tmp_path, monkeypatch):
-    levels = [0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
+    levels = [0.0, 0.0, 0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
     write_table(tmp_path / "function.dat", sampler_waves(levels, gain=0.99))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     figures = post.function(post.run_folder())
@@ -152,7 +152,7 @@ def test_function_bench_known_gain_error(tmp_path, monkeypatch):
 
 
 def test_function_bench_sign_swap_is_large(tmp_path, monkeypatch):
-    levels = [0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
+    levels = [0.0, 0.0, 0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
     write_table(tmp_path / "function.dat", sampler_waves(levels, gain=-1.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.function(post.run_folder())["sample_error_mv"] == pytest.approx(800, abs=1)
@@ -160,20 +160,20 @@ def test_function_bench_sign_swap_is_large(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("high_first", [True, False])
 def test_function_bench_output_cm_worst_period(tmp_path, monkeypatch, high_first):
-    levels = [0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
+    levels = [0.0, 0.0, 0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
     w = sampler_waves(levels)
     # held CM of +4 mV and -9 mV in two periods, taken at the end of each period
     t = w["time"]
     first, second = (4e-3, -9e-3) if high_first else (-9e-3, 4e-3)
-    w["outcm"] = np.where((t > 300e-9) & (t < 500e-9), first, 1e-3)
-    w["outcm"] = np.where((t > 500e-9) & (t < 700e-9), second, w["outcm"])
+    w["outcm"] = np.where((t > 500e-9) & (t < 700e-9), first, 1e-3)
+    w["outcm"] = np.where((t > 700e-9) & (t < 900e-9), second, w["outcm"])
     write_table(tmp_path / "function.dat", w)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.function(post.run_folder())["output_cm_mv"] == pytest.approx(-9.0, abs=0.01)
 
 
 def test_function_bench_without_output_cm_fails(tmp_path, monkeypatch):
-    w = sampler_waves([0.0, 0.0, 0.4, -0.4, 0.1])
+    w = sampler_waves([0.0, 0.0, 0.0, 0.0, 0.4, -0.4, 0.1])
     del w["outcm"]
     write_table(tmp_path / "function.dat", w)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
