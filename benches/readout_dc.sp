@@ -23,8 +23,8 @@ rmia xdut.mia xdut.o1n 1meg
 rmib xdut.mib xdut.o1p 1meg
 
 * The preset counter has two stable states at DC, so the finished one is forced.
-rfinished xdut.xclock.second_q vdd 100
-rfinished_n xdut.xclock.second_qb 0 100
+rfinished xdut.xclock.fourth_q vdd 100
+rfinished_n xdut.xclock.fourth_qb 0 100
 
 * op-amp at its working point
 .nodeset v(xdut.rp)={0.48*vdd} v(xdut.rn)={0.48*vdd} v(xdut.auxp)={0.48*vdd} v(xdut.auxn)={0.48*vdd}

@@ -306,6 +306,26 @@ it gives 1.25 uA, of which 0.48 uA flows from the VCM pin. Both start states giv
 figure there, so it is leakage of the off devices at ff and 85 C rather than a floating
 gate. Which devices dominate has not been traced, and the stretch row stays missed.
 
+Output common mode
+------------------
+
+The output common mode sat about 40 mV below VCM in the function bench. The function bench
+now writes the output CM and prints ``output_cm_mv``, the worst held value against VCM. No
+run of the old design was made with that figure, so the 40 mV is put down to the same
+mechanism that the wake deck showed (sense capacitors charged while VBCM and the replicas
+were still settling, decaying by a fifth per period) rather than to a direct measurement.
+With the preset rework the function bench (schematic) gives -3.9 mV at typical and 11.0 mV
+at fast. At fast the worst value is the first judged period after the preset, and the CM
+then settles to about -4 mV, as at typical. The ss corners latch in this bench and give no
+meaningful figure. The 10 mV aim is therefore still missed at fast by the settling after
+the preset, and it is open.
+
+The longer preset also moved the function bench's first judged period. Released at the
+fourth rising edge, the preset's last sample (taken with the op-amp inputs parked) fell into
+the first judged period and gave 5.2 mV at typical. The bench now judges from the period
+after the fourth rising edge, which gives 0.66 mV at typical and 0.97 mV at fast. The
+start-up row covers the periods before it.
+
 Start-up drift in the THD bench
 -------------------------------
 

@@ -150,9 +150,11 @@ extracted core comes later.
    * - V5
      - The output common mode sat about 40 mV below VCM.
      - minor
-     - V5_FIX
+     - Traced to the charge stored under the preset (see V3) and fixed with it; the
+       settling after the preset still exceeds 10 mV at fast.
      - ``function`` prints ``output_cm_mv``, the worst held output CM against VCM:
-       V5_FIGURES.
+       -3.9 mV at typical and 11.0 mV at fast (first judged period, settling to -4 mV). The
+       ss corners latch in this bench. Open.
    * - V7
      - In power-down S2 is open and nothing drove the auxiliary gates XIA and XIB. At
        typical they sat at 0.28 V and the sampler drew 544 uA; the pd row ran only at fast.

@@ -37,14 +37,15 @@ every row that is unmet or not yet built.
 | thd | THD at 4.84 MHz, 10 MS/s | <= -60 dBc | -80.3 typ, -83.2 fast, -13.7 slow and cold | pending |
 | offset | residual offset, mean and 3 sigma, 30 samples | <= 3 mV | 0.64 mV | met |
 | held_error | held error at incm_mv -50, 0, 50 | <= 5 mV | 0.55 typ, 0.77 fast, 400 slow and cold | pending |
-| wakeup | wake-up to within 1 mV | <= 1.5 us | 0.85 typ, 0.65 fast, 1.45 slow, 2.05 cold | pending |
+| wakeup | wake-up to within 1 mV | <= 1.5 us | 0.55 at every corner | met |
 | startup | start-up, both counter states | <= 2 us | 0.65 typ, 0.85 worst (slow) | met |
 | pm_sample | sampling-loop phase margin | >= 50 deg | 74.6 typ, 20.6 fast | pending |
 | pm_hold | hold-loop phase margin | >= 50 deg | 55.8 typ, 38.5 cold | pending |
 | pm_cm | CM-loop phase margin, both phases | >= 50 deg | 63.4 typ, 56.7 worst (fast) | met |
 | power | active power at typical | <= 0.6 mW | 0.48 mW | met |
 | readout | test-mode readout error ratio, 30 samples | <= 1 | up to 0.45 in 18 samples; 12 give no figure | pending |
-| pd_current | power-down current at fast (stretch) | <= 200 nA | 653 nA | stretch, missed |
+| pd_current_all | power-down current at typical, slow and cold, both start states, VCM pin counted | <= 200 nA | 79 typ, 104 slow, 43 cold | met |
+| pd_current | power-down current at fast (stretch) | <= 200 nA | 1254 nA | stretch, missed |
 | thd_20msps | THD at 20 MS/s, typical (stretch) | <= -60 dBc | -14.3 dBc | stretch, missed |
 | model_thd | model THD against transistors | <= 3 dB | no model yet | pending |
 | logic_bench, logic_reset | sequencer bench and reset test | 0 failures, 0 unknowns | not built | pending |
