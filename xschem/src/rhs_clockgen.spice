@@ -157,140 +157,96 @@ XM117 count_clk_n_s1 PHH VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; count ed
 XM118 count_clk_n clk_buf count_clk_n_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
 XM119 count_clk count_clk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM120 count_clk count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-* first stage, six-NAND D flip-flop with clear
-XM121 first_n1 first_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM122 first_n1 first_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM123 first_n1_s1 first_n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM124 first_n1 first_n4 first_n1_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM125 first_n2 first_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM126 first_n2 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM127 first_n2 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM128 first_n2_s1 count_clk VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM129 first_n2_s2 clear_n first_n2_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM130 first_n2 first_n1 first_n2_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM131 first_n3 first_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM132 first_n3 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM133 first_n3 first_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM134 first_n3_s1 first_n4 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM135 first_n3_s2 count_clk first_n3_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM136 first_n3 first_n2 first_n3_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM137 first_n4 first_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM138 first_n4 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM139 first_n4_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM140 first_n4 first_n3 first_n4_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM141 first_q first_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM142 first_q first_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM143 first_q_s1 first_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM144 first_q first_n2 first_q_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM145 first_qb first_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM146 first_qb first_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM147 first_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM148 first_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM149 first_qb_s2 first_n3 first_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM150 first_qb first_q first_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-* second stage, six-NAND D flip-flop with clear
-XM151 second_n1 second_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM152 second_n1 second_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM153 second_n1_s1 second_n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM154 second_n1 second_n4 second_n1_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM155 second_n2 second_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM156 second_n2 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM157 second_n2 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM158 second_n2_s1 count_clk VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM159 second_n2_s2 clear_n second_n2_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM160 second_n2 second_n1 second_n2_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM161 second_n3 second_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM162 second_n3 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM163 second_n3 second_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM164 second_n3_s1 second_n4 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM165 second_n3_s2 count_clk second_n3_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM166 second_n3 second_n2 second_n3_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM167 second_n4 second_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM168 second_n4 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM169 second_n4 first_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM170 second_n4_s1 first_q VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM171 second_n4_s2 clear_n second_n4_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM172 second_n4 second_n3 second_n4_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM173 second_q second_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM174 second_q second_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM175 second_q_s1 second_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM176 second_q second_n2 second_q_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM177 second_qb second_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM178 second_qb second_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM179 second_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM180 second_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM181 second_qb_s2 second_n3 second_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM182 second_qb second_q second_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-* third stage, six-NAND D flip-flop with clear
-XM183 third_n1 third_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM184 third_n1 third_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM185 third_n1_s1 third_n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM186 third_n1 third_n4 third_n1_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM187 third_n2 third_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM188 third_n2 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM189 third_n2 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM190 third_n2_s1 count_clk VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM191 third_n2_s2 clear_n third_n2_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM192 third_n2 third_n1 third_n2_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM193 third_n3 third_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM194 third_n3 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM195 third_n3 third_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM196 third_n3_s1 third_n4 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM197 third_n3_s2 count_clk third_n3_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM198 third_n3 third_n2 third_n3_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM199 third_n4 third_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM200 third_n4 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM201 third_n4 second_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM202 third_n4_s1 second_q VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM203 third_n4_s2 clear_n third_n4_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM204 third_n4 third_n3 third_n4_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM205 third_q third_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM206 third_q third_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM207 third_q_s1 third_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM208 third_q third_n2 third_q_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM209 third_qb third_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM210 third_qb third_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM211 third_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM212 third_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM213 third_qb_s2 third_n3 third_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM214 third_qb third_q third_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-* fourth stage, six-NAND D flip-flop with clear
-XM215 fourth_n1 fourth_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM216 fourth_n1 fourth_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM217 fourth_n1_s1 fourth_n2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM218 fourth_n1 fourth_n4 fourth_n1_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM219 fourth_n2 fourth_n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM220 fourth_n2 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM221 fourth_n2 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM222 fourth_n2_s1 count_clk VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM223 fourth_n2_s2 clear_n fourth_n2_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM224 fourth_n2 fourth_n1 fourth_n2_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM225 fourth_n3 fourth_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM226 fourth_n3 count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM227 fourth_n3 fourth_n4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM228 fourth_n3_s1 fourth_n4 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM229 fourth_n3_s2 count_clk fourth_n3_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM230 fourth_n3 fourth_n2 fourth_n3_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM231 fourth_n4 fourth_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM232 fourth_n4 clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM233 fourth_n4 third_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM234 fourth_n4_s1 third_q VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM235 fourth_n4_s2 clear_n fourth_n4_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM236 fourth_n4 fourth_n3 fourth_n4_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM237 fourth_q fourth_n2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM238 fourth_q fourth_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM239 fourth_q_s1 fourth_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM240 fourth_q fourth_n2 fourth_q_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XM241 fourth_qb fourth_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM242 fourth_qb fourth_n3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM243 fourth_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM244 fourth_qb_s1 clear_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM245 fourth_qb_s2 fourth_n3 fourth_qb_s1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM246 fourth_qb fourth_q fourth_qb_s2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XM247 PRE fourth_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
-XM248 PRE fourth_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
-XM249 PREB fourth_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
-XM250 PREB fourth_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
+XM121 clear clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM122 clear clear_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* first stage
+XM123 first_m count_clk_n VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM124 first_m count_clk VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM125 first_mn first_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM126 first_mn clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM127 first_mn_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM128 first_mn first_m first_mn_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM129 first_mb first_mn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM130 first_mb first_mn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM131 first_m count_clk first_mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM132 first_m count_clk_n first_mb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM133 first_s count_clk first_mn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM134 first_s count_clk_n first_mn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM135 first_q first_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM136 first_q clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM137 first_q_s1 clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM138 first_q first_s first_q_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM139 first_qb first_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM140 first_qb first_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM141 first_s count_clk_n first_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM142 first_s count_clk first_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+* second stage
+XM143 second_m count_clk_n first_q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM144 second_m count_clk first_q VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM145 second_mn second_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM146 second_mn clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM147 second_mn_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM148 second_mn second_m second_mn_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM149 second_mb second_mn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM150 second_mb second_mn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM151 second_m count_clk second_mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM152 second_m count_clk_n second_mb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM153 second_s count_clk second_mn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM154 second_s count_clk_n second_mn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM155 second_q second_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM156 second_q clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM157 second_q_s1 clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM158 second_q second_s second_q_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM159 second_qb second_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM160 second_qb second_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM161 second_s count_clk_n second_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM162 second_s count_clk second_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+* third stage
+XM163 third_m count_clk_n second_q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM164 third_m count_clk second_q VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM165 third_mn third_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM166 third_mn clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM167 third_mn_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM168 third_mn third_m third_mn_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM169 third_mb third_mn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM170 third_mb third_mn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM171 third_m count_clk third_mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM172 third_m count_clk_n third_mb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM173 third_s count_clk third_mn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM174 third_s count_clk_n third_mn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM175 third_q third_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM176 third_q clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM177 third_q_s1 clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM178 third_q third_s third_q_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM179 third_qb third_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM180 third_qb third_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM181 third_s count_clk_n third_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM182 third_s count_clk third_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+* fourth stage
+XM183 fourth_m count_clk_n third_q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM184 fourth_m count_clk third_q VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM185 fourth_mn fourth_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM186 fourth_mn clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM187 fourth_mn_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM188 fourth_mn fourth_m fourth_mn_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM189 fourth_mb fourth_mn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM190 fourth_mb fourth_mn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM191 fourth_m count_clk fourth_mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM192 fourth_m count_clk_n fourth_mb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM193 fourth_s count_clk fourth_mn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM194 fourth_s count_clk_n fourth_mn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM195 fourth_q fourth_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM196 fourth_q clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM197 fourth_q_s1 clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM198 fourth_q fourth_s fourth_q_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM199 fourth_qb fourth_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM200 fourth_qb fourth_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM201 fourth_s count_clk_n fourth_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM202 fourth_s count_clk fourth_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM203 PRE fourth_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
+XM204 PRE fourth_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
+XM205 PREB fourth_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
+XM206 PREB fourth_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
 
 * wire load estimates
 C1 s_core VSS 2f ; wire load estimate
