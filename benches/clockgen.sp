@@ -6,7 +6,7 @@ xclock vdd 0 clk pd park tcon phs phsb php phpb phse phseb phh phhb phhe phheb p
 + pdi pdib tm tmb rhs_clockgen
 rclk clk_src clk 50
 vclk clk_src 0 pulse(0 {vdd} {per/2} 200p 200p {per/2-200p} {per})
-* power-down released at 120 ns, so the preset ends at the second rising CLK edge after it
+* power-down released at 120 ns, so the preset ends at the fourth rising CLK edge after it
 vpd pd 0 pwl(0 {vdd} 120n {vdd} 120.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
@@ -26,7 +26,7 @@ cpre pre 0 135f
 cpreb preb 0 210f
 
 * edges of the fourth period
-.tran 0.1n {4*per}
+.tran 0.1n {6*per}
 .meas tran sample_rise when v(phs)={vdd/2} rise=1 td={3*per}
 .meas tran sample_fall when v(phs)={vdd/2} fall=1 td={3*per}
 .meas tran pre_fall when v(php)={vdd/2} fall=1 td={3*per}

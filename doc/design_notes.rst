@@ -252,7 +252,8 @@ The fix has three parts.
 * VBCM comes from 10 uA with a replica scaled to match, so it reaches its level within
   about 100 ns.
 * The preset counts four rising CLK edges instead of two, so it releases 300 to 400 ns
-  after PD falls. With three edges the cold corner still released with VBN 15 mV short and
+  after PD falls (334 ns in the clock generator bench at typical, which now runs six
+  periods to see the release). With three edges the cold corner still released with VBN 15 mV short and
   the main replica at 0.60 V against 0.57 V.
 
 One attempt that failed parked the auxiliary outputs and the op-amp inputs at VICM instead
