@@ -16,6 +16,8 @@ binn inn_src 0 v = v(vcm) - 0.15
 * supply rises (counter_state = 1), as silicon may power up; 0 leaves every node at 0 V.
 .ic v(xdut.xclock.first_q)={0.05*counter_state + latched*vdd}
 + v(xdut.xclock.second_q)={0.05*counter_state + latched*vdd}
++ v(xdut.xclock.third_q)={0.05*counter_state + latched*vdd}
++ v(xdut.xclock.fourth_q)={0.05*counter_state + latched*vdd}
 
 * latched start (latched = 1): supply up, power-on reset and counter done, so no preset
 * helps. The op-amp inputs and outputs sit at 0 V and the first-stage outputs and both

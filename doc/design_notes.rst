@@ -306,12 +306,108 @@ bypass. The bias also started late from VICM at 0 V, so VICM now waits at VCM in
 power-down. The main cause was the battery charge stored under the preset, described
 above, and with that fixed the wake bench gives 0.85 us at typical.
 
-A separate run, without the battery replica, tried two other changes and gave 0.35 us for
-wake-up and 0.65 us for start-up at typical: VBCM from 10 uA instead of 2.5 uA (it was still
-0.11 V short of its level when the preset released), and a third flip-flop that keeps the
-battery nodes on VBN until the first falling CLK edge after the preset, so that X is held
-through the first hold with the loops closed. These are not in the design yet; the cold
-corner's wake-up (2.05 us, X still 32 mV off) is where they would be tried first.
+That left 2.05 us at the cold corner, with X still 32 mV off. The next section covers the
+preset rework that closed it.
+
+Preset with the first-stage CM loop open
+----------------------------------------
+
+Under the preset the CMFB control node is tied to VBCM, so the first stage has no CM loop,
+while both second stages stayed live. A short wake deck (the wake bench with 2 us of sleep
+and probes on every preset node, schematic, typical) showed what this did. The preset
+released 150 ns after PD fell. VBCM was then at 0.45 V against its 0.62 V level, because
+its 2.5 uA source slews about 0.6 pF of control nodes and sense capacitors. The main-stage
+gate replica sat at 0.98 V against 0.68 V, because VBN was still rising. The sense
+capacitors therefore stored the wrong charge, the output common mode stepped 180 mV at
+release and lost only a fifth of it per period, and X started 0.1 V low. The first-stage
+outputs, with no CM loop, drifted between the rails during the preset and dragged both
+second stages with them.
+
+The fix has three parts.
+
+* Both second stages idle under the preset. The main stage inputs IA and IB join its
+  quiescent gate replica (now a quarter-size copy, on only under the preset), and the
+  auxiliary stage gets a replica of its own (half size, also on only under the preset)
+  that holds XIA and XIB. The output park switches then carry only the mismatch between a
+  stage and its replica. Through S5 and S2 the replicas also hold the first-stage outputs
+  at their working level while the CM loop is open.
+* VBCM comes from 10 uA with a replica scaled to match, so it reaches its level within
+  about 100 ns.
+* The preset counts four rising CLK edges instead of two, so it releases 300 to 400 ns
+  after PD falls (334 ns in the clock generator bench at typical, which now runs six
+  periods to see the release). With three edges the cold corner still released with VBN 15 mV short and
+  the main replica at 0.60 V against 0.57 V.
+
+One attempt that failed parked the auxiliary outputs and the op-amp inputs at VICM instead
+of VCM, so that the auxiliary sense capacitors would start at VBCM - VICM. VICM collapsed
+to 0.25 V under the preset (at typical), because it is part of the bias loop and the
+auxiliary stage's replica needs that bias, and the sampler latched after release at typical
+and at cold. It was reverted, and the auxiliary CM error of VCM - VICM (about 25 mV at
+typical, 50 mV at cold) is still stored at release. It decays at a fifth per period and
+does not reach the differential held value in the wake runs.
+
+With the three parts in, the wake bench (schematic, ``signoff sim
+signoff/rideholdsampler.toml wake --corner CORNER``) gives these figures. The CM errors are
+read at the first valid hold against the end of the run.
+
+======  =======  ===========  ==============  =============
+corner  wake_us  x_error_mv   out_cm_error_mv in_cm_error_mv
+======  =======  ===========  ==============  =============
+typ     0.55     0.2          7.0             17
+slow    0.55     -2.7         -16.6           -59
+cold    0.55     -2.7         -94             -70
+fast    0.55     1.1          15.0            66
+======  =======  ===========  ==============  =============
+
+The held difference settles well ahead of the common modes. At cold the output CM is still
+94 mV off at the first valid hold, from the first hold after release, and it does not reach
+the differential figure in this bench. Note that the ss corners still sit close to the
+latched state of the input stage, and one earlier version of this fix latched at cold.
+
+The wake bench now sleeps 2 us after the supply ramp instead of 10 us and runs 5 us in all.
+It prints every park level as PD falls (outputs, auxiliary outputs and op-amp inputs against
+VCM, X against VBN, the control node against VBCM, both second-stage gates against VDD), and
+every one was within 0.3 mV at all four corners.
+
+Power-down current
+------------------
+
+Run at typical, the pd bench gave 544 uA. In power-down S2 is open and nothing drove the
+auxiliary gates XIA and XIB, which the operating point left at 0.28 V, so the auxiliary
+PMOS ran fully on into the park switches on its outputs. The bench ran only at the fast
+corner, where the same nodes happened to land high. The auxiliary replica node is now
+pulled to VDD in power-down, and since PRE is high in power-down the idle switches carry
+that level to XIA and XIB. A second path appeared once the VCM pin was counted: VICM waits
+at VCM in power-down, and the VICM replica drew about 5 uA from the VCM pin through it.
+The replica's foot is now opened in power-down.
+
+The pd bench now starts every analog gate node at VSS and then at VDD (two runs), prints
+the worse of the two, and counts the VCM pin with the supply and the IBIAS pin. On the
+schematic (``signoff sim signoff/rideholdsampler.toml pd --corner CORNER``) it gives 79 nA at
+typical, 104 nA at slow and 43 nA at cold, against 200 nA in the project's own row. At fast
+it gives 1.25 uA, of which 0.48 uA flows from the VCM pin. Both start states give the same
+figure there, so it is leakage of the off devices at ff and 85 C rather than a floating
+gate. Which devices dominate has not been traced, and the stretch row stays missed.
+
+Output common mode
+------------------
+
+The output common mode sat about 40 mV below VCM in the function bench. The function bench
+now writes the output CM and prints ``output_cm_mv``, the worst held value against VCM. No
+run of the old design was made with that figure, so the 40 mV is put down to the same
+mechanism that the wake deck showed (sense capacitors charged while VBCM and the replicas
+were still settling, decaying by a fifth per period) rather than to a direct measurement.
+With the preset rework the function bench (schematic) gives -3.9 mV at typical and 11.0 mV
+at fast. At fast the worst value is the first judged period after the preset, and the CM
+then settles to about -4 mV, as at typical. The ss corners latch in this bench and give no
+meaningful figure. The 10 mV aim is therefore still missed at fast by the settling after
+the preset, and it is open.
+
+The longer preset also moved the function bench's first judged period. Released at the
+fourth rising edge, the preset's last sample (taken with the op-amp inputs parked) fell into
+the first judged period and gave 5.2 mV at typical. The bench now judges from the period
+after the fourth rising edge, which gives 0.66 mV at typical and 0.97 mV at fast. The
+start-up row covers the periods before it.
 
 Start-up drift in the THD bench
 -------------------------------
