@@ -13,7 +13,7 @@ vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 
-.tran 0.5n {18.7*per}
+.tran 0.5n {20.7*per}
 .save v(vd) v(outp) v(outn) v(clk) v(xdut.phse) v(xdut.phh) v(xdut.rp) v(xdut.rn) v(vcm)
 .control
 run

@@ -21,7 +21,7 @@ cmainn outnh 0 2p
 
 * sample: first stage into the auxiliary stage
 xsample vdd 0 ibiass pdi pdib inps inns o1ps o1ns ctrls vbcms vicms vbns vbnas vcm rhs_input_stage
-xaux vdd 0 o1ns o1ps auxp auxn vbnas rhs_aux_stage
+xaux vdd 0 o1ns o1ps auxp auxn vbnas pre preb pdib rhs_aux_stage
 cauxp auxp 0 1.2p
 cauxn auxn 0 1.2p
 

@@ -26,7 +26,7 @@ binn inn_src 0 v = v(vcm) - 0.15
 + v(xdut.o1p)={latched*vdd} v(xdut.o1n)={latched*vdd} v(xdut.mia)={latched*vdd} v(xdut.mib)={latched*vdd}
 + v(xdut.xia)={latched*vdd} v(xdut.xib)={latched*vdd} v(xdut.rp)=0 v(xdut.rn)=0 v(outp)=0 v(outn)=0
 
-.tran 1n 4u uic
+.tran 1n 2.8u uic
 .save v(outp) v(outn) v(clk) v(vdd) v(xdut.pre)
 .control
 set wr_singlescale
@@ -46,7 +46,7 @@ wrdata startup_finished.dat vout clk ref
 alterparam counter_state = 0
 alterparam latched = 1
 reset
-tran 1n 3u uic
+tran 1n 2.8u uic
 let vout = v(outp) - v(outn)
 let clk = v(clk)
 let ref = v(vdd)

@@ -14,6 +14,7 @@ LSB = 0.78e-3
 WARMUP = 8
 RECORD = 64
 CYCLES = 31
+SETTLED_TAIL = 0.5e-6
 
 
 def run_folder():
@@ -140,6 +141,9 @@ def settling(folder, name, start, extra=()):
     windows = windows[windows[:, 0] > t0]
     values = metrics.held_values(t, w["vout"], windows)
     valid = metrics.settle_time(windows[:, 1], values, 1e-3)
+    # a settled value needs held samples after it to be judged against
+    if t[-1] - valid < SETTLED_TAIL:
+        raise metrics.MeasureError(f"only {1e9 * (t[-1] - valid):.0f} ns of run after the first valid sample")
     return valid - t0, valid, w
 
 

@@ -343,6 +343,20 @@ def test_wake_time_from_pd_falling(tmp_path, monkeypatch):
     assert post.wake(post.run_folder())["wake_us"] == pytest.approx(0.298, abs=1e-3)
 
 
+def test_wake_refuses_a_run_that_ends_too_soon(tmp_path, monkeypatch):
+    levels = [0.0] * 20 + [0.25, 0.29, 0.2995, 0.3004] + [0.3] * 2
+    w = sampler_waves(levels)
+    t = w["time"]
+    pd = np.where(t < 20 * 100e-9 + 52e-9, 1.2, 0.0)
+    table = {"time": t, "vout": w["vout"], "clk": w["clk"], "ref": pd,
+             "x": np.zeros_like(t), "out_cm": np.zeros_like(t), "in_cm": np.zeros_like(t)}
+    write_table(tmp_path / "wake.dat", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # the first valid sample leaves less than 0.5 us of run to judge it against
+    with pytest.raises(metrics.MeasureError):
+        post.wake(post.run_folder())
+
+
 # overload recovery
 
 OVER_REFS = [0.2, -0.2, 1.2, -1.2, 1.2, 0.3, -0.1, 0.25, 0.1, 1.2, -1.2, 0.1, 0.2, 0.3, -0.3]
