@@ -14,8 +14,8 @@ vpark park 0 0
 vtcon tcon 0 0
 
 * IBIAS is counted at VDD
-.tran 0.5n {12*per}
-.meas tran supply_a avg i(vdd) from={2*per} to={12*per}
-.meas tran bias_a avg i(vibias) from={2*per} to={12*per}
+.tran 0.5n {15*per}
+.meas tran supply_a avg i(vdd) from={5*per} to={15*per}
+.meas tran bias_a avg i(vibias) from={5*per} to={15*per}
 .meas tran active_mw param='1e3*vdd*(bias_a - supply_a)'
 .end

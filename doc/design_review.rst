@@ -163,6 +163,18 @@ extracted core comes later.
        and the preset counts four rising CLK edges, so the bias has settled at release.
      - ``wake`` at every corner, with the park levels printed as PD falls: 0.55 us at all four corners (0.85 to 2.05 us before), with every park level within 0.3 mV.
        The readout with mismatch is not rerun yet.
+   * - V4
+     - The main output moved 3.4 mV at typical and 4.5 mV at fast just after the hold phase
+       ended, because S4 and S5 opened on the same edge and S4 opened first on one side.
+     - serious
+     - An early hold phase phi_he, made as phi_se is, opens S5 and the main refresh switches
+       0.56 ns (fast) to 1.26 ns (slow) before S4 (``clockgen`` prints ``phhe_lead_ns``, a
+       row of our own). The remaining drift after S5 opened was the class-AB battery node X
+       relaxing through its bias resistor, which was 0.11 Mohm (not the 1.1 Mohm its
+       comment gave), a 54 ns time constant. At 0.54 Mohm the drift is a fifth as fast.
+     - ``function`` prints ``s5_output_error_mv``: 0.49 mV typical and 1.10 mV fast in hand
+       runs of the bench deck with the new resistor, against 0.39 mV. Open. Hold fraction at
+       fast 0.73 (0.45 before).
    * - V5
      - The output common mode sat about 40 mV below VCM.
      - minor
@@ -171,6 +183,15 @@ extracted core comes later.
      - ``function`` prints ``output_cm_mv``, the worst held output CM against VCM:
        -3.9 mV at typical and 11.0 mV at fast (first judged period, settling to -4 mV). The
        ss corners latch in this bench. Open.
+   * - V6
+     - The readout's reference offset was read in the same transient as the readout, so an
+       error of the auxiliary loop's state moved both alike.
+     - serious
+     - The readout bench is a command bench that runs a DC deck of the same mismatch sample
+       (the same devices in the same order and seed) in the sample configuration, and the
+       test-mode deck, and compares them.
+     - ``readout`` at typical, 3 samples: DC offsets -1.48 to 0.31 mV, error ratios 0.06 to
+       0.09. The 30 samples run in CI.
    * - V7
      - In power-down S2 is open and nothing drove the auxiliary gates XIA and XIB. At
        typical they sat at 0.28 V and the sampler drew 544 uA; the pd row ran only at fast.
@@ -180,3 +201,80 @@ extracted core comes later.
        replica's foot opens in power-down, since it drew 5 uA from the VCM pin.
      - ``pd`` starts every analog gate node at VSS and at VDD and counts the VCM pin; the
        row ``pd_current_all`` holds it to 200 nA at typical, slow and cold: 79 nA typical, 104 nA slow, 43 nA cold. At fast the off devices leak 1.25 uA, so the stretch row stays missed.
+
+Review of the changed plan
+--------------------------
+
+The changes since the plan's review (the early hold phase, the latch breaker and the
+follower cascode bias, the preset that idles both second stages and counts four edges, the
+transmission-gate counter, S3 as a transmission gate and the new compensation) were given to
+one fresh reviewer with only the specification and the changed plan. The reviewer worked
+the cases by hand and ran nothing. Its findings, with what the runs show:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - W1
+     - On a supply ramp the preset is timed from the power-on reset, not from the bias, so
+       at cold it may release while VBCM is still moving.
+     - serious
+     - None yet. A bias-good condition on the release is the candidate.
+     - ``startup`` at cold settles in 0.95 to 1.05 us from all three start states, inside
+       2 us, so the case does not show in the bench. Open as a design question.
+   * - W2
+     - S3 at 1.07 kohm at ss 0 C puts a pole near 75 MHz in the sampling loop and could
+       cost 8 to 12 degrees.
+     - serious
+     - None needed so far.
+     - ``stability`` at cold: ``pm_sample`` 70.6 degrees with S3 and C in the loop.
+   * - W3
+     - Every bench now starts inside the four-edge preset, so a slow settling after release
+       would leak into the THD record and the function and power windows.
+     - serious
+     - The function bench judges from the fourth rising edge and runs 20.7 periods; THD
+       keeps its 8 warm-up periods.
+     - ``thd`` at slow gives -67.5 dBc from that start; the other corners are in the
+       results table.
+   * - W4
+     - The PMOS-follower cascode bias leaves the input pair 60 to 110 mV of VDS at ss 0 C
+       at the low end of the hold common mode.
+     - serious
+     - None yet.
+     - ``stack`` prints the pair's margin: 5 to 22 mV above VDSAT at the window edges, and
+       ``stack_margin`` stays pending.
+   * - W5
+     - The 1.2 pF main Miller capacitor slows the hold loop to about 35 MHz and 50 V/us.
+     - minor
+     - None.
+     - ``stability``: hold-loop crossing 45 to 65 MHz over the corners; ``function`` and
+       ``thd`` meet their rows at every corner run.
+   * - W6
+     - If PD falls while CLK is high the first counted edge follows within a nanosecond, so
+       the preset can be one period short.
+     - minor
+     - None. PD forces the hold phase, so the counter sees the first rising CLK edge after
+       PD falls, not PD itself.
+     - ``clockgen`` prints ``preset_release_ns`` (333 to 336 ns from a PD release in the
+       sample phase). The PD-in-hold case is not run.
+   * - W7
+     - A readout started within about 0.2 us of PD falling parks the switches while the
+       preset still holds, and reads the preset state.
+     - minor
+     - In the readout bench TEST rises after the preset. The sequencer itself does not wait
+       for the preset, which is noted for its own bench.
+     - ``readout``: PARK rises at about 650 ns, three sample phases after the release.
+   * - W8
+     - Under the preset's hold S5 and S2 tie both replicas and both first-stage outputs
+       together, so replica mismatch and the free first-stage CM current still move the
+       outputs.
+     - minor
+     - None yet.
+     - ``wake`` prints every park level as PD falls (within 0.3 mV) and settles in 0.55 us;
+       the offset and readout samples show no CM fault.
+
