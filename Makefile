@@ -12,7 +12,7 @@ TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 RUNS := build/signoff
 
-.PHONY: all netlist schematics rtl typ corners mismatch test pytest signoff s1-ron clean
+.PHONY: all netlist schematics rtl typ corners mismatch test pytest signoff s1-ron layout pex rules clean
 
 all: netlist rtl
 
@@ -31,6 +31,27 @@ netlist: $(CELLS:%=build/netlist/%.spice)
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o ../build/netlist $*.sch
+
+# the drawn core's schematic in one file, without the stages' wire-load estimates
+STAGES := rhs_input_stage rhs_main_stage rhs_aux_stage
+CORE := build/netlist/rhs_opamp_core.spice
+
+$(CORE): netlist/rhs_opamp_core.spice $(STAGES:%=build/netlist/%.spice)
+	{ cat netlist/rhs_opamp_core.spice; for cell in $(STAGES); do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' \
+	      -e '/^C[^ ]* /d' -e '/^\.end$$/d' build/netlist/$$cell.spice; done; } > $@
+
+# the core drawn in Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/rhs_opamp_core.gds $(CORE)
+
+build/layout/rhs_opamp_core.gds: tools/layout/core.tcl tools/layout/resistors.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../tools/layout/core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep -q "core size" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) tools/layout/resistors.py $@ build/layout/rhigh.txt
 
 # sequencer for d_cosim
 rtl: build/rtl/rhs_test_seq.vvp
