@@ -175,15 +175,19 @@ proc cellinfo {cell} {
     }
     set section ""
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    set p1 1e9; set p2 -1e9
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> section]} continue
         if {$section in {checkpaint labels properties}} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a1 b1 a2 b2]} {
             set x1 [expr {min($x1, $a1 * $scale)}]; set y1 [expr {min($y1, $b1 * $scale)}]
             set x2 [expr {max($x2, $a2 * $scale)}]; set y2 [expr {max($y2, $b2 * $scale)}]
+            if {$section eq "polycont"} {
+                set p1 [expr {min($p1, $b1 * $scale)}]; set p2 [expr {max($p2, $b2 * $scale)}]
+            }
         }
     }
-    return [list $labels [list $x1 $y1 $x2 $y2]]
+    return [list $labels [list $x1 $y1 $x2 $y2] [list $p1 $p2]]
 }
 
 proc label_at {labels name} {
@@ -217,7 +221,11 @@ proc place {inst entry x y} {
     switch $kind {
         nmos - pmos {
             set wf [snap [expr {double($w) / $ng}]]
-            magic::gencell sg13g2::sg13_lv_$kind $inst w $wf l $l nf $fingers m 1 topc 0 botc 1
+            # A narrow device's contact heads overhang the gate contact row, so that
+            # row is shortened to half the gate length.
+            set polycov [expr {$wf < 0.3 ? 50 : 100}]
+            magic::gencell sg13g2::sg13_lv_$kind $inst w $wf l $l nf $fingers m 1 topc 0 botc 1 \
+                viagate 0 conn_gates [expr {$fingers > 1}] polycov $polycov
         }
         rppd {
             box values 0 0 0 0
@@ -228,8 +236,9 @@ proc place {inst entry x y} {
         rhigh {
             # l is one segment of the kit's bent resistor, as in the schematic. The
             # generator draws a bent one offset by the box, so it starts at the origin.
+            # Its own guard ring comes too close to the EXTBlock, so the row's tap serves.
             box values 0 0 0 0
-            magic::gencell sg13g2::rhigh $inst w $w l $l m 1 nx [expr {$ng + 1}] snake 1 bar 0
+            magic::gencell sg13g2::rhigh $inst w $w l $l m 1 nx [expr {$ng + 1}] snake 1 bar 0 guard 0
         }
         cmim {
             # a capacitor over the kit's 30 um side is drawn as ng equal parts
@@ -247,7 +256,7 @@ proc place {inst entry x y} {
     }
     select cell $inst
     lassign [box values] bx1 by1 bx2 by2
-    lassign [cellinfo [instance list celldef $inst]] labels cbox
+    lassign [cellinfo [instance list celldef $inst]] labels cbox gateband
     lassign $cbox cx1 cy1 cx2 cy2
     # cell point to place, relative to (x, 0)
     if {$kind eq "rppd"} {
@@ -275,30 +284,42 @@ proc place {inst entry x y} {
             lassign [{*}$at $p1 $cx1 $cy1 $cx2 $cy2 $bx1 $by1 $x $y] x1
             set step [expr {$x1 - $x0}]
             for {set k 0} {$k <= $fingers} {incr k} {
-                lappend terms [list [expr {$k % 2 ? $s : $d}] [expr {$x0 + $k * $step}] $yd 1]
+                set xk [expr {$x0 + $k * $step}]
+                lappend terms [list [expr {$k % 2 ? $s : $d}] $xk $yd 2]
+                if {$wf < 0.3} {
+                    lappend straps [list [expr {$xk - 0.15}] [expr {$yd - 0.15}] [expr {$xk + 0.15}] [expr {$yd + 0.15}]]
+                }
             }
-            # gate pads joined just under themselves, tapped beside the device
+            # the generator joins the gates on Metal1 along its contact row, which
+            # is carried on to a tap beside the device
             set gx {}
             foreach {n px py} $labels {
                 if {[regexp {^G\d*$} $n]} {
-                    lassign [{*}$at [list $px $py] $cx1 $cy1 $cx2 $cy2 $bx1 $by1 $x $y] gxk yg
+                    lassign [{*}$at [list $px $py] $cx1 $cy1 $cx2 $cy2 $bx1 $by1 $x $y] gxk
                     lappend gx $gxk
                 }
             }
-            set tap [expr {$width + 0.35}]
-            set ys [expr {$yg - 0.215}]
-            lappend straps [list [expr {min(0.0, [tcl::mathfunc::min {*}$gx] - 0.215)}] [expr {$yg - 0.33}] \
-                [expr {$tap + 0.105}] [expr {$yg - 0.1}]]
-            foreach gxk $gx {
-                lappend straps [list [expr {$gxk - 0.215}] [expr {$yg - 0.33}] [expr {$gxk + 0.215}] [expr {$yg + 0.105}]]
+            lassign $gateband p1 p2
+            set b1 [lindex [{*}$at [list 0 $p1] $cx1 $cy1 $cx2 $cy2 $bx1 $by1 $x $y] 1]
+            set b2 [lindex [{*}$at [list 0 $p2] $cx1 $cy1 $cx2 $cy2 $bx1 $by1 $x $y] 1]
+            if {$fingers == 1 && $l >= 1} {
+                # a long single gate is tapped right under its middle
+                set tap [lindex $gx 0]
+                set ys [expr {$b1 - 0.3}]
+                lappend straps [list [expr {$tap - 0.105}] [expr {$ys - 0.15}] [expr {$tap + 0.105}] $b2]
+            } else {
+                set tap [expr {$width + 0.35}]
+                set ys [expr {($b1 + $b2) / 2.0}]
+                lappend straps [list [tcl::mathfunc::max {*}$gx] $b1 [expr {$tap + 0.105}] $b2]
+                set width [expr {$width + 0.6}]
             }
             lappend terms [list $g $tap $ys 1]
-            set width [expr {$width + 0.6}]
         }
         rppd - rhigh {
-            foreach {n net} [list R1 $d R2 $g B $s] {
+            foreach {n net layer} [list R1 $d 2 R2 $g 2 B $s 1] {
+                if {$kind eq "rhigh" && $n eq "B"} continue
                 lassign [{*}$at [label_at $labels $n] $cx1 $cy1 $cx2 $cy2 $bx1 $by1 $x $y] px py
-                lappend terms [list $net $px $py 1]
+                lappend terms [list $net $px $py $layer]
             }
         }
         cmim {
@@ -370,7 +391,7 @@ foreach name [array names dev] {
 # tap strip on top of each transistor row, joined to its rail at the right end
 for {set r 0} {$r < $nrows} {incr r} {
     set tapnet($r) ""
-    if {$rowkind($r) eq "nmos"} { set tapnet($r) VSS }
+    if {$rowkind($r) in {nmos res}} { set tapnet($r) VSS }
     if {$rowkind($r) eq "pmos"} { set tapnet($r) VDD }
     if {$tapnet($r) ne ""} {
         lappend rowterm($r) [list $tapnet($r) [expr {$rowwidth($r) + 0.6}] tap 1]
@@ -445,7 +466,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     set x1 [expr {$dx($r) - 0.2}]
     set x2 [expr {$dx($r) + $rowwidth($r) + 0.8}]
     set ty $tapy($r)
-    if {$rowkind($r) eq "nmos"} {
+    if {$rowkind($r) ne "pmos"} {
         set diff psubdiff; set cont psubdiffcont
     } else {
         set diff nsubdiff; set cont nsubdiffcont
@@ -471,7 +492,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         set ty0 $ty
         if {$layer == 1} {
             via 1 $tx $ty
-        } else {
+        } elseif {$layer > 2} {
             # capacitor plates: tabs out of the plate's bottom edge, then a stack
             set mx [expr {$mx + $dx($r)}]
             set my [expr {$my + $base($r)}]
@@ -490,11 +511,14 @@ for {set r 0} {$r < $nrows} {incr r} {
             via 4 $tx $ty
             via 3 $tx $ty
             via 2 $tx $ty
-            lappend ::m4block [list [expr {$tx - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.15}] [expr {$ty + 0.15}]]
+            rect metal3 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+            rect metal4 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+            lappend ::m4block [list [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]]
         }
         lappend xs $tx
         set tr $track($r,$net)
-        rect metal2 [expr {$tx - 0.1}] [expr {$tr - 0.15}] [expr {$tx + 0.1}] [expr {$ty + 0.15}]
+        # Metal2 line, at least 0.75 um long for its area
+        rect metal2 [expr {$tx - 0.1}] [expr {$tr - 0.15}] [expr {$tx + 0.1}] [expr {max($ty + 0.15, $tr + 0.6)}]
         via 2 $tx $tr
         dict lappend reach "$r,$net" $tx
     }
@@ -535,7 +559,7 @@ foreach net [lsort [dict keys $chans]] {
     }
     set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 0.6)}]
     set w [expr {$net in {VDD VSS} ? 2.0 : 0.3}]
     for {set k 0} {$k < 4000} {incr k} {
         set x [snap [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
@@ -555,8 +579,9 @@ dict for {key xs} $reach {
     lassign [split $key ,] r net
     set tw [trackwidth $net]
     set tr $track($r,$net)
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$tr - $tw / 2.0}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$tr + $tw / 2.0}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    rect metal3 $x1 [expr {$tr - $tw / 2.0}] \
+        [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}] [expr {$tr + $tw / 2.0}]
 }
 
 # port labels on the spines
