@@ -2,6 +2,7 @@
 SHELL := bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := rhs_input_stage rhs_main_stage rhs_aux_stage rhs_cmfb rhs_switches rhs_clockgen
 CONFIGS := $(wildcard signoff/*.toml)
@@ -12,7 +13,7 @@ TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 RUNS := build/signoff
 
-.PHONY: all netlist schematics rtl typ corners mismatch test pytest signoff s1-ron layout pex rules clean
+.PHONY: all netlist schematics rtl typ corners mismatch test pytest signoff s1-ron layout pex rules picture clean
 
 all: netlist rtl
 
@@ -53,6 +54,20 @@ build/layout/rhs_opamp_core.gds: tools/layout/core.tcl tools/layout/resistors.py
 	@grep -q "core size" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) tools/layout/resistors.py $@ build/layout/rhigh.txt
 
+# picture of the drawn core for the documents, kept out of CI
+picture: layout
+	$(PYTHON_EXE) tools/layout/picture.py build/layout/rhs_opamp_core.gds doc/rhs_opamp_core.png
+
+# own LU.b and wide-metal spacing checks on the drawn core
+rules: layout
+	$(PYTHON_EXE) tools/layout/lu_b.py build/layout/rhs_opamp_core.gds
+	$(PYTHON_EXE) tools/layout/wide_metal.py build/layout/rhs_opamp_core.gds
+
+# the extracted core in the stability and held benches at typical
+pex: layout netlist rtl
+	signoff extract signoff/rideholdsampler_core.toml
+	signoff sim $(TOML) stability held --corner typ --samples 0 -j 2 --out $(RUNS)/pex
+
 # sequencer for d_cosim
 rtl: build/rtl/rhs_test_seq.vvp
 
@@ -77,10 +92,10 @@ mismatch: netlist rtl
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest signoff
+test: pytest signoff rules
 
 # S1 on-resistance over the signal span at the cold corner, kept out of CI
 s1-ron: netlist

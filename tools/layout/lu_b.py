@@ -1,0 +1,48 @@
+"""LU.b: every part of an N+ area outside an NWell lies within 20 um of a substrate tie.
+
+N+ active is Activ without pSD, a tie is Activ under pSD outside every NWell. Prints the
+number of N+ pieces that lie farther out and exits 1 when there is any."""
+import sys
+
+import klayout.db as db
+
+ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+REACH = 20.0
+
+
+def violations(path):
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    if top is None:
+        raise ValueError(f"{path} has no top cell")
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    activ, psd, nwell = region(ACTIV), region(PSD), region(NWELL)
+    nplus = activ - psd - nwell
+    ties = (activ & psd) - nwell
+    reach = round(REACH / layout.dbu)
+    covered = ties.sized(reach, reach, 2)
+    return (nplus - covered).merged()
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: lu_b.py LAYOUT.gds", file=sys.stderr)
+        return 2
+    try:
+        far = violations(argv[1])
+    except Exception as problem:
+        print(f"LU.b cannot run: {problem}", file=sys.stderr)
+        return 2
+    print(f"LU.b violations: {far.count()}")
+    for piece in far.each():
+        box = piece.bbox()
+        print(f"  N+ farther than {REACH:g} um from a tie at ({box.left * 0.001:.2f}, {box.bottom * 0.001:.2f})")
+    return 1 if far.count() else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
