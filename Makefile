@@ -8,7 +8,7 @@ CELLS := rhs_input_stage rhs_main_stage rhs_aux_stage rhs_cmfb rhs_switches rhs_
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := function thd held wake startup stability power pd thd20 clockgen
+BENCHES := function thd held wake startup stability power pd thd20 clockgen stack overload
 TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 RUNS := build/signoff
