@@ -9,51 +9,54 @@ set devices {
     # input stage, bias
     mblock         nmos  IBIAS       PDIB        nbias       VSS         2     0.5   1
     mrefc          nmos  nbias       VICM        refdrain    VSS         6     0.5   2
-    mref           nmos  refdrain    nbias       VSS         VSS         5     1     2
+    mref           nmos  refdrain    nbias       VSS         VSS         15    1     6
     moffn          nmos  nbias       PDI         VSS         VSS         0.5   0.13  1
     moffp          pmos  pbias       PDIB        VDD         VDD         0.5   0.13  1
-    mpref          pmos  prefdrain   pbias       VDD         VDD         4     1     1
+    mpref          pmos  prefdrain   pbias       VDD         VDD         8     1     2
     mprefc         pmos  pbias       pcascode    prefdrain   VDD         2     0.5   1
     mnprefc        nmos  pbias       VICM        prefsink    VSS         3     0.5   1
-    mnpref         nmos  prefsink    nbias       VSS         VSS         2.5   1     1
-    mpcas          pmos  pcascode    pcascode    VDD         VDD         0.55  2     1
-    mnpcas         nmos  pcascode    nbias       VSS         VSS         1.25  1     1
+    mnpref         nmos  prefsink    nbias       VSS         VSS         7.5   1     3
+    mpcas          pmos  pcascode    pcascode    VDD         VDD         0.55  1.75  1
+    mnpcas         nmos  pcascode    nbias       VSS         VSS         3.75  1     1
     moffpc         pmos  pcascode    PDIB        VDD         VDD         0.5   0.13  1
-    mpncas         pmos  ncascode    pbias       VDD         VDD         2     1     1
-    mncas          nmos  ncascode    ncascode    VSS         VSS         0.5   11    1
+    mpncas         pmos  ncascode    pbias       VDD         VDD         4     1     1
+    mncas          pmos  VSS         replica     ncascode    ncascode    1.1   1     1
     moffnc         nmos  ncascode    PDI         VSS         VSS         0.5   0.13  1
-    mpicm          pmos  VICM        pbias       VDD         VDD         4     1     1
-    mrpair         nmos  VICM        VICM        replica     VSS         3     0.5   1
+    mpicm          pmos  VICM        pbias       VDD         VDD         8     1     2
+    rbreak         rppd  VICM        breakgate   VSS         -           0.5   37    0
+    mrpair         nmos  breakgate   VICM        replica     VSS         3     0.5   1
     mrtail         nmos  replica     VICM        VSS         VSS         0.7   2     1
     mparkicmn      nmos  VICM        PDI         VCM         VSS         0.5   0.13  1
     mparkicmp      pmos  VICM        PDIB        VCM         VDD         1     0.13  1
     mstart         pmos  VICM        PDI         VDD         VDD         0.15  10    1
-    mpbcm          pmos  VBCM        pbias       VDD         VDD         2     1     1
+    mpbcm          pmos  VBCM        pbias       VDD         VDD         4     1     1
     mrcm           nmos  VBCM        VBCM        cmreplica   VSS         1     0.5   1
     mrcmtail       nmos  cmreplica   VBCM        VSS         VSS         0.5   4     1
     moffbcm        nmos  VBCM        PDI         VSS         VSS         0.5   0.13  1
-    mpbn           pmos  VBN         pbias       VDD         VDD         8     1     2
+    mpbn           pmos  VBN         pbias       VDD         VDD         16    1     4
     mbn            nmos  VBN         VBN         VSS         VSS         2     0.5   1
     cbn            cmim  VBN         VSS         -           -           25.8  25.8  1
     moffbn         nmos  VBN         PDI         VSS         VSS         0.5   0.13  1
-    mpbna          pmos  VBNA        pbias       VDD         VDD         4     1     1
+    mpbna          pmos  VBNA        pbias       VDD         VDD         8     1     2
     mbna           nmos  VBNA        VBNA        VSS         VSS         2     1     1
     moffbna        nmos  VBNA        PDI         VSS         VSS         0.5   0.13  1
     # input stage, telescopic core and CM control
-    mtail          nmos  tail        nbias       VSS         VSS         30    1     12
+    mtail          nmos  tail        nbias       VSS         VSS         90    1     36
     minn           nmos  pairp       VIN         tail        VSS         18    0.5   6
     minp           nmos  pairn       VIP         tail        VSS         18    0.5   6
+    mbreakp        nmos  pairp       breakgate   tail        VSS         9     0.5   3
+    mbreakn        nmos  pairn       breakgate   tail        VSS         9     0.5   3
     mncp           nmos  O1P         ncascode    pairp       VSS         16    0.5   4
     mncn           nmos  O1N         ncascode    pairn       VSS         16    0.5   4
     mpcp           pmos  O1P         pcascode    loadp       VDD         12    0.5   3
     mpcn           pmos  O1N         pcascode    loadn       VDD         12    0.5   3
-    mlp            pmos  loadp       pbias       VDD         VDD         12    1     3
-    mln            pmos  loadn       pbias       VDD         VDD         12    1     3
+    mlp            pmos  loadp       pbias       VDD         VDD         24    1     6
+    mln            pmos  loadn       pbias       VDD         VDD         24    1     6
     mlcp           pmos  loadp       cmload      VDD         VDD         12    1     3
     mlcn           pmos  loadn       cmload      VDD         VDD         12    1     3
     moffop         pmos  O1P         PDIB        VDD         VDD         0.5   0.13  1
     moffon         pmos  O1N         PDIB        VDD         VDD         0.5   0.13  1
-    mcmtail        nmos  cmtail      nbias       VSS         VSS         10    1     4
+    mcmtail        nmos  cmtail      nbias       VSS         VSS         30    1     12
     mcmc           nmos  cmload      VCTRL       cmtail      VSS         4     0.5   1
     mcmr           nmos  cmdump      VBCM        cmtail      VSS         4     0.5   1
     mcmload        pmos  cmloaddrain cmload      VDD         VDD         8     1     2
@@ -99,26 +102,28 @@ set devices {
     aux_ccb        cmim  x_millerb   AUXN        -           -           31.6  31.6  2
 }
 
-# rows from the bottom up: kind, then the devices from left to right. NAME/F places F
+# rows from the bottom up: kind (pmos/NET for a well on NET), then the devices from
+# left to right. NAME/F places F
 # fingers of NAME, and dummy/NAME one finger of NAME's size with every terminal on
 # the rail, which LVS drops. The A halves sit left of the axis and mirror the B halves.
 set rows {
-    {nmos  mcmtail/2 mtail/6 mtail/6 mcmtail/2}
+    {nmos  mcmtail/6 mtail/18 mtail/18 mcmtail/6}
     {nmos  dummy/minn minn/3 minp/3 dummy/minn}
     {nmos  dummy/minn minp/3 minn/3 dummy/minn}
-    {nmos  mcmc mncp/4 mncn/4 mcmr}
+    {nmos  mcmc mbreakp mncp/4 mncn/4 mbreakn mcmr}
     {pmos  mcmloadc mpcp/3 moffop moffon mpcn/3 mcmdumpc}
-    {pmos  mcmload/1 mcmdump/1 mlp/1 mln/1 mlcp/1 mlcn/1 mlp/1 mln/1 mlcp/1 mlcn/1
-           mlp/1 mln/1 mlcp/1 mlcn/1 mcmdump/1 mcmload/1}
+    {pmos  mcmload/1 mcmdump/1 mlp/2 mln/2 mlcp/1 mlcn/1 mlp/2 mln/2 mlcp/1 mlcn/1
+           mlp/2 mln/2 mlcp/1 mlcn/1 mcmdump/1 mcmload/1}
     {pmos  moffp mpref mprefc mpcas moffpc mpncas mpicm mparkicmp mpbcm mpbn moffcm mpbna mstart}
     {nmos  mblock mrefc mref moffn mnprefc mnpref mnpcas moffnc mrpair mrtail mparkicmn}
-    {nmos  mncas mrcm mrcmtail moffbcm mbn moffbn mbna moffbna}
+    {nmos  mrcm mrcmtail moffbcm mbn moffbn mbna moffbna}
+    {pmos/ncascode  mncas}
     {nmos  aux_mna main_mna main_mnq main_mnb aux_mnb}
     {pmos  aux_mpa main_mpa main_mpq main_mpb aux_mpb}
     {nmos  main_mconna main_mquietna main_mprena main_mprenb main_mquietnb main_mconnb}
     {pmos  main_mconpa main_mquietpa main_mprepa main_mprepb main_mquietpb main_mconpb}
     {res   aux_rza main_rza main_rzb aux_rzb}
-    {res   main_rbiasa main_rbiasb}
+    {res   main_rbiasa rbreak main_rbiasb}
     {cap   main_cbata cbn main_cbatb}
     {cap   main_cca main_ccb}
     {cap   aux_cca aux_cca aux_ccb aux_ccb}
@@ -345,7 +350,7 @@ set placed {}
 # place every row apart from the others, from x = 0
 set r 0
 foreach row $rows {
-    set kind [lindex $row 0]
+    lassign [split [lindex $row 0] /] kind well
     set x 0.0
     set height 0.0
     set rowterms {}
@@ -354,6 +359,16 @@ foreach row $rows {
     set n 0
     foreach entry [lrange $row 1 end] {
         set inst "x[string map {/ _} $entry]_r${r}_$n"
+        # every transistor's bulk is its row's well or the substrate
+        set name [lindex [split [regsub {^dummy/} $entry ""] /] 0]
+        set devkind [lindex $dev($name) 0]
+        if {$devkind ne $kind && !($kind eq "res" && $devkind in {rppd rhigh}) && !($kind eq "cap" && $devkind eq "cmim")} {
+            error "$name is no $kind"
+        }
+        if {$kind in {nmos pmos} && ![string match dummy/* $entry]} {
+            set rail [expr {$kind eq "nmos" ? "VSS" : ($well eq "" ? "VDD" : $well)}]
+            if {[lindex $dev($name) 4] ne $rail} { error "$name: bulk [lindex $dev($name) 4] in a row on $rail" }
+        }
         lassign [place $inst $entry $x [expr {$r * 200.0}]] width h terms straps
         puts "placed $inst at $x: $width x $h"
         foreach t $terms {
@@ -373,6 +388,7 @@ foreach row $rows {
     set rowwidth($r) [expr {$x - ($kind eq "cap" ? $capgap : $gap)}]
     set rowheight($r) $height
     set rowkind($r) $kind
+    set rowwell($r) $well
     set rowinsts($r) $insts
     set rowterm($r) $rowterms
     set rowstrap($r) $rowstraps
@@ -392,7 +408,7 @@ foreach name [array names dev] {
 for {set r 0} {$r < $nrows} {incr r} {
     set tapnet($r) ""
     if {$rowkind($r) in {nmos res}} { set tapnet($r) VSS }
-    if {$rowkind($r) eq "pmos"} { set tapnet($r) VDD }
+    if {$rowkind($r) eq "pmos"} { set tapnet($r) [expr {$rowwell($r) eq "" ? "VDD" : $rowwell($r)}] }
     if {$tapnet($r) ne ""} {
         lappend rowterm($r) [list $tapnet($r) [expr {$rowwidth($r) + 0.6}] tap 1]
     }
