@@ -548,6 +548,81 @@ stage's from a hand run of the same bench on its first netlist (schematic). At t
 stage the least devices were the CM-controlled loads at typical and cold, the NMOS cascode
 at slow and the PMOS cascode at fast. ``stack_margin`` stays pending with its best figure.
 
+Drawn op-amp core
+-----------------
+
+``rhs_opamp_core`` is drawn by ``tools/layout/core.tcl`` in Magic (``make layout``). The
+script places the kit's generated devices in rows and wires them itself. Under every row
+runs a channel in which each net gets one Metal3 track, every terminal drops a Metal2 line
+onto its track, and a net found in more than one channel gets one Metal4 spine across its
+tracks. The sizes and the connections sit in one table at the top of the script, and the
+rows list the devices from left to right, so a size change is one edited row. The script
+stops when a device is placed with the wrong number of fingers or in a row whose well is
+not its bulk. The capacitors sit above the transistors, with their plates brought down
+beside the bottom plate through a stack of vias. The picture is ``doc/rhs_opamp_core.png``.
+
+The input pair is split into halves in two rows (dummy, A, B, dummy over dummy, B, A,
+dummy). The dummies have every terminal on VSS, so LVS drops them and the schematic needs
+none. The tail is split into two halves about the axis, the loads are interdigitated in
+two-finger units with the CM-controlled loads and the CM mirror between them, and the
+second stages, switches, resistors and capacitors of half B mirror those of half A. Every
+transistor row has a tap strip on top of it, P+ on VSS or N+ in the row's well. The follower
+PMOS of the NMOS cascode bias has its bulk on ``ncascode``, so it gets a row and a well of
+its own.
+
+The extracted core passes ``signoff run signoff/rideholdsampler_core.toml`` with zero DRC
+errors, an LVS match and these hold-loop margins (``core`` bench):
+
+======  ==================  ===========================
+corner  extracted core      schematic, no wire loads
+======  ==================  ===========================
+typ     74.1 deg            77.6 deg
+slow    73.3 deg            77.2 deg
+cold    60.1 deg            67.9 deg
+fast    71.4 deg            74.1 deg
+======  ==================  ===========================
+
+The extracted column is from ``signoff run signoff/rideholdsampler_core.toml``, the other
+from ``signoff sim signoff/rideholdsampler_core.toml core --schematic`` over the four
+corners. Magic finds 1.15 pF of wiring and plate capacitance in all. The stability bench at
+typical on the extracted core gives ``pm_hold`` 73.5 degrees, and the function bench at
+typical 0.70 mV sample error with a hold fraction of 0.70, against 0.65 mV and 0.66 in the
+last whole run on the schematic.
+
+``rules`` runs our own LU.b and wide-metal spacing checks (``tools/layout/lu_b.py`` and
+``tools/layout/wide_metal.py``) on the core's GDS. Both find nothing on the core.
+
+What the drawn core ran into:
+
+* The auxiliary Miller capacitor is 31.6 um square in the schematic, above the 30 um side
+  that the kit's generator draws. It is drawn as two 22.35 um squares in parallel, which LVS
+  merges by area (0.05 % apart). A 22.35 um pair in the schematic would match it exactly.
+* An rhigh with bends is drawn from the schematic's ``l`` per segment and ``b + 1``
+  segments. Magic's generator draws a bent rhigh offset by the cursor position, so it is
+  drawn at the origin and moved.
+* Magic's GDS left out EXTBlock on every resistor and nSD on rhigh, so LVS saw no
+  resistors. It also left 0.13 um of poly out between the last segment of a bent rhigh and
+  its far head, so that resistor came out with one end. ``tools/layout/resistors.py`` adds
+  the two layers, closes the gap on GatPoly, keeps the salicide block 0.2 um off the heads'
+  contacts (Sal.e) and merges the implants (pSD.b, Rhi.c). The rhigh's own guard ring
+  stood too close to its EXTBlock (EXTB.c), so it is drawn without one and the row's tap
+  strip ties the substrate.
+* The tail, reference and CM tail devices came out at 2 um a finger instead of 2.5 um
+  (LVS sizes), from an integer division in Tcl. Widths are now divided as real numbers.
+* Two identical generated devices placed at the same spot are refused by Magic, so each row
+  is first placed apart from the others and then moved into place.
+* The generator put vias on the gate contacts, 0.2 um from the Metal2 lines of the sources
+  and drains (M2.b, M2.d). Gates are now joined by the generator on Metal1 along their
+  contact row and tapped beside the device.
+* Our own vias on top of the generator's source and drain vias gave Via1 cuts of odd size
+  and spacing (V1.a, V1.b). The Metal2 lines now land on the generator's Metal2 instead.
+* The generator's joined gate row of the 0.15 um start-up PMOS ran 0.12 um under its contact
+  heads (M1.b), and its heads were under the Metal1 area (M1.d). Such a device gets its gate
+  tapped under the middle of the gate, a shorter contact row and Metal1 patches on its
+  heads.
+* Single short tracks, spines and Metal2 drops were under the minimum areas (M2.d, M3.d,
+  M4.d). They now have minimum lengths.
+
 Misses against the plan's budgets
 ---------------------------------
 

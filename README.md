@@ -24,8 +24,11 @@ capacitors during hold, so the main output only ever moves from one sample to th
 Every figure below comes from the transistor schematic (the xschem netlists of the leaf
 cells with estimated wire loads) in one run of `signoff run signoff/rideholdsampler.toml`
 over the four corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), cold (ss, 1.14 V,
-0 C) and fast (ff, 1.26 V, 85 C). No layout has been drawn yet, so nothing is extracted,
-and there is no model yet. The sampler meets its rows at typical and fast; at ss it falls
+0 C) and fast (ff, 1.26 V, 85 C). Since that run the op-amp core has been drawn, and the
+sampler's configuration now simulates its extracted netlist in place of the three stages,
+so the next whole run will differ. The drawn core alone passes
+`signoff run signoff/rideholdsampler_core.toml` (see doc/design_notes.rst). There is no
+model yet. The sampler meets its rows at typical and fast; at ss it falls
 into a latched state after the preset (see doc/design_notes.rst). `signoff/pending` lists
 every row that is unmet or not yet built.
 
@@ -56,8 +59,11 @@ Two commands set everything up on a fresh machine:
 
 ```
 make typ     # the whole sampler on transistors at typical, every bench, printing its figures
-make test    # the measurement code's tests, then signoff run on each configuration in signoff/
+make test    # the measurement code's tests, signoff run on each configuration, our own layout rules
 ```
+
+`make layout` draws the op-amp core into build/layout/, and `make pex` runs the stability and
+held benches at typical on its extracted netlist.
 
 The project needs ngspice, xschem, Icarus Verilog, Python 3 with numpy, scipy and pytest,
 the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
@@ -89,6 +95,7 @@ about 36 minutes on 8 cores (245 CPU minutes), and the THD bench alone about 8 C
 | `xschem/src/*.spice` | leaf cells as SPICE sources, with the reason for each size beside the device |
 | `xschem/*.sch` | the leaf-cell schematics, typed out from the sources by `tools/spice2sch.py` |
 | `netlist/` | hand-written levels above: `rhs_opamp_core.spice` (the drawn core), `rhs_opamp.spice`, `rhs_sampler.spice` |
+| `tools/layout/` | the core's Magic script, its resistor-layer repair, our own LU.b and wide-metal spacing checks, the layout picture |
 | `rtl/rhs_test_seq.sv` | test sequencer |
 | `benches/` | ngspice decks; `function_levels.inc` and `overload_levels.inc` are typed out by `tools/make_levels.py` and `tools/make_overload_levels.py` |
 | `measure/` | THD, sample error, settling and loop-gain figures computed from the decks' output |
