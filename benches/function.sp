@@ -8,12 +8,13 @@ xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
 binp inp_src 0 v = v(vcm) + v(vd)/2
 binn inn_src 0 v = v(vcm) - v(vd)/2
 vclk clk_src 0 pulse(0 {vdd} {per/2} 200p 200p {per/2-200p} {per})
-vpd pd 0 0
+* PD for the first 10 ns, so every run starts parked and the preset counts from a known state
+vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 
 .tran 0.5n {18.7*per}
-.save v(vd) v(outp) v(outn) v(clk) v(xdut.phse) v(xdut.phh) v(xdut.rp) v(xdut.rn)
+.save v(vd) v(outp) v(outn) v(clk) v(xdut.phse) v(xdut.phh) v(xdut.rp) v(xdut.rn) v(vcm)
 .control
 run
 let vin = v(vd)
@@ -22,8 +23,9 @@ let clk = v(clk)
 let phse = v(xdut.phse)
 let phh = v(xdut.phh)
 let vopin = v(xdut.rp) - v(xdut.rn)
+let outcm = (v(outp) + v(outn))/2 - v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat vin vout clk phse phh vopin
+wrdata function.dat vin vout clk phse phh vopin outcm
 .endc
 .end

@@ -144,8 +144,9 @@ XM109 por_raw por_node por_down VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
 XM110 por_down por_raw VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; Schmitt feedback
 
 * wake preset counter
-* Two flip-flops with clear count rising CLK edges inside hold, so the preset is released
-* only once PHH is high.
+* Four flip-flops with clear count rising CLK edges inside hold, so the preset is released
+* only once PHH is high. Four edges give the bias 300 ns after PD falls, which it needs at
+* the cold corner before the replicas under the preset are at their levels.
 XM111 clear_n PDI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; counter clear
 XM112 clear_n por_raw VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; counter clear
 XM113 clear_n_s1 por_raw VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; counter clear
@@ -200,10 +201,52 @@ XM159 second_qb second_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XM160 second_qb second_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM161 second_s count_clk_n second_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM162 second_s count_clk second_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM163 PRE second_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
-XM164 PRE second_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
-XM165 PREB second_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
-XM166 PREB second_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
+* third stage
+XM163 third_m count_clk_n second_q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM164 third_m count_clk second_q VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM165 third_mn third_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM166 third_mn clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM167 third_mn_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM168 third_mn third_m third_mn_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM169 third_mb third_mn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM170 third_mb third_mn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM171 third_m count_clk third_mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM172 third_m count_clk_n third_mb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM173 third_s count_clk third_mn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM174 third_s count_clk_n third_mn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM175 third_q third_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM176 third_q clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM177 third_q_s1 clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM178 third_q third_s third_q_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM179 third_qb third_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM180 third_qb third_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM181 third_s count_clk_n third_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM182 third_s count_clk third_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+* fourth stage
+XM183 fourth_m count_clk_n third_q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM184 fourth_m count_clk third_q VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM185 fourth_mn fourth_m VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM186 fourth_mn clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM187 fourth_mn_s1 clear_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM188 fourth_mn fourth_m fourth_mn_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XM189 fourth_mb fourth_mn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM190 fourth_mb fourth_mn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM191 fourth_m count_clk fourth_mb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM192 fourth_m count_clk_n fourth_mb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM193 fourth_s count_clk fourth_mn VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM194 fourth_s count_clk_n fourth_mn VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM195 fourth_q fourth_s VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM196 fourth_q clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM197 fourth_q_s1 clear VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM198 fourth_q fourth_s fourth_q_s1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XM199 fourth_qb fourth_q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM200 fourth_qb fourth_q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM201 fourth_s count_clk_n fourth_qb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM202 fourth_s count_clk fourth_qb VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM203 PRE fourth_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
+XM204 PRE fourth_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
+XM205 PREB fourth_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
+XM206 PREB fourth_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
 
 * wire load estimates
 C1 s_core VSS 2f ; wire load estimate
