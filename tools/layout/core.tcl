@@ -25,13 +25,14 @@ set devices {
     mpicm          pmos  VICM        pbias       VDD         VDD         8     1     2
     rbreak         rppd  VICM        breakgate   VSS         -           0.5   37    0
     mrpair         nmos  breakgate   VICM        replica     VSS         3     0.5   1
-    mrtail         nmos  replica     VICM        VSS         VSS         0.7   2     1
+    mrtail         nmos  replica     VICM        replicafoot VSS         0.7   2     1
+    mrfoot         nmos  replicafoot PDIB        VSS         VSS         4     0.13  1
     mparkicmn      nmos  VICM        PDI         VCM         VSS         0.5   0.13  1
     mparkicmp      pmos  VICM        PDIB        VCM         VDD         1     0.13  1
     mstart         pmos  VICM        PDI         VDD         VDD         0.15  10    1
-    mpbcm          pmos  VBCM        pbias       VDD         VDD         4     1     1
-    mrcm           nmos  VBCM        VBCM        cmreplica   VSS         1     0.5   1
-    mrcmtail       nmos  cmreplica   VBCM        VSS         VSS         0.5   4     1
+    mpbcm          pmos  VBCM        pbias       VDD         VDD         16    1     4
+    mrcm           nmos  VBCM        VBCM        cmreplica   VSS         4     0.5   1
+    mrcmtail       nmos  cmreplica   VBCM        VSS         VSS         2     4     1
     moffbcm        nmos  VBCM        PDI         VSS         VSS         0.5   0.13  1
     mpbn           pmos  VBN         pbias       VDD         VDD         16    1     4
     mbn            nmos  VBN         VBN         VSS         VSS         2     0.5   1
@@ -65,8 +66,9 @@ set devices {
     mcmdumpc       pmos  cmdump      pcascode    cmdumpdrain VDD         4     0.5   1
     moffcm         pmos  cmload      PDIB        VDD         VDD         0.5   0.13  1
     # main stage
-    main_mnq       nmos  m_gatequiet VBN         VSS         VSS         0.85  0.5   1
-    main_mpq       pmos  m_gatequiet m_gatequiet VDD         VDD         2     0.5   1
+    main_mnq       nmos  m_quietdrain VBN        VSS         VSS         4.25  0.5   2
+    main_mqon      nmos  m_gatequiet PRE         m_quietdrain VSS        4     0.13  2
+    main_mpq       pmos  m_gatequiet m_gatequiet VDD         VDD         10    0.5   5
     main_mpa       pmos  OUTP        MIA         VDD         VDD         40    0.5   20
     main_mna       nmos  OUTP        m_XA        VSS         VSS         17    0.5   17
     main_cbata     cmim  m_XA        m_batterya  -           -           18    18.5  1
@@ -76,6 +78,8 @@ set devices {
     main_mquietpa  pmos  m_batterya  PREB        m_gatequiet VDD         1     0.13  1
     main_rbiasa    rhigh m_XA        VBN         VSS         -           0.5   40    8
     main_mprena    nmos  m_XA        PRE         VBN         VSS         1     0.13  1
+    main_midlena   nmos  MIA         PRE         m_gatequiet VSS         1     0.13  1
+    main_midlepa   pmos  MIA         PREB        m_gatequiet VDD         2     0.13  1
     main_mprepa    pmos  m_XA        PREB        VBN         VDD         1     0.13  1
     main_rza       rppd  MIA         m_millera   VSS         -           1     6     0
     main_cca       cmim  m_millera   OUTP        -           -           28.3  28.3  1
@@ -88,10 +92,20 @@ set devices {
     main_mquietpb  pmos  m_batteryb  PREB        m_gatequiet VDD         1     0.13  1
     main_rbiasb    rhigh m_XB        VBN         VSS         -           0.5   40    8
     main_mprenb    nmos  m_XB        PRE         VBN         VSS         1     0.13  1
+    main_midlenb   nmos  MIB         PRE         m_gatequiet VSS         1     0.13  1
+    main_midlepb   pmos  MIB         PREB        m_gatequiet VDD         2     0.13  1
     main_mprepb    pmos  m_XB        PREB        VBN         VDD         1     0.13  1
     main_rzb       rppd  MIB         m_millerb   VSS         -           1     6     0
     main_ccb       cmim  m_millerb   OUTN        -           -           28.3  28.3  1
     # auxiliary stage
+    aux_mnq        nmos  x_quietdrain VBNA       VSS         VSS         5     1     2
+    aux_mqon       nmos  x_gatequiet PRE         x_quietdrain VSS        2     0.13  1
+    aux_mpq        pmos  x_gatequiet x_gatequiet VDD         VDD         6     0.5   3
+    aux_mpdq       pmos  x_gatequiet PDIB        VDD         VDD         0.5   0.13  1
+    aux_midlena    nmos  XIA         PRE         x_gatequiet VSS         1     0.13  1
+    aux_midlepa    pmos  XIA         PREB        x_gatequiet VDD         2     0.13  1
+    aux_midlenb    nmos  XIB         PRE         x_gatequiet VSS         1     0.13  1
+    aux_midlepb    pmos  XIB         PREB        x_gatequiet VDD         2     0.13  1
     aux_mpa        pmos  AUXP        XIA         VDD         VDD         12    0.5   6
     aux_mna        nmos  AUXP        VBNA        VSS         VSS         10    1     5
     aux_rza        rppd  XIA         x_millera   VSS         -           0.5   14    0
@@ -115,13 +129,17 @@ set rows {
     {pmos  mcmload/1 mcmdump/1 mlp/2 mln/2 mlcp/1 mlcn/1 mlp/2 mln/2 mlcp/1 mlcn/1
            mlp/2 mln/2 mlcp/1 mlcn/1 mcmdump/1 mcmload/1}
     {pmos  moffp mpref mprefc mpcas moffpc mpncas mpicm mparkicmp mpbcm mpbn moffcm mpbna mstart}
-    {nmos  mblock mrefc mref moffn mnprefc mnpref mnpcas moffnc mrpair mrtail mparkicmn}
+    {nmos  mblock mrefc mref moffn mnprefc mnpref mnpcas moffnc mrpair mrtail mrfoot mparkicmn}
     {nmos  mrcm mrcmtail moffbcm mbn moffbn mbna moffbna}
     {pmos/ncascode  mncas}
     {nmos  aux_mna main_mna main_mnq main_mnb aux_mnb}
     {pmos  aux_mpa main_mpa main_mpq main_mpb aux_mpb}
-    {nmos  main_mconna main_mquietna main_mprena main_mprenb main_mquietnb main_mconnb}
-    {pmos  main_mconpa main_mquietpa main_mprepa main_mprepb main_mquietpb main_mconpb}
+    {nmos  main_mconna main_mquietna main_midlena main_mprena main_mqon main_mprenb main_midlenb
+           main_mquietnb main_mconnb}
+    {pmos  main_mconpa main_mquietpa main_midlepa main_mprepa main_mprepb main_midlepb main_mquietpb
+           main_mconpb}
+    {nmos  aux_midlena aux_mnq aux_mqon aux_midlenb}
+    {pmos  aux_midlepa aux_mpq aux_mpdq aux_midlepb}
     {res   aux_rza main_rza main_rzb aux_rzb}
     {res   main_rbiasa rbreak main_rbiasb}
     {cap   main_cbata cbn main_cbatb}
