@@ -672,18 +672,21 @@ errors, an LVS match and these hold-loop margins (``core`` bench):
 ======  ==================  ===========================
 corner  extracted core      schematic, no wire loads
 ======  ==================  ===========================
-typ     74.1 deg            77.6 deg
-slow    73.3 deg            77.2 deg
-cold    60.1 deg            67.9 deg
-fast    71.4 deg            74.1 deg
+typ     73.3 deg            77.5 deg
+slow    72.5 deg            77.1 deg
+cold    58.8 deg            67.7 deg
+fast    70.9 deg            74.1 deg
 ======  ==================  ===========================
 
 The extracted column is from ``signoff run signoff/rideholdsampler_core.toml``, the other
 from ``signoff sim signoff/rideholdsampler_core.toml core --schematic`` over the four
-corners. Magic finds 1.15 pF of wiring and plate capacitance in all. The stability bench at
-typical on the extracted core gives ``pm_hold`` 73.5 degrees, and the function bench at
-typical 0.70 mV sample error with a hold fraction of 0.70, against 0.65 mV and 0.66 in the
-last whole run on the schematic.
+corners, both on the stages as merged with the preset rework. Magic finds 1.15 pF of wiring
+and plate capacitance in all, and the layout costs 9 degrees at cold. The sampler's
+configuration now simulates the extracted core. At typical its stability bench gives
+``pm_hold`` 73.1, ``pm_sample`` 77.3 and ``pm_cm`` 68.6 degrees, and its function bench
+a sample error of 0.44 mV with a hold fraction of 0.69. The held bench gives 20.9
+to 26.1 mV on the extracted core and 20.3 to 25.4 mV with the core's schematic, so that miss
+comes from the merged stages and not from the layout.
 
 ``rules`` runs our own LU.b and wide-metal spacing checks (``tools/layout/lu_b.py`` and
 ``tools/layout/wide_metal.py``) on the core's GDS. Both find nothing on the core.
