@@ -76,16 +76,16 @@ build/rtl/rhs_test_seq.vvp: rtl/rhs_test_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # whole sampler on transistors at typical, nominal devices, benches side by side
-typ: netlist rtl
+typ: netlist rtl layout
 	signoff sim $(TOML) $(BENCHES) --corner typ --samples 0 -j $(JOBS) --out $(RUNS)/typ
 
 # every bench at the four corners, and offset and readout over 30 samples at the other three;
 # both kept out of CI, each writing its table into doc/
-corners: netlist rtl
+corners: netlist rtl layout
 	-signoff sim $(TOML) $(BENCHES) --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/corners
 	python3 tools/results_table.py $(TOML) $(RUNS)/corners "Results at the corners" "make corners" > doc/corners.rst
 
-mismatch: netlist rtl
+mismatch: netlist rtl layout
 	-signoff sim $(TOML) offset readout --corner slow,cold,fast --samples 30 -j $(JOBS) --out $(RUNS)/mismatch
 	python3 tools/results_table.py $(TOML) $(RUNS)/mismatch "Mismatch at the corners" "make mismatch" > doc/mismatch.rst
 

@@ -22,17 +22,17 @@ vtcon tcon 0 0
 + v(xdut.vicm)={start_level*vdd} v(xdut.xamp.vbcm)={start_level*vdd}
 + v(xdut.xamp.xcore.vbn)={start_level*vdd} v(xdut.xamp.xcore.vbna)={start_level*vdd}
 + v(xdut.xamp.vctrl)={start_level*vdd}
-+ v(xdut.xamp.xcore.xinput.nbias)={start_level*vdd} v(xdut.xamp.xcore.xinput.pbias)={start_level*vdd}
-+ v(xdut.xamp.xcore.xinput.pcascode)={start_level*vdd} v(xdut.xamp.xcore.xinput.ncascode)={start_level*vdd}
-+ v(xdut.xamp.xcore.xinput.cmload)={start_level*vdd} v(xdut.xamp.xcore.xinput.cmdump)={start_level*vdd}
-+ v(xdut.xamp.xcore.xmain.xa)={start_level*vdd} v(xdut.xamp.xcore.xmain.xb)={start_level*vdd}
-+ v(xdut.xamp.xcore.xmain.gatequiet)={start_level*vdd} v(xdut.xamp.xcore.xaux.gatequiet)={start_level*vdd}
++ v(xdut.xamp.xcore.xinput_nbias)={start_level*vdd} v(xdut.xamp.xcore.xinput_pbias)={start_level*vdd}
++ v(xdut.xamp.xcore.xinput_pcascode)={start_level*vdd} v(xdut.xamp.xcore.xinput_ncascode)={start_level*vdd}
++ v(xdut.xamp.xcore.xinput_cmload)={start_level*vdd} v(xdut.xamp.xcore.xinput_cmdump)={start_level*vdd}
++ v(xdut.xamp.xcore.xmain_xa)={start_level*vdd} v(xdut.xamp.xcore.xmain_xb)={start_level*vdd}
++ v(xdut.xamp.xcore.xmain_gatequiet)={start_level*vdd} v(xdut.xamp.xcore.xaux_gatequiet)={start_level*vdd}
 + v(xdut.xamp.xcmfb.ctlm)={start_level*vdd} v(xdut.xamp.xcmfb.ctla)={start_level*vdd}
 + v(xdut.xswitch.gatep)={start_level*vdd} v(xdut.xswitch.gaten)={start_level*vdd}
 + v(xdut.xswitch.controlp)={start_level*vdd} v(xdut.xswitch.controln)={start_level*vdd}
 
 .tran 1n 3u
-.save i(vdd) i(vibias) i(evcm) v(xdut.xia) v(xdut.xamp.xcore.xmain.xa)
+.save i(vdd) i(vibias) i(evcm) v(xdut.xia) v(xdut.xamp.xcore.xmain_xa)
 .control
 
 * The VCM pin's current counts too, because the ADC's reference supplies it.

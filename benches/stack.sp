@@ -1,4 +1,6 @@
 stack bench: VDS over VDSAT of the telescopic stack across the op-amp input CM window
+* The stack is judged on the leaf schematics, which the drawn core hides from the cell list.
+.include $ROOT/build/netlist/rhs_opamp_core.spice
 vdd vdd 0 {vdd}
 evcm vcm 0 vdd 0 0.5
 vpd pdi 0 0

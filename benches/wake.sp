@@ -19,14 +19,14 @@ binn inn_src 0 v = v(vcm) - 0.15
 
 .tran 1n {tpd+2u} uic
 .save v(outp) v(outn) v(clk) v(pd) v(vdd) v(xdut.rp) v(xdut.rn) v(xdut.vicm) v(vcm) v(xdut.auxp)
-.save v(xdut.xamp.xcore.xmain.xa) v(xdut.xamp.xcore.vbn) v(xdut.xamp.vctrl) v(xdut.xamp.vbcm)
+.save v(xdut.xamp.xcore.xmain_xa) v(xdut.xamp.xcore.vbn) v(xdut.xamp.vctrl) v(xdut.xamp.vbcm)
 + v(xdut.xia) v(xdut.mia)
 .control
 run
 let vout = v(outp) - v(outn)
 let clk = v(clk)
 let ref = v(pd)
-let x = v(xdut.xamp.xcore.xmain.xa)
+let x = v(xdut.xamp.xcore.xmain_xa)
 let out_cm = (v(outp) + v(outn))/2 - v(vcm)
 let in_cm = (v(xdut.rp) + v(xdut.rn))/2 - v(xdut.vicm)
 set wr_singlescale
@@ -40,7 +40,7 @@ meas tran outn_sleep find v(outn) when v(pd)=0.5 fall=1
 meas tran vcm_sleep find v(vcm) when v(pd)=0.5 fall=1
 meas tran auxp_sleep find v(xdut.auxp) when v(pd)=0.5 fall=1
 meas tran input_sleep find v(xdut.rp) when v(pd)=0.5 fall=1
-meas tran x_sleep find v(xdut.xamp.xcore.xmain.xa) when v(pd)=0.5 fall=1
+meas tran x_sleep find v(xdut.xamp.xcore.xmain_xa) when v(pd)=0.5 fall=1
 meas tran vbn_sleep find v(xdut.xamp.xcore.vbn) when v(pd)=0.5 fall=1
 meas tran control_sleep find v(xdut.xamp.vctrl) when v(pd)=0.5 fall=1
 meas tran vbcm_sleep find v(xdut.xamp.vbcm) when v(pd)=0.5 fall=1

@@ -76,7 +76,7 @@ set devices {
     main_mconpa    pmos  m_batterya  PRE         MIA         VDD         4     0.13  2
     main_mquietna  nmos  m_batterya  PRE         m_gatequiet VSS         1     0.13  1
     main_mquietpa  pmos  m_batterya  PREB        m_gatequiet VDD         1     0.13  1
-    main_rbiasa    rhigh m_XA        VBN         VSS         -           0.5   40    8
+    main_rbiasa    rhigh m_XA        VBN         VSS         -           0.5   200   8
     main_mprena    nmos  m_XA        PRE         VBN         VSS         1     0.13  1
     main_midlena   nmos  MIA         PRE         m_gatequiet VSS         1     0.13  1
     main_midlepa   pmos  MIA         PREB        m_gatequiet VDD         2     0.13  1
@@ -90,7 +90,7 @@ set devices {
     main_mconpb    pmos  m_batteryb  PRE         MIB         VDD         4     0.13  2
     main_mquietnb  nmos  m_batteryb  PRE         m_gatequiet VSS         1     0.13  1
     main_mquietpb  pmos  m_batteryb  PREB        m_gatequiet VDD         1     0.13  1
-    main_rbiasb    rhigh m_XB        VBN         VSS         -           0.5   40    8
+    main_rbiasb    rhigh m_XB        VBN         VSS         -           0.5   200   8
     main_mprenb    nmos  m_XB        PRE         VBN         VSS         1     0.13  1
     main_midlenb   nmos  MIB         PRE         m_gatequiet VSS         1     0.13  1
     main_midlepb   pmos  MIB         PREB        m_gatequiet VDD         2     0.13  1
