@@ -158,12 +158,41 @@ to the preset, so it is left as it is.
 Hold fraction at fast
 ---------------------
 
-With S5 on the early hold phase the function bench at fast gives a hold fraction of 0.449
-against 0.5. The output is flat from about 15 ns into the hold phase, and the periods that
-miss are the full-scale steps, where it then moves by 1.3 to 1.6 mV in the 6 ns after S5
-opens, so it only enters the 0.78 mV band inside the sample phase. The second stages do not
-set this. Hand runs of the same deck at fast gave 0.451 with the old 1/2 um S5 and 0.431 with
-all of the old stage sizes. Still open.
+With S5 on the early hold phase the function bench at fast still gave a hold fraction of
+0.45 to 0.47 against 0.5. The output was flat through the hold phase, kicked by about 3 mV
+as S5 and S4 opened, and then drifted by 0.5 to 0.9 mV towards its final value over the
+whole sample phase, with the sign of the last step. The drift was the class-AB battery node
+X relaxing towards VBN through its bias resistor. That resistor was rhigh 0.5/40 um with
+eight bends, which its comment gave as 1.1 Mohm, but at 1360 ohm per square it is 0.11 Mohm,
+so with the 0.5 pF battery the time constant was 54 ns, about half a period. Hand runs of
+the function deck at fast (same netlist, one change each) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sample error
+     - Hold fraction
+   * - none
+     - 0.99 mV
+     - 0.467
+   * - S5 back to 1/2 um
+     - 1.02 mV
+     - 0.467
+   * - battery switches four times wider
+     - 1.00 mV
+     - 0.453
+   * - bias resistor 0.5/120 um (0.33 Mohm)
+     - 0.38 mV
+     - 0.765
+   * - bias resistor 0.5/200 um (0.54 Mohm)
+     - 0.27 mV
+     - 0.731
+
+The resistor is now 0.5/200 um. At typical the same change took the sample error from 0.65
+to 0.18 mV. The core grew from 39 500 to 56 500 um2, since the two resistors are the
+longest devices in it. The output still moves 1.1 mV at fast and 0.49 mV at typical after
+S5 opens, over the 0.39 mV of half an LSB, mostly the kick at the switch edges.
 
 Op-amp core bench
 -----------------
@@ -748,3 +777,20 @@ Misses against the plan's budgets
   control mux. Not yet traced.
 * The output still moves by about 0.6 to 0.8 mV after S5 opens at typical
   (``s5_output_error_mv``), against half an LSB. See the early hold phase above.
+
+
+Benches on the drawn core
+-------------------------
+
+Since the sampler's configuration simulates the extracted core, nets inside the core lose
+their hierarchy (``xcore.xmain.xa`` becomes ``xcore.xmain_xa``), so the power-down and wake
+benches probe the flat names, and those two benches no longer run with ``--schematic``. The
+stack bench judges the leaf schematics, which the configuration no longer lists, so it
+includes the core's combined schematic itself.
+
+Every bench that starts from an operating point now holds PD for its first 10 ns. With the
+transmission-gate counter the operating point at t = 0 could land with the counter
+finished, so no preset ran and the first samples were up to 290 mV off. Starting parked
+gives one defined wake-up in every run, and the function, held and power windows start
+after the four-edge preset.
+

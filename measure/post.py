@@ -77,14 +77,19 @@ FULL_SCALE = 0.4
 VALID = 5e-3
 
 
-def overload(folder):
-    """Periods after each out-of-range burst until every held sample is valid again."""
-    w = waves.load(folder / "overload.dat", ["time", "vin", "vout", "clk", "phse"])
+def sampled(path):
+    """Reference and held value of every period after the first two of a DC-level bench."""
+    w = waves.load(path, ["time", "vin", "vout", "clk", "phse"])
     t = w["time"]
     windows = clock_windows(w, first=2)
     se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
     refs = metrics.sample_references(t, w["vin"], se_falls, windows)
-    values = metrics.held_values(t, w["vout"], windows)
+    return refs, metrics.held_values(t, w["vout"], windows)
+
+
+def overload(folder):
+    """Periods after each out-of-range burst until every held sample is valid again."""
+    refs, values = sampled(folder / "overload.dat")
     return {"recovery_periods": float(metrics.recovery_periods(refs, values, FULL_SCALE, VALID))}
 
 
@@ -92,12 +97,7 @@ HELD_LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 
 
 def held(folder):
-    w = waves.load(folder / "held.dat", ["time", "vin", "vout", "clk", "phse"])
-    t = w["time"]
-    windows = clock_windows(w, first=2)
-    se_falls = metrics.crossings(t, w["phse"], half(w["clk"]), rising=False)
-    refs = metrics.sample_references(t, w["vin"], se_falls, windows)
-    values = metrics.held_values(t, w["vout"], windows)
+    refs, values = sampled(folder / "held.dat")
     # last period of each level, counted from the first level
     first = np.nonzero(np.abs(refs - HELD_LEVELS[0]) < 5e-3)[0]
     if first.size == 0:

@@ -6,16 +6,14 @@ import sys
 
 import klayout.db as db
 
+from rule_check import read_top, run
+
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 REACH = 20.0
 
 
 def violations(path):
-    layout = db.Layout()
-    layout.read(path)
-    top = layout.top_cell()
-    if top is None:
-        raise ValueError(f"{path} has no top cell")
+    layout, top = read_top(path)
 
     def region(layer):
         return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
@@ -29,19 +27,10 @@ def violations(path):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: lu_b.py LAYOUT.gds", file=sys.stderr)
-        return 2
-    try:
-        far = violations(argv[1])
-    except Exception as problem:
-        print(f"LU.b cannot run: {problem}", file=sys.stderr)
-        return 2
-    print(f"LU.b violations: {far.count()}")
-    for piece in far.each():
+    def describe(piece):
         box = piece.bbox()
-        print(f"  N+ farther than {REACH:g} um from a tie at ({box.left * 0.001:.2f}, {box.bottom * 0.001:.2f})")
-    return 1 if far.count() else 0
+        return f"N+ farther than {REACH:g} um from a tie at ({box.left * 0.001:.2f}, {box.bottom * 0.001:.2f})"
+    return run(argv, "LU.b", lambda path: violations(path).each(), describe)
 
 
 if __name__ == "__main__":

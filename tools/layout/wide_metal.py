@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+from rule_check import read_top, run
+
 # layer, name, wider than (um), run above (um), space (um)
 RULES = [
     ((8, 0), "M1.e", 0.3, 1.0, 0.22),
@@ -18,11 +20,7 @@ RULES.append(((134, 0), "TM2.c", 5.0, 50.0, 5.0))
 
 
 def violations(path):
-    layout = db.Layout()
-    layout.read(path)
-    top = layout.top_cell()
-    if top is None:
-        raise ValueError(f"{path} has no top cell")
+    layout, top = read_top(path)
     dbu = layout.dbu
     found = []
     for layer, name, width, run, space in RULES:
@@ -43,19 +41,11 @@ def violations(path):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: wide_metal.py LAYOUT.gds", file=sys.stderr)
-        return 2
-    try:
-        found = violations(argv[1])
-    except Exception as problem:
-        print(f"wide-metal spacing cannot run: {problem}", file=sys.stderr)
-        return 2
-    print(f"wide-metal spacing violations: {len(found)}")
-    for name, pair in found:
+    def describe(item):
+        name, pair = item
         box = pair.bbox()
-        print(f"  {name} at ({box.left * 0.001:.2f}, {box.bottom * 0.001:.2f}), {pair.distance() * 0.001:.3f} um")
-    return 1 if found else 0
+        return f"{name} at ({box.left * 0.001:.2f}, {box.bottom * 0.001:.2f}), {pair.distance() * 0.001:.3f} um"
+    return run(argv, "wide-metal spacing", violations, describe)
 
 
 if __name__ == "__main__":
