@@ -13,7 +13,7 @@ TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 RUNS := build/signoff
 
-.PHONY: all netlist schematics rtl typ corners mismatch test pytest signoff s1-ron layout pex rules picture clean
+.PHONY: all netlist schematics rtl typ corners mismatch crossings test pytest signoff s1-ron layout pex rules picture clean
 
 all: netlist rtl
 
@@ -88,6 +88,16 @@ corners: netlist rtl layout
 mismatch: netlist rtl layout
 	-signoff sim $(TOML) offset readout --corner slow,cold,fast --samples 30 -j $(JOBS) --out $(RUNS)/mismatch
 	python3 tools/results_table.py $(TOML) $(RUNS)/mismatch "Mismatch at the corners" "make mismatch" > doc/mismatch.rst
+
+# each block's shortest bench at the crossings of the ranges, kept out of CI
+CROSSING_BENCHES := clockgen stack stability pd function
+crossings: netlist rtl layout
+	-signoff sim tools/crossings.toml $(CROSSING_BENCHES) --corner cold,tt_wcs,tt_bcs --samples 0 -j $(JOBS) --out $(RUNS)/crossings
+	-signoff sim $(TOML) $(CROSSING_BENCHES) --corner fast --at vdd=1.14 --samples 0 -j $(JOBS) --out $(RUNS)/crossings_ff_low
+	-signoff sim $(TOML) $(CROSSING_BENCHES) --corner fast --at temp=0 --samples 0 -j $(JOBS) --out $(RUNS)/crossings_ff_cold
+	{ python3 tools/results_table.py tools/crossings.toml $(RUNS)/crossings "Results at the crossings" "make crossings"; echo; \
+	  python3 tools/results_table.py $(TOML) $(RUNS)/crossings_ff_low "ff at 1.14 V and 85 C" "make crossings"; echo; \
+	  python3 tools/results_table.py $(TOML) $(RUNS)/crossings_ff_cold "ff at 1.26 V and 0 C" "make crossings"; } > doc/crossings.rst
 
 pytest:
 	python3 -m pytest -q tests

@@ -67,11 +67,13 @@ def main(config, folder, title, command):
     unknown = [n for n in names if n not in specs]
     if unknown:
         sys.exit(f"rows {unknown} are not in {config}")
-    corners = [c for c in CORNERS if any(c in values[n] for n in names)]
+    seen = [c for n in names for c in values[n]]
+    corners = [c for c in CORNERS if c in seen] + [c for c in dict.fromkeys(seen) if c not in CORNERS]
     print(title)
     print("=" * len(title))
     print()
-    print(f"Typed out by ``tools/results_table.py`` from one run of ``{command}`` on the schematic.")
+    print(f"Typed out by ``tools/results_table.py`` from one run of ``{command}``, with the drawn op-amp core")
+    print("extracted and the other cells on their schematics, as the configuration names them.")
     print("Where a row has several figures at a corner (sweeps, samples) the range is given.")
     print()
     print(".. list-table::")

@@ -21,58 +21,67 @@ capacitors during hold, so the main output only ever moves from one sample to th
 
 ## Results
 
-Every figure below comes from the transistor schematic (the xschem netlists of the leaf
-cells with estimated wire loads) in one run of `signoff run signoff/rideholdsampler.toml`
-over the four corners: typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), cold (ss, 1.14 V,
-0 C) and fast (ff, 1.26 V, 85 C). Since that run the op-amp core has been drawn, and the
-sampler's configuration now simulates its extracted netlist in place of the three stages,
-so the next whole run will differ. The drawn core alone passes
-`signoff run signoff/rideholdsampler_core.toml` (see doc/design_notes.rst). There is no
-model yet. The sampler meets its rows at typical and fast; at ss it falls
-into a latched state after the preset (see doc/design_notes.rst). `signoff/pending` lists
-every row that is unmet or not yet built.
+The figures below come from single-bench runs of `signoff sim signoff/rideholdsampler.toml
+BENCH --corner CORNER` on the design as it stands, one corner at a time, over the four
+corners typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), cold (ss, 1.14 V, 0 C) and fast
+(ff, 1.26 V, 85 C). Figures marked extracted ran with the drawn op-amp core's extracted
+netlist, which the configuration now uses; the others ran before the core's layout was
+merged, on the schematic with estimated wire loads. A whole `signoff run` on the final
+design has not finished yet, and there is no model. `signoff/pending` lists every row that
+is unmet, not yet confirmed by a whole run, or not yet built.
 
-| row | what | limit | figure | status |
+| row | what | limit | figure | from |
 |---|---|---|---|---|
-| function_typ | sample error at typical | <= 5 mV | 0.65 mV | met |
-| function | sample error, every corner | <= 5 mV | 0.65 typ, 1.1 fast, 400 slow and cold | pending |
-| hold_fraction | share of the period within 0.78 mV | >= 0.5 | 0.66 typ, 0.43 fast, 0.05 slow | pending |
-| thd | THD at 4.84 MHz, 10 MS/s | <= -60 dBc | -80.3 typ, -83.2 fast, -13.7 slow and cold | pending |
-| offset | residual offset, mean and 3 sigma, 30 samples | <= 3 mV | 0.64 mV | met |
-| held_error | held error at incm_mv -50, 0, 50 | <= 5 mV | 0.55 typ, 0.77 fast, 400 slow and cold | pending |
-| wakeup | wake-up to within 1 mV | <= 1.5 us | 0.55 at every corner | met |
-| startup | start-up, both counter states | <= 2 us | 0.65 typ, 0.85 worst (slow) | met |
-| pm_sample | sampling-loop phase margin | >= 50 deg | 74.6 typ, 20.6 fast | pending |
-| pm_hold | hold-loop phase margin | >= 50 deg | 55.8 typ, 38.5 cold | pending |
-| pm_cm | CM-loop phase margin, both phases | >= 50 deg | 63.4 typ, 56.7 worst (fast) | met |
-| power | active power at typical | <= 0.6 mW | 0.48 mW | met |
-| readout | test-mode readout error ratio, 30 samples | <= 1 | up to 0.45 in 18 samples; 12 give no figure | pending |
-| pd_current_all | power-down current at typical, slow and cold, both start states, VCM pin counted | <= 200 nA | 79 typ, 104 slow, 43 cold | met |
-| pd_current | power-down current at fast (stretch) | <= 200 nA | 1254 nA | stretch, missed |
-| thd_20msps | THD at 20 MS/s, typical (stretch) | <= -60 dBc | -14.3 dBc | stretch, missed |
-| model_thd | model THD against transistors | <= 3 dB | no model yet | pending |
-| logic_bench, logic_reset | sequencer bench and reset test | 0 failures, 0 unknowns | not built | pending |
-| flow_violations, flow_setup, flow_hold | sequencer through OpenROAD | 0, slack >= 0 | not built | pending |
+| function | sample error, every corner | <= 5 mV | 0.65 typ, 0.65 slow, 0.47 cold, 0.99 fast; 0.18 typ and 0.27 fast with the final battery resistor | schematic, `function` |
+| hold_fraction | share of the period within 0.78 mV | >= 0.5 | 0.70 typ, 0.62 slow, 0.64 cold, 0.47 fast; 0.73 fast with the final battery resistor | schematic, `function` |
+| thd | THD at 4.84 MHz, 10 MS/s | <= -60 dBc | -76.7 typ, -67.5 slow, -80.6 fast | schematic, `thd` |
+| held_error | held error at incm_mv -50, 0, 50 | <= 5 mV | 0.48 typ | schematic, `held` |
+| offset | residual offset, mean and 3 sigma | <= 3 mV | -0.21 to -0.01 mV over 5 samples at typ | schematic, `offset` |
+| readout | readout against the DC offset deck | <= 1 | 0.06 to 0.09 over 3 samples at typ | schematic, `readout` |
+| wakeup | wake-up to within 1 mV | <= 1.5 us | 0.55 at every corner | schematic, `wake` |
+| startup | start-up, three start states | <= 2 us | 0.85 typ, 1.05 cold | schematic, `startup` |
+| pm_sample, pm_hold, pm_cm | phase margins | >= 50 deg | 70.6, 67.1, 69.5 worst (schematic); 62.6, 52.2, 65.7 at cold (extracted) | `stability` |
+| core_pm_hold | hold loop of the drawn core alone | >= 50 deg | 58.8 cold to 73.3 typ, SIGNOFF PASS with DRC and LVS | extracted, `signoff run signoff/rideholdsampler_core.toml` |
+| power | active power at typical | <= 0.6 mW | 0.49 mW | schematic, `power` |
+| pd_current_all | power-down current at typ, slow, cold | <= 200 nA | 79, 104, 43 nA | schematic, `pd` |
+| overload_recovery | periods to valid samples after an overload | 1 to 2 | 1 typ, slow, fast; 2 cold | extracted, `overload` |
+| stack_margin | least VDS over VDSAT in the stack | >= 50 mV | -23.9 slow to 21.8 cold | schematic, `stack` (pending) |
+| clock_gap, phse_lead, phhe_lead | phase gaps and leads | >= 1, 0.5, 0.5 ns | 1.15, 0.56, 0.64 at fast | schematic, `clockgen` |
+| pd_current | power-down current at fast (stretch) | <= 200 nA | 1254 nA | schematic, `pd`, missed |
+| model_thd, logic_*, flow_* | model and sequencer rows | | not built | pending |
+
+The crossings are in doc/crossings.rst (`make crossings`, extracted core).
 
 ## Use
 
 Two commands set everything up on a fresh machine:
 
 ```
-make typ     # the whole sampler on transistors at typical, every bench, printing its figures
+make typ     # the whole sampler on transistors at typical, every bench side by side, printing every figure
 make test    # the measurement code's tests, signoff run on each configuration, our own layout rules
 ```
 
-`make layout` draws the op-amp core into build/layout/, and `make pex` runs the stability and
-held benches at typical on its extracted netlist.
+Both build the leaf netlists, the sequencer and the drawn core first. Outside CI,
+`make corners` runs every bench at the four corners and writes doc/corners.rst, `make
+mismatch` runs offset and readout over 30 samples at slow, cold and fast and writes
+doc/mismatch.rst, and `make crossings` runs each block's shortest bench at the crossings of
+the ranges (ss at 1.14 V and 0 C, ff at 1.14 V and 85 C, ff at 1.26 V and 0 C, tt against
+wcs and bcs passives) and writes doc/crossings.rst. `make layout` draws the op-amp core,
+`make pex` runs the stability and held benches at typical on its extracted netlist, and
+`make picture` renders doc/rhs_opamp_core.png. `make s1-ron` runs the S1 on-resistance sweep
+at the cold corner.
 
-The project needs ngspice, xschem, Icarus Verilog, Python 3 with numpy, scipy and pytest,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list. A whole run takes
-about 36 minutes on 8 cores (245 CPU minutes), and the THD bench alone about 8 CPU minutes.
+The project needs ngspice, xschem, Magic, KLayout's Python module (under `$PYTHON_EXE`),
+Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run`
+ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
-`make s1-ron` runs the S1 on-resistance sweep at the cold corner, which is kept out of CI.
+Bench time is the sum of the user CPU time of every process that `make test` starts. It
+was not measured on the final design in this round: the readout bench alone costs about 80
+CPU seconds a sample (30 samples), a whole-sampler period about 5 CPU seconds, and the THD
+bench about 5 to 6 CPU minutes at a corner. The design notes give the solver settings and
+the measurements behind them.
 
 ## Ports of rhs_sampler
 
@@ -102,4 +111,5 @@ about 36 minutes on 8 cores (245 CPU minutes), and the THD bench alone about 8 C
 | `measure/` | THD, sample error, settling and loop-gain figures computed from the decks' output |
 | `tests/` | tests of the measurement code; `tests/cases/` holds our own inputs |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review, the results tables of `make corners`, `make mismatch` and `make crossings`, and the core's picture |
+| `tools/crossings.toml` | the crossing corners, added to the sampler's configuration for `make crossings` |
