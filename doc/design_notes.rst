@@ -794,3 +794,15 @@ finished, so no preset ran and the first samples were up to 290 mV off. Starting
 gives one defined wake-up in every run, and the function, held and power windows start
 after the four-edge preset.
 
+
+Crossings
+---------
+
+``make crossings`` ran the clock generator, stack, stability, power-down and function
+benches at ss 1.14 V 0 C, tt with wcs and with bcs passives, ff 1.14 V 85 C and ff 1.26 V
+0 C, with the extracted core. Every row held at the tt crossings and at ss 1.14 V 0 C except
+the stack margin, which misses everywhere. At ff 1.26 V 0 C phi_se leads phi_s by only
+0.48 ns against 0.5 ns, since the cold fast devices shorten the one-inverter delay into its
+MIM load; its delay stage needs a larger load. At ff 1.14 V 85 C the power-down current is
+1.37 uA, the off-device leakage that also misses the fast stretch row. Both are listed as
+open. The results are in doc/crossings.rst.
