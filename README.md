@@ -21,36 +21,36 @@ capacitors during hold, so the main output only ever moves from one sample to th
 
 ## Results
 
-The figures below come from single-bench runs of `signoff sim signoff/rideholdsampler.toml
-BENCH --corner CORNER` on the design as it stands, one corner at a time, over the four
-corners typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), cold (ss, 1.14 V, 0 C) and fast
-(ff, 1.26 V, 85 C). Figures marked extracted ran with the drawn op-amp core's extracted
-netlist, which the configuration now uses; the others ran before the core's layout was
-merged, on the schematic with estimated wire loads. A whole `signoff run` on the final
-design has not finished yet, and there is no model. `signoff/pending` lists every row that
-is unmet, not yet confirmed by a whole run, or not yet built.
+Every figure below comes from the sampler's whole configuration run by `.ci/run` on a clean
+clone (`signoff run signoff/rideholdsampler.toml`, read from its run folders while the run
+went on), with the drawn op-amp core's extracted netlist and the other cells on their
+schematics, over the four corners typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), cold (ss,
+1.14 V, 0 C) and fast (ff, 1.26 V, 85 C). Rows marked "single run" come from
+`signoff sim signoff/rideholdsampler.toml BENCH` at the corners named, because that whole
+run had not reached them when this was written. There is no model yet. `signoff/pending`
+lists every row that is unmet or not yet built, and doc/crossings.rst holds `make crossings`.
 
-| row | what | limit | figure | from |
+| row | what | limit | figure | status |
 |---|---|---|---|---|
-| function | sample error, every corner | <= 5 mV | 0.65 typ, 0.65 slow, 0.47 cold, 0.99 fast; 0.18 typ and 0.27 fast with the final battery resistor | schematic, `function` |
-| hold_fraction | share of the period within 0.78 mV | >= 0.5 | 0.70 typ, 0.62 slow, 0.64 cold, 0.47 fast; 0.73 fast with the final battery resistor | schematic, `function` |
-| thd | THD at 4.84 MHz, 10 MS/s | <= -60 dBc | -76.7 typ, -67.5 slow, -80.6 fast | schematic, `thd` |
-| held_error | held error at incm_mv -50, 0, 50 | <= 5 mV | 0.48 typ | schematic, `held` |
-| offset | residual offset, mean and 3 sigma | <= 3 mV | -0.21 to -0.01 mV over 5 samples at typ | schematic, `offset` |
-| readout | readout against the DC offset deck | <= 1 | 0.06 to 0.09 over 3 samples at typ | schematic, `readout` |
-| wakeup | wake-up to within 1 mV | <= 1.5 us | 0.55 at every corner | schematic, `wake` |
-| startup | start-up, three start states | <= 2 us | 0.85 typ, 1.05 cold | schematic, `startup` |
-| pm_sample, pm_hold, pm_cm | phase margins | >= 50 deg | 70.6, 67.1, 69.5 worst (schematic); 62.6, 52.2, 65.7 at cold (extracted) | `stability` |
-| core_pm_hold | hold loop of the drawn core alone | >= 50 deg | 58.8 cold to 73.3 typ, SIGNOFF PASS with DRC and LVS | extracted, `signoff run signoff/rideholdsampler_core.toml` |
-| power | active power at typical | <= 0.6 mW | 0.49 mW | schematic, `power` |
-| pd_current_all | power-down current at typ, slow, cold | <= 200 nA | 79, 104, 43 nA | schematic, `pd` |
-| overload_recovery | periods to valid samples after an overload | 1 to 2 | 1 typ, slow, fast; 2 cold | extracted, `overload` |
-| stack_margin | least VDS over VDSAT in the stack | >= 50 mV | -23.9 slow to 21.8 cold | schematic, `stack` (pending) |
-| clock_gap, phse_lead, phhe_lead | phase gaps and leads | >= 1, 0.5, 0.5 ns | 1.15, 0.56, 0.64 at fast | schematic, `clockgen` |
-| pd_current | power-down current at fast (stretch) | <= 200 nA | 1254 nA | schematic, `pd`, missed |
+| function | sample error, every corner | <= 5 mV | 0.18 typ, 0.34 slow, 0.33 cold, 0.31 fast | met |
+| hold_fraction | share of the period within 0.78 mV | >= 0.5 | 0.70 typ, 0.64 slow, 0.57 cold, 0.71 fast | met |
+| thd | THD at 4.84 MHz, 10 MS/s | <= -60 dBc | -75.2 typ, -66.6 slow, -65.4 cold, -79.1 fast | met |
+| held_error | held error at incm_mv -50, 0, 50 | <= 5 mV | 0.45 mV worst (slow) | met |
+| offset | residual offset, mean and 3 sigma, 30 samples | <= 3 mV | 0.37 mV | met |
+| readout | readout against the DC offset deck, 30 samples | <= 1 | 1.67 worst; the DC deck fails in 10 of 22 samples | pending |
+| wakeup | wake-up to within 1 mV | <= 1.5 us | 0.55 at every corner | met |
+| startup | start-up, three start states | <= 2 us | 0.75 fast to 1.05 cold | met |
+| pm_sample | sampling-loop phase margin | >= 50 deg | 62.6 cold to 77.0 typ | met |
+| pm_hold | hold-loop phase margin | >= 50 deg | 52.2 cold to 68.2 typ | met |
+| pm_cm | CM-loop phase margin, both phases | >= 50 deg | 65.7 worst (cold) | met |
+| power | active power at typical | <= 0.6 mW | 0.488 mW | met |
+| core_pm_hold | hold loop of the drawn core alone | >= 50 deg | 58.8 cold to 73.3 typ, with DRC and LVS | met (`signoff run signoff/rideholdsampler_core.toml`, SIGNOFF PASS) |
+| pd_current_all | power-down current at typ, slow, cold | <= 200 nA | 94 typ (single run); 79, 104, 43 before the last merges | pending |
+| overload_recovery | periods to valid samples after an overload | 1 to 2 | 1 typ, slow, fast; 2 cold (single run) | met |
+| stack_margin | least VDS over VDSAT in the stack | >= 50 mV | -23.9 slow to 21.8 cold (single run) | pending |
+| clock_gap, phse_lead, phhe_lead | phase gaps and leads | >= 1, 0.5, 0.5 ns | 1.15, 0.56, 0.64 at fast (single run) | met |
+| pd_current | power-down current at fast (stretch) | <= 200 nA | 1254 nA (single run) | stretch, missed |
 | model_thd, logic_*, flow_* | model and sequencer rows | | not built | pending |
-
-The crossings are in doc/crossings.rst (`make crossings`, extracted core).
 
 ## Use
 
