@@ -806,3 +806,13 @@ the stack margin, which misses everywhere. At ff 1.26 V 0 C phi_se leads phi_s b
 MIM load; its delay stage needs a larger load. At ff 1.14 V 85 C the power-down current is
 1.37 uA, the off-device leakage that also misses the fast stretch row. Both are listed as
 open. The results are in doc/crossings.rst.
+
+Readout reference on the extracted core
+---------------------------------------
+
+In the whole run on the extracted core the readout bench's DC deck stopped with 'timestep
+too small' in its operating point (named at the bench's bias node) in 10 of the first 22
+mismatch samples, and one sample read 1.67 of its bound (DC offset -0.72 mV, reading -1.17
+mV). On the schematic three samples had converged and read 0.06 to 0.09. The forced preset
+state and the nodesets were set for the schematic's nets and have not been revisited for
+the extracted core. Not yet traced.
