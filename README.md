@@ -45,11 +45,11 @@ lists every row that is unmet or not yet built, and doc/crossings.rst holds `mak
 | pm_cm | CM-loop phase margin, both phases | >= 50 deg | 65.7 worst (cold) | met |
 | power | active power at typical | <= 0.6 mW | 0.488 mW | met |
 | core_pm_hold | hold loop of the drawn core alone | >= 50 deg | 58.8 cold to 73.3 typ, with DRC and LVS | met (`signoff run signoff/rideholdsampler_core.toml`, SIGNOFF PASS) |
-| pd_current_all | power-down current at typ, slow, cold | <= 200 nA | 94 typ (single run); 79, 104, 43 before the last merges | pending |
+| pd_current_all | power-down current at typ, slow, cold | <= 200 nA | 94 typ, 131 slow, 51 cold | met |
 | overload_recovery | periods to valid samples after an overload | 1 to 2 | 1 typ, slow, fast; 2 cold (single run) | met |
 | stack_margin | least VDS over VDSAT in the stack | >= 50 mV | -23.9 slow to 21.8 cold (single run) | pending |
 | clock_gap, phse_lead, phhe_lead | phase gaps and leads | >= 1, 0.5, 0.5 ns | 1.15, 0.56, 0.64 at fast (single run) | met |
-| pd_current | power-down current at fast (stretch) | <= 200 nA | 1254 nA (single run) | stretch, missed |
+| pd_current | power-down current at fast (stretch) | <= 200 nA | 1466 nA | stretch, missed |
 | model_thd, logic_*, flow_* | model and sequencer rows | | not built | pending |
 
 ## Use
