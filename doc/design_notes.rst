@@ -811,7 +811,7 @@ Readout reference on the extracted core
 ---------------------------------------
 
 In the whole run on the extracted core the readout bench's DC deck stopped with 'timestep
-too small' in its operating point (named at the bench's bias node) in 10 of the first 22
+too small' in its operating point (named at the bench's bias node) in 2 of the 30
 mismatch samples, and one sample read 1.67 of its bound (DC offset -0.72 mV, reading -1.17
 mV). On the schematic three samples had converged and read 0.06 to 0.09. The forced preset
 state and the nodesets were set for the schematic's nets and have not been revisited for

@@ -22,8 +22,7 @@ capacitors during hold, so the main output only ever moves from one sample to th
 ## Results
 
 Every figure below comes from the sampler's whole configuration run by `.ci/run` on a clean
-clone (`signoff run signoff/rideholdsampler.toml`, read from its run folders while the run
-went on), with the drawn op-amp core's extracted netlist and the other cells on their
+clone (`signoff run signoff/rideholdsampler.toml`, verdict SIGNOFF OPEN), with the drawn op-amp core's extracted netlist and the other cells on their
 schematics, over the four corners typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), cold (ss,
 1.14 V, 0 C) and fast (ff, 1.26 V, 85 C). Rows marked "single run" come from
 `signoff sim signoff/rideholdsampler.toml BENCH` at the corners named, because that whole
@@ -37,7 +36,7 @@ lists every row that is unmet or not yet built, and doc/crossings.rst holds `mak
 | thd | THD at 4.84 MHz, 10 MS/s | <= -60 dBc | -75.2 typ, -66.6 slow, -65.4 cold, -79.1 fast | met |
 | held_error | held error at incm_mv -50, 0, 50 | <= 5 mV | 0.45 mV worst (slow) | met |
 | offset | residual offset, mean and 3 sigma, 30 samples | <= 3 mV | 0.37 mV | met |
-| readout | readout against the DC offset deck, 30 samples | <= 1 | 1.67 worst; the DC deck fails in 10 of 22 samples | pending |
+| readout | readout against the DC offset deck, 30 samples | <= 1 | 27 of 30 within 0.50, one at 1.67; the DC deck stops in 2 samples | pending |
 | wakeup | wake-up to within 1 mV | <= 1.5 us | 0.55 at every corner | met |
 | startup | start-up, three start states | <= 2 us | 0.75 fast to 1.05 cold | met |
 | pm_sample | sampling-loop phase margin | >= 50 deg | 62.6 cold to 77.0 typ | met |
@@ -77,11 +76,13 @@ Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under
 ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-Bench time is the sum of the user CPU time of every process that `make test` starts. It
-was not measured on the final design in this round: the readout bench alone costs about 80
-CPU seconds a sample (30 samples), a whole-sampler period about 5 CPU seconds, and the THD
-bench about 5 to 6 CPU minutes at a corner. The design notes give the solver settings and
-the measurements behind them.
+Bench time is the sum of the user CPU time of every process that `.ci/run` starts, taken with
+`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME. On 8 cores it took
+318 CPU minutes and 49 minutes wall, ending SIGNOFF OPEN for the sampler and SIGNOFF PASS
+for the core, against the aim of 100 CPU minutes, so a 2-core machine would not finish
+within CI's 120 minutes. The readout bench costs about 80 CPU seconds a sample, a
+whole-sampler period about 5 CPU seconds, and the THD bench about 5 to 6 CPU minutes a
+corner; the design notes give the solver settings and the measurements behind them.
 
 ## Ports of rhs_sampler
 
