@@ -36,6 +36,7 @@ build/netlist/%.spice: xschem/%.sch
 # the drawn core's schematic in one file, without the stages' wire-load estimates
 STAGES := rhs_input_stage rhs_main_stage rhs_aux_stage
 CORE := build/netlist/rhs_opamp_core.spice
+MERGED := build/extracted/rhs_opamp_core.merged.spice
 
 $(CORE): netlist/rhs_opamp_core.spice $(STAGES:%=build/netlist/%.spice)
 	{ cat netlist/rhs_opamp_core.spice; for cell in $(STAGES); do \
@@ -45,7 +46,7 @@ $(CORE): netlist/rhs_opamp_core.spice $(STAGES:%=build/netlist/%.spice)
 # the core drawn in Magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/rhs_opamp_core.gds $(CORE)
+layout: build/layout/rhs_opamp_core.gds $(CORE) $(MERGED)
 
 build/layout/rhs_opamp_core.gds: tools/layout/core.tcl tools/layout/resistors.py
 	rm -rf build/layout && mkdir -p build/layout
@@ -53,6 +54,11 @@ build/layout/rhs_opamp_core.gds: tools/layout/core.tcl tools/layout/resistors.py
 	  || { tail -20 magic.log; exit 1; }
 	@grep -q "core size" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) tools/layout/resistors.py $@ build/layout/rhigh.txt
+
+# the extracted core with its parallel fingers merged, which the whole-sampler benches simulate
+$(MERGED): build/layout/rhs_opamp_core.gds $(CORE) tools/layout/merge_fingers.py
+	signoff extract signoff/rideholdsampler_core.toml rhs_opamp_core
+	python3 tools/layout/merge_fingers.py build/extracted/rhs_opamp_core.spice $@
 
 # picture of the drawn core for the documents, kept out of CI
 picture: layout

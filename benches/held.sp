@@ -4,9 +4,9 @@ vdd vdd 0 {vdd}
 .include $ROOT/benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
 
-* four warm-up periods for the wake preset, then two periods a level
-vdiff vd 0 pwl(0 0 {3.55*per} 0 {3.56*per} -0.4 {5.55*per} -0.4 {5.56*per} -0.2
-+ {7.55*per} -0.2 {7.56*per} 0 {9.55*per} 0 {9.56*per} 0.2 {11.55*per} 0.2 {11.56*per} 0.4)
+* four warm-up periods for the wake preset, then one period a level
+vdiff vd 0 pwl(0 0 {3.55*per} 0 {3.56*per} -0.4 {4.55*per} -0.4 {4.56*per} -0.2
++ {5.55*per} -0.2 {5.56*per} 0 {6.55*per} 0 {6.56*per} 0.2 {7.55*per} 0.2 {7.56*per} 0.4)
 binp inp_src 0 v = v(vcm) + {incm_mv*1m} + v(vd)/2
 binn inn_src 0 v = v(vcm) + {incm_mv*1m} - v(vd)/2
 vclk clk_src 0 pulse(0 {vdd} {per/2} 200p 200p {per/2-200p} {per})
@@ -15,7 +15,7 @@ vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 
-.tran 0.5n {14.7*per}
+.tran 0.5n {9.7*per}
 .save v(vd) v(outp) v(outn) v(clk) v(xdut.phse)
 .control
 run

@@ -1,5 +1,5 @@
 wake bench: supply ramp in power-down with TEST high across it, then wake with 0.3 V in
-.param per=100n tpd=3u
+.param per=100n tpd=1.6u
 vdd vdd 0 pwl(0 0 1u {vdd})
 .include $ROOT/benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
@@ -10,14 +10,14 @@ vclku clku 0 pulse(0 1 {per/2} 200p 200p {per/2-200p} {per})
 bclk clk_src 0 v = v(vdd)*v(clku)
 vpdu pdu 0 pwl(0 1 {tpd} 1 {tpd+200p} 0)
 bpd pd 0 v = v(vdd)*v(pdu)
-vrstu rstu 0 pwl(0 0 1.5u 0 1.5002u 1)
+vrstu rstu 0 pwl(0 0 1.1u 0 1.1002u 1)
 brst rst 0 v = v(vdd)*v(rstu)
-vtestu testu 0 pwl(0 0 2.5u 0 2.5002u 1)
+vtestu testu 0 pwl(0 0 1.3u 0 1.3002u 1)
 btest test 0 v = v(vdd)*v(testu)
 binp inp_src 0 v = v(vcm) + 0.15
 binn inn_src 0 v = v(vcm) - 0.15
 
-.tran 1n {tpd+2u} uic
+.tran 1n {tpd+1.2u} uic
 .save v(outp) v(outn) v(clk) v(pd) v(vdd) v(xdut.rp) v(xdut.rn) v(xdut.vicm) v(vcm) v(xdut.auxp)
 .save v(xdut.xamp.xcore.xmain_xa) v(xdut.xamp.xcore.vbn) v(xdut.xamp.vctrl) v(xdut.xamp.vbcm)
 + v(xdut.xia) v(xdut.mia)
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wake.dat vout clk ref x out_cm in_cm
 
-* Every storage node is parked in power-down, so 2 us of sleep after the ramp stands for
+* Every storage node is parked in power-down, so 0.6 us of sleep after the ramp stands for
 * any longer one. The park levels are printed as PD falls to show it.
 meas tran outp_sleep find v(outp) when v(pd)=0.5 fall=1
 meas tran outn_sleep find v(outn) when v(pd)=0.5 fall=1

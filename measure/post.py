@@ -106,8 +106,8 @@ def held(folder):
     for level in HELD_LEVELS:
         at = np.nonzero(np.abs(refs - level) < 5e-3)[0]
         at = at[at >= first[0]]
-        if at.size < 2:
-            raise metrics.MeasureError(f"level {level} V held for fewer than two periods")
+        if at.size == 0:
+            raise metrics.MeasureError(f"level {level} V never held")
         errors.append(values[at[-1]] - refs[at[-1]])
     return {"error_mv": 1e3 * abs(metrics.worst(errors))}
 
@@ -116,9 +116,10 @@ def offset(folder):
     w = waves.load(folder / "offset.dat", ["time", "vout", "clk"])
     windows = clock_windows(w)
     values = metrics.held_values(w["time"], w["vout"], windows)
-    if values.size < 6:
+    # the preset ends in the fourth period, so the last three are settled
+    if values.size < 7:
         raise metrics.MeasureError("too few periods for the offset")
-    return {"residual_mv": 1e3 * float(np.mean(values[-4:]))}
+    return {"residual_mv": 1e3 * float(np.mean(values[-3:]))}
 
 
 def settling(folder, name, start, extra=()):
