@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import metrics, waves
+from . import oxide as gate_oxide
 
 LSB = 0.78e-3
 WARMUP = 8
@@ -218,6 +219,7 @@ BENCHES = {
     "startup": startup,
     "stability": lambda folder: list(stability_lines(stability(folder))),
     "core": core,
+    "oxide": gate_oxide.oxide,
 }
 
 
