@@ -13,7 +13,7 @@ TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 RUNS := build/signoff
 
-.PHONY: all netlist schematics rtl typ corners mismatch crossings test pytest signoff s1-ron layout pex rules picture clean
+.PHONY: all netlist schematics rtl typ corners mismatch crossings datasheet test pytest signoff s1-ron layout pex rules picture clean
 
 all: netlist rtl
 
@@ -98,6 +98,23 @@ crossings: netlist rtl layout
 	{ python3 tools/results_table.py tools/crossings.toml $(RUNS)/crossings "Results at the crossings" "make crossings"; echo; \
 	  python3 tools/results_table.py $(TOML) $(RUNS)/crossings_ff_low "ff at 1.14 V and 85 C" "make crossings"; echo; \
 	  python3 tools/results_table.py $(TOML) $(RUNS)/crossings_ff_cold "ff at 1.26 V and 0 C" "make crossings"; } > doc/crossings.rst
+
+# datasheet from the last runs, with its own noise runs at the four corners and the
+# oxide-stress run at fast, both redone only when their inputs change; kept out of CI
+DOC_PYTHON ?= python3
+SIM_INPUTS := $(CELLS:%=build/netlist/%.spice) build/layout/rhs_opamp_core.gds benches/fixture.inc \
+  netlist/rhs_opamp_core.spice netlist/rhs_opamp.spice netlist/rhs_sampler.spice
+
+$(RUNS)/noise/made: benches/noise.sp $(SIM_INPUTS)
+	-signoff sim $(TOML) noise --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/noise
+	@mkdir -p $(@D) && touch $@
+
+$(RUNS)/oxide/made: benches/oxide.sp measure/oxide.py measure/netlist.py $(SIM_INPUTS)
+	-signoff sim $(TOML) oxide --corner fast --samples 0 --out $(RUNS)/oxide
+	@mkdir -p $(@D) && touch $@
+
+datasheet: netlist rtl layout $(RUNS)/noise/made $(RUNS)/oxide/made
+	$(DOC_PYTHON) tools/datasheet.py $(foreach folder,$(RUN),--run $(folder))
 
 pytest:
 	python3 -m pytest -q tests

@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent.parent / "tools"))
+import datasheet  # noqa: E402
+
+CORNERS = ["typ", "slow", "cold", "fast", "tt_wcs"]
+
+
+# limits and margins
+
+def test_margin_to_the_nearer_limit():
+    row = {"min": 0.5, "max": 1.0}
+    assert datasheet.margin(row, 0.6) == pytest.approx(0.1)
+    assert datasheet.margin(row, 0.9) == pytest.approx(0.1)
+    assert datasheet.margin({"max": 5}, 7.0) == pytest.approx(-2.0)
+    assert datasheet.margin({"min": 50}, 62.0) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("values", [[0.3, 4.0, 1.0], [4.0, 1.0, 0.3]])
+def test_judged_takes_the_value_nearest_its_limit_in_any_order(values):
+    assert datasheet.judged({"max": 5}, values) == pytest.approx((4.0, 1.0))
+
+
+@pytest.mark.parametrize("values", [[55.0, 70.0], [70.0, 55.0]])
+def test_judged_minimum_row_in_any_order(values):
+    assert datasheet.judged({"min": 50}, values) == pytest.approx((55.0, 5.0))
+
+
+def test_judged_three_sigma_about_the_mean():
+    values = [1.0, 2.0, 3.0]
+    (low, high), room = datasheet.judged({"min": -3, "max": 3, "statistic": "3sigma"}, values)
+    assert (low, high) == pytest.approx((-1.0, 5.0))
+    assert room == pytest.approx(-2.0)
+
+
+def test_judged_without_values():
+    assert datasheet.judged({"max": 1}, []) == (None, None)
+
+
+# run folders
+
+def test_corner_of_takes_the_longest_name():
+    assert datasheet.corner_of("typ_incm_mv_50", CORNERS) == "typ"
+    assert datasheet.corner_of("tt_wcs", CORNERS) == "tt_wcs"
+    assert datasheet.corner_of("fastest", CORNERS) is None
+
+
+def test_figures_read_from_the_logs(tmp_path):
+    point = tmp_path / "spec" / "noise" / "slow"
+    point.mkdir(parents=True)
+    (point / "run.log").write_text("Doing analysis\nnoise_uv = 2.2305808616e+02\nnoise_hold_uv = 1.7e2\n")
+    (point / "post.log").write_text("largest VGB 1.986 V on xs1p\noxide_max_v = 1.986\nbad = x1\n")
+    figures = datasheet.Run(tmp_path, "").figures("noise", CORNERS)
+    assert figures == {"slow": {"noise_uv": pytest.approx(223.058), "noise_hold_uv": 170.0, "oxide_max_v": 1.986}}
+
+
+def test_netlist_label(tmp_path):
+    run = datasheet.Run(tmp_path, "")
+    assert run.netlist_label() == "netlist not recorded"
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "rhs_cmfb.schematic.spice").write_text("")
+    assert run.netlist_label() == "schematic"
+    (tmp_path / "netlists" / "rhs_opamp_core.spice").write_text("")
+    assert run.netlist_label() == "extracted"
+
+
+# spectrum
+
+def test_spectrum_levels_against_the_tone():
+    k = np.arange(64)
+    record = np.sin(2 * np.pi * 31 * k / 64) + 0.01 * np.sin(2 * np.pi * 2 * 31 * k / 64)
+    levels = datasheet.spectrum(record)
+    assert levels[31] == pytest.approx(0.0)
+    # the second harmonic folds to bin 2
+    assert levels[2] == pytest.approx(-40.0, abs=0.01)
+    assert levels[5] < -150
