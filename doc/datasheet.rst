@@ -399,6 +399,10 @@ added as uncorrelated, so the low-frequency noise that the offset storing takes 
 twice and the estimate errs high. For scale, kT/C of 1.15 pF is 85 uV rms differential and the
 quantization noise of a 0.78 mV LSB is 0.23 mV rms.
 
+The resistor noise bench checks at each corner that the kit's poly resistors make noise in
+.noise. It compares the density of an rppd (0.5/14 um) and an rhigh (0.5/200 um, eight bends)
+at 1 kHz with a plain resistor of the same value, so a ratio of 1 means exactly 4kTR.
+
 .. list-table::
    :header-rows: 1
 
@@ -406,22 +410,37 @@ quantization noise of a 0.78 mV LSB is 0.23 mV rms.
      - Sampled (uV rms)
      - Hold (uV rms)
      - Total (uV rms)
+     - rppd ratio
+     - rhigh ratio
+     - rhigh (Mohm)
    * - typ
      - 143.4
      - 170.8
      - 223.1
+     - 1
+     - 1
+     - 5.84
    * - slow
      - 153.4
      - 193.5
      - 246.9
+     - 1
+     - 1
+     - 6.377
    * - cold
      - 137.4
      - 200.8
      - 243.3
+     - 1
+     - 1
+     - 7.761
    * - fast
      - 165.7
      - 182.8
      - 246.7
+     - 1
+     - 1
+     - 3.828
 
 From ``make datasheet``, extracted.
 

@@ -5,6 +5,7 @@ Usage: datasheet.py [--runs build/signoff] [--model build/model] [--run FOLDER .
 """
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -177,7 +178,7 @@ def volts(value):
 
 
 def number(value, digits=4):
-    if value is None:
+    if value is None or (isinstance(value, float) and math.isnan(value)):
         return ""
     if isinstance(value, tuple):
         return f"{value[0]:.{digits}g} to {value[1]:.{digits}g}"
@@ -548,9 +549,17 @@ def main(argv):
              "quantization noise of a 0.78 mV LSB is 0.23 mV rms.", ""]
     if run:
         figures = run.figures("noise", corners)
-        text += list_table(["Corner", "Sampled (uV rms)", "Hold (uV rms)", "Total (uV rms)"],
+        resistors = run.figures("resistor_noise", corners)
+        text += ["The resistor noise bench checks at each corner that the kit's poly resistors make noise in",
+                 ".noise. It compares the density of an rppd (0.5/14 um) and an rhigh (0.5/200 um, eight bends)",
+                 "at 1 kHz with a plain resistor of the same value, so a ratio of 1 means exactly 4kTR.", ""]
+        text += list_table(["Corner", "Sampled (uV rms)", "Hold (uV rms)", "Total (uV rms)", "rppd ratio",
+                            "rhigh ratio", "rhigh (Mohm)"],
                            [[c, number(f.get("noise_sample_uv")), number(f.get("noise_hold_uv")),
-                             number(f.get("noise_uv"))] for c, f in figures.items()])
+                             number(f.get("noise_uv")), number(resistors.get(c, {}).get("rppd_noise_ratio")),
+                             number(resistors.get(c, {}).get("rhigh_noise_ratio")),
+                             number(resistors.get(c, {}).get("rhigh_kohm", math.nan) / 1e3)]
+                            for c, f in figures.items()])
         text += [f"From {cite(run)}.", ""]
     else:
         text += ["Not run.", ""]
