@@ -816,3 +816,33 @@ mismatch samples, and one sample read 1.67 of its bound (DC offset -0.72 mV, rea
 mV). On the schematic three samples had converged and read 0.06 to 0.09. The forced preset
 state and the nodesets were set for the schematic's nets and have not been revisited for
 the extracted core. Not yet traced.
+
+Noise estimate and bootstrap oxide stress
+-----------------------------------------
+
+The noise bench estimates 223 uV rms differential at typical and up to 247 uV at the other
+corners (extracted core, ``benches/noise.sp``), against the plan's budget of 150 uV. The
+sampled part is 137 to 166 uV. kT/C of 1.15 pF gives only 85 uV of it, and the rest is the
+op-amp's own noise, which the sampling loop puts onto the capacitors over its 38 to 54 MHz
+bandwidth. The hold part is 171 to 201 uV, a flat 12 to 13 nV/sqrt(Hz) at the output up
+to about 100 MHz, where the hold loop peaks. Both parts count the low-frequency noise that the
+offset storing removes, but below 1 MHz that adds only 16 to 18 uV to each. The estimate
+therefore sits at the quantization noise of a 0.78 mV LSB (0.23 mV rms). It is not mended.
+Less noise needs more input-pair gm or less loop bandwidth, which moves the stability and
+settling rows.
+
+The oxide bench (fast, full-scale steps, input CM at VCM + 50 mV) finds VGB of 1.99 V on
+S1, ``XFOLLOW`` and ``XTRACK`` of both sides, whose gates ride at the input plus VDD over a
+bulk at VSS. The kit's model counts VGB in its safe operating area, and 1.99 V is over the
+1.65 V that the process specification allows for VGS. While these devices conduct, their
+channel sits at the input, so the oxide itself sees their VGS, at most 1.13 V. The largest
+VGS and VGD are on ``XKICK`` at the start of each boost (1.49 and 1.40 V), where the bottom
+plate of the boot capacitor undershoots to -0.23 V as the pass device shares its charge with
+the S1 gate. Both break the plan's rule of at most VDD across any two terminals of the bootstrap.
+They are not mended yet.
+
+The main-stage battery resistor (rhigh 0.5/200 um with eight bends) is 5.8 Mohm at typical
+in the kit's model, which counts ``l`` per segment, not the 0.54 Mohm that its comment gives.
+Its time constant with the 0.5 pF battery is therefore about 2.9 us. The resistor noise
+bench prints its value at each corner (3.8 to 7.8 Mohm) and shows that it and the rppd make
+exactly 4kTR in .noise.
