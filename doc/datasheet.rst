@@ -454,12 +454,12 @@ Gate-oxide stress
 
 The bootstrap lifts the gate of S1 to about VDD above its input, so its devices see more than
 the supply. The oxide bench runs full-scale steps every period with the input common mode at
-VCM + 50 mV and takes the largest |VGS|, |VGD| and |VGB| of every MOS device in the switch array
-and the CMFB. The kit's model checks all three against its safe operating area, and the SG13G2
-process specification (section 2.1) allows VGS up to 1.65 V at 125 C for thin-oxide devices.
-Note that while S1 conducts its channel sits at the input, so the oxide itself sees VGS and most
-of VGB falls across the depletion layer under the channel. The kit's check counts VGB all the same,
-and so does this table.
+VCM + 50 mV and takes the largest magnitude of VGS, VGD and VGB of every MOS device in the
+switch array and the CMFB. The kit's model checks all three against its safe operating area,
+and the SG13G2 process specification (section 2.1) allows VGS up to 1.65 V at 125 C for
+thin-oxide devices. Note that while S1 conducts its channel sits at the input, so the oxide
+itself sees VGS and most of VGB falls across the depletion layer under the channel. The kit's
+check counts VGB all the same, and so does this table.
 
 .. list-table::
    :header-rows: 1

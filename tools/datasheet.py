@@ -449,16 +449,19 @@ def main(argv):
     )
     sources = {}
     for name, bench, draw in plots:
-        run = first(bench)
-        try:
-            shown = draw(run, doc / name)
-        except (metrics.MeasureError, waves.WaveError, OSError, ValueError) as err:
-            shown = None
-            made["missing"][name] = f"its data could not be read ({err})"
-        if shown:
-            made[name] = shown
-            sources[name] = run
-        else:
+        # the first run whose data draws, so a run that kept no waveforms gives way to the next
+        shown = None
+        for run in [r for r in present if r.points(bench, corners)] or [None]:
+            try:
+                shown = draw(run, doc / name)
+            except (metrics.MeasureError, waves.WaveError, OSError, ValueError) as err:
+                made["missing"][name] = f"its data could not be read ({err})"
+                continue
+            if shown:
+                made[name] = shown
+                sources[name] = run
+                break
+        if not shown:
             (doc / name).unlink(missing_ok=True)
 
     samples = []
@@ -569,12 +572,12 @@ def main(argv):
     run = first("oxide")
     text += ["The bootstrap lifts the gate of S1 to about VDD above its input, so its devices see more than",
              "the supply. The oxide bench runs full-scale steps every period with the input common mode at",
-             "VCM + 50 mV and takes the largest |VGS|, |VGD| and |VGB| of every MOS device in the switch array",
-             "and the CMFB. The kit's model checks all three against its safe operating area, and the SG13G2",
-             "process specification (section 2.1) allows VGS up to 1.65 V at 125 C for thin-oxide devices.",
-             "Note that while S1 conducts its channel sits at the input, so the oxide itself sees VGS and most",
-             "of VGB falls across the depletion layer under the channel. The kit's check counts VGB all the same,",
-             "and so does this table.", ""]
+             "VCM + 50 mV and takes the largest magnitude of VGS, VGD and VGB of every MOS device in the",
+             "switch array and the CMFB. The kit's model checks all three against its safe operating area,",
+             "and the SG13G2 process specification (section 2.1) allows VGS up to 1.65 V at 125 C for",
+             "thin-oxide devices. Note that while S1 conducts its channel sits at the input, so the oxide",
+             "itself sees VGS and most of VGB falls across the depletion layer under the channel. The kit's",
+             "check counts VGB all the same, and so does this table.", ""]
     if run:
         figures = run.figures("oxide", corners)
         rows = []
