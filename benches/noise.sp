@@ -29,8 +29,8 @@ xswitch vdd 0 inp inn outp outn auxp auxn o1p o1n mia mib xia xib rp rn vcm vicm
 + phs phsb php phpb phse phseb phh phhb phh phhb pre preb tm tmb rhs_switches
 
 * DC only, as in the stability bench: 100 H chokes set the charges that the capacitors
-* hold in operation and open above a few kHz. The chokes and the noiseless helpers add
-* no noise of their own.
+* hold in operation and open above a few kHz. The chokes, the reference sources and the
+* 1 Mohm paths (noisy=0) add no noise of their own.
 brp_ref rp_ref 0 v = v(sel)*(v(vicm) + (v(outp) - v(outn))/2)
 + + (1 - v(sel))*max(v(auxp), v(vicm) - 0.15)
 brn_ref rn_ref 0 v = v(sel)*(v(vicm) - (v(outp) - v(outn))/2)
