@@ -26,31 +26,23 @@ vdiff vd 0 pwl(
 + 1.1550e-06 +0.250000
 + 1.1560e-06 -0.300000
 + 1.2550e-06 -0.300000
-+ 1.2560e-06 +0.100000
-+ 1.3550e-06 +0.100000
-+ 1.3560e-06 +0.000000
-+ 1.4550e-06 +0.000000
++ 1.2560e-06 +1.200000
++ 1.3550e-06 +1.200000
++ 1.3560e-06 -1.200000
++ 1.4550e-06 -1.200000
 + 1.4560e-06 +1.200000
 + 1.5550e-06 +1.200000
 + 1.5560e-06 -1.200000
 + 1.6550e-06 -1.200000
 + 1.6560e-06 +1.200000
 + 1.7550e-06 +1.200000
-+ 1.7560e-06 -1.200000
-+ 1.8550e-06 -1.200000
-+ 1.8560e-06 +1.200000
-+ 1.9550e-06 +1.200000
-+ 1.9560e-06 -0.250000
-+ 2.0550e-06 -0.250000
-+ 2.0560e-06 +0.150000
-+ 2.1550e-06 +0.150000
-+ 2.1560e-06 -0.350000
-+ 2.2550e-06 -0.350000
-+ 2.2560e-06 +0.200000
-+ 2.3550e-06 +0.200000
-+ 2.3560e-06 +0.050000
-+ 2.4550e-06 +0.050000
-+ 2.4560e-06 -0.100000
++ 1.7560e-06 -0.250000
++ 1.8550e-06 -0.250000
++ 1.8560e-06 +0.150000
++ 1.9550e-06 +0.150000
++ 1.9560e-06 -0.350000
++ 2.0550e-06 -0.350000
++ 2.0560e-06 +0.200000
 + )
 vshift vcmshift 0 pwl(
 + 0.0000e+00 +0.000000
@@ -79,29 +71,21 @@ vshift vcmshift 0 pwl(
 + 1.1550e-06 +0.000000
 + 1.1560e-06 +0.000000
 + 1.2550e-06 +0.000000
-+ 1.2560e-06 +0.000000
-+ 1.3550e-06 +0.000000
-+ 1.3560e-06 +0.000000
-+ 1.4550e-06 +0.000000
++ 1.2560e-06 -0.200000
++ 1.3550e-06 -0.200000
++ 1.3560e-06 -0.200000
++ 1.4550e-06 -0.200000
 + 1.4560e-06 -0.200000
 + 1.5550e-06 -0.200000
 + 1.5560e-06 -0.200000
 + 1.6550e-06 -0.200000
 + 1.6560e-06 -0.200000
 + 1.7550e-06 -0.200000
-+ 1.7560e-06 -0.200000
-+ 1.8550e-06 -0.200000
-+ 1.8560e-06 -0.200000
-+ 1.9550e-06 -0.200000
++ 1.7560e-06 +0.000000
++ 1.8550e-06 +0.000000
++ 1.8560e-06 +0.000000
++ 1.9550e-06 +0.000000
 + 1.9560e-06 +0.000000
 + 2.0550e-06 +0.000000
 + 2.0560e-06 +0.000000
-+ 2.1550e-06 +0.000000
-+ 2.1560e-06 +0.000000
-+ 2.2550e-06 +0.000000
-+ 2.2560e-06 +0.000000
-+ 2.3550e-06 +0.000000
-+ 2.3560e-06 +0.000000
-+ 2.4550e-06 +0.000000
-+ 2.4560e-06 +0.000000
 + )

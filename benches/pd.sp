@@ -31,7 +31,8 @@ vtcon tcon 0 0
 + v(xdut.xswitch.gatep)={start_level*vdd} v(xdut.xswitch.gaten)={start_level*vdd}
 + v(xdut.xswitch.controlp)={start_level*vdd} v(xdut.xswitch.controln)={start_level*vdd}
 
-.tran 1n 3u
+* nothing switches, so the step may grow
+.tran 1n 3u 0 20n
 .save i(vdd) i(vibias) i(evcm) v(xdut.xia) v(xdut.xamp.xcore.xmain_xa)
 .control
 

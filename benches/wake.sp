@@ -17,6 +17,8 @@ btest test 0 v = v(vdd)*v(testu)
 binp inp_src 0 v = v(vcm) + 0.15
 binn inn_src 0 v = v(vcm) - 0.15
 
+* a settling time, so SPICE's default Newton tolerance serves and halves the run
+.option reltol=1e-3
 .tran 1n {tpd+1.2u} uic
 .save v(outp) v(outn) v(clk) v(pd) v(vdd) v(xdut.rp) v(xdut.rn) v(xdut.vicm) v(vcm) v(xdut.auxp)
 .save v(xdut.xamp.xcore.xmain_xa) v(xdut.xamp.xcore.vbn) v(xdut.xamp.vctrl) v(xdut.xamp.vbcm)

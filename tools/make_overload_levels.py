@@ -8,11 +8,11 @@ OVER = 1.2
 SHIFT = 0.2
 BURST = 5
 
-# two quiet periods for the preset, two normal, a burst with the CM high, six normal,
-# a burst with the CM low, six normal
+# two quiet periods for the preset, two normal, a burst with the CM high, four normal,
+# a burst with the CM low, four normal
 NORMAL_BEFORE = [0.2, -0.2]
-NORMAL_AFTER_HIGH = [0.3, -0.1, 0.25, -0.3, 0.1, 0.0]
-NORMAL_AFTER_LOW = [-0.25, 0.15, -0.35, 0.2, 0.05, -0.1]
+NORMAL_AFTER_HIGH = [0.3, -0.1, 0.25, -0.3]
+NORMAL_AFTER_LOW = [-0.25, 0.15, -0.35, 0.2]
 
 
 def levels():
