@@ -17,10 +17,17 @@ vtestu testu 0 pwl(0 0 360n 0 360.2n 1)
 btest test 0 v = v(vdd)*v(testu)
 
 .save v(atbp) v(atbn) v(tcon) v(park)
+* The wake preset and the first samples run at SPICE's default Newton tolerance, and
+* reltol=1e-4 takes over at 400 ns, before the samples that store the offset read here.
 .control
 set wr_singlescale
 set wr_vecnames
+option reltol=1e-3
+stop when time > 400n
 tran 2n 1.6u
+delete all
+option reltol=1e-4
+resume
 let atb = v(atbp) - v(atbn)
 let tcon = v(tcon)
 let park = v(park)

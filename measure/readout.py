@@ -15,6 +15,10 @@ from . import metrics, waves
 ROOT = Path(__file__).resolve().parent.parent
 TROUBLE = re.compile(r"error|timestep too small|mismatched xspice|simulation interrupted", re.I)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+# The CMFB holds the op-amp inputs within a few mV of VICM. The DC solver can also land on an
+# unstable equilibrium of the CM loop, tens of mV off, whose offset the test mode never shows.
+INPUT_CM_BAND = 0.02
+DC_NAMES = ["offset", "input_cm", "preset", "sample"]
 
 
 def inline(text, root):
@@ -36,6 +40,18 @@ def prepare(deck, header, netlist, root=ROOT):
     return f"{title}\n.include {header}\n.include {netlist}\n{inline(body, root)}\n"
 
 
+def troubles(log):
+    """ngspice's complaints in a log. A deck's own 'stop when' ends a run segment with one
+    'simulation interrupted' before it resumes, which is no complaint."""
+    lines = log.splitlines()
+    found = [line for line in lines if TROUBLE.search(line)]
+    for _ in range(sum("condition met: stop" in line for line in lines)):
+        stopped = [line for line in found if "simulation interrupted" in line]
+        if stopped:
+            found.remove(stopped[0])
+    return found
+
+
 def simulate(folder, name, text):
     """Run one deck in the run folder and return its log; any ngspice complaint fails."""
     (folder / name).write_text(text)
@@ -43,7 +59,7 @@ def simulate(folder, name, text):
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{Path(name).stem}.log").write_text(log)
-    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
+    trouble = troubles(log)
     if result.returncode != 0 or trouble:
         raise metrics.MeasureError(f"{name}: ngspice exit {result.returncode}; {trouble[:3]}")
     return log
@@ -71,7 +87,7 @@ def reference_offset(values, vdd):
         raise metrics.MeasureError("the DC point has the preset active")
     if values["sample"] < vdd / 2:
         raise metrics.MeasureError("the DC point is not in the sample phase")
-    if abs(values["input_cm"]) > 0.05:
+    if abs(values["input_cm"]) > INPUT_CM_BAND:
         raise metrics.MeasureError(f"input CM {1e3 * values['input_cm']:.0f} mV from VICM at DC")
     return values["offset"]
 
@@ -88,6 +104,24 @@ def reading(path):
     return float(metrics.value_at(t, w["atb"], [falls[0] - 1e-9])[0])
 
 
+def dc_offset(folder, header, netlist, vdd):
+    """The DC reference, from a second start with the main stage near its working point
+    when the first start fails or lands off the working point."""
+    deck = prepare(ROOT / "benches" / "readout_dc.sp", header, netlist)
+    second = (ROOT / "benches" / "readout_dc_main.inc").read_text()
+    starts = [deck, deck.replace("\n.control\n", f"\n{second}.control\n", 1)]
+    if starts[1] == deck:
+        raise metrics.MeasureError("the DC deck has no control block")
+    trouble = []
+    for attempt, text in enumerate(starts, start=1):
+        try:
+            log = simulate(folder, f"dc{attempt}.sp", text)
+            return reference_offset(printed_values(log, DC_NAMES), vdd), attempt
+        except metrics.MeasureError as err:
+            trouble.append(f"start {attempt}: {err}")
+    raise metrics.MeasureError("; ".join(trouble))
+
+
 def error_ratio(read, offset):
     return abs(read - offset) / (0.1 * abs(offset) + 0.2e-3)
 
@@ -99,12 +133,12 @@ def main():
         raise metrics.MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    log = simulate(folder, "dc.sp", prepare(ROOT / "benches" / "readout_dc.sp", header, netlist))
-    offset = reference_offset(printed_values(log, ["offset", "input_cm", "preset", "sample"]), vdd)
+    offset, attempts = dc_offset(folder, header, netlist, vdd)
 
     simulate(folder, "test.sp", prepare(ROOT / "benches" / "readout.sp", header, netlist))
     read = reading(folder / "readout.dat")
 
+    print(f"dc_attempts = {attempts}")
     print(f"offset_dc_mv = {1e3 * offset:.6g}")
     print(f"readout_mv = {1e3 * read:.6g}")
     print(f"error_ratio = {error_ratio(read, offset):.6g}")

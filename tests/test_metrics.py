@@ -282,6 +282,13 @@ def readout_waves(reading, pulses=1):
     return {"time": t, "atb": np.where(tcon > 0, reading, 0.0), "tcon": tcon, "park": tcon}
 
 
+def test_readout_own_stop_is_no_trouble():
+    stopped = "5 : condition met: stop  when time > 4e-07\ntran simulation interrupted\n"
+    assert readout.troubles(stopped) == []
+    assert readout.troubles(stopped + "tran simulation interrupted\n") == ["tran simulation interrupted"]
+    assert readout.troubles("doAnalyses: TRAN:  Timestep too small; time = 1e-7\n") != []
+
+
 def test_readout_ratio_from_reading():
     # 0.1 mV over 0.2 + 0.2 mV
     assert readout.error_ratio(2.1e-3, 2e-3) == pytest.approx(0.25, rel=1e-6)
@@ -312,7 +319,7 @@ def test_readout_reference_from_dc_print():
     assert readout.reference_offset(values, 1.2) == pytest.approx(1.5e-3)
 
 
-@pytest.mark.parametrize("change", [("preset", "1.2e+00"), ("sample", "0.0e+00"), ("input_cm", "9.0e-02")])
+@pytest.mark.parametrize("change", [("preset", "1.2e+00"), ("sample", "0.0e+00"), ("input_cm", "3.0e-02"), ("input_cm", "-3.0e-02")])
 def test_readout_reference_refuses_wrong_dc_point(change):
     name, value = change
     log = re.sub(rf"^{name} = .*$", f"{name} = {value}", DC_LOG, flags=re.M)

@@ -75,7 +75,7 @@ T {replica, PMOS half} 360 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 840 320 0 0 {name=RBIASA model=rhigh spiceprefix=X m=1 b=8 w=0.5u l=200u body=VSS}
 C {lab_pin.sym} 840 290 0 1 {name=l39 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 840 350 0 1 {name=l40 sig_type=std_logic lab=VBN}
-T {0.54 Mohm, 0.27 us with Cbat, slow against a period} 780 370 0 0 0.18 0.18 {}
+T {5.8 Mohm (l counts per segment, nine segments), 2.9 us with Cbat} 780 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 320 0 0 {name=MPRENA model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 1280 290 0 1 {name=l41 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1240 320 0 0 {name=l42 sig_type=std_logic lab=PRE}
@@ -159,7 +159,7 @@ T {replica, PMOS half} 360 890 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 840 840 0 0 {name=RBIASB model=rhigh spiceprefix=X m=1 b=8 w=0.5u l=200u body=VSS}
 C {lab_pin.sym} 840 810 0 1 {name=l91 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 840 870 0 1 {name=l92 sig_type=std_logic lab=VBN}
-T {0.54 Mohm, 0.27 us with Cbat, slow against a period} 780 890 0 0 0.18 0.18 {}
+T {5.8 Mohm (l counts per segment, nine segments), 2.9 us with Cbat} 780 890 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 840 0 0 {name=MPRENB model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 1280 810 0 1 {name=l93 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1240 840 0 0 {name=l94 sig_type=std_logic lab=PRE}

@@ -18,7 +18,7 @@ XMCONNA batterya PREB IA VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; battery onto I
 XMCONPA batterya PRE IA VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; battery onto IA, PMOS half
 XMQUIETNA batterya PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; battery onto replica in preset
 XMQUIETPA batterya PREB gatequiet VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; replica, PMOS half
-XRBIASA XA VBN VSS rhigh w=0.5u l=200u b=8 m=1 ; 0.54 Mohm, 0.27 us with Cbat, slow against a period
+XRBIASA XA VBN VSS rhigh w=0.5u l=200u b=8 m=1 ; 5.8 Mohm (l counts per segment, nine segments), 2.9 us with Cbat
 XMPRENA XA PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; preset X to VBN
 XMIDLENA IA PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; idles the stage in preset
 XMIDLEPA IA PREB gatequiet VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; idle, PMOS half
@@ -35,7 +35,7 @@ XMCONNB batteryb PREB IB VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; battery onto I
 XMCONPB batteryb PRE IB VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; battery onto IB, PMOS half
 XMQUIETNB batteryb PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; battery onto replica in preset
 XMQUIETPB batteryb PREB gatequiet VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; replica, PMOS half
-XRBIASB XB VBN VSS rhigh w=0.5u l=200u b=8 m=1 ; 0.54 Mohm, 0.27 us with Cbat, slow against a period
+XRBIASB XB VBN VSS rhigh w=0.5u l=200u b=8 m=1 ; 5.8 Mohm (l counts per segment, nine segments), 2.9 us with Cbat
 XMPRENB XB PRE VBN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; preset X to VBN
 XMIDLENB IB PRE gatequiet VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; idles the stage in preset
 XMIDLEPB IB PREB gatequiet VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1 ; idle, PMOS half
