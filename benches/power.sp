@@ -14,8 +14,6 @@ vpark park 0 0
 vtcon tcon 0 0
 
 * IBIAS is counted at VDD
-* an average current, so SPICE's default Newton tolerance serves
-.option reltol=1e-3
 .tran 0.5n {15*per}
 .meas tran supply_a avg i(vdd) from={5*per} to={15*per}
 .meas tran bias_a avg i(vibias) from={5*per} to={15*per}

@@ -14,8 +14,6 @@ vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 
-* SPICE's default Newton tolerance moved THD by 0.7 dB against reltol=1e-4 and halves the run
-.option reltol=1e-3
 .tran {per/200} {73*per}
 .save v(outp) v(outn) v(clk)
 .control

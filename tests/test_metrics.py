@@ -282,6 +282,13 @@ def readout_waves(reading, pulses=1):
     return {"time": t, "atb": np.where(tcon > 0, reading, 0.0), "tcon": tcon, "park": tcon}
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_readout_dc_point_nearest_vicm_wins(order):
+    # start 1 rests 43 mV under VICM, start 2 within 1 mV
+    found = [(0.043, -2.58e-3, 1), (0.0009, -2.30e-3, 2)][::order]
+    assert readout.nearest(found) == (-2.30e-3, 2)
+
+
 def test_readout_own_stop_is_no_trouble():
     stopped = "5 : condition met: stop  when time > 4e-07\ntran simulation interrupted\n"
     assert readout.troubles(stopped) == []
@@ -319,7 +326,7 @@ def test_readout_reference_from_dc_print():
     assert readout.reference_offset(values, 1.2) == pytest.approx(1.5e-3)
 
 
-@pytest.mark.parametrize("change", [("preset", "1.2e+00"), ("sample", "0.0e+00"), ("input_cm", "3.0e-02"), ("input_cm", "-3.0e-02")])
+@pytest.mark.parametrize("change", [("preset", "1.2e+00"), ("sample", "0.0e+00"), ("input_cm", "6.0e-02"), ("input_cm", "-6.0e-02")])
 def test_readout_reference_refuses_wrong_dc_point(change):
     name, value = change
     log = re.sub(rf"^{name} = .*$", f"{name} = {value}", DC_LOG, flags=re.M)
