@@ -14,8 +14,6 @@ vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 
-* a count of periods against a 5 mV band, so SPICE's default Newton tolerance serves
-.option reltol=1e-3
 .tran 0.5n {22.7*per}
 .save v(vd) v(outp) v(outn) v(clk) v(xdut.phse)
 .control

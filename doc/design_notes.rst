@@ -811,11 +811,22 @@ Readout reference on the extracted core
 ---------------------------------------
 
 In the whole run on the extracted core the readout bench's DC deck stopped with 'timestep
-too small' in its operating point (named at the bench's bias node) in 2 of the 30
-mismatch samples, and one sample read 1.67 of its bound (DC offset -0.72 mV, reading -1.17
-mV). On the schematic three samples had converged and read 0.06 to 0.09. The forced preset
-state and the nodesets were set for the schematic's nets and have not been revisited for
-the extracted core. Not yet traced.
+too small' in its operating point in 2 of the 30 mismatch samples, and one sample read 1.67
+of its bound (DC offset -0.72 mV, reading -1.17 mV).
+
+The DC deck has no single answer. With the clock held in sampling, the main stage is out of
+the loop and free to rail, and the CM loop (the choke that stands for the switched-capacitor
+CMFB) has a second, unstable equilibrium tens of mV off VICM that only a DC solver finds. Of
+30 samples run on their own at typical (merged extraction), one failed gmin and source
+stepping, and two converged with the op-amp inputs 43 and 46 mV under VICM. Those two
+offsets disagreed with their test-mode readings by 0.35 and 0.57 mV (0.77 and 1.36 of the
+bound), while the other start, with or without the main stage set near its working point,
+gave about 1 mV of input CM and offsets within 0.07 and 0.11 mV of the readings. A sample whose inputs sat
+23 mV off read within 0.02 mV, so the CM error alone is no test.
+
+The bench now runs the DC deck from both starts (``benches/readout_dc.sp`` and
+``benches/readout_dc_main.inc``) and takes the point nearest VICM, printed as ``dc_start``.
+A sample fails only when neither start converges with its inputs within 50 mV of VICM.
 
 Noise estimate and bootstrap oxide stress
 -----------------------------------------
