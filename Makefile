@@ -11,6 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function thd held wake startup stability power pd thd20 clockgen stack overload
 TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
+# Six runs at once cost a quarter more CPU time each than one alone on an 8-core machine, and
+# CI counts CPU minutes, so signoff run keeps to four.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 RUNS := build/signoff
 
 .PHONY: all netlist schematics rtl typ corners mismatch crossings datasheet test pytest signoff s1-ron layout pex rules picture clean
@@ -126,7 +129,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: netlist rtl layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 test: pytest signoff rules
 
