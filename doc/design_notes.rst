@@ -306,6 +306,47 @@ transient costs. Any XSPICE element in the deck (one ``adc_bridge`` on a constan
 enough) raised the accepted time points of the first 600 ns from 1 758 to 4 697, and the
 sequencer needs six and a half periods after reset before PARK rises.
 
+Bench time
+----------
+
+The whole of ``make test`` took 318 CPU minutes against 100. Four changes cut it, each
+measured on single runs at typical on this machine (CPU seconds vary by about a quarter with
+the load from other runs).
+
+The drawn core's extraction has one device a gate finger, 296 MOS devices where the
+schematic has 91. ``tools/layout/merge_fingers.py`` joins the fingers that share every net,
+length and finger width into one device with ``ng`` fingers and summed width, areas and
+perimeters, which the kit's model takes as given. signoff matches the merged netlist against
+the schematic and against its own extraction (``extracted`` in the configuration). The
+function bench fell from 159 to 104 CPU seconds. Its errors moved by at most 10 uV, the hold
+fraction by 0.005 and the output CM by 0.2 mV. The stability bench moved by 1.5 deg (pm_sample 78.5 against 77.0, pm_hold 69.7
+against 68.2 at typical), which we put down to the junction and gate-edge terms that the
+model computes once for a multi-finger device.
+
+The wake preset and the first samples of the function, held, offset and readout benches run
+at ``reltol=1e-3``, and ``reltol=1e-4`` takes over at 400 ns (``stop when``, ``option``,
+``resume``). In the readout bench this removes most of the time points that the XSPICE
+bridges add in the first 600 ns, and a sample fell from 83 to 43 CPU seconds with its
+reading within 0.4 uV. Two mismatch samples read 2.4254 and -3.3317 mV against 2.4258 and
+-3.3323 mV, and their offset residuals moved by under 1 uV.
+
+The held bench holds each level for one period instead of two (9.7 periods), the offset
+bench runs 7.7 periods and averages the last three, the wake bench sleeps 0.6 us after the
+supply ramp instead of 2 us (every park level was still within 0.3 mV, and wake_us did not
+move), the overload bench has four normal periods after each burst instead of six, and the
+power-down bench lets its step grow to 20 ns.
+
+The whole of the startup and wake benches run at ``reltol=1e-3``, since their figures are
+settling times against 1 mV. Both ran through at all four corners. THD at ``reltol=1e-3``
+came within 0.7 dB of ``reltol=1e-4`` at typical for half the time, but two of four corners
+stopped with 'timestep too small' at the bench's bias nodes (``ibref``, ``ibias_m``), as did
+the overload bench at slow and fast and the power bench at typical, so those keep
+``reltol=1e-4``. Any change to the deck or the options moved or removed such a stop, so it is
+not traced. The IBIAS line now has 1 pF, as a bias line would.
+
+Six concurrent runs of the same deck took 54 to 56 CPU seconds each where one alone took 43,
+so ``signoff run`` keeps to four runs at once.
+
 Battery capacitors charged under the preset
 -------------------------------------------
 
