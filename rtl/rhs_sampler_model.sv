@@ -1,0 +1,238 @@
+`timescale 1ns/1ps
+
+// Real-number model of the sampler. Each side's input is tracked through S1 and C with the
+// time constant (rsource + Ron(v)) * C, so the sample taken as phi_se falls lags the input by
+// tau(v) * dv/dt. The held value is that sample through the fitted offset, gain, pedestal and
+// static polynomial, and the output slews and settles to it during the hold phase and stays
+// there through the next sample phase. PARK skips new samples, PD parks everything at VCM, and
+// the wake preset ignores the first samples after PD falls.
+module rhs_sampler_model #(
+    parameter real VCM         = 0.6,
+    parameter real OFFSET      = 0.0,
+    parameter real GAIN_ERROR  = -3e-4,
+    parameter real PEDESTAL    = 0.0,
+    parameter real HELD_A2     = 0.0,
+    parameter real HELD_A3     = 0.0,
+    parameter real CSAMPLE     = 1.15e-12,
+    parameter real RSOURCE     = 500.0,
+    parameter real RON0        = 150.0,
+    parameter real RON1        = 0.0,
+    parameter real RON2        = 0.0,
+    parameter real TAU_HOLD    = 4e-9,
+    parameter real SLEW        = 1e8,
+    parameter real HOLD_DELAY  = 1.5e-9,
+    parameter real VOS         = 0.0,
+    parameter int  PRESET_EDGES = 2,
+    parameter real STEP_NS     = 0.5
+) (
+    input  logic clk,
+    input  logic pd,
+    input  logic park,
+    input  logic tcon,
+    input  real  inp,
+    input  real  inn,
+    output real  outp,
+    output real  outn,
+    output real  atbp,
+    output real  atbn
+);
+
+    real vcm = VCM;
+    real offset = OFFSET;
+    real gain_error = GAIN_ERROR;
+    real pedestal = PEDESTAL;
+    real held_a2 = HELD_A2;
+    real held_a3 = HELD_A3;
+    real csample = CSAMPLE;
+    real rsource = RSOURCE;
+    real ron0 = RON0;
+    real ron1 = RON1;
+    real ron2 = RON2;
+    real tau_hold = TAU_HOLD;
+    real slew = SLEW;
+    real hold_delay = HOLD_DELAY;
+    real vos = VOS;
+
+    // parameter file
+    initial begin : read_params
+        string path;
+        string line;
+        string name;
+        real value;
+        int fd;
+        int fields;
+
+        if ($value$plusargs("params=%s", path)) begin
+            fd = $fopen(path, "r");
+            if (fd == 0) $fatal(1, "rhs_sampler_model: cannot open %s", path);
+            while (!$feof(fd)) begin
+                line = "";
+                if ($fgets(line, fd) == 0) break;
+                if (line.len() > 0 && line[line.len() - 1] == 8'h0a) line = line.substr(0, line.len() - 2);
+                fields = $sscanf(line, "%s %f", name, value);
+                if (fields <= 0 || name.substr(0, 0) == "#") continue;
+                if (fields != 2) $fatal(1, "rhs_sampler_model: unreadable line '%s' in %s", line, path);
+                if (name == "vcm") vcm = value;
+                else if (name == "offset") offset = value;
+                else if (name == "gain_error") gain_error = value;
+                else if (name == "pedestal") pedestal = value;
+                else if (name == "held_a2") held_a2 = value;
+                else if (name == "held_a3") held_a3 = value;
+                else if (name == "csample") csample = value;
+                else if (name == "rsource") rsource = value;
+                else if (name == "ron0") ron0 = value;
+                else if (name == "ron1") ron1 = value;
+                else if (name == "ron2") ron2 = value;
+                else if (name == "tau_hold") tau_hold = value;
+                else if (name == "slew") slew = value;
+                else if (name == "hold_delay") hold_delay = value;
+                else if (name == "vos") vos = value;
+                else $fatal(1, "rhs_sampler_model: unknown parameter '%s' in %s", name, path);
+            end
+            $fclose(fd);
+        end
+        if (tau_hold <= 0.0 || slew <= 0.0 || csample <= 0.0 || hold_delay <= 0.0)
+            $fatal(1, "rhs_sampler_model: tau_hold, slew, csample and hold_delay must be positive");
+    end
+
+    // input slopes from the last two input updates
+    // A slope is only trusted over a short span, so a DC step seen long ago reads as zero.
+    localparam real SLOPE_SPAN_NS = 5.0;
+
+    real inp_last, inp_time, inp_slope;
+    real inn_last, inn_time, inn_slope;
+
+    initial begin
+        inp_time = -1.0;
+        inn_time = -1.0;
+        inp_slope = 0.0;
+        inn_slope = 0.0;
+    end
+
+    always @(inp) begin
+        if (inp_time >= 0.0 && $realtime > inp_time && $realtime - inp_time <= SLOPE_SPAN_NS)
+            inp_slope = (inp - inp_last) / (($realtime - inp_time) * 1e-9);
+        else
+            inp_slope = 0.0;
+        inp_last = inp;
+        inp_time = $realtime;
+    end
+
+    always @(inn) begin
+        if (inn_time >= 0.0 && $realtime > inn_time && $realtime - inn_time <= SLOPE_SPAN_NS)
+            inn_slope = (inn - inn_last) / (($realtime - inn_time) * 1e-9);
+        else
+            inn_slope = 0.0;
+        inn_last = inn;
+        inn_time = $realtime;
+    end
+
+    function automatic real slope_now(input real slope, input real updated);
+        return ($realtime - updated <= SLOPE_SPAN_NS) ? slope : 0.0;
+    endfunction
+
+    // tracking through S1
+    function automatic real ron(input real v);
+        real x;
+        x = v - vcm;
+        return ron0 + ron1 * x + ron2 * x * x;
+    endfunction
+
+    function automatic real tracked(input real v, input real slope);
+        return v - (rsource + ron(v)) * csample * slope;
+    endfunction
+
+    // static held error
+    function automatic real held_value(input real vin);
+        return offset + pedestal + (1.0 + gain_error) * vin + held_a2 * vin * vin
+               + held_a3 * vin * vin * vin;
+    endfunction
+
+    // hold-phase step: slew, then settle with tau_hold
+    function automatic real settled(input real start, input real target, input real elapsed_ns);
+        real step;
+        real size;
+        real direction;
+        real knee;
+        real t;
+
+        t = elapsed_ns * 1e-9;
+        if (t <= 0.0) return start;
+        step = target - start;
+        size = (step < 0.0) ? -step : step;
+        direction = (step < 0.0) ? -1.0 : 1.0;
+        knee = (size - slew * tau_hold) / slew;
+        if (knee <= 0.0) return target - step * $exp(-t / tau_hold);
+        if (t < knee) return start + direction * slew * t;
+        return target - direction * slew * tau_hold * $exp(-(t - knee) / tau_hold);
+    endfunction
+
+    // sample, hold and park
+    real vout;
+    real start;
+    real target;
+    real hold_start;
+    logic moving;
+    int  edges_since_pd;
+
+    initial begin
+        vout = 0.0;
+        start = 0.0;
+        target = 0.0;
+        hold_start = 0.0;
+        moving = 1'b0;
+        edges_since_pd = 0;
+    end
+
+    always @(posedge pd) begin
+        vout = 0.0;
+        start = 0.0;
+        target = 0.0;
+        moving = 1'b0;
+        edges_since_pd = 0;
+    end
+
+    always @(posedge clk) begin
+        if (!pd && !park) begin
+            if (edges_since_pd < PRESET_EDGES) edges_since_pd = edges_since_pd + 1;
+            if (edges_since_pd >= PRESET_EDGES) begin
+                start = vout;
+                target = held_value(tracked(inp, slope_now(inp_slope, inp_time))
+                                    - tracked(inn, slope_now(inn_slope, inn_time)));
+                hold_start = $realtime + hold_delay * 1e9;
+                moving = 1'b1;
+            end
+        end else if (!pd) begin
+            if (edges_since_pd < PRESET_EDGES) edges_since_pd = edges_since_pd + 1;
+        end
+    end
+
+    // The sample phase opens the main stage's input, so the output freezes where the hold
+    // phase left it. PARK keeps the hold phase, so the output goes on settling.
+    always @(negedge clk) begin
+        if (moving && !park) begin
+            vout = settled(start, target, $realtime - hold_start);
+            moving = 1'b0;
+        end
+    end
+
+    always begin
+        #(STEP_NS);
+        if (moving && !pd) vout = settled(start, target, $realtime - hold_start);
+    end
+
+    assign outp = pd ? vcm : vcm + 0.5 * vout;
+    assign outn = pd ? vcm : vcm - 0.5 * vout;
+
+    // test bus
+    // The tester's 5 pF keeps the bus at its last level while the mux is open.
+    real atb_diff = 0.0;
+
+    always @(posedge tcon or negedge tcon or posedge pd or negedge pd) begin
+        if (tcon && !pd) atb_diff = vos;
+    end
+
+    assign atbp = vcm + 0.5 * atb_diff;
+    assign atbn = vcm - 0.5 * atb_diff;
+
+endmodule
