@@ -13,7 +13,7 @@ TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 RUNS := build/signoff
 
-.PHONY: all netlist schematics rtl typ corners mismatch crossings test pytest signoff s1-ron layout pex rules picture clean
+.PHONY: all netlist schematics rtl typ corners mismatch crossings test pytest signoff s1-ron model thd-long layout pex rules picture clean
 
 all: netlist rtl
 
@@ -106,6 +106,15 @@ signoff: netlist rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff rules
+
+# the real-number model fitted at each corner against its own transistor THD, kept out of CI;
+# each corner leaves its parameters in build/model for thd-long
+model: netlist rtl layout
+	signoff sim $(TOML) model --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/model
+
+# 4096-sample spectrum of the model at each corner, from the parameters of make model
+thd-long:
+	$(PYTHON_EXE) -m measure.thd_long
 
 # S1 on-resistance over the signal span at the cold corner, kept out of CI
 s1-ron: netlist

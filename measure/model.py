@@ -1,0 +1,307 @@
+"""Model bench: fits the real-number model from block simulations and compares its THD with
+the transistors on the thd bench's tone.
+
+Run by signoff as a command bench: python3 -m measure.model
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import metrics, post, readout, waves
+
+ROOT = readout.ROOT
+RSOURCE = 500.0
+S1_SPAN = 0.25
+LEVELS = (0.0, 0.4, -0.4, 0.2, -0.2)
+FIRST_LEVEL_RISE = 4
+HOLD_FIT_NS = 40e-9
+
+# model parameters in the order of the file
+NAMES = ("vcm", "offset", "gain_error", "pedestal", "held_a2", "held_a3", "csample", "rsource",
+         "ron0", "ron1", "ron2", "tau_hold", "slew", "hold_delay", "vos")
+
+
+# parameter files
+
+def write_params(path, params):
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise metrics.MeasureError(f"parameters missing: {missing}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{name} {params[name]:.9g}\n" for name in NAMES))
+
+
+def read_params(path):
+    """A parameter file, refused unless every line is a known name and a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise metrics.MeasureError(f"{path}: no such parameter file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2 or words[0] not in NAMES:
+            raise metrics.MeasureError(f"{path}:{number}: not a 'name value' line: '{line}'")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise metrics.MeasureError(f"{path}:{number}: unreadable value '{words[1]}'") from None
+        if not np.isfinite(value):
+            raise metrics.MeasureError(f"{path}:{number}: value is not finite")
+        params[words[0]] = value
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise metrics.MeasureError(f"{path}: parameters missing: {missing}")
+    return params
+
+
+# S1 and C
+
+def fit_ron(vin, plate, current, vcm, order=2):
+    """S1 on-resistance against the input level, as polynomial coefficients from order 0 up."""
+    vin, plate, current = (np.asarray(a, dtype=float) for a in (vin, plate, current))
+    if vin.size < 3 * (order + 1):
+        raise metrics.MeasureError("too few points for the on-resistance fit")
+    if np.min(np.abs(current)) <= 0:
+        raise metrics.MeasureError("no current through S1 at some point of the ramp")
+    ron = (vin - plate) / current
+    coefficients = np.polynomial.polynomial.polyfit(vin - vcm, ron, order)
+    return list(coefficients)
+
+
+def fit_capacitance(time, plate, current):
+    """Capacitance on the sampling plate from the ramp current and the plate's slope."""
+    time = np.asarray(time, dtype=float)
+    slope = np.polyfit(time, np.asarray(plate, dtype=float), 1)[0]
+    if abs(slope) * (time[-1] - time[0]) < 1e-3:
+        raise metrics.MeasureError("the sampling plate does not move")
+    return float(np.mean(current) / slope)
+
+
+def s1_params(path, vcm, window):
+    w = waves.load(path, ["time", "inp", "inn", "lp", "ln", "ipos", "ineg"])
+    t = w["time"]
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 20:
+        raise metrics.MeasureError("too few points on the S1 ramp")
+    levels, resistances, currents = [], [], []
+    capacitances = []
+    for vin, plate, current in (("inp", "lp", "ipos"), ("inn", "ln", "ineg")):
+        levels.append(w[vin][inside])
+        resistances.append(w[vin][inside] - w[plate][inside])
+        currents.append(w[current][inside])
+        capacitances.append(fit_capacitance(t[inside], w[plate][inside], w[current][inside]))
+    ron = fit_ron(np.concatenate(levels), np.concatenate(levels) - np.concatenate(resistances),
+                  np.concatenate(currents), vcm)
+    return {"ron0": ron[0], "ron1": ron[1], "ron2": ron[2], "csample": float(np.mean(capacitances))}
+
+
+# static held error
+
+def fit_static(levels, held):
+    """Held value against the DC input: offset, gain error, second and third order."""
+    levels = np.asarray(levels, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if levels.shape != held.shape or np.unique(levels).size < 4:
+        raise metrics.MeasureError("the static fit needs four distinct levels and one value each")
+    c = np.polynomial.polynomial.polyfit(levels, held, 3)
+    return {"offset": c[0], "gain_error": c[1] - 1.0, "held_a2": c[2], "held_a3": c[3]}
+
+
+# hold-phase settling
+
+def settled(start, target, elapsed, tau, slew):
+    """The model's hold step: slew at slew, then settle with tau; elapsed in seconds."""
+    elapsed = np.asarray(elapsed, dtype=float)
+    step = target - start
+    size = abs(step)
+    direction = 1.0 if step >= 0 else -1.0
+    knee = (size - slew * tau) / slew
+    t = np.maximum(elapsed, 0.0)
+    if knee <= 0:
+        value = target - step * np.exp(-t / tau)
+    else:
+        ramp = start + direction * slew * t
+        tail = target - direction * slew * tau * np.exp(-(t - knee) / tau)
+        value = np.where(t < knee, ramp, tail)
+    return np.where(elapsed <= 0, start, value)
+
+
+def fit_settling(steps):
+    """hold_delay, tau_hold and slew from hold-phase steps.
+
+    steps holds (time from the hold-start edge, output, start value, final value) for each step.
+    """
+    if len(steps) < 2:
+        raise metrics.MeasureError("the settling fit needs two steps")
+    for elapsed, out, start, final in steps:
+        if abs(final - start) < 0.1:
+            raise metrics.MeasureError(f"step of {final - start:.3g} V is too small to fit")
+
+    def residuals(x):
+        delay, tau, slew = 1e-9 * x[0], 1e-9 * x[1], 1e9 * x[2]
+        parts = []
+        for elapsed, out, start, final in steps:
+            model = settled(start, final, elapsed - delay, tau, slew)
+            parts.append((model - out) / abs(final - start))
+        return np.concatenate(parts)
+
+    # units: ns, ns, V/ns
+    result = optimize.least_squares(residuals, x0=[1.0, 3.0, 0.1], bounds=([0.01, 0.05, 0.001], [20, 30, 10]))
+    if not result.success:
+        raise metrics.MeasureError(f"settling fit failed: {result.message}")
+    delay, tau, slew = result.x
+    return {"hold_delay": 1e-9 * delay, "tau_hold": 1e-9 * tau, "slew": 1e9 * slew,
+            "settle_fit_rms": float(np.sqrt(np.mean(result.fun ** 2)))}
+
+
+def levels_params(path):
+    """Static, pedestal, settling and offset figures from the levels block."""
+    w = waves.load(path, ["time", "vin", "vout", "clk", "phhe", "aux"])
+    t = w["time"]
+    level = post.half(w["clk"])
+    rises = metrics.crossings(t, w["clk"], level)
+    opens = metrics.crossings(t, w["phhe"], level, rising=False)
+    count = FIRST_LEVEL_RISE + 2 * len(LEVELS) + 1
+    if rises.size < count:
+        raise metrics.MeasureError(f"{rises.size} clock rises, need {count}")
+
+    def open_after(rise):
+        later = opens[(opens > rise) & (opens < rise + 0.9 * (rises[1] - rises[0]))]
+        if later.size != 1:
+            raise metrics.MeasureError(f"{later.size} S5 openings after the edge at {rise:.4g} s")
+        return later[0]
+
+    # level k is transferred at rises 4+2k and 5+2k and judged at 6+2k
+    held, settled_values, pedestals = [], [], []
+    for k, target in enumerate(LEVELS):
+        second = rises[FIRST_LEVEL_RISE + 2 * k + 1]
+        end = rises[FIRST_LEVEL_RISE + 2 * k + 2]
+        reference = metrics.value_at(t, w["vin"], [second - 10e-9])[0]
+        if abs(reference - target) > 1e-3:
+            raise metrics.MeasureError(f"input at {reference:.4g} V where level {target} V was due")
+        at_open = metrics.value_at(t, w["vout"], [open_after(second)])[0]
+        at_end = metrics.value_at(t, w["vout"], [end])[0]
+        held.append(at_end)
+        settled_values.append(at_open)
+        pedestals.append(at_end - at_open)
+    params = fit_static(LEVELS, held)
+    params["pedestal"] = float(np.mean(pedestals))
+    params["offset"] -= params["pedestal"]
+
+    # every level change is a step at its first transfer
+    steps = []
+    for k in range(1, len(LEVELS)):
+        rise = rises[FIRST_LEVEL_RISE + 2 * k]
+        window = (t >= rise) & (t <= rise + HOLD_FIT_NS)
+        start = metrics.value_at(t, w["vout"], [rise])[0]
+        steps.append((t[window] - rise, w["vout"][window], start, settled_values[k]))
+    params.update(fit_settling(steps))
+
+    # auxiliary outputs at the end of the zero level's second hold
+    params["vos"] = float(metrics.value_at(t, w["aux"], [open_after(rises[FIRST_LEVEL_RISE + 1])])[0])
+    params["level_error_mv"] = 1e3 * metrics.worst(np.array(held) - np.array(LEVELS))
+    return params
+
+
+# model runs
+
+def run_model(folder, params_path, cycles, samples, warmup, input_cm):
+    """Held values of the model on a coherent tone, one per period after the first edge."""
+    folder = Path(folder)
+    program = folder / "model_tone.vvp"
+    sources = [ROOT / "benches" / "model_tone.sv", ROOT / "rtl" / "rhs_sampler_model.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise metrics.MeasureError(f"iverilog: {build.stderr.strip()[:400]}")
+    out = folder / f"model_tone_{samples}.txt"
+    run = subprocess.run(["vvp", "-n", str(program), f"+params={params_path}", f"+out={out}",
+                          f"+cycles={cycles}", f"+samples={samples}", f"+warmup={warmup}",
+                          f"+incm={input_cm}"], capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"model_tone_{samples}.log").write_text(log)
+    if run.returncode != 0 or "FATAL" in log or "error" in log.lower():
+        raise metrics.MeasureError(f"vvp: exit {run.returncode}; {log.strip()[-400:]}")
+    return held_record(out, samples, warmup)
+
+
+def held_record(path, samples, warmup):
+    """The record after warmup from the values written at each rising edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise metrics.MeasureError(f"{path}: the model wrote no output")
+    try:
+        values = np.array([float(line) for line in path.read_text().split()])
+    except ValueError as err:
+        raise metrics.MeasureError(f"{path}: {err}") from None
+    # the value at a rising edge ends the period before it, so the first edge ends none
+    held = values[1:]
+    if held.size < warmup + samples:
+        raise metrics.MeasureError(f"{held.size} held samples from the model, need {warmup + samples}")
+    if not np.all(np.isfinite(held)):
+        raise metrics.MeasureError(f"{path}: values that are not finite")
+    return held[warmup:warmup + samples]
+
+
+def thd_delta(model_dbc, transistor_dbc):
+    return abs(model_dbc - transistor_dbc)
+
+
+# decks
+
+def deck(name, header, netlist):
+    """A bench deck with the run's models and cells; the fixture's own copy of the drawn core
+    is left out, because the run's netlist holds the core as it is simulated."""
+    text = readout.prepare(ROOT / "benches" / name, header, netlist)
+    core = f".include {ROOT}/netlist/rhs_opamp_core.spice"
+    return "\n".join(line for line in text.splitlines() if line.strip() != core) + "\n"
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (folder.is_dir() and header and netlist and corner):
+        raise metrics.MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER must be set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcm = vdd / 2
+
+    # blocks
+    readout.simulate(folder, "model_s1.sp", deck("model_s1.sp", header, netlist))
+    params = {"vcm": vcm, "rsource": RSOURCE}
+    params.update(s1_params(folder / "model_s1.dat", vcm, (122e-9, 143e-9)))
+    readout.simulate(folder, "model_levels.sp", deck("model_levels.sp", header, netlist))
+    figures = levels_params(folder / "model_levels.dat")
+    params.update({name: figures.pop(name) for name in NAMES if name in figures})
+
+    for path in (folder / "model.params", ROOT / "build" / "model" / f"{corner}.params"):
+        write_params(path, params)
+
+    # transistor reference on the thd bench's tone
+    readout.simulate(folder, "thd.sp", deck("thd.sp", header, netlist))
+    transistor = post.thd(folder)["thd_dbc"]
+
+    record = run_model(folder, folder / "model.params", post.CYCLES, post.RECORD, post.WARMUP, vcm)
+    model = metrics.thd_dbc(record, post.CYCLES)
+
+    print(f"thd_delta_db = {thd_delta(model, transistor):.6g}")
+    print(f"thd_model_dbc = {model:.6g}")
+    print(f"thd_transistor_dbc = {transistor:.6g}")
+    for name in NAMES:
+        print(f"{name} = {params[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (metrics.MeasureError, waves.WaveError, KeyError, ValueError) as err:
+        sys.exit(f"model: {err}")
