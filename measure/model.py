@@ -16,13 +16,22 @@ from . import metrics, post, readout, waves
 ROOT = readout.ROOT
 RSOURCE = 500.0
 S1_SPAN = 0.25
+S1_WINDOW = (122e-9, 143e-9)
+PERIOD = 100e-9
 LEVELS = (0.0, 0.4, -0.4, 0.2, -0.2)
-FIRST_LEVEL_RISE = 4
+FIRST_SAMPLE = 4
+BURST_SAMPLES = 16
+BURST_FREQUENCY = 15 / (32 * PERIOD)
+BURST_START = 8.8 * PERIOD
+BURST_AMPLITUDE = 0.4
 HOLD_FIT_NS = 40e-9
+BEFORE_OPEN = 1e-9
+AFTER_OPEN = 5e-9
 
 # model parameters in the order of the file
 NAMES = ("vcm", "offset", "gain_error", "pedestal", "held_a2", "held_a3", "csample", "rsource",
-         "ron0", "ron1", "ron2", "tau_hold", "slew", "hold_delay", "vos")
+         "ron0", "ron1", "ron2", "aux_slope", "aux_curve", "aux_curve_slope2", "aux_slope3",
+         "tau_hold", "slew", "hold_delay", "vos")
 
 
 # parameter files
@@ -99,7 +108,9 @@ def s1_params(path, vcm, window):
         capacitances.append(fit_capacitance(t[inside], w[plate][inside], w[current][inside]))
     ron = fit_ron(np.concatenate(levels), np.concatenate(levels) - np.concatenate(resistances),
                   np.concatenate(currents), vcm)
-    return {"ron0": ron[0], "ron1": ron[1], "ron2": ron[2], "csample": float(np.mean(capacitances))}
+    span = np.polynomial.polynomial.polyval(np.linspace(-S1_SPAN, S1_SPAN, 101), ron)
+    return {"ron0": ron[0], "ron1": ron[1], "ron2": ron[2], "csample": float(np.mean(capacitances)),
+            "ron_variation_ohm": float(np.ptp(span))}
 
 
 # static held error
@@ -161,51 +172,81 @@ def fit_settling(steps):
             "settle_fit_rms": float(np.sqrt(np.mean(result.fun ** 2)))}
 
 
-def levels_params(path):
-    """Static, pedestal, settling and offset figures from the levels block."""
-    w = waves.load(path, ["time", "vin", "vout", "clk", "phhe", "aux"])
+def fit_aux(slope, curve, error):
+    """Auxiliary virtual-ground error against the input's slope and curvature at the sampling
+    edge: aux_slope, aux_curve, aux_curve_slope2 and aux_slope3, after a constant."""
+    slope, curve, error = (np.asarray(a, dtype=float) for a in (slope, curve, error))
+    if not slope.size == curve.size == error.size or slope.size < 7:
+        raise metrics.MeasureError("the virtual-ground fit needs seven edges or more")
+    columns = np.column_stack([np.ones_like(slope), slope, curve, curve * slope ** 2, slope ** 3])
+    scale = np.max(np.abs(columns), axis=0)
+    if np.any(scale == 0):
+        raise metrics.MeasureError("the burst gives no slope or curvature to fit")
+    c, _, rank, _ = np.linalg.lstsq(columns / scale, error, rcond=None)
+    if rank < columns.shape[1]:
+        raise metrics.MeasureError("the burst's edges do not separate slope and curvature")
+    c = c / scale
+    return {"aux_slope": c[1], "aux_curve": c[2], "aux_curve_slope2": c[3], "aux_slope3": c[4]}
+
+
+def sampler_params(path):
+    """Static, pedestal, settling, virtual-ground and offset figures from the sampler block."""
+    w = waves.load(path, ["time", "vin", "vout", "clk", "phhe", "phse", "aux", "vopin"])
     t = w["time"]
     level = post.half(w["clk"])
     rises = metrics.crossings(t, w["clk"], level)
     opens = metrics.crossings(t, w["phhe"], level, rising=False)
-    count = FIRST_LEVEL_RISE + 2 * len(LEVELS) + 1
-    if rises.size < count:
-        raise metrics.MeasureError(f"{rises.size} clock rises, need {count}")
+    edges = metrics.crossings(t, w["phse"], level, rising=False)
+    last = FIRST_SAMPLE + len(LEVELS) + BURST_SAMPLES
+    if rises.size < last:
+        raise metrics.MeasureError(f"{rises.size} clock rises, need {last}")
+    period = rises[1] - rises[0]
 
-    def open_after(rise):
-        later = opens[(opens > rise) & (opens < rise + 0.9 * (rises[1] - rises[0]))]
-        if later.size != 1:
-            raise metrics.MeasureError(f"{later.size} S5 openings after the edge at {rise:.4g} s")
-        return later[0]
+    def one_after(instants, rise, span):
+        found = instants[(instants > rise) & (instants < rise + span)]
+        if found.size != 1:
+            raise metrics.MeasureError(f"{found.size} phase edges after the clock edge at {rise:.4g} s")
+        return found[0]
 
-    # level k is transferred at rises 4+2k and 5+2k and judged at 6+2k
-    held, settled_values, pedestals = [], [], []
-    for k, target in enumerate(LEVELS):
-        second = rises[FIRST_LEVEL_RISE + 2 * k + 1]
-        end = rises[FIRST_LEVEL_RISE + 2 * k + 2]
-        reference = metrics.value_at(t, w["vin"], [second - 10e-9])[0]
+    # Level j is sampled at rise 4+j and held from there. The held value is taken just after
+    # S5 opens, because the next sample phase pulls the output by an amount that follows the
+    # next input, which a DC level does not have.
+    held, finals = [], []
+    for j, target in enumerate(LEVELS):
+        rise = rises[FIRST_SAMPLE + j]
+        reference = metrics.value_at(t, w["vin"], [rise - 5e-9])[0]
         if abs(reference - target) > 1e-3:
             raise metrics.MeasureError(f"input at {reference:.4g} V where level {target} V was due")
-        at_open = metrics.value_at(t, w["vout"], [open_after(second)])[0]
-        at_end = metrics.value_at(t, w["vout"], [end])[0]
-        held.append(at_end)
-        settled_values.append(at_open)
-        pedestals.append(at_end - at_open)
+        opened = one_after(opens, rise, 0.9 * period)
+        finals.append(metrics.value_at(t, w["vout"], [opened - BEFORE_OPEN])[0])
+        held.append(metrics.value_at(t, w["vout"], [opened + AFTER_OPEN])[0])
     params = fit_static(LEVELS, held)
-    params["pedestal"] = float(np.mean(pedestals))
+    params["pedestal"] = float(np.mean(np.array(held) - np.array(finals)))
     params["offset"] -= params["pedestal"]
 
-    # every level change is a step at its first transfer
+    # every level change is a step in the hold phase that follows it
     steps = []
-    for k in range(1, len(LEVELS)):
-        rise = rises[FIRST_LEVEL_RISE + 2 * k]
+    for j in range(1, len(LEVELS)):
+        rise = rises[FIRST_SAMPLE + j]
         window = (t >= rise) & (t <= rise + HOLD_FIT_NS)
         start = metrics.value_at(t, w["vout"], [rise])[0]
-        steps.append((t[window] - rise, w["vout"][window], start, settled_values[k]))
+        steps.append((t[window] - rise, w["vout"][window], start, finals[j]))
     params.update(fit_settling(steps))
 
-    # auxiliary outputs at the end of the zero level's second hold
-    params["vos"] = float(metrics.value_at(t, w["aux"], [open_after(rises[FIRST_LEVEL_RISE + 1])])[0])
+    # op-amp input at the burst's sampling edges
+    instants = np.array([one_after(edges, rises[k] - 0.1 * period, 0.2 * period)
+                         for k in range(FIRST_SAMPLE + len(LEVELS), last)])
+    phase = 2 * np.pi * BURST_FREQUENCY * (instants - BURST_START)
+    expected = BURST_AMPLITUDE * np.sin(phase)
+    if np.max(np.abs(metrics.value_at(t, w["vin"], instants) - expected)) > 1e-3:
+        raise metrics.MeasureError("the burst is not the tone that the fit assumes")
+    slope = BURST_AMPLITUDE * 2 * np.pi * BURST_FREQUENCY * np.cos(phase)
+    curve = -(2 * np.pi * BURST_FREQUENCY) ** 2 * expected
+    params.update(fit_aux(slope, curve, metrics.value_at(t, w["vopin"], instants)))
+
+    # auxiliary outputs at the end of the zero level's hold
+    zero = rises[FIRST_SAMPLE + LEVELS.index(0.0)]
+    params["vos"] = float(metrics.value_at(t, w["aux"], [one_after(opens, zero, 0.9 * period)])[0])
     params["level_error_mv"] = 1e3 * metrics.worst(np.array(held) - np.array(LEVELS))
     return params
 
@@ -275,10 +316,10 @@ def main():
 
     # blocks
     readout.simulate(folder, "model_s1.sp", deck("model_s1.sp", header, netlist))
+    figures = s1_params(folder / "model_s1.dat", vcm, S1_WINDOW)
+    readout.simulate(folder, "model_sampler.sp", deck("model_sampler.sp", header, netlist))
+    figures.update(sampler_params(folder / "model_sampler.dat"))
     params = {"vcm": vcm, "rsource": RSOURCE}
-    params.update(s1_params(folder / "model_s1.dat", vcm, (122e-9, 143e-9)))
-    readout.simulate(folder, "model_levels.sp", deck("model_levels.sp", header, netlist))
-    figures = levels_params(folder / "model_levels.dat")
     params.update({name: figures.pop(name) for name in NAMES if name in figures})
 
     for path in (folder / "model.params", ROOT / "build" / "model" / f"{corner}.params"):

@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
 // Real-number model of the sampler. Each side's input is tracked through S1 and C with the
-// time constant (rsource + Ron(v)) * C, so the sample taken as phi_se falls lags the input by
-// tau(v) * dv/dt. The held value is that sample through the fitted offset, gain, pedestal and
-// static polynomial, and the output slews and settles to it during the hold phase and stays
-// there through the next sample phase. PARK skips new samples, PD parks everything at VCM, and
-// the wake preset ignores the first samples after PD falls.
+// time constant (rsource + Ron(v)) * C, and the auxiliary loop holds the op-amp inputs with an
+// error that follows the slope and curvature of the differential input, so the sample taken as
+// phi_se falls is the tracked difference less that error. The held value is the sample through
+// the fitted offset, gain, pedestal and static polynomial, and the output slews and settles to it
+// during the hold phase and stays there through the next sample phase. PARK skips new samples,
+// PD parks everything at VCM, and the wake preset ignores the first samples after PD falls.
 module rhs_sampler_model #(
     parameter real VCM         = 0.6,
     parameter real OFFSET      = 0.0,
@@ -21,6 +22,10 @@ module rhs_sampler_model #(
     parameter real TAU_HOLD    = 4e-9,
     parameter real SLEW        = 1e8,
     parameter real HOLD_DELAY  = 1.5e-9,
+    parameter real AUX_SLOPE   = 0.0,
+    parameter real AUX_CURVE   = 0.0,
+    parameter real AUX_CURVE_SLOPE2 = 0.0,
+    parameter real AUX_SLOPE3  = 0.0,
     parameter real VOS         = 0.0,
     parameter int  PRESET_EDGES = 2,
     parameter real STEP_NS     = 0.5
@@ -51,6 +56,10 @@ module rhs_sampler_model #(
     real tau_hold = TAU_HOLD;
     real slew = SLEW;
     real hold_delay = HOLD_DELAY;
+    real aux_slope = AUX_SLOPE;
+    real aux_curve = AUX_CURVE;
+    real aux_curve_slope2 = AUX_CURVE_SLOPE2;
+    real aux_slope3 = AUX_SLOPE3;
     real vos = VOS;
 
     // parameter file
@@ -86,6 +95,10 @@ module rhs_sampler_model #(
                 else if (name == "tau_hold") tau_hold = value;
                 else if (name == "slew") slew = value;
                 else if (name == "hold_delay") hold_delay = value;
+                else if (name == "aux_slope") aux_slope = value;
+                else if (name == "aux_curve") aux_curve = value;
+                else if (name == "aux_curve_slope2") aux_curve_slope2 = value;
+                else if (name == "aux_slope3") aux_slope3 = value;
                 else if (name == "vos") vos = value;
                 else $fatal(1, "rhs_sampler_model: unknown parameter '%s' in %s", name, path);
             end
@@ -127,6 +140,40 @@ module rhs_sampler_model #(
         inn_time = $realtime;
     end
 
+    // differential input: the last three updates give slope and curvature
+    real diff_value [0:2];
+    real diff_time [0:2];
+    int  diff_count = 0;
+
+    always @(inp or inn) begin
+        if (diff_count > 0 && $realtime == diff_time[0]) begin
+            diff_value[0] = inp - inn;
+        end else begin
+            diff_value[2] = diff_value[1];
+            diff_time[2] = diff_time[1];
+            diff_value[1] = diff_value[0];
+            diff_time[1] = diff_time[0];
+            diff_value[0] = inp - inn;
+            diff_time[0] = $realtime;
+            if (diff_count < 3) diff_count = diff_count + 1;
+        end
+    end
+
+    real diff_slope, diff_curve;
+
+    task automatic differentiate;
+        real first, second;
+        diff_slope = 0.0;
+        diff_curve = 0.0;
+        if (diff_count == 3 && $realtime - diff_time[0] <= SLOPE_SPAN_NS
+            && diff_time[0] - diff_time[2] <= SLOPE_SPAN_NS) begin
+            first = (diff_value[0] - diff_value[1]) / ((diff_time[0] - diff_time[1]) * 1e-9);
+            second = (diff_value[1] - diff_value[2]) / ((diff_time[1] - diff_time[2]) * 1e-9);
+            diff_curve = 2.0 * (first - second) / ((diff_time[0] - diff_time[2]) * 1e-9);
+            diff_slope = first + 0.5 * diff_curve * (diff_time[0] - diff_time[1]) * 1e-9;
+        end
+    endtask
+
     function automatic real slope_now(input real slope, input real updated);
         return ($realtime - updated <= SLOPE_SPAN_NS) ? slope : 0.0;
     endfunction
@@ -140,6 +187,12 @@ module rhs_sampler_model #(
 
     function automatic real tracked(input real v, input real slope);
         return v - (rsource + ron(v)) * csample * slope;
+    endfunction
+
+    // auxiliary virtual-ground error at the sampling edge
+    function automatic real aux_error(input real slope, input real curve);
+        return aux_slope * slope + aux_curve * curve + aux_curve_slope2 * curve * slope * slope
+               + aux_slope3 * slope * slope * slope;
     endfunction
 
     // static held error
@@ -196,9 +249,11 @@ module rhs_sampler_model #(
         if (!pd && !park) begin
             if (edges_since_pd < PRESET_EDGES) edges_since_pd = edges_since_pd + 1;
             if (edges_since_pd >= PRESET_EDGES) begin
+                differentiate();
                 start = vout;
                 target = held_value(tracked(inp, slope_now(inp_slope, inp_time))
-                                    - tracked(inn, slope_now(inn_slope, inn_time)));
+                                    - tracked(inn, slope_now(inn_slope, inn_time))
+                                    - aux_error(diff_slope, diff_curve));
                 hold_start = $realtime + hold_delay * 1e9;
                 moving = 1'b1;
             end

@@ -7,7 +7,8 @@ from measure import metrics, model
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 TYPICAL = dict(vcm=0.6, offset=0.0, gain_error=0.0, pedestal=0.0, held_a2=0.0, held_a3=0.0,
-               csample=1.2e-12, rsource=500.0, ron0=50.0, ron1=0.0, ron2=0.0, tau_hold=3e-9,
+               csample=1.2e-12, rsource=500.0, ron0=50.0, ron1=0.0, ron2=0.0, aux_slope=0.0,
+               aux_curve=0.0, aux_curve_slope2=0.0, aux_slope3=0.0, tau_hold=3e-9,
                slew=5e7, hold_delay=2e-9, vos=0.0)
 
 
@@ -87,6 +88,32 @@ def test_static_fit_refuses_too_few_levels():
         model.fit_static([0.0, 0.4, 0.4, -0.4], [0.0, 0.4, 0.4, -0.4])
 
 
+# auxiliary virtual ground
+
+def burst_edges(n=8, cycles=15, samples=32):
+    phase = 2 * np.pi * cycles / samples * np.arange(n) + 0.2
+    omega = 2 * np.pi * 4.6875e6
+    return 0.4 * omega * np.cos(phase), -0.4 * omega ** 2 * np.sin(phase)
+
+
+def test_aux_fit_known_answer():
+    slope, curve = burst_edges()
+    error = 3e-5 + 4e-10 * slope - 1.2e-17 * curve + 2e-31 * curve * slope ** 2 - 5e-24 * slope ** 3
+    found = model.fit_aux(slope, curve, error)
+    assert found["aux_slope"] == pytest.approx(4e-10, rel=1e-6)
+    assert found["aux_curve"] == pytest.approx(-1.2e-17, rel=1e-6)
+    assert found["aux_curve_slope2"] == pytest.approx(2e-31, rel=1e-6)
+    assert found["aux_slope3"] == pytest.approx(-5e-24, rel=1e-6)
+
+
+def test_aux_fit_refuses_edges_without_spread():
+    slope, curve = burst_edges()
+    with pytest.raises(metrics.MeasureError):
+        model.fit_aux(slope[:5], curve[:5], np.zeros(5))
+    with pytest.raises(metrics.MeasureError):
+        model.fit_aux(np.full(8, 1e7), np.full(8, 1e14), np.zeros(8))
+
+
 # hold-phase settling
 
 def test_settled_slews_then_settles():
@@ -164,3 +191,16 @@ def test_model_refuses_garbled_parameters(tmp_path):
     params.write_text("vcm 0.6\nslew fast\n")
     with pytest.raises(metrics.MeasureError):
         model.run_model(tmp_path, params, 31, 64, 8, 0.6)
+
+
+@needs_icarus
+def test_model_virtual_ground_known_answer(tmp_path):
+    # q c s^2 on a tone A sin(wt) takes q A^3 w^4 / 4 off the third harmonic, and k c adds k w^2 A
+    omega = 2 * np.pi * 31 / 64 * 1e7
+    params = tmp_path / "aux.params"
+    model.write_params(params, dict(TYPICAL, aux_curve=1.2e-17, aux_curve_slope2=4e-33))
+    record = model.run_model(tmp_path, params, 31, 64, 8, 0.6)
+    spectrum = np.fft.rfft(record) / 32
+    third = 4e-33 * 0.4 ** 3 * omega ** 4 / 4
+    assert abs(spectrum[29]) == pytest.approx(third, rel=0.03)
+    assert abs(spectrum[31]) == pytest.approx(0.4 * (1 + 1.2e-17 * omega ** 2) + third, abs=2e-4)
