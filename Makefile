@@ -114,7 +114,7 @@ model: netlist rtl layout
 
 # 4096-sample spectrum of the model at each corner, from the parameters of make model
 thd-long:
-	$(PYTHON_EXE) -m measure.thd_long
+	python3 -m measure.thd_long
 
 # S1 on-resistance over the signal span at the cold corner, kept out of CI
 s1-ron: netlist

@@ -65,7 +65,7 @@ module model_tone;
     always begin
         inp = input_cm + 0.25 * amplitude * $sin(2.0 * 3.14159265358979 * frequency * $realtime);
         inn = input_cm - 0.25 * amplitude * $sin(2.0 * 3.14159265358979 * frequency * $realtime);
-        #0.1;
+        #0.2;
     end
 
     // The output does not move until hold_delay after the edge, so it is still the held value.

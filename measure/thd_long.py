@@ -26,9 +26,13 @@ def plot(spectra, path):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
-    for corner, power in spectra.items():
+    # the model has no noise, so each corner's spurs are marked where the lines would overlap
+    for (corner, power), marker in zip(spectra.items(), "osv^"):
         frequency = np.arange(power.size) * 10.0 / SAMPLES
-        axes.plot(frequency, power, linewidth=0.6, label=corner)
+        lines = axes.plot(frequency, power, linewidth=0.5)
+        spurs = power > -150
+        axes.plot(frequency[spurs], power[spurs], marker, markersize=4, fillstyle="none",
+                  color=lines[0].get_color(), label=corner)
     axes.set_xlabel("frequency (MHz) at 10 MS/s")
     axes.set_ylabel("dBc")
     axes.set_ylim(-160, 5)
