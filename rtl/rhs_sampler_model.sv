@@ -1,34 +1,35 @@
 `timescale 1ns/1ps
 
-// Real-number model of the sampler. Each side's input is tracked through S1 and C with the
-// time constant (rsource + Ron(v)) * C, and the auxiliary loop holds the op-amp inputs with an
-// error that follows the slope and curvature of the differential input, so the sample taken as
-// phi_se falls is the tracked difference less that error. The held value is the sample through
-// the fitted offset, gain, pedestal and static polynomial, and the output slews and settles to it
-// during the hold phase and stays there through the next sample phase. PARK skips new samples,
-// PD parks everything at VCM, and the wake preset ignores the first samples after PD falls.
+// Real-number model of the sampler. The sample taken as phi_se falls is each side's input
+// tracked through S1 and C, less the auxiliary loop's virtual-ground error, which follows the
+// slope and curvature of the differential input. The held value is that sample through the
+// static errors, and the output slews and settles to it in the hold phase and keeps it through
+// the next sample phase.
 module rhs_sampler_model #(
-    parameter real VCM         = 0.6,
-    parameter real OFFSET      = 0.0,
-    parameter real GAIN_ERROR  = -3e-4,
-    parameter real PEDESTAL    = 0.0,
-    parameter real HELD_A2     = 0.0,
-    parameter real HELD_A3     = 0.0,
-    parameter real CSAMPLE     = 1.15e-12,
-    parameter real RSOURCE     = 500.0,
-    parameter real RON0        = 150.0,
-    parameter real RON1        = 0.0,
-    parameter real RON2        = 0.0,
-    parameter real TAU_HOLD    = 4e-9,
-    parameter real SLEW        = 1e8,
-    parameter real HOLD_DELAY  = 1.5e-9,
-    parameter real AUX_SLOPE   = 0.0,
-    parameter real AUX_CURVE   = 0.0,
-    parameter real AUX_CURVE_SLOPE2 = 0.0,
-    parameter real AUX_SLOPE3  = 0.0,
-    parameter real VOS         = 0.0,
-    parameter int  PRESET_EDGES = 2,
-    parameter real STEP_NS     = 0.5
+    // typical corner
+    parameter real VCM              = 0.6,
+    parameter real OFFSET           = -1e-5,
+    parameter real GAIN_ERROR       = -2.8e-4,
+    parameter real PEDESTAL         = -2e-5,
+    parameter real HELD_A2          = -2e-5,
+    parameter real HELD_A3          = 2e-4,
+    parameter real CSAMPLE          = 1.245e-12,
+    parameter real RSOURCE          = 500.0,
+    parameter real RON0             = 54.0,
+    parameter real RON1             = 16.0,
+    parameter real RON2             = 2.0,
+    parameter real AUX_SLOPE        = 4.7e-10,
+    parameter real AUX_CURVE        = 1.2e-17,
+    parameter real AUX_CURVE_SLOPE2 = 4e-33,
+    parameter real AUX_SLOPE3       = 8e-26,
+    parameter real TAU_HOLD         = 2.1e-9,
+    parameter real SLEW             = 4.6e7,
+    parameter real HOLD_DELAY       = 2.8e-9,
+    parameter real VOS              = 0.0,
+    // The wake preset parks the first four samples after PD falls, so the fifth rising edge
+    // transfers the first one.
+    parameter int  FIRST_EDGE       = 5,
+    parameter real STEP_NS          = 0.5
 ) (
     input  logic clk,
     input  logic pd,
@@ -143,7 +144,9 @@ module rhs_sampler_model #(
     // differential input: the last three updates give slope and curvature
     real diff_value [0:2];
     real diff_time [0:2];
-    int  diff_count = 0;
+    int  diff_count;
+
+    initial diff_count = 0;
 
     always @(inp or inn) begin
         if (diff_count > 0 && $realtime == diff_time[0]) begin
@@ -226,7 +229,7 @@ module rhs_sampler_model #(
     real target;
     real hold_start;
     logic moving;
-    int  edges_since_pd;
+    int  edges;
 
     initial begin
         vout = 0.0;
@@ -234,7 +237,7 @@ module rhs_sampler_model #(
         target = 0.0;
         hold_start = 0.0;
         moving = 1'b0;
-        edges_since_pd = 0;
+        edges = 0;
     end
 
     always @(posedge pd) begin
@@ -242,23 +245,19 @@ module rhs_sampler_model #(
         start = 0.0;
         target = 0.0;
         moving = 1'b0;
-        edges_since_pd = 0;
+        edges = 0;
     end
 
     always @(posedge clk) begin
-        if (!pd && !park) begin
-            if (edges_since_pd < PRESET_EDGES) edges_since_pd = edges_since_pd + 1;
-            if (edges_since_pd >= PRESET_EDGES) begin
-                differentiate();
-                start = vout;
-                target = held_value(tracked(inp, slope_now(inp_slope, inp_time))
-                                    - tracked(inn, slope_now(inn_slope, inn_time))
-                                    - aux_error(diff_slope, diff_curve));
-                hold_start = $realtime + hold_delay * 1e9;
-                moving = 1'b1;
-            end
-        end else if (!pd) begin
-            if (edges_since_pd < PRESET_EDGES) edges_since_pd = edges_since_pd + 1;
+        if (!pd && edges < FIRST_EDGE) edges = edges + 1;
+        if (!pd && !park && edges >= FIRST_EDGE) begin
+            differentiate();
+            start = vout;
+            target = held_value(tracked(inp, slope_now(inp_slope, inp_time))
+                                - tracked(inn, slope_now(inn_slope, inn_time))
+                                - aux_error(diff_slope, diff_curve));
+            hold_start = $realtime + hold_delay * 1e9;
+            moving = 1'b1;
         end
     end
 
@@ -281,7 +280,9 @@ module rhs_sampler_model #(
 
     // test bus
     // The tester's 5 pF keeps the bus at its last level while the mux is open.
-    real atb_diff = 0.0;
+    real atb_diff;
+
+    initial atb_diff = 0.0;
 
     always @(posedge tcon or negedge tcon or posedge pd or negedge pd) begin
         if (tcon && !pd) atb_diff = vos;

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -204,3 +205,15 @@ def test_model_virtual_ground_known_answer(tmp_path):
     third = 4e-33 * 0.4 ** 3 * omega ** 4 / 4
     assert abs(spectrum[29]) == pytest.approx(third, rel=0.03)
     assert abs(spectrum[31]) == pytest.approx(0.4 * (1 + 1.2e-17 * omega ** 2) + third, abs=2e-4)
+
+
+@needs_icarus
+def test_model_pins(tmp_path):
+    params = tmp_path / "pins.params"
+    params.write_text("vos 2e-3\n")
+    program = tmp_path / "pins.vvp"
+    sources = [CASES / "model_pins.sv", model.ROOT / "rtl" / "rhs_sampler_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)], check=True)
+    run = subprocess.run(["vvp", "-n", str(program), f"+params={params}"], capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "failures = 0" in run.stdout and "FAIL" not in run.stdout, run.stdout
