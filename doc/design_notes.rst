@@ -816,3 +816,34 @@ mismatch samples, and one sample read 1.67 of its bound (DC offset -0.72 mV, rea
 mV). On the schematic three samples had converged and read 0.06 to 0.09. The forced preset
 state and the nodesets were set for the schematic's nets and have not been revisited for
 the extracted core. Not yet traced.
+
+Real-number model against the transistors
+-----------------------------------------
+
+The first model took its parameters from DC levels (static held error), from S1 and C over
+the signal span (on-resistance against the level) and from the hold steps (slew rate and time
+constant). On the thd bench's tone it gave -107 dBc at typical, where the transistors give
+-75.2 dBc. None of those blocks reaches -90 dBc there: S1 is 54 ohm and moves by 8 ohm over
+the span, the hold steps settle to within 10 uV by 30 ns into the hold phase, and the DC
+levels are linear to about 30 uV.
+
+In a run of the thd deck by hand with the op-amp inputs saved, the held sample carries the op-amp input
+difference at the phi_se edge, and that difference holds 62 uV of the 69 uV third harmonic.
+The auxiliary loop keeps the op-amp inputs only to within about 7 mV at 4.84 MHz. The error
+follows the curvature of the input (about 11 mV per volt of tone, in phase with the input)
+and its slope, and it grows with the product of curvature and squared slope, which is what
+puts the third harmonic nearly in phase with a compression. A ramp of constant slope shows
+almost none of it, so the ramp-based tracking figure alone underestimates the THD.
+
+The model therefore subtracts an auxiliary error
+``aux_slope*s + aux_curve*c + aux_curve_slope2*c*s^2 + aux_slope3*s^3`` from each sample,
+with s and c the slope and curvature of the differential input, fitted to the op-amp input at
+16 sampling edges of a burst at 15/32 of the sample rate. Fits on eight edges of the tone
+itself scattered by a factor of four in the cubic terms (the fit leaves about 11 uV rms), and
+the 16 edges of the burst came within 10 % (curvature term) and 20 % (slope term) of the fit
+on all 64 edges of the tone. At typical the model then gives -75.7 dBc against -75.2 dBc.
+
+The output also moves by up to 0.5 mV during the sample phase after a hold, by an amount
+that follows the held value and the next input. A linear fit on the tone leaves 5 uV rms of
+it, so the model leaves the shift out, and the static fit takes the held value 5 ns after S5
+opens, before the next sample phase begins.
