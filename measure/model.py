@@ -94,22 +94,18 @@ def fit_capacitance(time, plate, current):
 
 
 def s1_params(path, vcm, window):
+    """On-resistance and capacitance from both sides' ramps, the ends of the ramps left out."""
     w = waves.load(path, ["time", "inp", "inn", "lp", "ln", "ipos", "ineg"])
     t = w["time"]
     inside = (t >= window[0]) & (t <= window[1])
     if np.count_nonzero(inside) < 20:
         raise metrics.MeasureError("too few points on the S1 ramp")
-    levels, resistances, currents = [], [], []
-    capacitances = []
-    for vin, plate, current in (("inp", "lp", "ipos"), ("inn", "ln", "ineg")):
-        levels.append(w[vin][inside])
-        resistances.append(w[vin][inside] - w[plate][inside])
-        currents.append(w[current][inside])
-        capacitances.append(fit_capacitance(t[inside], w[plate][inside], w[current][inside]))
-    ron = fit_ron(np.concatenate(levels), np.concatenate(levels) - np.concatenate(resistances),
-                  np.concatenate(currents), vcm)
+    sides = (("inp", "lp", "ipos"), ("inn", "ln", "ineg"))
+    vin, plate, current = (np.concatenate([w[side[i]][inside] for side in sides]) for i in range(3))
+    ron = fit_ron(vin, plate, current, vcm)
+    capacitance = np.mean([fit_capacitance(t[inside], w[p][inside], w[i][inside]) for _, p, i in sides])
     span = np.polynomial.polynomial.polyval(np.linspace(-S1_SPAN, S1_SPAN, 101), ron)
-    return {"ron0": ron[0], "ron1": ron[1], "ron2": ron[2], "csample": float(np.mean(capacitances)),
+    return {"ron0": ron[0], "ron1": ron[1], "ron2": ron[2], "csample": float(capacitance),
             "ron_variation_ohm": float(np.ptp(span))}
 
 
