@@ -4,6 +4,7 @@ the transistors on the thd bench's tone.
 Run by signoff as a command bench: python3 -m measure.model
 """
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -310,10 +311,18 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcm = vdd / 2
 
+    cpu = {}
+
+    def timed(name, step, *args):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        result = step(*args)
+        cpu[f"cpu_{name}_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        return result
+
     # blocks
-    readout.simulate(folder, "model_s1.sp", deck("model_s1.sp", header, netlist))
+    timed("s1", readout.simulate, folder, "model_s1.sp", deck("model_s1.sp", header, netlist))
     figures = s1_params(folder / "model_s1.dat", vcm, S1_WINDOW)
-    readout.simulate(folder, "model_sampler.sp", deck("model_sampler.sp", header, netlist))
+    timed("sampler", readout.simulate, folder, "model_sampler.sp", deck("model_sampler.sp", header, netlist))
     figures.update(sampler_params(folder / "model_sampler.dat"))
     params = {"vcm": vcm, "rsource": RSOURCE}
     params.update({name: figures.pop(name) for name in NAMES if name in figures})
@@ -322,11 +331,13 @@ def main():
         write_params(path, params)
 
     # transistor reference on the thd bench's tone
-    readout.simulate(folder, "thd.sp", deck("thd.sp", header, netlist))
+    timed("thd", readout.simulate, folder, "thd.sp", deck("thd.sp", header, netlist))
     transistor = post.thd(folder)["thd_dbc"]
 
-    record = run_model(folder, folder / "model.params", post.CYCLES, post.RECORD, post.WARMUP, vcm)
+    record = timed("model", run_model, folder, folder / "model.params", post.CYCLES, post.RECORD,
+                   post.WARMUP, vcm)
     model = metrics.thd_dbc(record, post.CYCLES)
+    figures.update(cpu)
 
     print(f"thd_delta_db = {thd_delta(model, transistor):.6g}")
     print(f"thd_model_dbc = {model:.6g}")
