@@ -847,3 +847,13 @@ The output also moves by up to 0.5 mV during the sample phase after a hold, by a
 that follows the held value and the next input. A linear fit on the tone leaves 5 uV rms of
 it, so the model leaves the shift out, and the static fit takes the held value 5 ns after S5
 opens, before the next sample phase begins.
+
+At the other corners the model is less close. The model bench at slow gave -69.5 dBc against
+-66.6 dBc, at cold -76.9 dBc against -65.4 dBc and at fast -75.3 dBc against -79.1 dBc. There the transistors also carry fifth to
+ninth harmonics of 20 to 60 uV, which a third-order term cannot give. At cold the op-amp
+inputs start the sample phase up to 285 mV apart after phi_p (59 mV at typical), and the hold
+step rings with a period of about 15 ns that is not over when the hold phase ends, so the held
+value still moves by about 100 uV with the size of the step. The model's hold step has a
+single time constant after the slew, so ``make thd-long`` is optimistic at slow and cold and
+pessimistic at fast by the figures above.
+

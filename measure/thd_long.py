@@ -37,7 +37,7 @@ def plot(spectra, path):
     axes.set_ylabel("dBc")
     axes.set_ylim(-160, 5)
     axes.set_xlim(0, 5)
-    axes.set_title(f"Sampler model, {SAMPLES} samples, {CYCLES} cycles")
+    axes.set_title(f"Sampler model, {SAMPLES} samples, {CYCLES} cycles (make thd-long)", fontsize=9)
     axes.grid(linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
