@@ -16,7 +16,7 @@ JOBS ?= $(shell nproc)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 RUNS := build/signoff
 
-.PHONY: all netlist schematics rtl typ corners mismatch crossings datasheet test pytest signoff s1-ron layout pex rules picture clean
+.PHONY: all netlist schematics rtl typ corners mismatch crossings datasheet test pytest signoff s1-ron model thd-long layout pex rules picture clean
 
 all: netlist rtl
 
@@ -132,6 +132,15 @@ signoff: netlist rtl layout
 	@for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 test: pytest signoff rules
+
+# the real-number model fitted at each corner against its own transistor THD, kept out of CI;
+# each corner leaves its parameters in build/model for thd-long
+model: netlist rtl layout
+	signoff sim $(TOML) model --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/model
+
+# 4096-sample spectrum of the model at each corner, from the parameters of make model
+thd-long:
+	python3 -m measure.thd_long
 
 # S1 on-resistance over the signal span at the cold corner, kept out of CI
 s1-ron: netlist
