@@ -1,6 +1,7 @@
 # rideholdsampler
 SHELL := bash
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -13,7 +14,7 @@ TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 RUNS := build/signoff
 
-.PHONY: all netlist schematics rtl typ corners mismatch crossings test pytest signoff s1-ron layout pex rules picture clean
+.PHONY: all netlist schematics rtl logic typ corners mismatch crossings test pytest signoff s1-ron layout pex rules picture clean
 
 all: netlist rtl
 
@@ -74,6 +75,11 @@ rtl: build/rtl/rhs_test_seq.vvp
 build/rtl/rhs_test_seq.vvp: rtl/rhs_test_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# sequencer testbench and reset test in Icarus, then the OpenROAD flow
+logic:
+	python3 -m measure.logic --check
+	python3 tools/flow/flow.py --check
 
 # whole sampler on transistors at typical, nominal devices, benches side by side
 typ: netlist rtl layout
