@@ -302,7 +302,7 @@ def deck(name, header, netlist):
     return "\n".join(line for line in text.splitlines() if line.strip() != core) + "\n"
 
 
-def main():
+def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -322,6 +322,13 @@ def main():
     # blocks
     timed("s1", readout.simulate, folder, "model_s1.sp", deck("model_s1.sp", header, netlist))
     figures = s1_params(folder / "model_s1.dat", vcm, S1_WINDOW)
+    if argv[1:] == ["s1"]:
+        # S1's fit alone, the model's cheapest figure, for the rows that need no THD
+        for name, value in {**figures, **cpu}.items():
+            print(f"{name} = {value:.6g}")
+        return
+    if argv[1:]:
+        raise metrics.MeasureError(f"unknown step {argv[1:]}; give none, or s1")
     timed("sampler", readout.simulate, folder, "model_sampler.sp", deck("model_sampler.sp", header, netlist))
     figures.update(sampler_params(folder / "model_sampler.dat"))
     params = {"vcm": vcm, "rsource": RSOURCE}
@@ -350,6 +357,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (metrics.MeasureError, waves.WaveError, KeyError, ValueError) as err:
         sys.exit(f"model: {err}")
