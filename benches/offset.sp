@@ -14,15 +14,8 @@ vtcon tcon 0 0
 
 .tran 0.5n {7.7*per}
 .save v(outp) v(outn) v(clk)
-* The wake preset and the first samples run at SPICE's default Newton tolerance, and
-* reltol=1e-4 takes over at 400 ns, before the first sample that is judged.
 .control
-option reltol=1e-3
-stop when time > 400n
 run
-delete all
-option reltol=1e-4
-resume
 let vout = v(outp) - v(outn)
 let clk = v(clk)
 set wr_singlescale

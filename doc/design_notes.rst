@@ -323,15 +323,22 @@ fraction by 0.005 and the output CM by 0.2 mV. The stability bench moved by 1.5 
 against 68.2 at typical), which we put down to the junction and gate-edge terms that the
 model computes once for a multi-finger device.
 
-The wake preset and the first samples of the function, held, offset and readout benches run
-at ``reltol=1e-3``, and ``reltol=1e-4`` takes over at 400 ns (``stop when``, ``option``,
-``resume``). In the readout bench this removes most of the time points that the XSPICE
-bridges add in the first 600 ns, and a sample fell from 83 to 43 CPU seconds with its
-reading within 0.4 uV. Two mismatch samples read 2.4254 and -3.3317 mV against 2.4258 and
--3.3323 mV, and their offset residuals moved by under 1 uV.
+In the readout bench the wake preset and the first samples run at ``reltol=1e-3``, and
+``reltol=1e-4`` takes over at 400 ns (``stop when``, ``option``, ``resume``). This removes
+most of the time points that the XSPICE bridges add in the first 600 ns, and a sample fell
+from 83 to 43 CPU seconds with its reading within 0.4 uV. Two mismatch samples read 2.4254
+and -3.3317 mV against 2.4258 and -3.3323 mV. The same switch in the function, held and
+offset benches moved their figures by under 1 uV, but one held run (slow, incm_mv = -50)
+stopped with 'timestep too small' at 252 ns, so those benches run at ``reltol=1e-4`` from the
+start. A readout sample that stops this way fails alone and shows in the readout row.
 
-The held bench holds each level for one period instead of two (9.7 periods), the offset
-bench runs 7.7 periods and averages the last three, the wake bench sleeps 0.6 us after the
+The held bench has five warm-up periods and holds each level for one period instead of two
+(10.7 periods instead of 14.7). With four warm-up periods the first level read 3.86 mV at
+cold with incm_mv = 50, since the first sample after the preset has not settled there (see
+the wake-up notes). The offset bench runs 7.7 periods and averages the last three. At cold
+its held values still move by about 0.03 mV a period at the end of the run, which biases the
+residual there by a few tens of uV; CI runs the offset samples at typical, where they have
+settled. The wake bench sleeps 0.6 us after the
 supply ramp instead of 2 us (every park level was still within 0.3 mV, and wake_us did not
 move), the overload bench has four normal periods after each burst instead of six, and the
 power-down bench lets its step grow to 20 ns.
