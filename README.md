@@ -60,29 +60,34 @@ make typ     # the whole sampler on transistors at typical, every bench side by 
 make test    # the measurement code's tests, signoff run on each configuration, our own layout rules
 ```
 
-Both build the leaf netlists, the sequencer and the drawn core first. Outside CI,
-`make corners` runs every bench at the four corners and writes doc/corners.rst, `make
-mismatch` runs offset and readout over 30 samples at slow, cold and fast and writes
-doc/mismatch.rst, and `make crossings` runs each block's shortest bench at the crossings of
-the ranges (ss at 1.14 V and 0 C, ff at 1.14 V and 85 C, ff at 1.26 V and 0 C, tt against
-wcs and bcs passives) and writes doc/crossings.rst. `make layout` draws the op-amp core,
-`make pex` runs the stability and held benches at typical on its extracted netlist, and
-`make picture` renders doc/rhs_opamp_core.png. `make s1-ron` runs the S1 on-resistance sweep
-at the cold corner.
+Both build the leaf netlists, the sequencer and the drawn core first. Outside CI:
+
+| command | what it does |
+|---|---|
+| `make corners` | every bench at the four corners, written to doc/corners.rst |
+| `make mismatch` | offset and readout over 30 samples at slow, cold and fast, written to doc/mismatch.rst |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (ss at 1.14 V and 0 C, ff at 1.14 V and 85 C, ff at 1.26 V and 0 C, tt against wcs and bcs passives), written to doc/crossings.rst |
+| `make model` | fits the real-number model at the four corners against its own transistor THD, leaving the parameters in build/model |
+| `make thd-long` | a 4096-sample coherent spectrum of the model at each corner, with THD, SFDR and doc/thd_long.png |
+| `make logic` | the sequencer's self-checking testbench around the model, its reset test in Icarus and its OpenROAD flow |
+| `make datasheet` | doc/datasheet.rst and its plots from the last runs, with the noise estimate and the oxide-stress run |
+| `make layout`, `make pex`, `make picture` | draws the op-amp core, reruns stability and held on its extraction at typical, renders doc/rhs_opamp_core.png |
+| `make s1-ron` | S1's on-resistance over the signal span at the cold corner |
 
 The project needs ngspice, xschem, Magic, KLayout's Python module (under `$PYTHON_EXE`),
-Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run`
-ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with numpy,
+scipy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the machine. `signoff run` ends with one verdict line, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list, `signoff/pending`, which CI prints first.
 
-Bench time is the sum of the user CPU time of every process that `.ci/run` starts, taken with
-`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME. On 8 cores it took
-318 CPU minutes and 49 minutes wall, ending SIGNOFF OPEN for the sampler and SIGNOFF PASS
-for the core, against the aim of 100 CPU minutes, so a 2-core machine would not finish
-within CI's 120 minutes. The readout bench costs about 80 CPU seconds a sample, a
-whole-sampler period about 5 CPU seconds, and the THD bench about 5 to 6 CPU minutes a
-corner; the design notes give the solver settings and the measurements behind them.
+The whole-sampler benches simulate the drawn core's extraction with its parallel fingers
+merged into multi-finger devices (`tools/layout/merge_fingers.py`, run by `make layout`).
+signoff matches that netlist against the schematic and its own extraction. The flow's DRC
+count leaves out the kit's global density rules, which the chip's fill meets and which a
+block of this size can't.
+
+BENCH_TIME_PLACEHOLDER
 
 ## Ports of rhs_sampler
 
@@ -106,11 +111,15 @@ corner; the design notes give the solver settings and the measurements behind th
 | `xschem/src/*.spice` | leaf cells as SPICE sources, with the reason for each size beside the device |
 | `xschem/*.sch` | the leaf-cell schematics, typed out from the sources by `tools/spice2sch.py` |
 | `netlist/` | hand-written levels above: `rhs_opamp_core.spice` (the drawn core), `rhs_opamp.spice`, `rhs_sampler.spice` |
-| `tools/layout/` | the core's Magic script, its resistor-layer repair, our own LU.b and wide-metal spacing checks, the layout picture |
+| `tools/gen_clockgen.py` | types out the clock generator's source |
+| `tools/layout/` | the core's Magic script, its resistor-layer repair, the finger merge of its extraction, our own LU.b and wide-metal spacing checks, the layout picture |
 | `rtl/rhs_test_seq.sv` | test sequencer |
-| `benches/` | ngspice decks; `function_levels.inc` and `overload_levels.inc` are typed out by `tools/make_levels.py` and `tools/make_overload_levels.py` |
-| `measure/` | THD, sample error, settling and loop-gain figures computed from the decks' output |
-| `tests/` | tests of the measurement code; `tests/cases/` holds our own inputs |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review, the results tables of `make corners`, `make mismatch` and `make crossings`, and the core's picture |
+| `rtl/rhs_sampler_model.sv` | real-number model of the sampler |
+| `benches/` | ngspice decks, the sequencer's testbench and reset test; `function_levels.inc` and `overload_levels.inc` are typed out by `tools/make_levels.py` and `tools/make_overload_levels.py` |
+| `measure/` | THD, sample error, settling, loop-gain, oxide-stress and model-fit figures computed from the decks' output; the readout, model and logic command benches |
+| `tools/flow/` | the sequencer's OpenROAD flow script, constraints and timing script |
+| `tools/datasheet.py`, `tools/results_table.py` | the datasheet and the results tables from signoff's run folders |
+| `tests/` | tests of the measurement code; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes, the design review, the datasheet, the results tables and the plots |
 | `tools/crossings.toml` | the crossing corners, added to the sampler's configuration for `make crossings` |
