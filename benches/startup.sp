@@ -12,7 +12,7 @@ vtcon tcon 0 0
 binp inp_src 0 v = v(vcm) + 0.15
 binn inn_src 0 v = v(vcm) - 0.15
 
-* A slight lead on the true outputs tips the counter flip-flops to 'finished' as the
+* A slight lead on the true outputs tips the counter latches to 'finished' as the
 * supply rises (counter_state = 1), as silicon may power up; 0 leaves every node at 0 V.
 .ic v(xdut.xclock.first_q)={0.05*counter_state + latched*vdd}
 + v(xdut.xclock.second_q)={0.05*counter_state + latched*vdd}

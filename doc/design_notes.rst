@@ -846,3 +846,116 @@ in the kit's model, which counts ``l`` per segment, not the 0.54 Mohm that its c
 Its time constant with the 0.5 pF battery is therefore about 2.9 us. The resistor noise
 bench prints its value at each corner (3.8 to 7.8 Mohm) and shows that it and the rppd make
 exactly 4kTR in .noise.
+
+Clock generator cut to 130 devices
+----------------------------------
+
+Every whole-sampler bench simulated the clock generator's 206 MOS devices beside about 200
+in the rest of the sampler, and ngspice spends nearly all of its time in the PSP devices.
+The clock generator now does the same job with 130 (and six rppd resistors instead of one).
+In two paired runs, with both decks started together on the same loaded machine, the
+function bench at typical took 76 and 89 CPU seconds against 102 and 123 before. The clock
+generator bench alone fell from 24 to 11 s.
+
+The preset counter was the largest part, four master-slave flip-flops with clear at 20
+devices each, plus their clock and clear gates. Its input is tied high and it starts
+cleared, so each of its eight latches only ever goes from cleared to set, in order. Each
+latch is now a cross-coupled pair with two more paths, seven devices in all. An NMOS stack
+of its data and clock sets it against a weak pull-up (0.15/0.5 um), and a PMOS on
+``clear_n`` clears it against a weak pull-down of the same size. The state is static and the
+clear needs no clock. The slave latches keep the old node names (``first_q`` to
+``fourth_q`` and ``fourth_qb``), so the start-up and readout decks still force the right
+nodes.
+
+One attempt that failed used six devices a latch and cleared them through rails on the
+latch itself. A PMOS pulls its node down only to its threshold, so at the cold corner the
+clear was slow or incomplete. After a second PD pulse of 200 ns the next preset lasted one
+CLK edge, and with a second rail the clear still took 57 ns, so a 20 ns PD pulse left the
+counter set.
+
+Each pair of phase lines is now driven by its logic gate, sized as the old output stage,
+and one inverter for the other line, instead of a gate and three inverters. Each
+non-overlap delay is an rppd and a MIM capacitor fed from the later line of the pair before
+it, where it was a long-channel inverter into a MIM capacitor, so every gap includes both
+lines of that pair. CLK, PD and PARK meet in one NOR without input buffers, and PDIB and
+TMB are the first inverters of PD and TCON. The power-on reset keeps its slow node and
+discharge diode, but the Schmitt trigger became an inverter with a weak NMOS and a PMOS that
+snaps the node to VDD once it trips. The weak NMOS puts the trip near VDD less a PMOS
+threshold, which is lower where the charge path is slower. On a 1 us ramp the reset ends
+at 1.21, 1.32 and 1.40 us at fast, typical and cold, against 1.19, 1.30 and 1.39 us before.
+
+The phase rows from ``signoff sim`` on the schematic, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clock_gap (ns)
+     - phse_lead (ns)
+     - phhe_lead (ns)
+   * - typ
+     - 1.46 to 1.59, now 1.60 to 1.98
+     - 0.71, now 1.00
+     - 0.80, now 1.11
+   * - slow
+     - 2.16 to 2.36, now 2.08 to 2.63
+     - 1.12, now 1.32
+     - 1.26, now 1.44
+   * - cold
+     - 1.99 to 2.20, now 2.25 to 2.73
+     - 1.02, now 1.40
+     - 1.15, now 1.50
+   * - fast
+     - 1.15 to 1.24, now 1.17 to 1.49
+     - 0.56, now 0.75
+     - 0.64, now 0.85
+   * - ff, 1.26 V, 0 C
+     - 1.02 to 1.11, now 1.22 to 1.49
+     - 0.48, now 0.77
+     - 0.55, now 0.86
+
+So the short phi_se lead at ff 1.26 V 0 C (see Crossings) is mended. The preset is still
+released 333 to 337 ns after PD falls. Hand runs of the same deck with PD released in the
+sample phase, in hold and 5 ns before a sample phase, with PARK high across the count, with
+a 3 ns PD pulse after the count and with a 1 us supply ramp (PD low) release the preset at
+the same CLK edge as before at cold and fast, and the ramp also at typical.
+
+The cost is slower edges where a line ends a non-overlap wait, because the gate that
+drives it now sees the RC edge directly. At slow the 20 to 80 % times of those edges grew
+from 80 to 230 ps to 330 to 540 ps (PHHE rising is the slowest). The edges that follow a
+CLK edge directly, among them PHSEB rising and PHSE falling at the end of the sample, are
+within 20 % of what they were. The benches show no loss from it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - function, typ
+     - 0.185 mV, 0.699
+     - 0.133 mV, 0.693
+   * - function, cold
+     - 0.365 mV, 0.574
+     - 0.369 mV, 0.579
+   * - function, fast
+     - 0.320 mV, 0.716
+     - 0.171 mV, 0.708
+   * - startup, cold
+     - 0.95 to 1.05 us
+     - 0.95 us
+   * - wake, cold
+     - 0.55 us
+     - 0.55 us
+   * - power, typ
+     - 0.489 mW
+     - 0.489 mW
+   * - pd, typ and fast
+     - 83 and 1454 nA
+     - 74 and 1475 nA
+
+The function bench's sample error at typical now sits far enough under its 5 mV bound that
+signoff took it for a misprinted unit, so the bench lists it in ``as_printed``. Its
+``output_cm_mv`` moved from -5.0 to 5.8 mV at typical and from 10.1 to 15.6 mV at fast.
+That figure is the worst held output CM, which comes from the first judged periods after
+the preset.
