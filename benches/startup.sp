@@ -22,7 +22,11 @@ binn inn_src 0 v = v(vcm) - 0.15
 * latched start (latched = 1): supply up, power-on reset and counter done, so no preset
 * helps. The op-amp inputs and outputs sit at 0 V and the first-stage outputs and both
 * second-stage gates at VDD, which is the latched operating point of the op-amp.
-.ic v(xdut.xclock.por_node)={latched*vdd} v(xdut.xclock.por_raw)=0
+* VDD, clear_n and the reset capacitor's inner node (1 inside the kit's cap_cmim) are set
+* too. Under uic an unset node starts at 0 V, and VDD stepping up or the capacitor
+* sharing its charge would fire the power-on reset and run a preset after all.
+.ic v(vdd)={latched*vdd} v(xdut.xclock.por_node)={latched*vdd} v(xdut.xclock.xcpor.1)={latched*vdd}
++ v(xdut.xclock.por_raw)=0 v(xdut.xclock.clear_n)={latched*vdd}
 + v(xdut.o1p)={latched*vdd} v(xdut.o1n)={latched*vdd} v(xdut.mia)={latched*vdd} v(xdut.mib)={latched*vdd}
 + v(xdut.xia)={latched*vdd} v(xdut.xib)={latched*vdd} v(xdut.rp)=0 v(xdut.rn)=0 v(outp)=0 v(outn)=0
 

@@ -847,15 +847,15 @@ Its time constant with the 0.5 pF battery is therefore about 2.9 us. The resisto
 bench prints its value at each corner (3.8 to 7.8 Mohm) and shows that it and the rppd make
 exactly 4kTR in .noise.
 
-Clock generator cut to 130 devices
+Clock generator cut to 129 devices
 ----------------------------------
 
 Every whole-sampler bench simulated the clock generator's 206 MOS devices beside about 200
 in the rest of the sampler, and ngspice spends nearly all of its time in the PSP devices.
-The clock generator now does the same job with 130 (and six rppd resistors instead of one).
-In two paired runs, with both decks started together on the same loaded machine, the
-function bench at typical took 76 and 89 CPU seconds against 102 and 123 before. The clock
-generator bench alone fell from 24 to 11 s.
+The clock generator now does the same job with 129, six rppd resistors instead of one and
+seven MIM capacitors instead of six. In two paired runs, with both decks started together
+on the same loaded machine, the function bench at typical took 76 and 89 CPU seconds
+against 102 and 123 before. The clock generator bench alone fell from 24 to 11 s.
 
 The preset counter was the largest part, four master-slave flip-flops with clear at 20
 devices each, plus their clock and clear gates. Its input is tied high and it starts
@@ -878,11 +878,14 @@ and one inverter for the other line, instead of a gate and three inverters. Each
 non-overlap delay is an rppd and a MIM capacitor fed from the later line of the pair before
 it, where it was a long-channel inverter into a MIM capacitor, so every gap includes both
 lines of that pair. CLK, PD and PARK meet in one NOR without input buffers, and PDIB and
-TMB are the first inverters of PD and TCON. The power-on reset keeps its slow node and
-discharge diode, but the Schmitt trigger became an inverter with a weak NMOS and a PMOS that
-snaps the node to VDD once it trips. The weak NMOS puts the trip near VDD less a PMOS
-threshold, which is lower where the charge path is slower. On a 1 us ramp the reset ends
-at 1.21, 1.32 and 1.40 us at fast, typical and cold, against 1.19, 1.30 and 1.39 us before.
+TMB are the first inverters of PD and TCON.
+
+The power-on reset keeps its slow node, charge PMOS and discharge diode. Its Schmitt
+trigger became an inverter with a weak NMOS (0.15/4 um) and a PMOS that snaps the node to
+VDD once it trips. The weak NMOS puts the trip near VDD less a PMOS threshold, which is lower
+where the charge path is slower. On a 1 us ramp the reset ends at 1.19, 1.29 and 1.42 us at
+fast, typical and cold, against 1.19, 1.30 and 1.39 us before, and the preset ends at the
+same CLK edge as before. The node's capacitor is now a 12 um MIM instead of a 5/5 um NMOS.
 
 The phase rows from ``signoff sim`` on the schematic, before and after:
 
@@ -916,9 +919,9 @@ The phase rows from ``signoff sim`` on the schematic, before and after:
 
 So the short phi_se lead at ff 1.26 V 0 C (see Crossings) is mended. The preset is still
 released 333 to 337 ns after PD falls. Hand runs of the same deck with PD released in the
-sample phase, in hold and 5 ns before a sample phase, with PARK high across the count, with
-a 3 ns PD pulse after the count and with a 1 us supply ramp (PD low) release the preset at
-the same CLK edge as before at cold and fast, and the ramp also at typical.
+sample phase, in hold and 5 ns before a sample phase, with PARK high across the count and
+with a 3 ns PD pulse after the count release the preset at the same CLK edge as before at
+cold and fast.
 
 The cost is slower edges where a line ends a non-overlap wait, because the gate that
 drives it now sees the RC edge directly. At slow the 20 to 80 % times of those edges grew
@@ -942,8 +945,11 @@ within 20 % of what they were. The benches show no loss from it:
      - 0.320 mV, 0.716
      - 0.171 mV, 0.708
    * - startup, cold
-     - 0.95 to 1.05 us
-     - 0.95 us
+     - 0.95, 0.95 and 1.05 us
+     - 0.95, 0.95 and 0.45 us
+   * - startup, fast
+     - 0.75, 0.75 and 0.75 us
+     - 0.75, 0.75 and 0.35 us
    * - wake, cold
      - 0.55 us
      - 0.55 us
@@ -952,7 +958,15 @@ within 20 % of what they were. The benches show no loss from it:
      - 0.489 mW
    * - pd, typ and fast
      - 83 and 1454 nA
-     - 74 and 1475 nA
+     - 64 and 1401 nA
+
+The start-up figures are for the start from 0 V, the start with the counter tipped to
+finished and the latched start. The latched start is meant to run without a preset, but it
+never did. Under uic the MOS capacitor's inner gate node started at 0 V and took charge
+from the reset node, so the power-on reset fired and a full preset ran (PRE high until
+1 us). The MIM capacitor has an inner node too, so the deck now also sets it, VDD and
+``clear_n``, and the latched start runs with PRE low. The op-amp leaves its latched point
+within 100 ns, and it settles earlier than with a preset.
 
 The function bench's sample error at typical now sits far enough under its 5 mV bound that
 signoff took it for a misprinted unit, so the bench lists it in ``as_printed``. Its

@@ -51,9 +51,10 @@ def label(text):
     lines.append(f"* {text}")
 
 
-def cap(net, side, note):
+def cap(net, side, note, name=None):
     count["C"] += 1
-    lines.append(f"XC{count['C']} {net} VSS cap_cmim w={fmt(side)}u l={fmt(side)}u m=1 ; {note}")
+    name = name or f"XC{count['C']}"
+    lines.append(f"{name} {net} VSS cap_cmim w={fmt(side)}u l={fmt(side)}u m=1 ; {note}")
     wire_loads.append((net, side * side * 1.5 * 0.02, "wire load estimate, MIM bottom plate"))
 
 
@@ -81,10 +82,10 @@ def latch(name, data, clock):
 
 
 # resistor lengths of the pre-phase, the PHH to PHS gap, the PHS to PHH gap and the leads,
-# cap sides of the pre-phase and of the delays, POR charge and trip NMOS lengths (um)
-SIZES = [98, 56, 80, 33, 8, 5, 26, 2]
+# cap sides of the pre-phase, the delays and the POR, POR charge and trip NMOS lengths (um)
+SIZES = [98, 56, 80, 33, 8, 5, 12, 24, 4]
 SIZES[:len(sys.argv) - 1] = [float(x) for x in sys.argv[1:]]
-R_L, HOLD_R, SAMPLE_R, LEAD_R, C_W, DELAY_C, POR_L, POR_NL = SIZES
+R_L, HOLD_R, SAMPLE_R, LEAD_R, C_W, DELAY_C, POR_C, POR_L, POR_NL = SIZES
 
 head = ["* rhs_clockgen: phase generator, wake preset and power-on reset",
         "* typed out by tools/gen_clockgen.py; edit the generator",
@@ -136,7 +137,7 @@ label("power-on reset")
 lines.append("* The node charges through a long PMOS and lags VDD, so the counter stays cleared during")
 lines.append("* the supply ramp. The diode PMOS empties it when VDD drops.")
 dev("p", "por_node", "VSS", "VDD", 0.15, POR_L, note="weak charge path")
-dev("n", "VSS", "por_node", "VSS", 5, 5, note="MOS capacitor")
+cap("por_node", POR_C, "reset capacitor", name="XCPOR")
 dev("p", "VDD", "VDD", "por_node", 0.15, note="discharge diode, body at source", bulk="por_node")
 lines.append("* A weak NMOS puts the trip point near VDD less a PMOS threshold. That is lower where the")
 lines.append("* charge path is slower, so the reset ends at about the same time at every corner.")

@@ -87,90 +87,90 @@ XC6 hold_early_off VSS cap_cmim w=5u l=5u m=1 ; delay load
 * power-on reset
 * The node charges through a long PMOS and lags VDD, so the counter stays cleared during
 * the supply ramp. The diode PMOS empties it when VDD drops.
-XM55 por_node VSS VDD VDD sg13_lv_pmos w=0.15u l=26u ng=1 m=1 ; weak charge path
-XM56 VSS por_node VSS VSS sg13_lv_nmos w=5u l=5u ng=1 m=1 ; MOS capacitor
-XM57 VDD VDD por_node por_node sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; discharge diode, body at source
+XM55 por_node VSS VDD VDD sg13_lv_pmos w=0.15u l=24u ng=1 m=1 ; weak charge path
+XCPOR por_node VSS cap_cmim w=12u l=12u m=1 ; reset capacitor
+XM56 VDD VDD por_node por_node sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; discharge diode, body at source
 * A weak NMOS puts the trip point near VDD less a PMOS threshold. That is lower where the
 * charge path is slower, so the reset ends at about the same time at every corner.
-XM58 por_raw por_node VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1 ; high threshold
-XM59 por_raw por_node VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1 ; high threshold
-XM60 por_node por_raw VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; snaps the node to VDD once it trips
+XM57 por_raw por_node VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1 ; high threshold
+XM58 por_raw por_node VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 m=1 ; high threshold
+XM59 por_node por_raw VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ; snaps the node to VDD once it trips
 
 * wake preset counter
 * Eight latches count rising CLK edges inside hold, so the preset is released only once PHH
 * is high. Four edges give the bias 300 ns after PD falls, which it needs at the cold corner
 * before the replicas under the preset are at their levels. The latches hold a thermometer
 * code, so each is only ever set by its stack and cleared by clear_n, which needs no clock.
-XM61 clear_n PDI VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ; counter clear
-XM62 clear_n por_raw VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ; counter clear
-XM63 clear_n_s1 por_raw VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1 ; counter clear
-XM64 clear_n PDI clear_n_s1 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1 ; counter clear
-XM65 count_clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
-XM66 count_clk_n PHH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
-XM67 count_clk_n_s1 PHH VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
-XM68 count_clk_n CLK count_clk_n_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
-XM69 count_clk count_clk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM70 count_clk count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM71 first_m first_mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM72 first_m first_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM73 first_mb first_m VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
-XM74 first_mb first_m VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
-XM75 first_mb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
-XM76 first_mb clear_n first_m_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM77 first_m_s1 count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM78 first_q first_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM79 first_q first_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM80 first_qb first_q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
-XM81 first_qb first_q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
-XM82 first_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
-XM83 first_qb first_m first_q_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM84 first_q_s1 count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM85 second_m second_mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM86 second_m second_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM87 second_mb second_m VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
-XM88 second_mb second_m VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
-XM89 second_mb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
-XM90 second_mb first_q second_m_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM91 second_m_s1 count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM92 second_q second_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM93 second_q second_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM94 second_qb second_q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
-XM95 second_qb second_q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
-XM96 second_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
-XM97 second_qb second_m second_q_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM98 second_q_s1 count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM99 third_m third_mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM100 third_m third_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM101 third_mb third_m VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
-XM102 third_mb third_m VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
-XM103 third_mb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
-XM104 third_mb second_q third_m_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM105 third_m_s1 count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM106 third_q third_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM107 third_q third_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM108 third_qb third_q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
-XM109 third_qb third_q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
-XM110 third_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
-XM111 third_qb third_m third_q_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM112 third_q_s1 count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM113 fourth_m fourth_mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM114 fourth_m fourth_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM115 fourth_mb fourth_m VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
-XM116 fourth_mb fourth_m VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
-XM117 fourth_mb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
-XM118 fourth_mb third_q fourth_m_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM119 fourth_m_s1 count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM120 fourth_q fourth_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM121 fourth_q fourth_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM122 fourth_qb fourth_q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
-XM123 fourth_qb fourth_q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
-XM124 fourth_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
-XM125 fourth_qb fourth_m fourth_q_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM126 fourth_q_s1 count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
-XM127 PRE fourth_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
-XM128 PRE fourth_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
-XM129 PREB fourth_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
-XM130 PREB fourth_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
+XM60 clear_n PDI VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ; counter clear
+XM61 clear_n por_raw VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 ; counter clear
+XM62 clear_n_s1 por_raw VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1 ; counter clear
+XM63 clear_n PDI clear_n_s1 VDD sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1 ; counter clear
+XM64 count_clk_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
+XM65 count_clk_n PHH VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
+XM66 count_clk_n_s1 PHH VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
+XM67 count_clk_n CLK count_clk_n_s1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; count edges inside hold
+XM68 count_clk count_clk_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM69 count_clk count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM70 first_m first_mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM71 first_m first_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM72 first_mb first_m VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
+XM73 first_mb first_m VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
+XM74 first_mb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
+XM75 first_mb clear_n first_m_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM76 first_m_s1 count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM77 first_q first_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM78 first_q first_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM79 first_qb first_q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
+XM80 first_qb first_q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
+XM81 first_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
+XM82 first_qb first_m first_q_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM83 first_q_s1 count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM84 second_m second_mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM85 second_m second_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM86 second_mb second_m VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
+XM87 second_mb second_m VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
+XM88 second_mb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
+XM89 second_mb first_q second_m_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM90 second_m_s1 count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM91 second_q second_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM92 second_q second_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM93 second_qb second_q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
+XM94 second_qb second_q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
+XM95 second_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
+XM96 second_qb second_m second_q_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM97 second_q_s1 count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM98 third_m third_mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM99 third_m third_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM100 third_mb third_m VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
+XM101 third_mb third_m VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
+XM102 third_mb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
+XM103 third_mb second_q third_m_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM104 third_m_s1 count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM105 third_q third_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM106 third_q third_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM107 third_qb third_q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
+XM108 third_qb third_q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
+XM109 third_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
+XM110 third_qb third_m third_q_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM111 third_q_s1 count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM112 fourth_m fourth_mb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM113 fourth_m fourth_mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM114 fourth_mb fourth_m VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
+XM115 fourth_mb fourth_m VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
+XM116 fourth_mb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
+XM117 fourth_mb third_q fourth_m_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM118 fourth_m_s1 count_clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM119 fourth_q fourth_qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM120 fourth_q fourth_qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM121 fourth_qb fourth_q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the set stack
+XM122 fourth_qb fourth_q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1 ; weak, loses to the clear
+XM123 fourth_qb clear_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 ; clear
+XM124 fourth_qb fourth_m fourth_q_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM125 fourth_q_s1 count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; set stack
+XM126 PRE fourth_q VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PRE driver
+XM127 PRE fourth_q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PRE driver
+XM128 PREB fourth_qb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ; PREB driver
+XM129 PREB fourth_qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 ; PREB driver
 
 * wire load estimates
 C1 s_enable VSS 2f ; wire load estimate
@@ -186,4 +186,5 @@ C10 sample_on VSS 0.75f ; wire load estimate, MIM bottom plate
 C11 pre_off VSS 0.75f ; wire load estimate, MIM bottom plate
 C12 early_on VSS 0.75f ; wire load estimate, MIM bottom plate
 C13 hold_early_off VSS 0.75f ; wire load estimate, MIM bottom plate
+C14 por_node VSS 4.32f ; wire load estimate, MIM bottom plate
 .ends
