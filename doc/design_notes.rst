@@ -252,11 +252,10 @@ About 90 % of ngspice's time goes into evaluating the PSP devices, so the run ti
 bench is set by its device count and its time points. A whole-sampler period cost about 5
 CPU seconds at typical, and the THD bench (73 periods) over 6 minutes.
 
-The clock generator held 220 of about 400 devices. It now has 166: each phase driver is
-three inverters, each non-overlap delay is one long-channel inverter into a small MIM
-capacitor instead of a chain of three, the input buffers double as the PDI and TM drivers,
-and the preset counter is built from transmission-gate flip-flops of 20 devices a stage
-instead of six-NAND ones of about 31. The function bench fell from 157 to 96 CPU seconds.
+The clock generator held 220 of about 400 devices. A first cut brought it to 166, with
+three-inverter phase drivers, one-inverter non-overlap delays and transmission-gate
+flip-flops in the preset counter, and the function bench fell from 157 to 96 CPU seconds.
+It now has 129 (see "Clock generator cut to 129 devices" below).
 
 Solver settings were compared on the function bench at typical (18.7 periods) and on the
 THD bench at typical:
@@ -851,9 +850,11 @@ benches at ss 1.14 V 0 C, tt with wcs and with bcs passives, ff 1.14 V 85 C and 
 0 C, with the extracted core. Every row held at the tt crossings and at ss 1.14 V 0 C except
 the stack margin, which misses everywhere. At ff 1.26 V 0 C phi_se leads phi_s by only
 0.48 ns against 0.5 ns, since the cold fast devices shorten the one-inverter delay into its
-MIM load; its delay stage needs a larger load. At ff 1.14 V 85 C the power-down current is
-1.37 uA, the off-device leakage that also misses the fast stretch row. Both are listed as
-open. The results are in doc/crossings.rst.
+MIM load. The clock generator of 129 devices takes its delays from rppd and MIM RCs, and
+``signoff sim signoff/rideholdsampler.toml clockgen --corner fast --at temp=0`` now gives
+0.77 ns; doc/crossings.rst still holds the earlier run. At ff 1.14 V 85 C the power-down
+current is 1.37 uA, the off-device leakage that also misses the fast stretch row, and it is
+listed as open.
 
 Readout reference on the extracted core
 ---------------------------------------

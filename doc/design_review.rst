@@ -119,7 +119,7 @@ extracted core comes later.
      - With PD low through the supply ramp nothing armed the preset counter, and flip-flops
        that power up 'finished' would skip the preset.
      - serious
-     - A power-on reset in the clock generator (slow RC node and Schmitt trigger) clears the
+     - A power-on reset in the clock generator (slow RC node and a snap-back inverter) clears the
        counter while VDD rises.
      - ``startup`` runs twice, once from all nodes at 0 V and once with the counter tipped
        to 'finished', and prints ``settle_us`` for each: equal at every corner, 0.55 to
