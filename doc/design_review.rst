@@ -137,9 +137,11 @@ extracted core comes later.
      - ``function``, ``held`` and ``thd`` at every corner, ``startup`` from a latched start
        state, ``overload`` (``recovery_periods``) and ``stack`` (``stack_margin_mv``). The
        latch is gone in every run. Held passed at every corner and THD at slow and cold
-       gives -66.6 and -67.2 dBc. The first samples after the preset at cold, overload
-       recovery at cold and the stack margin at slow and fast are still short; see the
-       design notes.
+       gives -66.6 and -67.2 dBc. The latched start state first ran with a preset, because
+       the power-on reset fired in it; it now runs without one and settles in 0.45 us at
+       cold and 0.35 us at fast (single runs of ``startup``). The first samples after the
+       preset at cold and the stack margin at slow and fast are still short; see the design
+       notes.
    * - V2
      - ``pm_sample`` was 20.6 degrees at fast with S1 unboosted in the AC bench, and
        ``pm_hold`` 38.5 degrees at cold with the on-resistance of S5 in series with the main
@@ -168,7 +170,7 @@ extracted core comes later.
        ended, because S4 and S5 opened on the same edge and S4 opened first on one side.
      - serious
      - An early hold phase phi_he, made as phi_se is, opens S5 and the main refresh switches
-       0.56 ns (fast) to 1.26 ns (slow) before S4 (``clockgen`` prints ``phhe_lead_ns``, a
+       0.85 ns (fast) to 1.50 ns (cold) before S4 (``clockgen`` prints ``phhe_lead_ns``, a
        row of our own). The remaining drift after S5 opened was the class-AB battery node X
        relaxing through its bias resistor, which was 0.11 Mohm (not the 1.1 Mohm its
        comment gave), a 54 ns time constant. At 0.54 Mohm the drift is a fifth as fast.
