@@ -136,192 +136,199 @@ as the row states (mean and 3 sigma for the offset).
    * - function_typ
      - Held output equals each sampled input, random full-scale levels, typical
      - at most 5 mV
-     - 0.1794
-     - 4.82
+     - 0.1888
+     - 4.81
      - met
-     - ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``, extracted
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - function
      - Held output equals each sampled input, random full-scale levels
      - at most 5 mV
-     - 0.1794
-     - 4.82
+     - 0.3476
+     - 4.65
      - met
-     - ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``, extracted
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - hold_fraction
      - Share of every period in which the output stays within 0.78 mV of the value it holds at the period's end
      - at least 0.5 and at most 1
-     - 0.7039
-     - 0.204
+     - 0.5667
+     - 0.0667
      - met
-     - ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``, extracted
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - thd
      - THD, 0.8 Vpp differential at 4.84 MHz (31 cycles in 64 samples), 10 MS/s, held value at the end of each period
      - at most -60 dBc
-     - -75.23
-     - 15.2
+     - -65.56
+     - 5.56
      - met
-     - ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``, extracted
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - offset
      - Residual input-referred offset after cancellation, mean and 3 sigma, 30 mismatch samples
      - at least -3 and at most 3 mV
-     -  
-     -  
-     - not run
-     - not run
+     - -1.578 to 1.44
+     - 1.42
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - held_error
      - Held-value error, pedestal plus gain, across the input range and the input common-mode range VCM +- 50 mV (extracted core)
      - at most 5 mV
-     -  
-     -  
-     - not run
-     - not run
+     - 0.6367
+     - 4.36
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - wakeup
      - Wake-up from power-down to a held sample within 1 mV of final
      - at most 1.5 us
      - 0.55
      - 0.95
      - met
-     - ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``, extracted
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - startup
      - Start-up from a supply ramp with PD low to a held sample within 1 mV of final
      - at most 2 us
-     -  
-     -  
-     - not run
-     - not run
+     - 1.05
+     - 0.95
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_sample
      - Phase margin of the sampling loop (extracted core)
      - at least 50 deg
-     - 62.57
-     - 12.6
+     - 64.49
+     - 14.5
      - met
-     - ``signoff sim of stability at typ, slow, cold, fast (build/signoff/sheet_stab)``, extracted
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_hold
      - Phase margin of the hold loop (extracted core)
      - at least 50 deg
-     - 52.18
-     - 2.18
+     - 54.27
+     - 4.27
      - met
-     - ``signoff sim of stability at typ, slow, cold, fast (build/signoff/sheet_stab)``, extracted
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_cm
      - Phase margin of the common-mode loop in each phase (extracted core)
      - at least 50 deg
-     - 65.68
-     - 15.7
+     - 67.78
+     - 17.8
      - met
-     - ``signoff sim of stability at typ, slow, cold, fast (build/signoff/sheet_stab)``, extracted
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - power
      - Active power at 10 MS/s, switch drivers and non-overlap generator included
      - at most 0.6 mW
-     -  
-     -  
-     - not run
-     - not run
+     - 0.4973
+     - 0.103
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - readout
      - Test-mode offset readout against the DC offset bench, error over (10 % + 0.2 mV), every mismatch sample
      - at most 1
-     -  
-     -  
-     - not run
-     - not run
+     - 0.8478
+     - 0.152
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pd_current
      - Power-down current at fast, 1.26 V, 85 C
      - at most 200 nA
-     -  
-     -  
-     - not run
-     - not run
+     - 1454
+     - -1.25e+03
+     - missed (stretch)
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - thd_20msps
      - THD at 20 MS/s, 0.8 Vpp differential, 31 cycles in 64 samples
      - at most -60 dBc
-     -  
-     -  
-     - not run
-     - not run
+     - -40.07
+     - -19.9
+     - missed (stretch)
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - model_thd
      - Real-number model THD against the transistors, 1.2 V, 27 C
      - at most 3 dB
-     -  
-     -  
-     - not run
-     - not run
+     - 0.3753
+     - 2.62
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - logic_bench
      - Sequencer self-checking bench around the model
      - at most 0
-     -  
-     -  
-     - not run
-     - not run
+     - 0
+     - 0
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - logic_reset
      - Sequencer reset test in Icarus, unknown outputs after reset
      - at most 0
-     -  
-     -  
-     - not run
-     - not run
+     - 0
+     - 0
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - flow_violations
      - Sequencer through the stock OpenROAD flow, routing and DRC violations
      - at most 0
-     -  
-     -  
-     - not run
-     - not run
+     - 0
+     - 0
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - flow_setup
      - Sequencer worst setup slack at the slow corner with a 5 % derate
      - at least 0 ns
-     -  
-     -  
-     - not run
-     - not run
+     - 23.22
+     - 23.2
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - flow_hold
      - Sequencer worst hold slack at the fast corner with a 5 % derate
      - at least 0 ns
-     -  
-     -  
-     - not run
-     - not run
+     - 0.206
+     - 0.206
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - clock_gap
      - Non-overlap gaps between the hold and sample phase lines, both edges
      - at least 1 ns
-     -  
-     -  
-     - not run
-     - not run
+     - 1.147
+     - 0.147
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - phse_lead
      - phi_se falls before phi_s (bottom-plate sampling)
      - at least 0.5 ns
-     -  
-     -  
-     - not run
-     - not run
+     - 0.5573
+     - 0.0573
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - phhe_lead
      - The early hold phase opens S5 and the main refresh before S4
      - at least 0.5 ns
-     -  
-     -  
-     - not run
-     - not run
+     - 0.6395
+     - 0.139
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - stack_margin
      - Least VDS over VDSAT of the telescopic stack over VICM +- 45 mV and the park level VCM, both phases (schematic)
      - at least 50 mV
-     -  
-     -  
-     - not run
-     - not run
+     - -23.92
+     - -73.9
+     - missed
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - overload_recovery
      - Periods after five periods of 1.2 V differential with the input CM 0.2 V off VCM until every held sample is within 5 mV again
      - at least 1 and at most 2
-     -  
-     -  
-     - not run
-     - not run
+     - 1
+     - 0
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
+   * - s1_ron_variation
+     - S1 on-resistance spread over the signal span (VCM +- 0.25 V a side), as the model fits it
+     - at most 15 ohm
+     - 11.9
+     - 3.1
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pd_current_all
      - Power-down current with every analog gate node started at each rail, VCM pin included
      - at most 200 nA
-     -  
-     -  
-     - not run
-     - not run
+     - 120.1
+     - 79.9
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
 
 Figures at every corner
 -----------------------
@@ -340,52 +347,172 @@ as in the table above. An empty cell is a corner that the row or its run does no
      - fast
    * - function_typ
      - at most 5 mV
-     - 0.1794 (4.82)
+     - 0.1888 (4.81)
      -  
      -  
      -  
    * - function
      - at most 5 mV
-     - 0.1794 (4.82)
-     -  
-     -  
-     -  
+     - 0.1888 (4.81)
+     - 0.3467 (4.65)
+     - 0.3476 (4.65)
+     - 0.321 (4.68)
    * - hold_fraction
      - at least 0.5 and at most 1
-     - 0.7039 (0.204)
-     -  
-     -  
-     -  
+     - 0.6932 (0.193)
+     - 0.5923 (0.0923)
+     - 0.5667 (0.0667)
+     - 0.7159 (0.216)
    * - thd
      - at most -60 dBc
-     - -75.23 (15.2)
+     - -75.76 (15.8)
+     - -66.84 (6.84)
+     - -65.56 (5.56)
+     - -79.71 (19.7)
+   * - offset
+     - at least -3 and at most 3 mV
+     - -1.578 to 1.44 (1.42)
      -  
      -  
      -  
+   * - held_error
+     - at most 5 mV
+     - 0.2432 (4.76)
+     - 0.4425 (4.56)
+     - 0.6367 (4.36)
+     - 0.3458 (4.65)
    * - wakeup
      - at most 1.5 us
      - 0.55 (0.95)
-     -  
-     -  
-     -  
+     - 0.55 (0.95)
+     - 0.55 (0.95)
+     - 0.55 (0.95)
+   * - startup
+     - at most 2 us
+     - 0.8509 (1.15)
+     - 0.9506 (1.05)
+     - 1.05 (0.95)
+     - 0.751 (1.25)
    * - pm_sample
      - at least 50 deg
-     - 77.04 (27)
-     - 74.72 (24.7)
-     - 62.57 (12.6)
-     - 74.38 (24.4)
+     - 78.45 (28.4)
+     - 76.11 (26.1)
+     - 64.49 (14.5)
+     - 75.51 (25.5)
    * - pm_hold
      - at least 50 deg
-     - 68.16 (18.2)
-     - 67.23 (17.2)
-     - 52.18 (2.18)
-     - 66.76 (16.8)
+     - 69.72 (19.7)
+     - 68.81 (18.8)
+     - 54.27 (4.27)
+     - 67.71 (17.7)
    * - pm_cm
      - at least 50 deg
-     - 67.63 (17.6)
-     - 70.22 (20.2)
-     - 65.68 (15.7)
-     - 66.38 (16.4)
+     - 69.5 (19.5)
+     - 71.94 (21.9)
+     - 67.78 (17.8)
+     - 68.22 (18.2)
+   * - power
+     - at most 0.6 mW
+     - 0.4973 (0.103)
+     -  
+     -  
+     -  
+   * - readout
+     - at most 1
+     - 0.8478 (0.152)
+     -  
+     -  
+     -  
+   * - pd_current
+     - at most 200 nA
+     -  
+     -  
+     -  
+     - 1454 (-1.25e+03)
+   * - thd_20msps
+     - at most -60 dBc
+     - -40.07 (-19.9)
+     -  
+     -  
+     -  
+   * - model_thd
+     - at most 3 dB
+     - 0.3753 (2.62)
+     -  
+     -  
+     -  
+   * - logic_bench
+     - at most 0
+     - 0 (0)
+     -  
+     -  
+     -  
+   * - logic_reset
+     - at most 0
+     - 0 (0)
+     -  
+     -  
+     -  
+   * - flow_violations
+     - at most 0
+     - 0 (0)
+     -  
+     -  
+     -  
+   * - flow_setup
+     - at least 0 ns
+     - 23.22 (23.2)
+     -  
+     -  
+     -  
+   * - flow_hold
+     - at least 0 ns
+     - 0.206 (0.206)
+     -  
+     -  
+     -  
+   * - clock_gap
+     - at least 1 ns
+     - 1.458 (0.458)
+     - 2.164 (1.16)
+     - 1.993 (0.993)
+     - 1.147 (0.147)
+   * - phse_lead
+     - at least 0.5 ns
+     - 0.7086 (0.209)
+     - 1.117 (0.617)
+     - 1.017 (0.517)
+     - 0.5573 (0.0573)
+   * - phhe_lead
+     - at least 0.5 ns
+     - 0.8043 (0.304)
+     - 1.261 (0.761)
+     - 1.151 (0.651)
+     - 0.6395 (0.139)
+   * - stack_margin
+     - at least 50 mV
+     - 20.73 (-29.3)
+     - -23.92 (-73.9)
+     - 21.61 (-28.4)
+     - -16.7 (-66.7)
+   * - overload_recovery
+     - at least 1 and at most 2
+     - 1 (0)
+     - 1 (0)
+     - 2 (0)
+     - 1 (0)
+   * - s1_ron_variation
+     - at most 15 ohm
+     - 8.216 (6.78)
+     - 11 (4)
+     - 11.9 (3.1)
+     - 5.529 (9.47)
+   * - pd_current_all
+     - at most 200 nA
+     - 82.79 (117)
+     - 120.1 (79.9)
+     - 39.85 (160)
+     -  
 
 Noise
 -----
@@ -414,30 +541,30 @@ at 1 kHz with a plain resistor of the same value, so a ratio of 1 means exactly 
      - rhigh ratio
      - rhigh (Mohm)
    * - typ
-     - 143.4
-     - 170.8
-     - 223.1
+     - 142.7
+     - 171.9
+     - 223.4
      - 1
      - 1
      - 5.84
    * - slow
-     - 153.4
-     - 193.5
-     - 246.9
+     - 152.7
+     - 194.5
+     - 247.3
      - 1
      - 1
      - 6.377
    * - cold
-     - 137.4
-     - 200.8
-     - 243.3
+     - 136.3
+     - 200.6
+     - 242.5
      - 1
      - 1
      - 7.761
    * - fast
-     - 165.7
-     - 182.8
-     - 246.7
+     - 165
+     - 183.1
+     - 246.5
      - 1
      - 1
      - 3.828
@@ -471,30 +598,30 @@ check counts VGB all the same, and so does this table.
      - Largest (V)
      - Devices over 1.65 V
    * - fast
-     - 1.49
-     - 1.40
-     - 1.99
-     - 1.99
+     - 1.36
+     - 1.34
+     - 2.03
+     - 2.03
      - 6
 
 At fast:
 
-* largest VGS 1.489 V on xdut.xswitch.xkickp at 102.2 ns
-* largest VGD 1.401 V on xdut.xswitch.xkickp at 402.2 ns
-* largest VGB 1.986 V on xdut.xswitch.xs1p at 507.4 ns
-* over 1.65 V: VGB 1.986 V on xdut.xswitch.xs1p
-* over 1.65 V: VGB 1.986 V on xdut.xswitch.xfollowp
-* over 1.65 V: VGB 1.986 V on xdut.xswitch.xtrackp
-* over 1.65 V: VGB 1.986 V on xdut.xswitch.xs1n
-* over 1.65 V: VGB 1.986 V on xdut.xswitch.xfollown
-* over 1.65 V: VGB 1.986 V on xdut.xswitch.xtrackn
+* largest VGS 1.363 V on xdut.xswitch.xkickp at 402.5 ns
+* largest VGD 1.337 V on xdut.xswitch.xs5na at 10.7 ns
+* largest VGB 2.026 V on xdut.xswitch.xs1p at 550.5 ns
+* over 1.65 V: VGB 2.026 V on xdut.xswitch.xs1p
+* over 1.65 V: VGB 2.026 V on xdut.xswitch.xfollowp
+* over 1.65 V: VGB 2.026 V on xdut.xswitch.xtrackp
+* over 1.65 V: VGB 2.025 V on xdut.xswitch.xs1n
+* over 1.65 V: VGB 2.025 V on xdut.xswitch.xfollown
+* over 1.65 V: VGB 2.025 V on xdut.xswitch.xtrackn
 
 From ``make datasheet``, extracted.
 
 Model
 -----
 
-Row model_thd: not run.
+Row model_thd: 0.3753 dB, from ``signoff run signoff/rideholdsampler.toml``, extracted.
 
 ``make model`` and ``make thd-long``: not run (nothing in ``build/model``).
 
@@ -504,24 +631,27 @@ Plots
 .. figure:: datasheet_held.png
    :width: 90 %
 
-   Held output over four periods after the wake preset, with the sampling-end (phi_se) and hold (phi_h) phases (typ; ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``, extracted).
+   Held output over four periods after the wake preset, with the sampling-end (phi_se) and hold (phi_h) phases (typ; ``signoff run signoff/rideholdsampler.toml``, extracted).
 
 .. figure:: datasheet_thd.png
    :width: 90 %
 
-   Output spectrum of the held samples with 0.8 Vpp differential at 4.84 MHz, 64 from the transistors and the model's long record where there is one (typ; ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``, extracted).
+   Output spectrum of the held samples with 0.8 Vpp differential at 4.84 MHz, 64 from the transistors and the model's long record where there is one (typ, slow, cold, fast; ``signoff run signoff/rideholdsampler.toml``, extracted).
 
 .. figure:: datasheet_loops.png
    :width: 90 %
 
-   Loop gains of the sampling, hold and common-mode loops (typ, slow, cold, fast; ``signoff sim of stability at typ, slow, cold, fast (build/signoff/sheet_stab)``, extracted).
+   Loop gains of the sampling, hold and common-mode loops (typ, slow, cold, fast; ``signoff run signoff/rideholdsampler.toml``, extracted).
 
-*Residual offset over the mismatch samples* Not run: no run holds more than one offset sample at a corner.
+.. figure:: datasheet_offset.png
+   :width: 90 %
+
+   Residual offset over the mismatch samples (typ, signoff run signoff/rideholdsampler.toml).
 
 .. figure:: datasheet_wake.png
    :width: 90 %
 
-   Wake-up from power-down with 0.3 V differential in, and the held error at each period end (typ; ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``, extracted).
+   Wake-up from power-down with 0.3 V differential in, and the held error at each period end (typ; ``signoff run signoff/rideholdsampler.toml``, extracted).
 
 .. figure:: rhs_opamp_core.png
    :width: 60 %
@@ -539,9 +669,9 @@ Runs read
      - Netlist
      - Verdict
    * - ``build/signoff/rideholdsampler``
-     - not run
-     -  
-     -  
+     - ``signoff run signoff/rideholdsampler.toml``
+     - extracted
+     - SIGNOFF FAIL
    * - ``build/signoff/corners``
      - not run
      -  
@@ -560,13 +690,5 @@ Runs read
      -  
    * - ``build/signoff/oxide``
      - ``make datasheet``
-     - extracted
-     -  
-   * - ``build/signoff/sheet``
-     - ``signoff sim of function, offset, thd, wake at typ (build/signoff/sheet)``
-     - extracted
-     -  
-   * - ``build/signoff/sheet_stab``
-     - ``signoff sim of stability at typ, slow, cold, fast (build/signoff/sheet_stab)``
      - extracted
      -

@@ -875,7 +875,10 @@ gave about 1 mV of input CM and offsets within 0.07 and 0.11 mV of the readings.
 
 The bench now runs the DC deck from both starts (``benches/readout_dc.sp`` and
 ``benches/readout_dc_main.inc``) and takes the point nearest VICM, printed as ``dc_start``.
-A sample fails only when neither start converges with its inputs within 50 mV of VICM.
+A sample fails only when neither start converges with its inputs within 50 mV of VICM. In
+the clean-clone run of ``.ci/run`` every one of the 30 samples read, with error ratios of
+0.006 to 0.85; the worst (DC offset -0.48 mV, reading -0.27 mV) is a true readout error of
+0.21 mV.
 
 Noise estimate and bootstrap oxide stress
 -----------------------------------------

@@ -164,7 +164,8 @@ extracted core comes later.
        which through S5 and S2 also hold the first-stage outputs. VBCM comes from 10 uA,
        and the preset counts four rising CLK edges, so the bias has settled at release.
      - ``wake`` at every corner, with the park levels printed as PD falls: 0.55 us at all four corners (0.85 to 2.05 us before), with every park level within 0.3 mV.
-       The readout with mismatch is not rerun yet.
+       ``readout`` in CI reads every one of its 30 mismatch samples, with error ratios of
+       0.006 to 0.85 against 1.
    * - V4
      - The main output moved 3.4 mV at typical and 4.5 mV at fast just after the hold phase
        ended, because S4 and S5 opened on the same edge and S4 opened first on one side.
@@ -192,8 +193,9 @@ extracted core comes later.
      - The readout bench is a command bench that runs a DC deck of the same mismatch sample
        (the same devices in the same order and seed) in the sample configuration, and the
        test-mode deck, and compares them.
-     - ``readout`` at typical, 3 samples: DC offsets -1.48 to 0.31 mV, error ratios 0.06 to
-       0.09. The 30 samples run in CI.
+     - ``readout`` in CI, 30 samples at typical: every sample read, error ratios 0.006 to
+       0.85. The DC deck runs from two starts and takes the point nearest VICM, because it
+       can also land on an unstable equilibrium of the CM loop (see the design notes).
    * - V7
      - In power-down S2 is open and nothing drove the auxiliary gates XIA and XIB. At
        typical they sat at 0.28 V and the sampler drew 544 uA; the pd row ran only at fast.

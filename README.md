@@ -21,35 +21,15 @@ capacitors during hold, so the main output only ever moves from one sample to th
 
 ## Results
 
-Every figure below comes from the sampler's whole configuration run by `.ci/run` on a clean
-clone (`signoff run signoff/rideholdsampler.toml`, verdict SIGNOFF OPEN), with the drawn op-amp core's extracted netlist and the other cells on their
-schematics, over the four corners typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), cold (ss,
-1.14 V, 0 C) and fast (ff, 1.26 V, 85 C). Rows marked "single run" come from
-`signoff sim signoff/rideholdsampler.toml BENCH` at the corners named, because that whole
-run had not reached them when this was written. There is no model yet. `signoff/pending`
-lists every row that is unmet or not yet built, and doc/crossings.rst holds `make crossings`.
+Every figure below comes from `.ci/run` on a clean clone (RUN_NAME), which runs
+`signoff run` on both configurations. The whole-sampler benches simulate the drawn op-amp
+core's extraction and the other cells on their schematics, so every analog row is on
+transistors and held_error and the phase margins are on the extracted core, as the
+specification asks. Corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 85 C), cold (ss,
+1.14 V, 0 C) and fast (ff, 1.26 V, 85 C). The model and logic rows come from the same run.
+`signoff/pending` lists every figure that is still unmet.
 
-| row | what | limit | figure | status |
-|---|---|---|---|---|
-| function | sample error, every corner | <= 5 mV | 0.18 typ, 0.34 slow, 0.33 cold, 0.31 fast | met |
-| hold_fraction | share of the period within 0.78 mV | >= 0.5 | 0.70 typ, 0.64 slow, 0.57 cold, 0.71 fast | met |
-| thd | THD at 4.84 MHz, 10 MS/s | <= -60 dBc | -75.2 typ, -66.6 slow, -65.4 cold, -79.1 fast | met |
-| held_error | held error at incm_mv -50, 0, 50 | <= 5 mV | 0.45 mV worst (slow) | met |
-| offset | residual offset, mean and 3 sigma, 30 samples | <= 3 mV | 0.37 mV | met |
-| readout | readout against the DC offset deck, 30 samples | <= 1 | 27 of 30 within 0.50, one at 1.67; the DC deck stops in 2 samples | pending |
-| wakeup | wake-up to within 1 mV | <= 1.5 us | 0.55 at every corner | met |
-| startup | start-up, three start states | <= 2 us | 0.75 fast to 1.05 cold | met |
-| pm_sample | sampling-loop phase margin | >= 50 deg | 62.6 cold to 77.0 typ | met |
-| pm_hold | hold-loop phase margin | >= 50 deg | 52.2 cold to 68.2 typ | met |
-| pm_cm | CM-loop phase margin, both phases | >= 50 deg | 65.7 worst (cold) | met |
-| power | active power at typical | <= 0.6 mW | 0.488 mW | met |
-| core_pm_hold | hold loop of the drawn core alone | >= 50 deg | 58.8 cold to 73.3 typ, with DRC and LVS | met (`signoff run signoff/rideholdsampler_core.toml`, SIGNOFF PASS) |
-| pd_current_all | power-down current at typ, slow, cold | <= 200 nA | 94 typ, 131 slow, 51 cold | met |
-| overload_recovery | periods to valid samples after an overload | 1 to 2 | 1 typ, slow, fast; 2 cold (single run) | met |
-| stack_margin | least VDS over VDSAT in the stack | >= 50 mV | -23.9 slow to 21.8 cold (single run) | pending |
-| clock_gap, phse_lead, phhe_lead | phase gaps and leads | >= 1, 0.5, 0.5 ns | 1.15, 0.56, 0.64 at fast (single run) | met |
-| pd_current | power-down current at fast (stretch) | <= 200 nA | 1466 nA | stretch, missed |
-| model_thd, logic_*, flow_* | model and sequencer rows | | not built | pending |
+RESULTS_TABLE
 
 ## Use
 
