@@ -175,17 +175,16 @@ extracted core comes later.
        row of our own). The remaining drift after S5 opened was the class-AB battery node X
        relaxing through its bias resistor, which was 0.11 Mohm (not the 1.1 Mohm its
        comment gave), a 54 ns time constant. At 0.54 Mohm the drift is a fifth as fast.
-     - ``function`` prints ``s5_output_error_mv``: 0.49 mV typical and 1.10 mV fast in hand
-       runs of the bench deck with the new resistor, against 0.39 mV. Open. Hold fraction at
-       fast 0.73 (0.45 before).
+     - ``function`` prints ``s5_output_error_mv``: 0.23 mV typical, 0.39 slow, 0.53 cold
+       and 1.05 fast in the clean-clone run, against 0.39 mV. Open. Hold fraction at fast
+       0.71 (0.45 before).
    * - V5
      - The output common mode sat about 40 mV below VCM.
      - minor
      - Traced to the charge stored under the preset (see V3) and fixed with it; the
        settling after the preset still exceeds 10 mV at fast.
-     - ``function`` prints ``output_cm_mv``, the worst held output CM against VCM:
-       -3.9 mV at typical and 11.0 mV at fast (first judged period, settling to -4 mV). The
-       ss corners latch in this bench. Open.
+     - ``function`` prints ``output_cm_mv``, the worst held output CM against VCM: 6.7 mV
+       typical, -23.4 slow, -49.7 cold and 15.8 fast in the clean-clone run. Open.
    * - V6
      - The readout's reference offset was read in the same transient as the readout, so an
        error of the auxiliary loop's state moved both alike.
