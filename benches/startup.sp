@@ -30,8 +30,6 @@ binn inn_src 0 v = v(vcm) - 0.15
 + v(xdut.o1p)={latched*vdd} v(xdut.o1n)={latched*vdd} v(xdut.mia)={latched*vdd} v(xdut.mib)={latched*vdd}
 + v(xdut.xia)={latched*vdd} v(xdut.xib)={latched*vdd} v(xdut.rp)=0 v(xdut.rn)=0 v(outp)=0 v(outn)=0
 
-* a settling time, so SPICE's default Newton tolerance serves and halves the run
-.option reltol=1e-3
 .tran 1n 2.8u uic
 .save v(outp) v(outn) v(clk) v(vdd) v(xdut.pre)
 .control
