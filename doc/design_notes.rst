@@ -345,7 +345,10 @@ power-down bench lets its step grow to 20 ns.
 The wake bench runs at ``reltol=1e-3``, since its figure is a settling time against 1 mV,
 and it ran through at all four corners in every run. The startup bench did too until the
 clock generator lost its 77 devices, after which its fast run stopped with 'timestep too
-small' at ``ibref`` in the clean-clone run, so it is back at ``reltol=1e-4``. THD at ``reltol=1e-3``
+small' at ``ibref`` in the clean-clone run, so it is back at ``reltol=1e-4``. At that
+tolerance it ran through at all four corners (``signoff sim signoff/rideholdsampler.toml
+startup --corner typ,slow,cold,fast``), settling in 0.25 to 0.95 us over the three start
+states. THD at ``reltol=1e-3``
 came within 0.7 dB of ``reltol=1e-4`` at typical for half the time, but two of four corners
 stopped with 'timestep too small' at the bench's bias nodes (``ibref``, ``ibias_m``), as did
 the overload bench at slow and fast and the power bench at typical, so those keep
