@@ -101,7 +101,7 @@ block of this size can't.
 Bench time is the user CPU time of every process that `.ci/run` starts, taken with
 `/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine
 where `signoff run` keeps to four runs at once. The last such run, with the clock generator
-of 129 devices, took 97.7 CPU minutes and 26 minutes wall (318 CPU minutes before this round)
+of 129 devices, took 97.7 CPU minutes and 26 minutes wall (318 before the changes that the design notes list under bench time)
 up to the end of the sampler's configuration, where it stopped on the startup bench at fast
 (a solver stop at reltol=1e-3, since mended by going back to reltol=1e-4). The core's
 configuration, our own layout rules and the startup bench at the tighter tolerance add an
