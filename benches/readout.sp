@@ -1,5 +1,5 @@
 readout bench: the test sequence reading the offset onto the test bus
-.param per=100n
+.param per=100n test_count=4
 vdd vdd 0 {vdd}
 .include $ROOT/benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler
@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-3
 stop when time > 400n
-tran 2n 1.6u
+tran 2n 1.25u
 delete all
 option reltol=1e-4
 resume

@@ -1,5 +1,5 @@
 wake bench: supply ramp in power-down with TEST high across it, then wake with 0.3 V in
-.param per=100n tpd=1.6u
+.param per=100n tpd=1.6u test_count=8
 vdd vdd 0 pwl(0 0 1u {vdd})
 .include $ROOT/benches/fixture.inc
 xdut vdd 0 inp inn outp outn vcm ibias clk pd park tcon atbp atbn rhs_sampler

@@ -358,6 +358,46 @@ not traced. The IBIAS line now has 1 pF, as a bias line would.
 Six concurrent runs of the same deck took 54 to 56 CPU seconds each where one alone took 43,
 so ``signoff run`` keeps to four runs at once.
 
+The clean-clone run with the 129-device clock generator still took 115 CPU minutes. The
+THD bench spent 83 % of its time loading the matrix, at 3.7 Newton iterations a time point
+and a fifth of the time points rejected. On 15 periods of the THD deck at typical,
+``chgtol=1e-13`` cut the time points from 7 709 to 4 680 and the CPU time by a quarter.
+``reltol=3e-4`` and ``chgtol=1e-13`` together stopped with 'timestep too small' at
+``ibias_m``, the mirror's drain on the far side of the IBIAS ammeter, which had no
+capacitance of its own. With 1 pF there as well (the line's capacitance split about the
+ammeter) the run went through, so the fixture has it, and every bench runs at
+``chgtol=1e-13`` and still ``reltol=1e-4``. Single runs against the clean-clone figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - With ``chgtol=1e-13``
+   * - THD, typical
+     - -76.15 dBc, 236 s
+     - -75.35 dBc, 167 s
+   * - THD, slow
+     - -65.49 dBc
+     - -65.12 dBc, 168 s
+   * - Offset, typical, samples 1 to 3
+     - 0.079, 0.241, 0.020 mV
+     - 0.100, 0.244, 0.020 mV, 23 s each
+   * - Held, slow, three input CM levels
+     - 0.191, 0.275, 0.423 mV
+     - 0.191, 0.287, 0.432 mV, 23 s each
+   * - Start-up, fast
+     - 0.35 to 0.75 us
+     - 0.35 to 0.75 us, 133 s
+   * - Overload, cold
+     - 2 periods
+     - 2 periods, 53 s
+
+The readout bench now lets TCON close for four periods instead of eight and ends at
+1.25 us. The test bus is within 1 uV of its final reading 200 ns after TCON closes, and
+three samples at typical read within 2.5 uV of their DC reference, against 7 uV before.
+A sample takes 25 CPU seconds.
+
 Battery capacitors charged under the preset
 -------------------------------------------
 
