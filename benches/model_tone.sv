@@ -11,24 +11,7 @@ module model_tone;
     int   warmup = 8;
     string out_path;
 
-    logic clk = 1'b0;
-    logic pd = 1'b1;
-    logic park = 1'b0;
-    logic tcon = 1'b0;
-    real  inp, inn, outp, outn, atbp, atbn;
-
-    rhs_sampler_model dut (
-        .clk (clk),
-        .pd  (pd),
-        .park(park),
-        .tcon(tcon),
-        .inp (inp),
-        .inn (inn),
-        .outp(outp),
-        .outn(outn),
-        .atbp(atbp),
-        .atbn(atbn)
-    );
+    `include "model_dut.svh"
 
     // settings
     int fd;

@@ -255,7 +255,7 @@ def run_model(folder, params_path, cycles, samples, warmup, input_cm):
     folder = Path(folder)
     program = folder / "model_tone.vvp"
     sources = [ROOT / "benches" / "model_tone.sv", ROOT / "rtl" / "rhs_sampler_model.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", str(program), *map(str, sources)],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise metrics.MeasureError(f"iverilog: {build.stderr.strip()[:400]}")

@@ -213,7 +213,8 @@ def test_model_pins(tmp_path):
     params.write_text("vos 2e-3\n")
     program = tmp_path / "pins.vvp"
     sources = [CASES / "model_pins.sv", model.ROOT / "rtl" / "rhs_sampler_model.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(model.ROOT / "benches"), "-o", str(program), *map(str, sources)],
+                   check=True)
     run = subprocess.run(["vvp", "-n", str(program), f"+params={params}"], capture_output=True, text=True)
     assert run.returncode == 0
     assert "failures = 0" in run.stdout and "FAIL" not in run.stdout, run.stdout

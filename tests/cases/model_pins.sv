@@ -3,25 +3,9 @@
 // Pins of the sampler model: PD, the wake preset, PARK and the test bus, on DC inputs
 module model_pins;
 
-    logic clk = 1'b0;
-    logic pd = 1'b1;
-    logic park = 1'b0;
-    logic tcon = 1'b0;
-    real  inp, inn, outp, outn, atbp, atbn;
-    int   failures = 0;
+    `include "model_dut.svh"
 
-    rhs_sampler_model dut (
-        .clk (clk),
-        .pd  (pd),
-        .park(park),
-        .tcon(tcon),
-        .inp (inp),
-        .inn (inn),
-        .outp(outp),
-        .outn(outn),
-        .atbp(atbp),
-        .atbn(atbn)
-    );
+    int failures = 0;
 
     always #50 clk = ~clk;
 
