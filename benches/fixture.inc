@@ -13,11 +13,8 @@ xmref ibref ibref vdd_bias vdd_bias sg13_lv_pmos w=4u l=2u ng=1 m=1
 xmout ibias_m ibref vdd_bias vdd_bias sg13_lv_pmos w=4u l=2u ng=1 m=1
 ebias_supply vdd_bias 0 vdd 0 1
 vibias ibias_m ibias 0
-* the IBIAS line's own capacitance, split about the ammeter
-* With the mirror drain bare on its side of the ammeter, looser tolerances stopped the
-* transient on that node with 'timestep too small'.
+* the IBIAS line's own capacitance, which also keeps the step control off the diode node
 cibias ibias 0 1p
-cibias_m ibias_m 0 1p
 
 * clock through 50 ohm
 rclk clk_src clk 50

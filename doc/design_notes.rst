@@ -361,37 +361,16 @@ so ``signoff run`` keeps to four runs at once.
 The clean-clone run with the 129-device clock generator still took 115 CPU minutes. The
 THD bench spent 83 % of its time loading the matrix, at 3.7 Newton iterations a time point
 and a fifth of the time points rejected. On 15 periods of the THD deck at typical,
-``chgtol=1e-13`` cut the time points from 7 709 to 4 680 and the CPU time by a quarter.
-``reltol=3e-4`` and ``chgtol=1e-13`` together stopped with 'timestep too small' at
-``ibias_m``, the mirror's drain on the far side of the IBIAS ammeter, which had no
-capacitance of its own. With 1 pF there as well (the line's capacitance split about the
-ammeter) the run went through, so the fixture has it, and every bench runs at
-``chgtol=1e-13`` and still ``reltol=1e-4``. Single runs against the clean-clone figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Before
-     - With ``chgtol=1e-13``
-   * - THD, typical
-     - -76.15 dBc, 236 s
-     - -75.35 dBc, 167 s
-   * - THD, slow
-     - -65.49 dBc
-     - -65.12 dBc, 168 s
-   * - Offset, typical, samples 1 to 3
-     - 0.079, 0.241, 0.020 mV
-     - 0.100, 0.244, 0.020 mV, 23 s each
-   * - Held, slow, three input CM levels
-     - 0.191, 0.275, 0.423 mV
-     - 0.191, 0.287, 0.432 mV, 23 s each
-   * - Start-up, fast
-     - 0.35 to 0.75 us
-     - 0.35 to 0.75 us, 133 s
-   * - Overload, cold
-     - 2 periods
-     - 2 periods, 53 s
+``chgtol=1e-13`` cut the time points from 7 709 to 4 680 and the CPU time by a quarter, and
+single runs of THD (typical, slow), offset, held, start-up and overload gave the same
+figures within 0.8 dB and 20 uV for 30 % less time. With 1 pF added on the mirror's side of
+the IBIAS ammeter it was tried on every bench, but the function bench at fast then stopped
+at 152 ns and the start-up bench at slow at 2.2 us with 'timestep too small' at ``ibref``,
+and wake at cold and a bootstrapped S4 (see "Output kick as the hold phase ends") stopped
+the same way. Moving the reference diode's 10 pF from VSS to the mirror's supply let both
+of the first two through, but such changes moved the stops elsewhere, so ``chgtol`` and the
+fixture are back as they were. We suspect the step control at the clock edges rather than
+the bias node, because every change at the bias node moved a stop instead of removing it.
 
 The readout bench now lets TCON close for four periods instead of eight and ends at
 1.25 us. The test bus is within 1 uV of its final reading 200 ns after TCON closes, and
