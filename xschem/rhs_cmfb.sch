@@ -23,22 +23,22 @@ C {ipin.sym} 1960 -120 0 0 {name=p14 lab=PHS}
 C {ipin.sym} 2100 -120 0 0 {name=p15 lab=PHSB}
 C {ipin.sym} 2240 -120 0 0 {name=p16 lab=PRE}
 C {ipin.sym} 2380 -120 0 0 {name=p17 lab=PREB}
-C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=SENSEMP model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
+C {sg13g2_pr/cap_cmim.sym} 0 60 0 0 {name=SENSEMP model=cap_cmim spiceprefix=X m=1 w=8.2u l=8.2u}
 C {lab_pin.sym} 0 30 0 1 {name=l1 sig_type=std_logic lab=CTLM}
 C {lab_pin.sym} 0 90 0 1 {name=l2 sig_type=std_logic lab=OUTP}
-T {150 fF, 7 % of the 2 pF load} -60 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 420 60 0 0 {name=SENSEMN model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
+T {100 fF, 5 % of the 2 pF load} -60 110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 420 60 0 0 {name=SENSEMN model=cap_cmim spiceprefix=X m=1 w=8.2u l=8.2u}
 C {lab_pin.sym} 420 30 0 1 {name=l3 sig_type=std_logic lab=CTLM}
 C {lab_pin.sym} 420 90 0 1 {name=l4 sig_type=std_logic lab=OUTN}
-T {150 fF, 7 % of the 2 pF load} 360 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 840 60 0 0 {name=REFRESHMP model=cap_cmim spiceprefix=X m=1 w=5.2u l=5.2u}
+T {100 fF, 5 % of the 2 pF load} 360 110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 840 60 0 0 {name=REFRESHMP model=cap_cmim spiceprefix=X m=1 w=8.2u l=8.2u}
 C {lab_pin.sym} 840 30 0 1 {name=l5 sig_type=std_logic lab=MAINP_CTL}
 C {lab_pin.sym} 840 90 0 1 {name=l6 sig_type=std_logic lab=MAINP_OUT}
-T {40 fF, a quarter of the sense cap} 780 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 60 0 0 {name=REFRESHMN model=cap_cmim spiceprefix=X m=1 w=5.2u l=5.2u}
+T {100 fF, as the sense cap} 780 110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 60 0 0 {name=REFRESHMN model=cap_cmim spiceprefix=X m=1 w=8.2u l=8.2u}
 C {lab_pin.sym} 1260 30 0 1 {name=l7 sig_type=std_logic lab=MAINN_CTL}
 C {lab_pin.sym} 1260 90 0 1 {name=l8 sig_type=std_logic lab=MAINN_OUT}
-T {40 fF, a quarter of the sense cap} 1200 110 0 0 0.18 0.18 {}
+T {100 fF, as the sense cap} 1200 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=MAINOUTPN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 1700 30 0 1 {name=l9 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1660 60 0 0 {name=l10 sig_type=std_logic lab=PHHE}
@@ -143,14 +143,14 @@ C {sg13g2_pr/cap_cmim.sym} 2100 580 0 0 {name=SENSEAN model=cap_cmim spiceprefix
 C {lab_pin.sym} 2100 550 0 1 {name=l75 sig_type=std_logic lab=CTLA}
 C {lab_pin.sym} 2100 610 0 1 {name=l76 sig_type=std_logic lab=AUXN}
 T {100 fF, light on the aux stage} 2040 630 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 580 0 0 {name=REFRESHAP model=cap_cmim spiceprefix=X m=1 w=4.1u l=4.1u}
+C {sg13g2_pr/cap_cmim.sym} 2520 580 0 0 {name=REFRESHAP model=cap_cmim spiceprefix=X m=1 w=11.6u l=11.6u}
 C {lab_pin.sym} 2520 550 0 1 {name=l77 sig_type=std_logic lab=AUXP_CTL}
 C {lab_pin.sym} 2520 610 0 1 {name=l78 sig_type=std_logic lab=AUXP_OUT}
-T {25 fF, a quarter of the sense cap} 2460 630 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2940 580 0 0 {name=REFRESHAN model=cap_cmim spiceprefix=X m=1 w=4.1u l=4.1u}
+T {200 fF, twice the sense cap} 2460 630 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2940 580 0 0 {name=REFRESHAN model=cap_cmim spiceprefix=X m=1 w=11.6u l=11.6u}
 C {lab_pin.sym} 2940 550 0 1 {name=l79 sig_type=std_logic lab=AUXN_CTL}
 C {lab_pin.sym} 2940 610 0 1 {name=l80 sig_type=std_logic lab=AUXN_OUT}
-T {25 fF, a quarter of the sense cap} 2880 630 0 0 0.18 0.18 {}
+T {200 fF, twice the sense cap} 2880 630 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=AUXOUTPN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 20 810 0 1 {name=l81 sig_type=std_logic lab=AUXP}
 C {lab_pin.sym} -20 840 0 0 {name=l82 sig_type=std_logic lab=PHS}

@@ -4,12 +4,13 @@
 .subckt rhs_cmfb VDD VSS OUTP OUTN AUXP AUXN VCM VICM VBCM VCTRL PHH PHHB PHHE PHHEB PHS PHSB PRE PREB
 
 * main sense caps, top plate on the control node
-XSENSEMP CTLM OUTP cap_cmim w=10u l=10u m=1 ; 150 fF, 7 % of the 2 pF load
-XSENSEMN CTLM OUTN cap_cmim w=10u l=10u m=1 ; 150 fF, 7 % of the 2 pF load
+XSENSEMP CTLM OUTP cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, 5 % of the 2 pF load
+XSENSEMN CTLM OUTN cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, 5 % of the 2 pF load
 
 * main refresh caps
-XREFRESHMP MAINP_CTL MAINP_OUT cap_cmim w=5.2u l=5.2u m=1 ; 40 fF, a quarter of the sense cap
-XREFRESHMN MAINN_CTL MAINN_OUT cap_cmim w=5.2u l=5.2u m=1 ; 40 fF, a quarter of the sense cap
+* As large as the sense caps, so a CM error stored under the wake preset halves every period.
+XREFRESHMP MAINP_CTL MAINP_OUT cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, as the sense cap
+XREFRESHMN MAINN_CTL MAINN_OUT cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, as the sense cap
 
 * main refresh switches, active in the early hold phase
 XMAINOUTPN OUTP PHHE MAINP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
@@ -34,8 +35,10 @@ XSENSEAP CTLA AUXP cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, light on the aux stage
 XSENSEAN CTLA AUXN cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, light on the aux stage
 
 * aux refresh caps
-XREFRESHAP AUXP_CTL AUXP_OUT cap_cmim w=4.1u l=4.1u m=1 ; 25 fF, a quarter of the sense cap
-XREFRESHAN AUXN_CTL AUXN_OUT cap_cmim w=4.1u l=4.1u m=1 ; 25 fF, a quarter of the sense cap
+* Twice the sense caps. The preset leaves the op-amp input CM up to 0.1 V off VICM, and
+* through the first-stage tail that error reaches the output CM, so it must die within a few periods.
+XREFRESHAP AUXP_CTL AUXP_OUT cap_cmim w=11.6u l=11.6u m=1 ; 200 fF, twice the sense cap
+XREFRESHAN AUXN_CTL AUXN_OUT cap_cmim w=11.6u l=11.6u m=1 ; 200 fF, twice the sense cap
 
 * aux refresh switches, active in sample
 XAUXOUTPN AUXP PHS AUXP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
