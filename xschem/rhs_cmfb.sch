@@ -135,22 +135,22 @@ C {lab_pin.sym} 1240 580 0 0 {name=l70 sig_type=std_logic lab=PHSB}
 C {lab_pin.sym} 1280 550 0 1 {name=l71 sig_type=std_logic lab=MAINN_CTL}
 C {lab_pin.sym} 1280 580 0 1 {name=l72 sig_type=std_logic lab=VDD}
 T {small, Cr only} 1200 630 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 580 0 0 {name=SENSEAP model=cap_cmim spiceprefix=X m=1 w=8.2u l=8.2u}
+C {sg13g2_pr/cap_cmim.sym} 1680 580 0 0 {name=SENSEAP model=cap_cmim spiceprefix=X m=1 w=4.1u l=4.1u}
 C {lab_pin.sym} 1680 550 0 1 {name=l73 sig_type=std_logic lab=CTLA}
 C {lab_pin.sym} 1680 610 0 1 {name=l74 sig_type=std_logic lab=AUXP}
-T {100 fF, light on the aux stage} 1620 630 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 580 0 0 {name=SENSEAN model=cap_cmim spiceprefix=X m=1 w=8.2u l=8.2u}
+T {25 fF, an eighth of the refresh cap} 1620 630 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 580 0 0 {name=SENSEAN model=cap_cmim spiceprefix=X m=1 w=4.1u l=4.1u}
 C {lab_pin.sym} 2100 550 0 1 {name=l75 sig_type=std_logic lab=CTLA}
 C {lab_pin.sym} 2100 610 0 1 {name=l76 sig_type=std_logic lab=AUXN}
-T {100 fF, light on the aux stage} 2040 630 0 0 0.18 0.18 {}
+T {25 fF, an eighth of the refresh cap} 2040 630 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 580 0 0 {name=REFRESHAP model=cap_cmim spiceprefix=X m=1 w=11.6u l=11.6u}
 C {lab_pin.sym} 2520 550 0 1 {name=l77 sig_type=std_logic lab=AUXP_CTL}
 C {lab_pin.sym} 2520 610 0 1 {name=l78 sig_type=std_logic lab=AUXP_OUT}
-T {200 fF, twice the sense cap} 2460 630 0 0 0.18 0.18 {}
+T {200 fF} 2460 630 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2940 580 0 0 {name=REFRESHAN model=cap_cmim spiceprefix=X m=1 w=11.6u l=11.6u}
 C {lab_pin.sym} 2940 550 0 1 {name=l79 sig_type=std_logic lab=AUXN_CTL}
 C {lab_pin.sym} 2940 610 0 1 {name=l80 sig_type=std_logic lab=AUXN_OUT}
-T {200 fF, twice the sense cap} 2880 630 0 0 0.18 0.18 {}
+T {200 fF} 2880 630 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=AUXOUTPN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 20 810 0 1 {name=l81 sig_type=std_logic lab=AUXP}
 C {lab_pin.sym} -20 840 0 0 {name=l82 sig_type=std_logic lab=PHS}

@@ -31,14 +31,15 @@ XMAINBIASNN VBCM PHS MAINN_CTL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small,
 XMAINBIASNP VBCM PHSB MAINN_CTL VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small, Cr only
 
 * aux sense caps, top plate on the control node
-XSENSEAP CTLA AUXP cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, light on the aux stage
-XSENSEAN CTLA AUXN cap_cmim w=8.2u l=8.2u m=1 ; 100 fF, light on the aux stage
+XSENSEAP CTLA AUXP cap_cmim w=4.1u l=4.1u m=1 ; 25 fF, an eighth of the refresh cap
+XSENSEAN CTLA AUXN cap_cmim w=4.1u l=4.1u m=1 ; 25 fF, an eighth of the refresh cap
 
 * aux refresh caps
-* Twice the sense caps. The preset leaves the op-amp input CM up to 0.1 V off VICM, and
-* through the first-stage tail that error reaches the output CM, so it must die within a few periods.
-XREFRESHAP AUXP_CTL AUXP_OUT cap_cmim w=11.6u l=11.6u m=1 ; 200 fF, twice the sense cap
-XREFRESHAN AUXN_CTL AUXN_OUT cap_cmim w=11.6u l=11.6u m=1 ; 200 fF, twice the sense cap
+* The preset leaves the op-amp input CM up to 0.1 V under VICM, and through the first-stage
+* tail that error reaches the output CM. The refresh caps are therefore large against the
+* sense caps, which take nearly all their charge from them in every sample phase.
+XREFRESHAP AUXP_CTL AUXP_OUT cap_cmim w=11.6u l=11.6u m=1 ; 200 fF
+XREFRESHAN AUXN_CTL AUXN_OUT cap_cmim w=11.6u l=11.6u m=1 ; 200 fF
 
 * aux refresh switches, active in sample
 XAUXOUTPN AUXP PHS AUXP_OUT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; small, Cr only
