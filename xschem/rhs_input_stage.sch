@@ -180,18 +180,18 @@ C {lab_pin.sym} 820 840 0 0 {name=l104 sig_type=std_logic lab=PDI}
 C {lab_pin.sym} 860 870 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 840 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {off rail} 780 890 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 840 0 0 {name=MPBN model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=16u l=1u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 840 0 0 {name=MPBN model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=32u l=1u}
 C {lab_pin.sym} 1280 870 0 1 {name=l107 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1240 840 0 0 {name=l108 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1280 810 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 840 0 1 {name=l110 sig_type=std_logic lab=VDD}
-T {10 uA source, recharges the X nodes} 1200 890 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 840 0 0 {name=MBN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.5u}
+T {20 uA source, settles faster under the preset} 1200 890 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 840 0 0 {name=MBN model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.5u}
 C {lab_pin.sym} 1700 810 0 1 {name=l111 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1660 840 0 0 {name=l112 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1700 870 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 840 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {1/8.5 of main NMOS} 1620 890 0 0 0.18 0.18 {}
+T {1/4.25 of main NMOS} 1620 890 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 840 0 0 {name=CBN model=cap_cmim spiceprefix=X m=1 w=25.8u l=25.8u}
 C {lab_pin.sym} 2100 810 0 1 {name=l115 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2100 870 0 1 {name=l116 sig_type=std_logic lab=VSS}

@@ -14,24 +14,24 @@ C {opin.sym} 700 -120 0 0 {name=p5 lab=OB}
 C {ipin.sym} 840 -120 0 0 {name=p6 lab=VBN}
 C {ipin.sym} 980 -120 0 0 {name=p7 lab=PRE}
 C {ipin.sym} 1120 -120 0 0 {name=p8 lab=PREB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNQ model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4.25u l=0.5u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MNQ model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=8.5u l=0.5u}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=quietdrain}
 C {lab_pin.sym} -20 60 0 0 {name=l2 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 90 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 60 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {1/4 of main NMOS, slews IA from VDD in 70 ns} -60 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=MQON model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+T {1/2 of main NMOS, brings the stage near idle within the preset at cold} -60 110 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=MQON model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
 C {lab_pin.sym} 440 30 0 1 {name=l5 sig_type=std_logic lab=gatequiet}
 C {lab_pin.sym} 400 60 0 0 {name=l6 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 440 90 0 1 {name=l7 sig_type=std_logic lab=quietdrain}
 C {lab_pin.sym} 440 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {on the drain side, so the copy stays exact} 360 110 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 60 0 0 {name=MPQ model=sg13_lv_pmos spiceprefix=X ng=5 m=1 w=10u l=0.5u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 60 0 0 {name=MPQ model=sg13_lv_pmos spiceprefix=X ng=10 m=1 w=20u l=0.5u}
 C {lab_pin.sym} 860 90 0 1 {name=l9 sig_type=std_logic lab=gatequiet}
 C {lab_pin.sym} 820 60 0 0 {name=l10 sig_type=std_logic lab=gatequiet}
 C {lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 60 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {1/4 of main PMOS} 780 110 0 0 0.18 0.18 {}
+T {1/2 of main PMOS} 780 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 60 0 0 {name=MPA model=sg13_lv_pmos spiceprefix=X ng=20 m=1 w=40u l=0.5u}
 C {lab_pin.sym} 1280 90 0 1 {name=l13 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 1240 60 0 0 {name=l14 sig_type=std_logic lab=IA}

@@ -34,8 +34,8 @@ set devices {
     mrcm           nmos  VBCM        VBCM        cmreplica   VSS         4     0.5   1
     mrcmtail       nmos  cmreplica   VBCM        VSS         VSS         2     4     1
     moffbcm        nmos  VBCM        PDI         VSS         VSS         0.5   0.13  1
-    mpbn           pmos  VBN         pbias       VDD         VDD         16    1     4
-    mbn            nmos  VBN         VBN         VSS         VSS         2     0.5   1
+    mpbn           pmos  VBN         pbias       VDD         VDD         32    1     8
+    mbn            nmos  VBN         VBN         VSS         VSS         4     0.5   2
     cbn            cmim  VBN         VSS         -           -           25.8  25.8  1
     moffbn         nmos  VBN         PDI         VSS         VSS         0.5   0.13  1
     mpbna          pmos  VBNA        pbias       VDD         VDD         8     1     2
@@ -66,9 +66,9 @@ set devices {
     mcmdumpc       pmos  cmdump      pcascode    cmdumpdrain VDD         4     0.5   1
     moffcm         pmos  cmload      PDIB        VDD         VDD         0.5   0.13  1
     # main stage
-    main_mnq       nmos  m_quietdrain VBN        VSS         VSS         4.25  0.5   2
-    main_mqon      nmos  m_gatequiet PRE         m_quietdrain VSS        4     0.13  2
-    main_mpq       pmos  m_gatequiet m_gatequiet VDD         VDD         10    0.5   5
+    main_mnq       nmos  m_quietdrain VBN        VSS         VSS         8.5   0.5   4
+    main_mqon      nmos  m_gatequiet PRE         m_quietdrain VSS        8     0.13  4
+    main_mpq       pmos  m_gatequiet m_gatequiet VDD         VDD         20    0.5   10
     main_mpa       pmos  OUTP        MIA         VDD         VDD         40    0.5   20
     main_mna       nmos  OUTP        m_XA        VSS         VSS         17    0.5   17
     main_cbata     cmim  m_XA        m_batterya  -           -           18    18.5  1

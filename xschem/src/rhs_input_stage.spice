@@ -46,8 +46,8 @@ XMRCM VBCM VBCM cmreplica VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; CM pair replic
 XMRCMTAIL cmreplica VBCM VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=1 ; replica tail, sets CM tail VDS
 XMOFFBCM VBCM PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; off rail
 * main stage NMOS bias
-XMPBN VBN pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4 m=1 ; 10 uA source, recharges the X nodes
-XMBN VBN VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; 1/8.5 of main NMOS
+XMPBN VBN pbias VDD VDD sg13_lv_pmos w=32u l=1u ng=8 m=1 ; 20 uA source, settles faster under the preset
+XMBN VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1 ; 1/4.25 of main NMOS
 * The preset ties both X nodes, and through their battery caps both first-stage outputs,
 * onto VBN, so VBN gets a bypass capacitor to stay put while they move.
 XCBN VBN VSS cap_cmim w=25.8u l=25.8u m=1 ; 1 pF bypass

@@ -7,9 +7,9 @@
 * park switches carry nothing. Through S5 the replica also holds the first-stage
 * outputs, whose CM loop is open while the CMFB control is preset.
 * quiescent PMOS gate replica, on only under the preset
-XMNQ quietdrain VBN VSS VSS sg13_lv_nmos w=4.25u l=0.5u ng=2 m=1 ; 1/4 of main NMOS, slews IA from VDD in 70 ns
-XMQON gatequiet PRE quietdrain VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; on the drain side, so the copy stays exact
-XMPQ gatequiet gatequiet VDD VDD sg13_lv_pmos w=10u l=0.5u ng=5 m=1 ; 1/4 of main PMOS
+XMNQ quietdrain VBN VSS VSS sg13_lv_nmos w=8.5u l=0.5u ng=4 m=1 ; 1/2 of main NMOS, brings the stage near idle within the preset at cold
+XMQON gatequiet PRE quietdrain VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1 ; on the drain side, so the copy stays exact
+XMPQ gatequiet gatequiet VDD VDD sg13_lv_pmos w=20u l=0.5u ng=10 m=1 ; 1/2 of main PMOS
 * half A
 XMPA OA IA VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 m=1 ; 100 uA at VSG near 0.53 V
 XMNA OA XA VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 17x the VBN diode, drain sits higher
