@@ -274,18 +274,18 @@ C {lab_pin.sym} 820 1360 0 0 {name=l166 sig_type=std_logic lab=pcascode}
 C {lab_pin.sym} 860 1330 0 1 {name=l167 sig_type=std_logic lab=loadn}
 C {lab_pin.sym} 860 1360 0 1 {name=l168 sig_type=std_logic lab=VDD}
 T {PMOS cascode, kept small for the loop poles} 780 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1360 0 0 {name=MLP model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=24u l=1u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1360 0 0 {name=MLP model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=23.4u l=1u}
 C {lab_pin.sym} 1280 1390 0 1 {name=l169 sig_type=std_logic lab=loadp}
 C {lab_pin.sym} 1240 1360 0 0 {name=l170 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1280 1330 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 1360 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {fixed load, 15 uA} 1200 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1360 0 0 {name=MLN model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=24u l=1u}
+T {fixed load, 2.5 % light, so the CM pair balances at VICM} 1200 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1360 0 0 {name=MLN model=sg13_lv_pmos spiceprefix=X ng=6 m=1 w=23.4u l=1u}
 C {lab_pin.sym} 1700 1390 0 1 {name=l173 sig_type=std_logic lab=loadn}
 C {lab_pin.sym} 1660 1360 0 0 {name=l174 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 1330 0 1 {name=l175 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 1360 0 1 {name=l176 sig_type=std_logic lab=VDD}
-T {fixed load, 15 uA} 1620 1410 0 0 0.18 0.18 {}
+T {fixed load, 2.5 % light, so the CM pair balances at VICM} 1620 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1360 0 0 {name=MLCP model=sg13_lv_pmos spiceprefix=X ng=3 m=1 w=12u l=1u}
 C {lab_pin.sym} 2120 1390 0 1 {name=l177 sig_type=std_logic lab=loadp}
 C {lab_pin.sym} 2080 1360 0 0 {name=l178 sig_type=std_logic lab=cmload}

@@ -51,8 +51,8 @@ set devices {
     mncn           nmos  O1N         ncascode    pairn       VSS         16    0.5   4
     mpcp           pmos  O1P         pcascode    loadp       VDD         12    0.5   3
     mpcn           pmos  O1N         pcascode    loadn       VDD         12    0.5   3
-    mlp            pmos  loadp       pbias       VDD         VDD         24    1     6
-    mln            pmos  loadn       pbias       VDD         VDD         24    1     6
+    mlp            pmos  loadp       pbias       VDD         VDD         23.4  1     6
+    mln            pmos  loadn       pbias       VDD         VDD         23.4  1     6
     mlcp           pmos  loadp       cmload      VDD         VDD         12    1     3
     mlcn           pmos  loadn       cmload      VDD         VDD         12    1     3
     moffop         pmos  O1P         PDIB        VDD         VDD         0.5   0.13  1

@@ -68,8 +68,8 @@ XMNCP O1P ncascode pairp VSS sg13_lv_nmos w=16u l=0.5u ng=4 m=1 ; NMOS cascode, 
 XMNCN O1N ncascode pairn VSS sg13_lv_nmos w=16u l=0.5u ng=4 m=1 ; NMOS cascode, kept small for the loop poles
 XMPCP O1P pcascode loadp VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; PMOS cascode, kept small for the loop poles
 XMPCN O1N pcascode loadn VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1 ; PMOS cascode, kept small for the loop poles
-XMLP loadp pbias VDD VDD sg13_lv_pmos w=24u l=1u ng=6 m=1 ; fixed load, 15 uA
-XMLN loadn pbias VDD VDD sg13_lv_pmos w=24u l=1u ng=6 m=1 ; fixed load, 15 uA
+XMLP loadp pbias VDD VDD sg13_lv_pmos w=23.4u l=1u ng=6 m=1 ; fixed load, 2.5 % light, so the CM pair balances at VICM
+XMLN loadn pbias VDD VDD sg13_lv_pmos w=23.4u l=1u ng=6 m=1 ; fixed load, 2.5 % light, so the CM pair balances at VICM
 XMLCP loadp cmload VDD VDD sg13_lv_pmos w=12u l=1u ng=3 m=1 ; CM controlled load, 15 uA, small for the CM pole
 XMLCN loadn cmload VDD VDD sg13_lv_pmos w=12u l=1u ng=3 m=1 ; CM controlled load, 15 uA, small for the CM pole
 XMOFFOP O1P PDIB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; main PMOS gate off
