@@ -1081,3 +1081,132 @@ signoff took it for a misprinted unit, so the bench lists it in ``as_printed``. 
 ``output_cm_mv`` moved from -5.0 to 5.8 mV at typical and from 10.1 to 15.6 mV at fast.
 That figure is the worst held output CM, which comes from the first judged periods after
 the preset.
+
+Output common mode after the preset
+-----------------------------------
+
+The function bench printed a held output CM of 6.7 mV at typical, -23.4 mV at slow,
+-49.7 mV at cold and 15.8 mV at fast against the 10 mV aim. Printed period by period, the
+slow and cold figures are no offset but the decay of an error left by the wake preset. At
+cold the CM started at -49.7 mV and lost about a fifth per period, to -0.7 mV after 16
+periods.
+
+Two levels are stored wrongly under the preset at cold, and probed function runs show
+both. The main stage has not reached its idle point, so its outputs sit 46 to 70 mV under
+VCM against the park switches, and the main sense capacitors store that error. The op-amp
+inputs and the auxiliary outputs are parked at VCM, which at cold lies 50 mV under VICM,
+and in the preset's sample phases they sat a further 40 to 70 mV lower. The auxiliary
+sense capacitors store that level, so after release the op-amp input CM starts about
+0.1 V under VICM. Both CMFBs had refresh capacitors of a quarter of the sense capacitors
+and removed a fifth of such an error per period.
+
+The input CM error reaches the output through the first stage. A DC run of the input stage
+into the main stage, with the control node written as VBCM plus the output CM error (as
+in the stack bench), gives 17 to 18 mV of output CM per 100 mV of input CM at every corner.
+The tail runs at about 0.2 V VDS, and its current moves by 4.2 uA per 100 mV, which the CM
+pair has to make up. The same run put the output CM 1.4 to 4.7 mV low with the inputs at
+VICM, which is the CM pair's own imbalance. That static part was small at every corner.
+
+The fix has four parts, all of them sizes:
+
+* The main sense and refresh capacitors are both 100 fF, so a main CM error halves every
+  period.
+* The auxiliary sense capacitors are 25 fF and their refresh capacitors 200 fF. In every
+  sample phase the sense capacitors then take almost all their charge from the refresh
+  capacitors, so about a tenth of the input CM error is left after one period.
+* VBN comes from 20 uA and the main-stage gate replica is half the stage instead of a
+  quarter, so the main stage is closer to idle when the preset releases. At cold the
+  outputs sat 32 mV under VCM in the last preset period, against 46 mV without it.
+* The fixed loads are 2.5 % light, so the CM pair balances with the inputs at VICM. This
+  moves the held output CM up by 4.4 to 5.6 mV.
+
+The figures below are from ``signoff sim signoff/rideholdsampler.toml function --corner
+CORNER --samples 0`` on the extracted core. The output CM is the worst held value, and the
+last column is the value of the last judged period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (mV)
+     - After (mV)
+     - After, last period (mV)
+   * - typ
+     - 6.7
+     - 5.8
+     - 5.8
+   * - slow
+     - -23.4
+     - 6.3
+     - 6.3
+   * - cold
+     - -49.7
+     - 4.6
+     - 4.6
+   * - fast
+     - 15.8
+     - 5.9
+     - 5.9
+
+The worst value is now the steady one at every corner. At cold the first judged period
+gives -4.3 mV. Each part was run on its own first. The capacitors alone left -16.1 mV at
+cold, the auxiliary sense capacitors at 25 fF instead of 100 fF gave -14.3 mV, the main
+stage changes brought that to -9.9 mV, and the light loads centred the whole set.
+
+An earlier version took the input CM out of the tail current with a replica of the input
+pair and breaker under the tail reference. It needed 17 more devices, and in its earlier
+runs the solver stopped ('timestep too small') in the start-up, THD and overload benches,
+so it was dropped.
+
+The other rows moved little, except THD at cold. The table compares runs of the same
+benches on this design and on the one before it (``signoff sim``, one corner at a time,
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - pm_cm (deg), typ, slow, cold, fast
+     - 69.5, 71.9, 67.8, 68.2
+     - 68.8, 71.1, 66.1, 67.8
+   * - pm_sample (deg)
+     - 78.4, 76.1, 64.5, 75.5
+     - 81.3, 78.8, 66.6, 75.9
+   * - pm_hold (deg)
+     - 69.7, 68.8, 54.3, 67.7
+     - 70.0, 69.1, 54.5, 67.6
+   * - core_pm_hold (deg)
+     - 68.4, 67.5, 52.2, 67.1
+     - 68.1, 67.1, 51.8, 66.9
+   * - stack_margin (mV)
+     - 20.73, -23.92, 21.61, -16.70
+     - 20.72, -24.09, 21.60, -16.71
+   * - sample error (mV)
+     - 0.133, 0.229, 0.348, 0.168
+     - 0.232, 0.390, 0.509, 0.288
+   * - pd (nA)
+     - 64, 108, 30, 1401
+     - 65, 112, 30, 1456
+   * - held_error, cold (mV)
+     - 0.70
+     - 0.46
+   * - startup, cold and fast (us)
+     - 0.95, 0.75
+     - 0.95, 0.75
+   * - active power, typ (mW)
+     - 0.497
+     - 0.512
+   * - THD, cold (dBc)
+     - -68.2
+     - -64.7
+   * - wake, cold: wake-up (us), output and input CM error (mV)
+     - 0.55, -17.8, -49.7
+     - 0.55, 1.3, -16.8
+
+THD at cold lost 3.5 dB and is not traced. With only the capacitor changes it gave
+-64.9 dBc, with the main CMFB capacitors back at 150 and 40 fF -64.2 dBc, and with the
+auxiliary refresh capacitors at 100 fF -65.4 dBc, so no single capacitor pair accounts for
+it. The slow loss in the stack margin (0.17 mV, NMOS cascode) comes with the lighter fixed
+loads.
