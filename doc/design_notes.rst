@@ -1121,3 +1121,111 @@ signoff took it for a misprinted unit, so the bench lists it in ``as_printed``. 
 ``output_cm_mv`` moved from -5.0 to 5.8 mV at typical and from 10.1 to 15.6 mV at fast.
 That figure is the worst held output CM, which comes from the first judged periods after
 the preset.
+
+Output kick as the hold phase ends
+----------------------------------
+
+The function bench reads ``s5_output_error_mv`` at the falling PHH edge, which opens S4,
+0.85 ns (fast) to 1.5 ns (cold) after S5 has opened. We traced it period by period in a hand
+run of the function deck at fast. Before S5 opens, the output sits 0.15 mV (at +0.4 V held)
+and 0.07 mV (at -0.4 V) away from its value at the period end. The S5 edge moves it by about
+0.1 mV more, in the direction of the signal, and the main-stage inputs move together by 0.7
+mV, so the charge of S5 and its half-size dummies is nearly common mode. Then S4 opens and
+the output jumps by up to 3.6 mV, in proportion to the held value (0.9 %), and comes back
+within 0.2 mV in 5 ns. The bench reads the output at the PHH crossing, partway into that
+jump: 1.0 mV at fast and less at the other corners, where the crossing falls earlier in it.
+
+The jump is the channel charge of S4, a 16/32 um transmission gate. Both of its halves carry
+more charge the higher the output, so the complementary pair cancels only the part that is
+equal on both sides, and the output takes most of the rest because the plate side is light.
+The main stage, with its input floating on the Miller capacitor, pulls the output back
+within a few ns, so the held value itself hardly moves. Hand runs at fast (same deck, one
+change each) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - S4
+     - ``s5_output_error_mv``
+     - Peak of the jump
+     - ``pm_hold``, cold, schematic
+   * - 16/32 um transmission gate
+     - 1.05 mV
+     - 3.6 mV
+     - 60.3 degrees
+   * - 8/16 um transmission gate
+     - 0.56 mV
+     - 1.7 mV
+     - 56.8 degrees
+   * - 4/8 um transmission gate
+     - 0.36 mV
+     - 0.8 mV
+     - 50.7 degrees
+   * - ideal 300 ohm switch without charge
+     - 0.21 mV
+     - 0.3 mV
+     - 65.0 degrees
+   * - bootstrapped 4 um NMOS
+     - 0.25 mV
+     - 0.3 mV
+     - 65.1 degrees
+
+A smaller gate cannot go far, because the extracted core has only 2.2 degrees of
+``pm_hold`` in hand at cold. Dummies on the output side do not help either, since the two
+halves open on edges one inverter apart and each dummy sits on the other edge.
+
+The bootstrapped S4 in the last row is a 4 um NMOS with a bootstrap built as the one of S1,
+on the hold phase. Its gate sits VDD above the plate, so its charge no longer follows the
+output and cancels between the two sides. The bootstrap's bottom plate follows the plate
+side (LP, LN), not the output, so the charge that it drops as it opens lands on the plate,
+which S1 overwrites next. A first version with the bottom plate on the output kicked the
+output common mode by 9 mV and the difference by 1.4 mV. Hand runs of the function deck with
+it (schematic switches, extracted core, the options of the last clean-clone run, that is
+without ``chgtol``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``s5_output_error_mv``
+     - ``sample_error_mv``
+     - ``hold_fraction``
+   * - typ
+     - 0.23 to 0.14 mV
+     - 0.133 to 0.116 mV
+     - 0.686 to 0.697
+   * - fast
+     - 1.05 to 0.25 mV
+     - 0.164 to 0.161 mV
+     - 0.708 to 0.731
+   * - slow
+     - 0.40 to 0.13 mV
+     - 0.227 to 0.240 mV
+     - 0.590 to 0.598
+   * - cold
+     - 0.54 to 0.15 mV
+     - 0.339 to 0.376 mV
+     - 0.569 to 0.567
+
+With the same options THD went from -76.2 to -77.6 dBc at typical and from -65.4 to -66.2
+dBc at slow. ``pm_hold`` on the extracted core went from 68.4, 67.5, 52.2 and 67.1 to 69.6,
+69.2, 56.8 and 67.7 degrees (typ, slow, cold, fast), with the core bench's S4 written as the
+4 um NMOS and a source of VDD from plate to gate. ``pm_sample`` did not move. At the
+configuration's own options the offset bench gave 0.151, 0.214 and -0.021 mV for samples 1
+to 3 (0.100, 0.244 and 0.020 before), and the power-down current rose from 64 to 67 nA at typical and from 1401 to 1414 nA at fast.
+The bootstrap shares the oxide stress of S1 (VGB 1.93 V at fast).
+
+It is not in the design yet, for two reasons. The sample error at slow and cold grows a
+little. It is the sampling loop's unsettled residue, the memory of the previous sample
+described under THD at the ss corners, and the op-amp input at the phi_se edge
+(``opamp_input_error_mv``) reads 0.29 to 0.62 mV against 0.08 to 0.46 mV before. The charge
+of the transmission gate on the plates happened to offset part of that residue, and the
+ideal switch without charge reads 0.25 mV there at fast as well. Second, at ``chgtol=1e-13``
+the function deck stops with 'timestep too small' (reported at ``ibref`` or ``ibias_m``)
+already with the present S4 at fast, and with the bootstrapped S4 at typical, cold and fast,
+and the THD deck at slow and typical. The failures come at PHH edges and move with any small
+change: the 8/16 um transmission gate stops at cold, and 30 fF on the PHH lines moves the
+failures from typical and cold to slow. Every run above without ``chgtol`` went through.
+
+The output also moves by 0.7 to 0.85 mV at fast about 8 ns after PHH falls, when PHS closes
+S1. That is outside what ``s5_output_error_mv`` reads and was not traced.
