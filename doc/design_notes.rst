@@ -374,8 +374,8 @@ the bias node, because every change at the bias node moved a stop instead of rem
 
 The readout bench now lets TCON close for four periods instead of eight and ends at
 1.25 us. The test bus is within 1 uV of its final reading 200 ns after TCON closes, and
-three samples at typical read within 2.5 uV of their DC reference, against 7 uV before.
-A sample takes 25 CPU seconds.
+three samples at typical gave error ratios of 0.021, 0.017 and 0.0049 against 0.019, 0.018
+and 0.0043 with eight periods. A sample takes 42 CPU seconds alone.
 
 Battery capacitors charged under the preset
 -------------------------------------------
