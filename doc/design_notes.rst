@@ -487,7 +487,8 @@ schematic (``signoff sim signoff/rideholdsampler.toml pd --corner CORNER``) it g
 typical, 104 nA at slow and 43 nA at cold, against 200 nA in the project's own row. At fast
 it gives 1.25 uA, of which 0.48 uA flows from the VCM pin. Both start states give the same
 figure there, so it is leakage of the off devices at ff and 85 C rather than a floating
-gate. Which devices dominate has not been traced, and the stretch row stays missed.
+gate. "Power-down leakage at the fast corner" traces it by device, and the stretch row
+stays missed.
 
 Output common mode
 ------------------
@@ -1341,3 +1342,124 @@ common mode after the preset", and it waits for that run.
 
 The output also moves by 0.7 to 0.85 mV at fast about 8 ns after PHH falls, when PHS closes
 S1. That is outside what ``s5_output_error_mv`` reads and was not traced.
+
+Power-down leakage at the fast corner
+-------------------------------------
+
+The pd bench gave 1401 nA at fast (ff, 1.26 V, 85 C) on the schematic with the drawn core.
+We traced it on the bench's own netlist with an ``.op`` in power-down in place of the
+transient. The operating point gives 1389 nA, within 1 % of the bench, and it is the same
+from either start state. Every MOS device's terminal, gate, junction and GIDL currents came
+from the PSP operating-point outputs (``ide``, ``ige``, ``ise``, ``ibe``, ``ids``, ``igs``,
+``igd``, ``igb``, ``ijs``, ``ijd``, ``igidl``, ``igisl``). Summed over the devices on each pin
+they match the supply, VCM and IBIAS currents to within 0.5, 11 and 0.1 nA. Note that PSP
+reports drain and source in its own frame, where the drain is the higher terminal of an
+NMOS and the lower one of a PMOS, so the netlist's terminals must be mapped by their
+voltages before the currents are summed.
+
+Nearly all of it is subthreshold channel current. Summed over every device, gate tunnelling
+gives 36 nA, junction leakage 3 nA and GIDL 0.2 nA. The simulator's ``rshunt`` (10 Gohm from
+every node to ground) adds 32 nA at fast and 31 nA at typical, which silicon does not draw,
+so at typical it is about half of the figure.
+
+The kit's NMOS leaks more as its channel gets longer. At VGS = 0 with 1.26 V across it at
+fast, a 0.6 um wide NMOS leaks 1.0 nA at L = 0.13 um, 5.9 nA at 0.3 um and 8.2 nA at 0.5 um,
+while the PMOS goes the usual way (2.7, 0.37 and 0.22 nA). The op-amp's wide mirror and
+output NMOS are 0.5 to 1 um long with their gates at VSS in power-down, and they set most of
+the current. The paths, from the operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Device that sets it
+     - W/L (um)
+     - Current (nA)
+   * - main outputs parked at VCM
+     - XMNA and XMNB in rhs_main_stage, VGS = 0, VDS = 0.63 V
+     - 17/0.5
+     - 2 x 154, mostly from the VCM pin
+   * - first-stage outputs held at VDD by XMOFFOP and XMOFFON
+     - NMOS cascodes XMNCP and XMNCN (VGS = -0.02 V) over XMTAIL (VGS = 0, VDS = 24 mV)
+     - 16/0.5 and 90/1
+     - 311 from VDD, 52 of it through S5 into XMNQ of the main quiet replica (4.25/0.5)
+   * - auxiliary outputs parked at VCM
+     - XMNA and XMNB in rhs_aux_stage, VGS = 0, VDS = 0.63 V
+     - 10/1
+     - 2 x 89 from the VCM pin
+   * - clock generator
+     - off devices of every gate, listed below
+     - 0.15 to 7.2 wide
+     - 257
+   * - PMOS mirror gate at VDD
+     - XMNPREF under XMNPREFC, whose gate VICM waits at VCM
+     - 7.5/1
+     - 66
+   * - auxiliary quiet replica, pulled up by XMPDQ through XMQON
+     - XMNQ in rhs_aux_stage
+     - 5/1
+     - 57
+   * - PMOS cascode gate at VDD
+     - XMNPCAS, VDS = 1.26 V
+     - 3.75/1
+     - 53
+   * - CM load gate at VDD
+     - XMCMTAIL under XMCMC
+     - 30/1
+     - 50
+   * - switch array, supply side
+     - XPASSP and XPASSN (2 x 14), XLIFTP and XLIFTN (2 x 4), S1 followers from the inputs
+       (2 x 5)
+     - 4/0.13, 1/0.13
+     - 47
+   * - IBIAS pin
+     - XMBLOCK, VDS = 1.26 V
+     - 2/0.5
+     - 27
+
+In the clock generator the seven lines that are low in power-down leak through their PMOS
+(PHS 26, PHHB 19, PHP 16, ``s_enable`` 10, PHSE 9, PHHEB 8 and ``s_core`` 8 nA). The rest was
+the counter's eight weak NMOS (5.5 nA each at 0.15/0.5 um), the eight latch PMOS and the
+``count_clk`` PMOS (2.7 nA each), the ``clear_n`` pull-up (15.5 nA) and the PDIB, TM and PREB
+drivers (4.7 nA each).
+
+A change of the clock generator and the switch array alone was tried on a branch. The
+counter's weak NMOS became 0.15/0.13 um and its latch PMOS 0.6/0.3 um, the ``clear_n``
+pull-up and the PDIB driver got long PMOS, and in power-down the auxiliary outputs and the
+op-amp inputs were pulled to VSS, with their VCM park switches on a PRE that is low in
+power-down. The pd bench went from 64.3, 108.5, 29.7 and 1401 nA to 58.5, 95.0, 30.3 and
+1176 nA (typ, slow, cold, fast), the clock rows stayed within 0.01 ns and the wake-up time
+at 0.55 us, but the latched start at fast settled in 0.55 us instead of 0.35 us. It is not
+in the design. It saves a sixth of the fast figure against a stretch limit six times lower,
+and its runs, made at ``chgtol=1e-13``, had the solver stops described under "Bench time".
+
+Most of the current lies in the op-amp core. On scratch copies of the fast deck (``.op``,
+not committed, with the clock generator and switch change above, about 1160 nA) four more
+changes were tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Blocks
+     - Saving at fast (nA)
+   * - main outputs to VSS in power-down, their park switches and the CMFB's XPRESETR
+       switches off in power-down
+     - rhs_switches, rhs_cmfb
+     - 196
+   * - VICM parked at VSS instead of VCM
+     - rhs_input_stage
+     - 169
+   * - XMQON of both quiet replicas off in power-down
+     - rhs_main_stage, rhs_aux_stage
+     - 99
+   * - a 0.13 um NMOS on PDIB under XMTAIL, XMCMTAIL, XMNPREF and XMNPCAS
+     - rhs_input_stage
+     - 392
+
+The first three together leave 695 nA and all four 463 nA. With the main outputs at VSS, S1
+draws 2 x 25 nA from the inputs into LP, which follows OUTP through S4. VICM waits at VCM so
+that the reference cascodes conduct as soon as PD falls, so the second change needs a wake
+run. The foot under XMTAIL takes VDS from a stack whose margin is already short. None of the
+four was checked on the wake or function benches, and even all four leave the fast corner
+above 200 nA.
