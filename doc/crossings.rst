@@ -16,75 +16,75 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - Status
    * - function_typ
      - at most 5 mV
-     - 0.3306
-     - 0.1549
-     - 0.2022
+     - 0.5094
+     - 0.1953
+     - 0.2813
      - met on the schematic
    * - function
      - at most 5 mV
-     - 0.3306
-     - 0.1549
-     - 0.2022
+     - 0.5094
+     - 0.1953
+     - 0.2813
      - met on the schematic
    * - hold_fraction
      - at least 0.5 and at most 1
-     - 0.5676
-     - 0.6477
-     - 0.7097
+     - 0.558
+     - 0.64
+     - 0.7065
      - met on the schematic
    * - pm_sample
      - at least 50 deg
-     - 62.57
-     - 78.62
-     - 73.24
+     - 66.55
+     - 83.09
+     - 77.09
      - met on the schematic
    * - pm_hold
      - at least 50 deg
-     - 52.18
-     - 73.13
-     - 62.92
+     - 54.47
+     - 75.26
+     - 64.36
      - met on the schematic
    * - pm_cm
      - at least 50 deg
-     - 65.68 to 77.52
-     - 70.45 to 80.87
-     - 64.45 to 71.96
+     - 66.12 to 74.79
+     - 71.72 to 80.69
+     - 65.59 to 71.08
      - met on the schematic
    * - pd_current
      - at most 200 nA
-     - 50.52
-     - 93.81
-     - 93.8
+     - 29.76
+     - 65.14
+     - 65.13
      - met on the schematic (stretch)
    * - clock_gap
      - at least 1 ns
-     - 1.993 to 2.197
-     - 1.559 to 1.687
-     - 1.354 to 1.48
+     - 2.248 to 2.73
+     - 1.834 to 2.196
+     - 1.377 to 1.776
      - met on the schematic
    * - phse_lead
      - at least 0.5 ns
-     - 1.017
-     - 0.7419
-     - 0.6753
+     - 1.401
+     - 1.12
+     - 0.8937
      - met on the schematic
    * - phhe_lead
      - at least 0.5 ns
-     - 1.151
-     - 0.8382
-     - 0.7714
+     - 1.5
+     - 1.238
+     - 0.9897
      - met on the schematic
    * - stack_margin
      - at least 50 mV
-     - 21.61
-     - 20.32
-     - 21.1
+     - 21.6
+     - 20.31
+     - 21.09
      - missed
    * - pd_current_all
      - at most 200 nA
-     - 50.52
-     - 93.81
-     - 93.8
+     - 29.76
+     - 65.14
+     - 65.13
      - met on the schematic
 
 ff at 1.14 V and 85 C
@@ -103,51 +103,51 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - Status
    * - function_typ
      - at most 5 mV
-     - 0.2689
+     - 0.3226
      - met on the schematic
    * - function
      - at most 5 mV
-     - 0.2689
+     - 0.3226
      - met on the schematic
    * - hold_fraction
      - at least 0.5 and at most 1
-     - 0.6957
+     - 0.6961
      - met on the schematic
    * - pm_sample
      - at least 50 deg
-     - 73.44
+     - 75.64
      - met on the schematic
    * - pm_hold
      - at least 50 deg
-     - 65.73
+     - 66.61
      - met on the schematic
    * - pm_cm
      - at least 50 deg
-     - 66 to 71.98
+     - 67.24 to 71.81
      - met on the schematic
    * - pd_current
      - at most 200 nA
-     - 1366
+     - 1375
      - missed on the schematic (stretch)
    * - clock_gap
      - at least 1 ns
-     - 1.337 to 1.446
+     - 1.238 to 1.644
      - met on the schematic
    * - phse_lead
      - at least 0.5 ns
-     - 0.641
+     - 0.8157
      - met on the schematic
    * - phhe_lead
      - at least 0.5 ns
-     - 0.7336
+     - 0.9222
      - met on the schematic
    * - stack_margin
      - at least 50 mV
-     - -1.625
+     - -1.458
      - missed
    * - pd_current_all
      - at most 200 nA
-     - 1366
+     - 1375
      - missed on the schematic
 
 ff at 1.26 V and 0 C
@@ -166,43 +166,43 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - Status
    * - function_typ
      - at most 5 mV
-     - 0.2848
+     - 0.223
      - met on the schematic
    * - function
      - at most 5 mV
-     - 0.2848
+     - 0.223
      - met on the schematic
    * - hold_fraction
      - at least 0.5 and at most 1
-     - 0.774
+     - 0.7745
      - met on the schematic
    * - pm_sample
      - at least 50 deg
-     - 76.42
+     - 79.64
      - met on the schematic
    * - pm_hold
      - at least 50 deg
-     - 67.02
+     - 68.27
      - met on the schematic
    * - pm_cm
      - at least 50 deg
-     - 64.98 to 73.73
+     - 66.44 to 73.71
      - met on the schematic
    * - pd_current
      - at most 200 nA
-     - 143.9
+     - 91.88
      - met on the schematic (stretch)
    * - clock_gap
      - at least 1 ns
-     - 1.022 to 1.113
+     - 1.219 to 1.493
      - met on the schematic
    * - phse_lead
      - at least 0.5 ns
-     - 0.4825
-     - missed on the schematic
+     - 0.7694
+     - met on the schematic
    * - phhe_lead
      - at least 0.5 ns
-     - 0.5536
+     - 0.8573
      - met on the schematic
    * - stack_margin
      - at least 50 mV
@@ -210,5 +210,5 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - missed
    * - pd_current_all
      - at most 200 nA
-     - 143.9
+     - 91.88
      - met on the schematic
