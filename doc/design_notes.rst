@@ -1336,9 +1336,57 @@ and the THD deck at slow and typical. The failures come at PHH edges and move wi
 change: the 8/16 um transmission gate stops at cold, and 30 fF on the PHH lines moves the
 failures from typical and cold to slow. Every run above without ``chgtol`` went through.
 
-The benches are back at the default ``chgtol`` since (see "Bench time"), so only the first
-reason stands. The bootstrapped S4 has not been run together with the changes of "Output
-common mode after the preset", and it waits for that run.
+The benches are back at the default ``chgtol`` since (see "Bench time"). With the changes
+of "Output common mode after the preset" in place, single runs of the bootstrapped S4
+(``signoff sim``, default options) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - cold
+     - fast
+   * - ``s5_output_error_mv``
+     - 0.13
+     - 0.14
+     - 0.16
+     - 0.21
+   * - sample error (mV)
+     - 0.219
+     - 0.399
+     - 0.520
+     - 0.284
+   * - hold fraction
+     - 0.710
+     - 0.601
+     - 0.560
+     - 0.732
+   * - output CM (mV)
+     - 5.7
+     - 6.2
+     - 4.5
+     - 6.1
+   * - THD (dBc)
+     -
+     - -65.5
+     - -64.3
+     -
+   * - ``core_pm_hold`` (deg)
+     - 69.3
+     - 68.8
+     - 56.5
+     - 67.5
+
+``pm_hold`` on the whole sampler was 59.0 degrees at cold (54.5 without the bootstrap),
+start-up and overload at fast and wake-up, power and power-down current at typical stayed
+within 1 % of the design without it, and three offset samples at typical gave 0.120 to
+0.259 mV. The held bench at cold with incm_mv = 50 stopped at 553 ns with 'timestep too
+small' at ``ibias_m``, though, and a capacitor on that node, the reference diode's
+capacitor moved to the mirror's supply or a resistor in place of the IBIAS ammeter each let
+that run through. With the solver stops not understood, the bootstrapped S4 is not in the
+design.
 
 The output also moves by 0.7 to 0.85 mV at fast about 8 ns after PHH falls, when PHS closes
 S1. That is outside what ``s5_output_error_mv`` reads and was not traced.
