@@ -1379,10 +1379,10 @@ of "Output common mode after the preset" in place, single runs of the bootstrapp
      - 56.5
      - 67.5
 
-``pm_hold`` on the whole sampler was 59.0 degrees at cold (54.5 without the bootstrap),
-start-up and overload at fast and wake-up, power and power-down current at typical stayed
-within 1 % of the design without it, and three offset samples at typical gave 0.120 to
-0.259 mV. The held bench at cold with incm_mv = 50 stopped at 553 ns with 'timestep too
+``pm_hold`` on the whole sampler was 59.0 degrees at cold (54.5 without the bootstrap).
+Start-up (0.75 us) and overload (1 period) at fast, wake-up (0.55 us) and power (0.513 mW)
+at typical did not move, the power-down current at typical rose from 65 to 68 nA, and three
+offset samples at typical gave 0.120 to 0.259 mV. The held bench at cold with incm_mv = 50 stopped at 553 ns with 'timestep too
 small' at ``ibias_m``, though, and a capacitor on that node, the reference diode's
 capacitor moved to the mirror's supply or a resistor in place of the IBIAS ammeter each let
 that run through. With the solver stops not understood, the bootstrapped S4 is not in the
