@@ -165,7 +165,7 @@ extracted core comes later.
        and the preset counts four rising CLK edges, so the bias has settled at release.
      - ``wake`` at every corner, with the park levels printed as PD falls: 0.55 us at all four corners (0.85 to 2.05 us before), with every park level within 0.3 mV.
        ``readout`` in CI reads every one of its 30 mismatch samples, with error ratios of
-       0.006 to 0.85 against 1.
+       0.003 to 0.13 against 1 in the clean-clone run.
    * - V4
      - The main output moved 3.4 mV at typical and 4.5 mV at fast just after the hold phase
        ended, because S4 and S5 opened on the same edge and S4 opened first on one side.
@@ -175,16 +175,21 @@ extracted core comes later.
        row of our own). The remaining drift after S5 opened was the class-AB battery node X
        relaxing through its bias resistor, which was 0.11 Mohm (not the 1.1 Mohm its
        comment gave), a 54 ns time constant. At 0.54 Mohm the drift is a fifth as fast.
-     - ``function`` prints ``s5_output_error_mv``: 0.23 mV typical, 0.39 slow, 0.53 cold
-       and 1.05 fast in the clean-clone run, against 0.39 mV. Open. Hold fraction at fast
-       0.71 (0.45 before).
+       What is left is the turn-off kick of the S4 transmission gate, which the figure
+       reads at the PHH edge (design notes, "Output kick as the hold phase ends").
+     - ``function`` prints ``s5_output_error_mv``: 0.22 mV typical, 0.57 slow, 0.74 cold
+       and 1.11 fast in the clean-clone run, against 0.39 mV. Open. A bootstrapped S4 gave
+       0.13 to 0.21 mV in single runs and is not in the design. Hold fraction at fast
+       0.70 (0.45 before).
    * - V5
      - The output common mode sat about 40 mV below VCM.
      - minor
-     - Traced to the charge stored under the preset (see V3) and fixed with it; the
-       settling after the preset still exceeds 10 mV at fast.
-     - ``function`` prints ``output_cm_mv``, the worst held output CM against VCM: 6.7 mV
-       typical, -23.4 slow, -49.7 cold and 15.8 fast in the clean-clone run. Open.
+     - Traced to the error stored under the wake preset, which the CMFB removed by only a
+       fifth a period. The refresh capacitors are now as large as the sense capacitors or
+       larger, the main stage idles closer under the preset, and the fixed loads are 2.5 %
+       light (design notes, "Output common mode after the preset").
+     - ``function`` prints ``output_cm_mv``, the worst held output CM against VCM: 5.8 mV
+       typical, 6.3 slow, 4.6 cold and 5.9 fast in the clean-clone run, against 10 mV.
    * - V6
      - The readout's reference offset was read in the same transient as the readout, so an
        error of the auxiliary loop's state moved both alike.
@@ -192,8 +197,8 @@ extracted core comes later.
      - The readout bench is a command bench that runs a DC deck of the same mismatch sample
        (the same devices in the same order and seed) in the sample configuration, and the
        test-mode deck, and compares them.
-     - ``readout`` in CI, 30 samples at typical: every sample read, error ratios 0.006 to
-       0.85. The DC deck runs from two starts and takes the point nearest VICM, because it
+     - ``readout`` in CI, 30 samples at typical: every sample read, error ratios 0.003 to
+       0.13 in the clean-clone run. The DC deck runs from two starts and takes the point nearest VICM, because it
        can also land on an unstable equilibrium of the CM loop (see the design notes).
    * - V7
      - In power-down S2 is open and nothing drove the auxiliary gates XIA and XIB. At

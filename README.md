@@ -21,13 +21,12 @@ capacitors during hold, so the main output only ever moves from one sample to th
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rideholdsampler.toml` as `.ci/run` ran it
-on a clean clone of the commit before the clock generator was cut to 129 devices. That run
-failed only on a pending row left for the readout after the readout was met; the row is gone
-since. A later clean-clone run with the cut clock generator gave the same verdict on every
-row except a solver stop in the startup bench at fast, mended since, and moved the clock,
-function, startup and power figures slightly (the design notes give them). Neither run
-reached the core's own configuration, so core_pm_hold is from the whole run before them.
+Every figure below comes from `make test` as `.ci/run` ran it on a clean clone of commit
+4f5795e, which has the same circuits and benches as this one. There `signoff run` ended
+SIGNOFF OPEN for the whole sampler, with stack_margin as its only failing row (on the
+pending list), and SIGNOFF PASS for the drawn core. doc/corners.rst has every row at every
+corner from the same run, and doc/crossings.rst the crossings of the ranges from
+`make crossings`.
 
 The whole-sampler benches simulate the drawn op-amp core's extraction and the other cells on
 their schematics, so every analog row is on transistors, and held_error and the phase
@@ -38,29 +37,30 @@ still unmet.
 
 | row | what | limit | figure | status |
 | --- | --- | --- | --- | --- |
-| function | sample error, random full-scale levels | <= 5 mV | 0.189 typ, 0.347 slow, 0.348 cold, 0.321 fast | met |
-| hold_fraction | least share of a period within 0.78 mV of the held value | >= 0.5 | 0.693 typ, 0.592 slow, 0.567 cold, 0.716 fast | met |
-| thd | THD at 4.84 MHz, 10 MS/s, 0.8 Vpp | <= -60 dBc | -75.8 typ, -66.8 slow, -65.6 cold, -79.7 fast | met |
-| held_error | held error, incm_mv -50, 0, 50 (extracted core) | <= 5 mV | 0.243 typ, 0.442 slow, 0.637 cold, 0.346 fast | met |
-| offset | residual offset, mean and 3 sigma, 30 samples at typ | <= 3 mV | -0.425 to 0.287 mV | met |
-| readout | readout against the DC offset, error over its bound, 30 samples at typ | <= 1 | 0.00632 to 0.848, every sample read | met |
+| function | sample error, random full-scale levels | <= 5 mV | 0.232 typ, 0.39 slow, 0.509 cold, 0.288 fast | met |
+| output CM (function bench, own figure) | worst held output common mode against VCM | +-10 mV (plan) | 5.77 typ, 6.27 slow, 4.62 cold, 5.87 fast | met |
+| hold_fraction | least share of a period within 0.78 mV of the held value | >= 0.5 | 0.697 typ, 0.592 slow, 0.558 cold, 0.704 fast | met |
+| thd | THD at 4.84 MHz, 10 MS/s, 0.8 Vpp | <= -60 dBc | -74.5 typ, -65.6 slow, -64.7 cold, -78.0 fast | met |
+| held_error | held error, incm_mv -50, 0, 50 (extracted core) | <= 5 mV | 0.286 typ, 0.467 slow, 0.46 cold, 0.331 fast | met |
+| offset | residual offset, mean and 3 sigma, 30 samples at typ | <= 3 mV | -0.252 to 0.401 mV | met |
+| readout | readout against the DC offset, error over its bound, 30 samples at typ | <= 1 | 0.00257 to 0.126, every sample read | met |
 | wakeup | wake-up to a held sample within 1 mV | <= 1.5 us | 0.55 typ, 0.55 slow, 0.55 cold, 0.55 fast | met |
-| startup | start-up from a 1 us ramp, worst of three start states | <= 2 us | 0.851 typ, 0.951 slow, 1.05 cold, 0.751 fast | met |
-| pm_sample | sampling-loop phase margin (extracted core) | >= 50 deg | 78.4 typ, 76.1 slow, 64.5 cold, 75.5 fast | met |
-| pm_hold | hold-loop phase margin (extracted core) | >= 50 deg | 69.7 typ, 68.8 slow, 54.3 cold, 67.7 fast | met |
-| pm_cm | CM-loop phase margin, worst phase (extracted core) | >= 50 deg | 69.5 typ, 71.9 slow, 67.8 cold, 68.2 fast | met |
-| power | active power at typ | <= 0.6 mW | 0.497 typ | met |
-| core_pm_hold | hold loop of the drawn core alone, with DRC and LVS | >= 50 deg | 58.8 cold to 73.3 typ (the previous whole run, SIGNOFF PASS) | met |
-| model_thd | model's THD against the transistors at typ | <= 3 dB | 0.375 typ | met |
+| startup | start-up from a 1 us ramp, worst of three start states | <= 2 us | 0.851 typ, 0.951 slow, 0.951 cold, 0.75 fast | met |
+| pm_sample | sampling-loop phase margin (extracted core) | >= 50 deg | 81.3 typ, 78.8 slow, 66.6 cold, 75.9 fast | met |
+| pm_hold | hold-loop phase margin (extracted core) | >= 50 deg | 70.0 typ, 69.1 slow, 54.5 cold, 67.6 fast | met |
+| pm_cm | CM-loop phase margin, worst phase (extracted core) | >= 50 deg | 68.8 typ, 71.1 slow, 66.1 cold, 67.8 fast | met |
+| power | active power at typ | <= 0.6 mW | 0.512 typ | met |
+| core_pm_hold | hold loop of the drawn core alone, with DRC and LVS | >= 50 deg | 68.1 typ, 67.1 slow, 51.8 cold, 66.9 fast | met |
+| model_thd | model's THD against the transistors at typ | <= 3 dB | 1.01 typ | met |
 | logic_bench, logic_reset | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0 and 0 | met |
 | flow_violations, flow_setup, flow_hold | sequencer flow: violations, worst setup (slow) and hold (fast) slack with 5 % derate | 0, >= 0, >= 0 ns | 0, 23.2 ns, 0.206 ns | met |
-| clock_gap, phse_lead, phhe_lead | phase gaps and leads, least over corners | >= 1, 0.5, 0.5 ns | 1.15, 0.557, 0.639 | met |
+| clock_gap, phse_lead, phhe_lead | phase gaps and leads, least over corners | >= 1, 0.5, 0.5 ns | 1.17, 0.752, 0.845 | met |
 | overload_recovery | periods to valid samples after an overload | 1 to 2 | 1 typ, 1 slow, 2 cold, 1 fast | met |
-| s1_ron_variation | S1's on-resistance spread over the signal, as the model fits it | <= 15 ohm | 8.22 typ, 11 slow, 11.9 cold, 5.53 fast | met |
-| pd_current_all | power-down current, every gate node from each rail | <= 200 nA | 83 typ, 120 slow, 40 cold | met |
-| stack_margin | least VDS over VDSAT in the telescopic stack (schematic) | >= 50 mV | 20.7 typ, -23.9 slow, 21.6 cold, -16.7 fast | missed, pending |
-| pd_current | power-down current at fast (stretch) | <= 200 nA | 1454 fast | stretch, missed |
-| thd_20msps | THD at 20 MS/s at typ (stretch) | <= -60 dBc | -40.1 typ | stretch, missed |
+| s1_ron_variation | S1's on-resistance spread over the signal, as the model fits it | <= 15 ohm | 7.84 typ, 10.5 slow, 11.4 cold, 5.26 fast | met |
+| pd_current_all | power-down current, every gate node from each rail | <= 200 nA | 65 typ, 112 slow, 30 cold | met |
+| stack_margin | least VDS over VDSAT in the telescopic stack (schematic) | >= 50 mV | 20.7 typ, -24.1 slow, 21.6 cold, -16.7 fast | missed, pending |
+| pd_current | power-down current at fast (stretch) | <= 200 nA | 1456 fast | stretch, missed |
+| thd_20msps | THD at 20 MS/s at typ (stretch) | <= -60 dBc | -40.9 typ | stretch, missed |
 
 ## Use
 
@@ -99,16 +99,12 @@ count leaves out the kit's global density rules, which the chip's fill meets and
 block of this size can't.
 
 Bench time is the user CPU time of every process that `.ci/run` starts, taken with
-`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME, on an 8-core machine
-where `signoff run` keeps to four runs at once. The last such run, with the clock generator
-of 129 devices, took 97.7 CPU minutes and 26 minutes wall (318 before the changes that the design notes list under bench time)
-up to the end of the sampler's configuration, where it stopped on the startup bench at fast
-(a solver stop at reltol=1e-3, since mended by going back to reltol=1e-4). The core's
-configuration, our own layout rules and the startup bench at the tighter tolerance add an
-estimated 8 CPU minutes, so `make test` sits near 106 CPU minutes against the aim of 100.
-The thirty readout samples, the THD bench at four corners and the model bench's own
-transistor THD cost the most, and the THD and model benches each take more than 5 CPU
-minutes. The design notes give the measurements behind the solver settings and deck lengths.
+`/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME. `signoff run` keeps to
+two runs at once, as a 2-core machine would. The run above took 99.2 CPU minutes of user
+time and 0.9 of system time, 50 minutes wall, on an 8-core machine that also ran up to two
+other simulations for part of that time. The readout, THD, offset and start-up benches cost
+the most (19, 17, 15 and 14 minutes over their runs), and the THD bench takes 4.3 minutes a
+corner. The design notes give the measurements behind the solver settings and deck lengths.
 
 ## Ports of rhs_sampler
 
