@@ -136,43 +136,43 @@ as the row states (mean and 3 sigma for the offset).
    * - function_typ
      - Held output equals each sampled input, random full-scale levels, typical
      - at most 5 mV
-     - 0.1888
-     - 4.81
+     - 0.2318
+     - 4.77
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - function
      - Held output equals each sampled input, random full-scale levels
      - at most 5 mV
-     - 0.3476
-     - 4.65
+     - 0.5094
+     - 4.49
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - hold_fraction
      - Share of every period in which the output stays within 0.78 mV of the value it holds at the period's end
      - at least 0.5 and at most 1
-     - 0.5667
-     - 0.0667
+     - 0.558
+     - 0.058
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - thd
      - THD, 0.8 Vpp differential at 4.84 MHz (31 cycles in 64 samples), 10 MS/s, held value at the end of each period
      - at most -60 dBc
-     - -65.56
-     - 5.56
+     - -64.71
+     - 4.71
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - offset
      - Residual input-referred offset after cancellation, mean and 3 sigma, 30 mismatch samples
      - at least -3 and at most 3 mV
-     - -1.578 to 1.44
-     - 1.42
+     - -1.311 to 1.46
+     - 1.54
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - held_error
      - Held-value error, pedestal plus gain, across the input range and the input common-mode range VCM +- 50 mV (extracted core)
      - at most 5 mV
-     - 0.6367
-     - 4.36
+     - 0.4669
+     - 4.53
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - wakeup
@@ -185,64 +185,64 @@ as the row states (mean and 3 sigma for the offset).
    * - startup
      - Start-up from a supply ramp with PD low to a held sample within 1 mV of final
      - at most 2 us
+     - 0.9509
      - 1.05
-     - 0.95
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_sample
      - Phase margin of the sampling loop (extracted core)
      - at least 50 deg
-     - 64.49
-     - 14.5
+     - 66.55
+     - 16.6
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_hold
      - Phase margin of the hold loop (extracted core)
      - at least 50 deg
-     - 54.27
-     - 4.27
+     - 54.47
+     - 4.47
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_cm
      - Phase margin of the common-mode loop in each phase (extracted core)
      - at least 50 deg
-     - 67.78
-     - 17.8
+     - 66.12
+     - 16.1
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - power
      - Active power at 10 MS/s, switch drivers and non-overlap generator included
      - at most 0.6 mW
-     - 0.4973
-     - 0.103
+     - 0.5123
+     - 0.0877
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - readout
      - Test-mode offset readout against the DC offset bench, error over (10 % + 0.2 mV), every mismatch sample
      - at most 1
-     - 0.8478
-     - 0.152
+     - 0.1261
+     - 0.874
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pd_current
      - Power-down current at fast, 1.26 V, 85 C
      - at most 200 nA
-     - 1454
-     - -1.25e+03
+     - 1456
+     - -1.26e+03
      - missed (stretch)
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - thd_20msps
      - THD at 20 MS/s, 0.8 Vpp differential, 31 cycles in 64 samples
      - at most -60 dBc
-     - -40.07
-     - -19.9
+     - -40.9
+     - -19.1
      - missed (stretch)
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - model_thd
      - Real-number model THD against the transistors, 1.2 V, 27 C
      - at most 3 dB
-     - 0.3753
-     - 2.62
+     - 1.011
+     - 1.99
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - logic_bench
@@ -283,29 +283,29 @@ as the row states (mean and 3 sigma for the offset).
    * - clock_gap
      - Non-overlap gaps between the hold and sample phase lines, both edges
      - at least 1 ns
-     - 1.147
-     - 0.147
+     - 1.169
+     - 0.169
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - phse_lead
      - phi_se falls before phi_s (bottom-plate sampling)
      - at least 0.5 ns
-     - 0.5573
-     - 0.0573
+     - 0.7522
+     - 0.252
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - phhe_lead
      - The early hold phase opens S5 and the main refresh before S4
      - at least 0.5 ns
-     - 0.6395
-     - 0.139
+     - 0.8452
+     - 0.345
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - stack_margin
      - Least VDS over VDSAT of the telescopic stack over VICM +- 45 mV and the park level VCM, both phases (schematic)
      - at least 50 mV
-     - -23.92
-     - -73.9
+     - -24.09
+     - -74.1
      - missed
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - overload_recovery
@@ -318,15 +318,15 @@ as the row states (mean and 3 sigma for the offset).
    * - s1_ron_variation
      - S1 on-resistance spread over the signal span (VCM +- 0.25 V a side), as the model fits it
      - at most 15 ohm
-     - 11.9
-     - 3.1
+     - 11.37
+     - 3.63
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pd_current_all
      - Power-down current with every analog gate node started at each rail, VCM pin included
      - at most 200 nA
-     - 120.1
-     - 79.9
+     - 111.9
+     - 88.1
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
 
@@ -347,40 +347,40 @@ as in the table above. An empty cell is a corner that the row or its run does no
      - fast
    * - function_typ
      - at most 5 mV
-     - 0.1888 (4.81)
+     - 0.2318 (4.77)
      -  
      -  
      -  
    * - function
      - at most 5 mV
-     - 0.1888 (4.81)
-     - 0.3467 (4.65)
-     - 0.3476 (4.65)
-     - 0.321 (4.68)
+     - 0.2318 (4.77)
+     - 0.3903 (4.61)
+     - 0.5094 (4.49)
+     - 0.2875 (4.71)
    * - hold_fraction
      - at least 0.5 and at most 1
-     - 0.6932 (0.193)
-     - 0.5923 (0.0923)
-     - 0.5667 (0.0667)
-     - 0.7159 (0.216)
+     - 0.6966 (0.197)
+     - 0.5921 (0.0921)
+     - 0.558 (0.058)
+     - 0.7036 (0.204)
    * - thd
      - at most -60 dBc
-     - -75.76 (15.8)
-     - -66.84 (6.84)
-     - -65.56 (5.56)
-     - -79.71 (19.7)
+     - -74.5 (14.5)
+     - -65.58 (5.58)
+     - -64.71 (4.71)
+     - -77.98 (18)
    * - offset
      - at least -3 and at most 3 mV
-     - -1.578 to 1.44 (1.42)
+     - -1.311 to 1.46 (1.54)
      -  
      -  
      -  
    * - held_error
      - at most 5 mV
-     - 0.2432 (4.76)
-     - 0.4425 (4.56)
-     - 0.6367 (4.36)
-     - 0.3458 (4.65)
+     - 0.2859 (4.71)
+     - 0.4669 (4.53)
+     - 0.46 (4.54)
+     - 0.3309 (4.67)
    * - wakeup
      - at most 1.5 us
      - 0.55 (0.95)
@@ -389,37 +389,37 @@ as in the table above. An empty cell is a corner that the row or its run does no
      - 0.55 (0.95)
    * - startup
      - at most 2 us
-     - 0.8509 (1.15)
-     - 0.9506 (1.05)
-     - 1.05 (0.95)
-     - 0.751 (1.25)
+     - 0.8507 (1.15)
+     - 0.9507 (1.05)
+     - 0.9509 (1.05)
+     - 0.7505 (1.25)
    * - pm_sample
      - at least 50 deg
-     - 78.45 (28.4)
-     - 76.11 (26.1)
-     - 64.49 (14.5)
-     - 75.51 (25.5)
+     - 81.28 (31.3)
+     - 78.81 (28.8)
+     - 66.55 (16.6)
+     - 75.95 (25.9)
    * - pm_hold
      - at least 50 deg
-     - 69.72 (19.7)
-     - 68.81 (18.8)
-     - 54.27 (4.27)
-     - 67.71 (17.7)
+     - 69.95 (20)
+     - 69.15 (19.1)
+     - 54.47 (4.47)
+     - 67.57 (17.6)
    * - pm_cm
      - at least 50 deg
-     - 69.5 (19.5)
-     - 71.94 (21.9)
-     - 67.78 (17.8)
-     - 68.22 (18.2)
+     - 68.85 (18.8)
+     - 71.14 (21.1)
+     - 66.12 (16.1)
+     - 67.76 (17.8)
    * - power
      - at most 0.6 mW
-     - 0.4973 (0.103)
+     - 0.5123 (0.0877)
      -  
      -  
      -  
    * - readout
      - at most 1
-     - 0.8478 (0.152)
+     - 0.1261 (0.874)
      -  
      -  
      -  
@@ -428,16 +428,16 @@ as in the table above. An empty cell is a corner that the row or its run does no
      -  
      -  
      -  
-     - 1454 (-1.25e+03)
+     - 1456 (-1.26e+03)
    * - thd_20msps
      - at most -60 dBc
-     - -40.07 (-19.9)
+     - -40.9 (-19.1)
      -  
      -  
      -  
    * - model_thd
      - at most 3 dB
-     - 0.3753 (2.62)
+     - 1.011 (1.99)
      -  
      -  
      -  
@@ -473,28 +473,28 @@ as in the table above. An empty cell is a corner that the row or its run does no
      -  
    * - clock_gap
      - at least 1 ns
-     - 1.458 (0.458)
-     - 2.164 (1.16)
-     - 1.993 (0.993)
-     - 1.147 (0.147)
+     - 1.597 (0.597)
+     - 2.084 (1.08)
+     - 2.248 (1.25)
+     - 1.169 (0.169)
    * - phse_lead
      - at least 0.5 ns
-     - 0.7086 (0.209)
-     - 1.117 (0.617)
-     - 1.017 (0.517)
-     - 0.5573 (0.0573)
+     - 1.001 (0.501)
+     - 1.321 (0.821)
+     - 1.401 (0.901)
+     - 0.7522 (0.252)
    * - phhe_lead
      - at least 0.5 ns
-     - 0.8043 (0.304)
-     - 1.261 (0.761)
-     - 1.151 (0.651)
-     - 0.6395 (0.139)
+     - 1.11 (0.61)
+     - 1.437 (0.937)
+     - 1.5 (1)
+     - 0.8452 (0.345)
    * - stack_margin
      - at least 50 mV
-     - 20.73 (-29.3)
-     - -23.92 (-73.9)
-     - 21.61 (-28.4)
-     - -16.7 (-66.7)
+     - 20.72 (-29.3)
+     - -24.09 (-74.1)
+     - 21.6 (-28.4)
+     - -16.71 (-66.7)
    * - overload_recovery
      - at least 1 and at most 2
      - 1 (0)
@@ -503,15 +503,15 @@ as in the table above. An empty cell is a corner that the row or its run does no
      - 1 (0)
    * - s1_ron_variation
      - at most 15 ohm
-     - 8.216 (6.78)
-     - 11 (4)
-     - 11.9 (3.1)
-     - 5.529 (9.47)
+     - 7.836 (7.16)
+     - 10.54 (4.46)
+     - 11.37 (3.63)
+     - 5.261 (9.74)
    * - pd_current_all
      - at most 200 nA
-     - 82.79 (117)
-     - 120.1 (79.9)
-     - 39.85 (160)
+     - 65.13 (135)
+     - 111.9 (88.1)
+     - 29.76 (170)
      -  
 
 Noise
@@ -541,30 +541,30 @@ at 1 kHz with a plain resistor of the same value, so a ratio of 1 means exactly 
      - rhigh ratio
      - rhigh (Mohm)
    * - typ
-     - 142.7
-     - 171.9
-     - 223.4
+     - 142.3
+     - 172.6
+     - 223.7
      - 1
      - 1
      - 5.84
    * - slow
-     - 152.7
-     - 194.5
-     - 247.3
+     - 152
+     - 195.6
+     - 247.7
      - 1
      - 1
      - 6.377
    * - cold
-     - 136.3
-     - 200.6
-     - 242.5
+     - 135.7
+     - 202.6
+     - 243.9
      - 1
      - 1
      - 7.761
    * - fast
-     - 165
-     - 183.1
-     - 246.5
+     - 163.1
+     - 183.4
+     - 245.4
      - 1
      - 1
      - 3.828
@@ -599,19 +599,19 @@ check counts VGB all the same, and so does this table.
      - Devices over 1.65 V
    * - fast
      - 1.36
-     - 1.34
+     - 1.35
      - 2.03
      - 2.03
      - 6
 
 At fast:
 
-* largest VGS 1.363 V on xdut.xswitch.xkickp at 402.5 ns
-* largest VGD 1.337 V on xdut.xswitch.xs5na at 10.7 ns
-* largest VGB 2.026 V on xdut.xswitch.xs1p at 550.5 ns
-* over 1.65 V: VGB 2.026 V on xdut.xswitch.xs1p
-* over 1.65 V: VGB 2.026 V on xdut.xswitch.xfollowp
-* over 1.65 V: VGB 2.026 V on xdut.xswitch.xtrackp
+* largest VGS 1.364 V on xdut.xswitch.xkickp at 402.5 ns
+* largest VGD 1.346 V on xdut.xswitch.xs5na at 10.7 ns
+* largest VGB 2.025 V on xdut.xswitch.xs1n at 650.5 ns
+* over 1.65 V: VGB 2.025 V on xdut.xswitch.xs1p
+* over 1.65 V: VGB 2.025 V on xdut.xswitch.xfollowp
+* over 1.65 V: VGB 2.025 V on xdut.xswitch.xtrackp
 * over 1.65 V: VGB 2.025 V on xdut.xswitch.xs1n
 * over 1.65 V: VGB 2.025 V on xdut.xswitch.xfollown
 * over 1.65 V: VGB 2.025 V on xdut.xswitch.xtrackn
@@ -621,7 +621,7 @@ From ``make datasheet``, extracted.
 Model
 -----
 
-Row model_thd: 0.3753 dB, from ``signoff run signoff/rideholdsampler.toml``, extracted.
+Row model_thd: 1.011 dB, from ``signoff run signoff/rideholdsampler.toml``, extracted.
 
 ``make model`` and ``make thd-long``: not run (nothing in ``build/model``).
 
@@ -671,7 +671,7 @@ Runs read
    * - ``build/signoff/rideholdsampler``
      - ``signoff run signoff/rideholdsampler.toml``
      - extracted
-     - SIGNOFF FAIL
+     - SIGNOFF OPEN
    * - ``build/signoff/corners``
      - not run
      -  

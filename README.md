@@ -25,8 +25,9 @@ Every figure below comes from `make test` as `.ci/run` ran it on a clean clone o
 4f5795e, which has the same circuits and benches as this one. There `signoff run` ended
 SIGNOFF OPEN for the whole sampler, with stack_margin as its only failing row (on the
 pending list), and SIGNOFF PASS for the drawn core. doc/corners.rst has every row at every
-corner from the same run, and doc/crossings.rst the crossings of the ranges from
-`make crossings`.
+corner from the same run, doc/crossings.rst the crossings of the ranges from
+`make crossings`, and doc/datasheet.rst is typed out by `make datasheet` from the same run
+and its own noise and oxide-stress runs of this design.
 
 The whole-sampler benches simulate the drawn op-amp core's extraction and the other cells on
 their schematics, so every analog row is on transistors, and held_error and the phase
