@@ -43,7 +43,7 @@ C {lab_pin.sym} 1700 30 0 1 {name=l17 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 1660 60 0 0 {name=l18 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1700 90 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 60 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {17x the VBN diode, drain sits higher} 1620 110 0 0 0.18 0.18 {}
+T {4.25x the VBN diode, drain sits higher} 1620 110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 60 0 0 {name=CBATA model=cap_cmim spiceprefix=X m=1 w=18u l=18.5u}
 C {lab_pin.sym} 2100 30 0 1 {name=l21 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 2100 90 0 1 {name=l22 sig_type=std_logic lab=batterya}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1700 550 0 1 {name=l69 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 1660 580 0 0 {name=l70 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1700 610 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 580 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {17x the VBN diode, drain sits higher} 1620 630 0 0 0.18 0.18 {}
+T {4.25x the VBN diode, drain sits higher} 1620 630 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 580 0 0 {name=CBATB model=cap_cmim spiceprefix=X m=1 w=18u l=18.5u}
 C {lab_pin.sym} 2100 550 0 1 {name=l73 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 2100 610 0 1 {name=l74 sig_type=std_logic lab=batteryb}

@@ -12,7 +12,7 @@ XMQON gatequiet PRE quietdrain VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1 ; on the d
 XMPQ gatequiet gatequiet VDD VDD sg13_lv_pmos w=20u l=0.5u ng=10 m=1 ; 1/2 of main PMOS
 * half A
 XMPA OA IA VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 m=1 ; 100 uA at VSG near 0.53 V
-XMNA OA XA VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 17x the VBN diode, drain sits higher
+XMNA OA XA VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 4.25x the VBN diode, drain sits higher
 XCBATA XA batterya cap_cmim w=18u l=18.5u m=1 ; battery 0.5 pF, bottom plate switched
 XMCONNA batterya PREB IA VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; battery onto IA outside preset
 XMCONPA batterya PRE IA VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; battery onto IA, PMOS half
@@ -29,7 +29,7 @@ C1 IA VSS 10f ; wire load estimate, Cbat bottom plate
 C2 OA VSS 24f ; wire load estimate, Cc bottom plate
 * half B
 XMPB OB IB VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20 m=1 ; 100 uA at VSG near 0.53 V
-XMNB OB XB VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 17x the VBN diode, drain sits higher
+XMNB OB XB VSS VSS sg13_lv_nmos w=17u l=0.5u ng=17 m=1 ; 4.25x the VBN diode, drain sits higher
 XCBATB XB batteryb cap_cmim w=18u l=18.5u m=1 ; battery 0.5 pF, bottom plate switched
 XMCONNB batteryb PREB IB VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; battery onto IB outside preset
 XMCONPB batteryb PRE IB VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1 ; battery onto IB, PMOS half
