@@ -22,12 +22,13 @@ capacitors during hold, so the main output only ever moves from one sample to th
 ## Results
 
 Every figure below comes from `make test` as `.ci/run` ran it on a clean clone of commit
-4f5795e, which has the same circuits and benches as this one. There `signoff run` ended
-SIGNOFF OPEN for the whole sampler, with stack_margin as its only failing row (on the
-pending list), and SIGNOFF PASS for the drawn core. doc/corners.rst has every row at every
-corner from the same run, doc/crossings.rst the crossings of the ranges from
-`make crossings`, and doc/datasheet.rst is typed out by `make datasheet` from the same run
-and its own noise and oxide-stress runs of this design.
+6315f23, which has the same circuits and benches as this one (a clean-clone run of 4f5795e
+before it gave the same figures). There `signoff run` ended SIGNOFF OPEN for the whole
+sampler, with stack_margin as its only failing row (on the pending list), and SIGNOFF PASS
+for the drawn core. doc/corners.rst has every row at every corner from the same run,
+doc/crossings.rst the crossings of the ranges from `make crossings`, and doc/datasheet.rst
+is typed out by `make datasheet` from the same run and its own noise and oxide-stress runs
+of this design.
 
 The whole-sampler benches simulate the drawn op-amp core's extraction and the other cells on
 their schematics, so every analog row is on transistors, and held_error and the phase
@@ -101,10 +102,11 @@ block of this size can't.
 
 Bench time is the user CPU time of every process that `.ci/run` starts, taken with
 `/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME. `signoff run` keeps to
-two runs at once, as a 2-core machine would. The run above took 99.2 CPU minutes of user
-time and 0.9 of system time, 50 minutes wall, on an 8-core machine that also ran up to two
-other simulations for part of that time. The readout, THD, offset and start-up benches cost
-the most (19, 17, 15 and 14 minutes over their runs), and the THD bench takes 4.3 minutes a
+two runs at once, as a 2-core machine would. The run above took 88.5 CPU minutes of user
+time and 0.8 of system time, 45 minutes wall, on an 8-core machine with nothing else
+running. The readout, THD, start-up and offset benches cost the most (16, 15, 13 and 12
+minutes over their runs). The longest single run is the model bench at 4.8 CPU minutes
+(its own transistor THD run takes 3.5), then the THD bench at 3.9 minutes at its slowest
 corner. The design notes give the measurements behind the solver settings and deck lengths.
 
 ## Ports of rhs_sampler
