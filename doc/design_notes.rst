@@ -359,8 +359,8 @@ Six concurrent runs of the same deck took 54 to 56 CPU seconds each where one al
 The THD bench at typical took 236 CPU seconds alone and 313 as one of four runs at once in
 a clean-clone run, so ``signoff run`` now keeps to two runs at once, as a 2-core machine
 would. With that, the clean-clone run of ``.ci/run`` took 88.5 CPU minutes of user time
-(45 minutes wall), against 115 with four runs at once and the same benches except the
-readout's shorter test window.
+(45 minutes wall), against 115 with four runs at once, the readout's longer test window
+and the design before the output common-mode change.
 
 The clean-clone run with the 129-device clock generator still took 115 CPU minutes. The
 THD bench spent 83 % of its time loading the matrix, at 3.7 Newton iterations a time point
