@@ -26,6 +26,9 @@ Every figure below comes from `make test` as `.ci/run` ran it on a clean clone o
 before it gave the same figures). There `signoff run` ended SIGNOFF OPEN for the whole
 sampler, with stack_margin as its only failing row (on the pending list), and SIGNOFF PASS
 for the drawn core. doc/corners.rst has every row at every corner from the same run,
+doc/mismatch.rst the offset and readout over 30 samples at slow, cold and fast from
+`make mismatch` (every sample read, offset within -0.62 to 0.71 mV, readout error ratios up
+to 0.44),
 doc/crossings.rst the crossings of the ranges from `make crossings`, and doc/datasheet.rst
 is typed out by `make datasheet` from the same run and its own noise and oxide-stress runs
 of this design.
