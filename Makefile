@@ -13,8 +13,8 @@ BENCHES := function thd held wake startup stability power pd thd20 clockgen stac
 TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 # Four runs at once cost a fifth to a third more CPU time each than one alone on an 8-core
-# machine, and CI counts CPU minutes, so signoff run keeps to three.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+# machine, and CI counts CPU minutes on a 2-core machine, so signoff run keeps to two.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 RUNS := build/signoff
 
 .PHONY: all netlist schematics rtl logic typ corners mismatch crossings datasheet test pytest signoff s1-ron model thd-long layout pex rules picture clean
