@@ -361,6 +361,10 @@ a clean-clone run, so ``signoff run`` now keeps to two runs at once, as a 2-core
 would. With that, the clean-clone run of ``.ci/run`` took 88.5 CPU minutes of user time
 (45 minutes wall), against 115 with four runs at once, the readout's longer test window
 and the design before the output common-mode change.
+A clean-clone run with three runs at once took 91.8 CPU minutes and 32 minutes wall, but
+the model bench's own runs then took 5.4 CPU minutes (4.8 with two at once) against the
+5 minutes that a bench may take, so ``signoff run`` stays at two runs at once and CI takes
+about 45 minutes on 8 cores.
 
 The clean-clone run with the 129-device clock generator still took 115 CPU minutes. The
 THD bench spent 83 % of its time loading the matrix, at 3.7 Newton iterations a time point

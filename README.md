@@ -110,7 +110,9 @@ time and 0.8 of system time, 45 minutes wall, on an 8-core machine with nothing 
 running. The readout, THD, start-up and offset benches cost the most (16, 15, 13 and 12
 minutes over their runs). The longest single run is the model bench at 4.8 CPU minutes
 (its own transistor THD run takes 3.5), then the THD bench at 3.9 minutes at its slowest
-corner. The design notes give the measurements behind the solver settings and deck lengths.
+corner. With three runs at once CI took 32 minutes wall and 91.8 CPU minutes, but the
+model bench then took 5.4 CPU minutes, over the 5 that a bench may take, so it keeps to
+two. The design notes give the measurements behind the solver settings and deck lengths.
 
 ## Ports of rhs_sampler
 
