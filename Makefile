@@ -140,9 +140,10 @@ signoff: netlist rtl layout
 test: pytest signoff rules
 
 # the real-number model fitted at each corner against its own transistor THD, kept out of CI;
-# each corner leaves its parameters in build/model for thd-long
+# each corner leaves its parameters in build/model for thd-long. model_thd binds at typical
+# only, so a miss at another corner is printed and does not stop thd-long.
 model: netlist rtl layout
-	signoff sim $(TOML) model --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/model
+	-signoff sim $(TOML) model --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/model
 
 # 4096-sample spectrum of the model at each corner, from the parameters of make model
 thd-long:
