@@ -623,7 +623,38 @@ Model
 
 Row model_thd: 1.011 dB, from ``signoff run signoff/rideholdsampler.toml``, extracted.
 
-``make model`` and ``make thd-long``: not run (nothing in ``build/model``).
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Figure
+     - Value
+   * - thd_long.txt
+     - typ thd_dbc
+     - -75.53
+   * - thd_long.txt
+     - typ sfdr_db
+     - 75.54
+   * - thd_long.txt
+     - slow thd_dbc
+     - -61.4
+   * - thd_long.txt
+     - slow sfdr_db
+     - 61.79
+   * - thd_long.txt
+     - cold thd_dbc
+     - -62.38
+   * - thd_long.txt
+     - cold sfdr_db
+     - 62.75
+   * - thd_long.txt
+     - fast thd_dbc
+     - -79.61
+   * - thd_long.txt
+     - fast sfdr_db
+     - 79.64
+
+From ``make model`` and ``make thd-long`` (model, ``build/model``).
 
 Plots
 -----
@@ -646,7 +677,7 @@ Plots
 .. figure:: datasheet_offset.png
    :width: 90 %
 
-   Residual offset over the mismatch samples (typ, signoff run signoff/rideholdsampler.toml).
+   Residual offset over the mismatch samples (typ, signoff run signoff/rideholdsampler.toml; slow, make mismatch; cold, make mismatch; fast, make mismatch).
 
 .. figure:: datasheet_wake.png
    :width: 90 %
@@ -677,8 +708,8 @@ Runs read
      -  
      -  
    * - ``build/signoff/mismatch``
-     - not run
-     -  
+     - ``make mismatch``
+     - extracted
      -  
    * - ``build/signoff/typ``
      - not run

@@ -78,3 +78,21 @@ def test_spectrum_levels_against_the_tone():
     # the second harmonic folds to bin 2
     assert levels[2] == pytest.approx(-40.0, abs=0.01)
     assert levels[5] < -150
+
+
+# model files
+
+def test_model_figures_read_plain_and_corner_lines(tmp_path):
+    (tmp_path / "thd_long.txt").write_text("model, 4096 samples, 1983 cycles\n"
+                                           "typ thd_dbc = -75.53 sfdr_db = 75.54\n"
+                                           "slow thd_dbc = -61.40 sfdr_db = 61.79\n")
+    (tmp_path / "fit.log").write_text("thd_delta_db = 1.011\nnot a figure = x\n")
+    found = datasheet.model_figures(tmp_path)
+    assert found["thd_long.txt"] == {"typ thd_dbc": -75.53, "typ sfdr_db": 75.54,
+                                     "slow thd_dbc": -61.40, "slow sfdr_db": 61.79}
+    assert found["fit.log"] == {"thd_delta_db": 1.011}
+
+
+def test_model_figures_skip_garbled_corner_lines(tmp_path):
+    (tmp_path / "thd_long.txt").write_text("typ thd_dbc = -75.5 and more\n")
+    assert datasheet.model_figures(tmp_path) == {}

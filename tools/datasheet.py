@@ -26,6 +26,7 @@ LIMITS = "signoff/rideholdsampler.limits.toml"
 CORNERS = ("typ", "slow", "cold", "fast")
 RATE = 10.0
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+CORNER_FIGURES = re.compile(r"([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 # the runs that make datasheet reads, by folder under build/signoff, first choice first
 KNOWN_RUNS = (
@@ -391,6 +392,12 @@ def model_figures(folder):
                 match = FIGURE.match(line)
                 if match:
                     printed[match.group(1)] = float(match.group(2))
+                    continue
+                # make thd-long writes a corner and then its figures on one line
+                words = line.split()
+                pairs = CORNER_FIGURES.findall(" ".join(words[1:])) if words else []
+                if pairs and CORNER_FIGURES.sub("", " ".join(words[1:])).strip() == "":
+                    printed.update({f"{words[0]} {name}": float(value) for name, value in pairs})
             if printed:
                 found[path.name] = printed
     return found

@@ -30,8 +30,8 @@ doc/mismatch.rst the offset and readout over 30 samples at slow, cold and fast f
 `make mismatch` (every sample read, offset within -0.62 to 0.71 mV, readout error ratios up
 to 0.44),
 doc/crossings.rst the crossings of the ranges from `make crossings`, and doc/datasheet.rst
-is typed out by `make datasheet` from the same run and its own noise and oxide-stress runs
-of this design.
+is typed out by `make datasheet` from the same run, `make mismatch`, its own noise and
+oxide-stress runs of this design, and `make model` and `make thd-long` on a clean clone.
 
 The whole-sampler benches simulate the drawn op-amp core's extraction and the other cells on
 their schematics, so every analog row is on transistors, and held_error and the phase
