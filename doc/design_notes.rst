@@ -1519,3 +1519,20 @@ that the reference cascodes conduct as soon as PD falls, so the second change ne
 run. The foot under XMTAIL takes VDS from a stack whose margin is already short. None of the
 four was checked on the wake or function benches, and even all four leave the fast corner
 above 200 nA.
+
+Build and document flow
+-----------------------
+
+Three failures of our own flow came up with the output common-mode work.
+
+* ``make layout`` now ends with the merged extraction, and ``signoff extract`` refuses a
+  layout that does not match its schematic. The layout fault's build called ``make layout``,
+  so the fault's build failed before signoff's LVS could catch it, and the core's
+  configuration ended SIGNOFF FAIL in CI. The fault now builds only the drawing and the
+  core's schematic.
+* ``make model`` stopped after its four corners whenever model_thd missed at a corner where
+  the row does not bind (4.18 dB at slow), so ``make thd-long`` never ran after it. The
+  target now records the miss and goes on, as ``make corners`` does.
+* ``make datasheet`` read only ``name = value`` lines, and ``make thd-long`` writes a corner
+  and then its figures on one line, so the model section said "not run" after both had run.
+  The reader now takes those lines too, and its tests cover both forms and a garbled line.
