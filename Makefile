@@ -90,9 +90,13 @@ logic:
 	python3 -m measure.logic --check
 	python3 tools/flow/flow.py --check
 
-# whole sampler on transistors at typical, nominal devices, benches side by side
+# whole sampler on transistors at typical, nominal devices, benches side by side. signoff sim
+# exits non-zero on any miss, stretch and pending rows too, so the closing line judges instead:
+# it fails only for a miss that the pending list does not hold or a row that was not measured.
 typ: netlist rtl layout
-	signoff sim $(TOML) $(BENCHES) --corner typ --samples 0 -j $(JOBS) --out $(RUNS)/typ
+	@mkdir -p $(RUNS)
+	-signoff sim $(TOML) $(BENCHES) --corner typ --samples 0 -j $(JOBS) --out $(RUNS)/typ 2>&1 | tee $(RUNS)/typ.log
+	@python3 tools/run_summary.py $(TOML) $(RUNS)/typ.log
 
 # every bench at the four corners, and offset and readout over 30 samples at the other three;
 # both kept out of CI, each writing its table into doc/

@@ -52,6 +52,23 @@ def hold_fractions(time, out, windows, band, step=10e-12):
     return np.array(shares)
 
 
+def sample_phase_excursions(time, out, windows, starts):
+    """Largest distance of the output from its value at each period's end, from that period's
+    start instant (the fall of PHH) to its end, sign kept."""
+    if len(starts) != len(windows):
+        raise MeasureError(f"{len(starts)} sample phase starts for {len(windows)} periods")
+    time = np.asarray(time)
+    out = np.asarray(out)
+    values = []
+    for (start, end), begin in zip(windows, starts):
+        if not start <= begin < end:
+            raise MeasureError(f"sample phase start {begin:.4g} s outside the period at {start:.4g} s")
+        inside = time[(time > begin) & (time < end)]
+        instants = np.concatenate(([begin], inside, [end]))
+        values.append(worst(value_at(time, out, instants) - value_at(time, out, [end])[0]))
+    return np.array(values)
+
+
 def sample_references(time, source, sample_edges, windows):
     """Source value at the phi_se edge that opens each period's sample."""
     edges = np.asarray(sample_edges)

@@ -35,6 +35,13 @@ def clock_windows(w, first=0):
     return metrics.periods(rises, first)
 
 
+def last_edge(edges, start, end, name):
+    inside = edges[(edges > start) & (edges < end)]
+    if inside.size == 0:
+        raise metrics.MeasureError(f"no {name} edge in the period at {start:.4g} s")
+    return inside[-1]
+
+
 def function(folder):
     w = waves.load(folder / "function.dat", ["time", "vin", "vout", "clk", "phse", "phh", "vopin", "outcm"])
     t = w["time"]
@@ -49,16 +56,16 @@ def function(folder):
     starts = windows[:, 0]
     edges = [se_falls[np.argmin(np.abs(se_falls - s))] for s in starts]
     vopin = metrics.value_at(t, w["vopin"], edges)
-    # output when S5 opens, against the held value
+    # output through the sample phase, from the fall of PHH, against the held value
     h_falls = metrics.crossings(t, w["phh"], half(w["clk"]), rising=False)
-    s5 = [h_falls[(h_falls > a) & (h_falls < b)][-1] for a, b in windows]
-    s5_error = metrics.value_at(t, w["vout"], s5) - held
+    sample_starts = [last_edge(h_falls, a, b, "PHH falling") for a, b in windows]
+    excursions = metrics.sample_phase_excursions(t, w["vout"], windows, sample_starts)
     held_cm = metrics.held_values(t, w["outcm"], windows)
     return {
         "sample_error_mv": 1e3 * abs(metrics.worst(held - refs)),
         "hold_fraction": float(np.min(shares)),
         "opamp_input_error_mv": 1e3 * abs(metrics.worst(vopin - np.median(vopin))),
-        "s5_output_error_mv": 1e3 * abs(metrics.worst(s5_error)),
+        "sample_phase_excursion_mv": 1e3 * abs(metrics.worst(excursions)),
         "output_cm_mv": 1e3 * metrics.worst(held_cm),
         "periods": len(windows),
     }

@@ -93,6 +93,47 @@ def test_hold_fraction_of_a_late_settling_period():
     assert share[0] == pytest.approx(0.6, abs=0.01)
 
 
+# sample-phase excursion
+
+def bumped(bumps, period=100e-9, step=0.1e-9, level=0.1):
+    """A held level with short bumps of (time, height) added."""
+    t = np.arange(0, 2 * period + step / 2, step)
+    v = np.full_like(t, level)
+    for at, height in bumps:
+        v = v + np.where((t >= at) & (t < at + 2e-9), height, 0.0)
+    return t, v
+
+
+def test_excursion_counts_only_after_the_start():
+    t, v = bumped([(40e-9, 5e-3), (60e-9, 2e-3)])
+    values = metrics.sample_phase_excursions(t, v, np.array([[0.0, 100e-9]]), [50e-9])
+    assert values[0] == pytest.approx(2e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(1e-3, -3e-3), (-3e-3, 1e-3)])
+def test_excursion_worst_period_in_either_order(order):
+    t, v = bumped([(60e-9, order[0]), (160e-9, order[1])])
+    windows = np.array([[0.0, 100e-9], [100e-9, 200e-9]])
+    values = metrics.sample_phase_excursions(t, v, windows, [50e-9, 150e-9])
+    assert metrics.worst(values) == pytest.approx(-3e-3, abs=1e-6)
+
+
+def test_excursion_against_the_end_value():
+    # a step that settles at the end: the distance is from the final value
+    t, v = bumped([])
+    v = np.where(t < 70e-9, 0.1004, 0.1)
+    values = metrics.sample_phase_excursions(t, v, np.array([[0.0, 100e-9]]), [50e-9])
+    assert values[0] == pytest.approx(0.4e-3, abs=1e-6)
+
+
+def test_excursion_start_outside_the_period_fails():
+    t, v = bumped([])
+    with pytest.raises(metrics.MeasureError):
+        metrics.sample_phase_excursions(t, v, np.array([[0.0, 100e-9]]), [120e-9])
+    with pytest.raises(metrics.MeasureError):
+        metrics.sample_phase_excursions(t, v, np.array([[0.0, 100e-9], [100e-9, 200e-9]]), [50e-9])
+
+
 # waveform files
 
 def test_load_two_periods_case():
@@ -149,6 +190,28 @@ def test_function_bench_known_gain_error(tmp_path, monkeypatch):
     # 1 % of 0.4 V
     assert figures["sample_error_mv"] == pytest.approx(4.0, abs=0.05)
     assert 0.85 < figures["hold_fraction"] <= 1.0
+
+
+def test_function_bench_sample_phase_bump(tmp_path, monkeypatch):
+    levels = [0.0, 0.0, 0.0, 0.0, 0.4, -0.4, 0.1, -0.25, 0.3, -0.1]
+    w = sampler_waves(levels)
+    t = w["time"]
+    # 1.5 mV for 3 ns, 12 ns after PHH falls in one period; another bump inside hold is not counted
+    w["vout"] = w["vout"] + np.where((t > 712e-9) & (t < 715e-9), -1.5e-3, 0.0)
+    w["vout"] = w["vout"] + np.where((t > 660e-9) & (t < 663e-9), 9e-3, 0.0)
+    write_table(tmp_path / "function.dat", w)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures = post.function(post.run_folder())
+    assert figures["sample_phase_excursion_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_function_bench_without_phh_fall_fails(tmp_path, monkeypatch):
+    w = sampler_waves([0.0, 0.0, 0.0, 0.0, 0.4, -0.4, 0.1])
+    w["phh"] = np.zeros_like(w["phh"])
+    write_table(tmp_path / "function.dat", w)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(metrics.MeasureError):
+        post.function(post.run_folder())
 
 
 def test_function_bench_sign_swap_is_large(tmp_path, monkeypatch):
