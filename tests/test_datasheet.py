@@ -96,3 +96,13 @@ def test_model_figures_read_plain_and_corner_lines(tmp_path):
 def test_model_figures_skip_garbled_corner_lines(tmp_path):
     (tmp_path / "thd_long.txt").write_text("typ thd_dbc = -75.5 and more\n")
     assert datasheet.model_figures(tmp_path) == {}
+
+
+@pytest.mark.parametrize("values, first", [([0.1, 0.2, 3.0, 0.1], 1), ([-4.0, 0.1, 0.2, 0.1], 0), ([0.1, 0.2, 0.1, -2.5], 2)])
+def test_worst_pair_holds_the_largest_excursion(values, first):
+    assert datasheet.worst_pair(values) == first
+
+
+def test_worst_pair_needs_two_periods():
+    with pytest.raises(datasheet.metrics.MeasureError):
+        datasheet.worst_pair([1.0])

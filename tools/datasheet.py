@@ -251,6 +251,54 @@ def plot_held(run, out):
     return "typ"
 
 
+def worst_pair(excursions):
+    """Index of the first of the two consecutive periods whose larger excursion is largest."""
+    excursions = np.abs(np.asarray(excursions, dtype=float))
+    if excursions.size < 2:
+        raise metrics.MeasureError("fewer than two periods to show")
+    return int(np.argmax(np.maximum(excursions[:-1], excursions[1:])))
+
+
+def plot_sample_phase(run, out, corner="cold"):
+    """The output over the two periods at a corner that leave their held values the most."""
+    points = dict(points_of(run, "function"))
+    if corner not in points:
+        return None
+    w = waves.load(points[corner] / "function.dat", ["time", "vout", "clk", "phse", "phh"])
+    t = w["time"]
+    level = post.half(w["clk"])
+    windows = post.clock_windows(w, first=4)
+    h_falls = metrics.crossings(t, w["phh"], level, rising=False)
+    starts = [post.last_edge(h_falls, a, b, "PHH falling") for a, b in windows]
+    excursions = metrics.sample_phase_excursions(t, w["vout"], windows, starts)
+    k = worst_pair(excursions)
+    start, stop = windows[k][0], windows[k + 1][1]
+    keep = (t >= start) & (t <= stop)
+    ends = np.where(t[keep] <= windows[k][1], metrics.value_at(t, w["vout"], [windows[k][1]])[0],
+                    metrics.value_at(t, w["vout"], [stop])[0])
+    # only the sample phases, from the fall of PHH to the period end
+    sampling = ((t[keep] >= starts[k]) & (t[keep] <= windows[k][1])) | (t[keep] >= starts[k + 1])
+    ns = 1e9 * t[keep]
+    fig, (top, middle, bottom) = pyplot().subplots(3, 1, figsize=(7, 5), sharex=True,
+                                                   gridspec_kw={"height_ratios": [2, 3, 1]})
+    top.plot(ns, w["vout"][keep], color="C0")
+    top.set_ylabel("OUTP - OUTN (V)")
+    middle.plot(ns, np.where(sampling, 1e3 * (w["vout"][keep] - ends), np.nan), color="C0",
+                label="sample phase, against the period's end value")
+    for edge in (-post.LSB / 2, post.LSB / 2):
+        middle.axhline(1e3 * edge, color="0.5", linestyle="--", linewidth=0.8)
+    middle.set_ylim(-3, 3)
+    middle.set_ylabel("mV")
+    middle.legend(loc="upper right", fontsize=8)
+    bottom.plot(ns, w["phse"][keep] > level, color="C1", label="phi_se")
+    bottom.plot(ns, 1.2 * (w["phh"][keep] > level), color="C2", label="PHH")
+    bottom.set_yticks([])
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(loc="upper right", fontsize=8, ncol=2)
+    save(fig, out)
+    return f"{corner}, periods from {1e9 * start:.0f} ns, worst {1e3 * np.max(np.abs(excursions[k:k + 2])):.2f} mV"
+
+
 def spectrum(held):
     """Bins 0 to N/2 of a coherent record in dB against the largest bin."""
     magnitude = np.abs(np.fft.rfft(held - np.mean(held)))
@@ -449,6 +497,7 @@ def main(argv):
     made = {"missing": {}}
     plots = (
         ("datasheet_held.png", "function", lambda r, p: plot_held(r, p)),
+        ("datasheet_sample_phase.png", "function", lambda r, p: plot_sample_phase(r, p)),
         ("datasheet_thd.png", "thd", lambda r, p: plot_thd(r, model_record(model_dir), p)),
         ("datasheet_loops.png", "stability", lambda r, p: plot_loops(r, p)),
         ("datasheet_wake.png", "wake", lambda r, p: plot_wake(r, p)),
@@ -619,6 +668,9 @@ def main(argv):
     captions = (
         ("datasheet_held.png", "Held output over four periods after the wake preset, with the sampling-end (phi_se) "
                                "and hold (phi_h) phases"),
+        ("datasheet_sample_phase.png", "Output over the two periods at cold that leave their held values "
+                                       "the most, against each period's end value, with the half-LSB band "
+                                       "and the hold (PHH) and sampling-end (phi_se) phases"),
         ("datasheet_thd.png", "Output spectrum of the held samples with 0.8 Vpp differential at 4.84 MHz, 64 from "
                               "the transistors and the model's long record where there is one"),
         ("datasheet_loops.png", "Loop gains of the sampling, hold and common-mode loops"),
