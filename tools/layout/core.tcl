@@ -118,8 +118,11 @@ set devices {
 
 # rows from the bottom up: kind (pmos/NET for a well on NET), then the devices from
 # left to right. NAME/F places F
-# fingers of NAME, and dummy/NAME one finger of NAME's size with every terminal on
-# the rail, which LVS drops. The A halves sit left of the axis and mirror the B halves.
+# fingers of NAME, dummy/NAME one finger of NAME's size with every terminal on
+# the rail, which LVS drops, and swap/NAME the device with drain and source exchanged.
+# The A halves sit left of the axis and mirror the B halves. The auxiliary stage's
+# output devices swap on side B so that its outer terminal, not its drain, faces the
+# main stage's gate tap.
 set rows {
     {nmos  mcmtail/6 mtail/18 mtail/18 mcmtail/6}
     {nmos  dummy/minn minn/3 minp/3 dummy/minn}
@@ -131,17 +134,18 @@ set rows {
     {pmos  moffp mpref mprefc mpcas moffpc mpncas mpicm mparkicmp mpbcm mpbn moffcm mpbna mstart}
     {nmos  mblock mrefc mref moffn mnprefc mnpref mnpcas moffnc mrpair mrtail mrfoot mparkicmn}
     {nmos  mrcm mrcmtail moffbcm mbn moffbn mbna moffbna}
+    {res   rbreak}
     {pmos/ncascode  mncas}
-    {nmos  aux_mna main_mna main_mnq main_mnb aux_mnb}
-    {pmos  aux_mpa main_mpa main_mpq main_mpb aux_mpb}
+    {nmos  aux_midlena aux_mnq aux_mqon aux_midlenb}
+    {pmos  aux_midlepa aux_mpq aux_mpdq aux_midlepb}
+    {nmos  aux_mna main_mna main_mnq main_mnb swap/aux_mnb}
+    {pmos  aux_mpa main_mpa main_mpq main_mpb swap/aux_mpb}
     {nmos  main_mconna main_mquietna main_midlena main_mprena main_mqon main_mprenb main_midlenb
            main_mquietnb main_mconnb}
     {pmos  main_mconpa main_mquietpa main_midlepa main_mprepa main_mprepb main_midlepb main_mquietpb
            main_mconpb}
-    {nmos  aux_midlena aux_mnq aux_mqon aux_midlenb}
-    {pmos  aux_midlepa aux_mpq aux_mpdq aux_midlepb}
     {res   aux_rza main_rza main_rzb aux_rzb}
-    {res   main_rbiasa rbreak main_rbiasb}
+    {res   main_rbiasa main_rbiasb}
     {cap   main_cbata cbn main_cbatb}
     {cap   main_cca main_ccb}
     {cap   aux_cca aux_cca aux_ccb aux_ccb}
@@ -156,6 +160,14 @@ set gap 1.0          ;# between devices in a row
 set capgap 4.0       ;# between capacitors
 set pitch 0.6        ;# Metal3 tracks and Metal4 spines
 set wide {VDD 0.6 VSS 0.6}
+
+# The main stage's gate side floats through the sample phase while the first and
+# auxiliary stages swing, and any coupling between them moves the held output. The
+# floating nets keep their spines in the middle, clear of their neighbours, and sit
+# under a VSS track in every channel. The auxiliary nets run their spines outside
+# the rows, so none of their tracks crosses a floating spine or the other way round.
+set floating {MIA MIB m_XA m_XB m_batterya m_batteryb m_millera m_millerb}
+set outboard {AUXP AUXN XIA XIB x_millera x_millerb}
 
 # ----------------------------------------------------------------------------
 
@@ -224,6 +236,7 @@ proc place {inst entry x y} {
     global dev
     set fingers 0
     set dummy 0
+    set swap [regexp {^swap/(\S+)$} $entry -> entry]
     if {[regexp {^dummy/(\S+)$} $entry -> name]} {
         set dummy 1
         set fingers 1
@@ -231,6 +244,7 @@ proc place {inst entry x y} {
         set name $entry
     }
     lassign $dev($name) kind d g s b w l ng
+    if {$swap} { lassign [list $s $d] d s }
     if {$kind ni {nmos pmos}} { set fingers 1 }
     if {$fingers == 0} { set fingers $ng }
     if {!$dummy} { dict incr ::placed $name $fingers }
@@ -378,7 +392,7 @@ foreach row $rows {
     foreach entry [lrange $row 1 end] {
         set inst "x[string map {/ _} $entry]_r${r}_$n"
         # every transistor's bulk is its row's well or the substrate
-        set name [lindex [split [regsub {^dummy/} $entry ""] /] 0]
+        set name [lindex [split [regsub {^(dummy|swap)/} $entry ""] /] 0]
         set devkind [lindex $dev($name) 0]
         if {$devkind ne $kind && !($kind eq "res" && $devkind in {rppd rhigh}) && !($kind eq "cap" && $devkind eq "cmim")} {
             error "$name is no $kind"
@@ -443,6 +457,23 @@ for {set r 0} {$r < $nrows} {incr r} {
     set nets {}
     foreach t $rowterm($r) { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
     set nets [lsort $nets]
+
+    # floating nets at the bottom of the channel, under a VSS track, and a VSS track
+    # first over a row with floating terminals
+    set low {}
+    set rest {}
+    foreach net $nets {
+        if {$net in $floating} { lappend low $net } elseif {$net ne "VSS"} { lappend rest $net }
+    }
+    set below 0
+    if {$r > 0} {
+        foreach t $rowterm([expr {$r - 1}]) { if {[lindex $t 0] in $floating} { set below 1 } }
+    }
+    set walled($r) [expr {[llength $rest] && ([llength $low] || $below)}]
+    if {$walled($r)} {
+        set nets [expr {[llength $low] ? [concat $low VSS $rest] : [concat VSS $rest]}]
+    }
+
     set y [expr {$y + 1.0}]
     foreach net $nets {
         set tw [trackwidth $net]
@@ -532,6 +563,11 @@ for {set r 0} {$r < $nrows} {incr r} {
             set my [expr {$my + $base($r)}]
             set edge [expr {$my - $cl / 2.0 - 0.6}]
             set ty [snap [expr {$edge - 2.5}]]
+            if {$layer == 5 && $net in $floating} {
+                # no spine runs under a floating bottom plate or close to its edge
+                lappend m4block [list [expr {$mx - $cw / 2.0 - 5.0}] [expr {$my - $cl / 2.0 - 5.0}] \
+                    [expr {$mx + $cw / 2.0 + 5.0}] [expr {$my + $cl / 2.0 + 5.0}]]
+            }
             if {$layer == 5} {
                 rect metal5 [expr {$tx - 0.5}] [expr {$ty - 0.3}] [expr {$tx + 0.5}] [expr {$edge + 0.1}]
             } else {
@@ -576,7 +612,16 @@ proc free {x y1 y2 w} {
     }
     return 1
 }
-set allnets {}
+proc wall {r} {
+    set xs {}
+    dict for {key at} $::reach {
+        if {[lindex [split $key ,] 0] == $r} { lappend xs {*}$at }
+    }
+    dict lappend ::reach "$r,VSS" [expr {[tcl::mathfunc::min {*}$xs] - 0.6}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
+}
+for {set r 0} {$r < $nrows} {incr r} {
+    if {$walled($r)} { wall $r }
+}
 dict for {key xs} $reach {
     lassign [split $key ,] r net
     dict lappend chans $net $r
@@ -595,17 +640,44 @@ foreach net [lsort [dict keys $chans]] {
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 0.6)}]
     set w [expr {$net in {VDD VSS} ? 2.0 : 0.3}]
-    for {set k 0} {$k < 4000} {incr k} {
-        set x [snap [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
-        if {[free $x $y1 $y2 $w]} break
+    set room [expr {$net in $floating ? $w + 1.2 : $w}]
+    set side [expr {$want < 0 ? -1 : 1}]
+
+    # floating spines start from the terminal nearest the axis
+    if {$net in $floating} {
+        set want [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : 1}}}} $xs] 0]
     }
-    lappend m4block [list [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2]
+
+    # auxiliary spines outside every row that they pass, searched outwards
+    set outward [expr {$net in $outboard}]
+    if {$outward} {
+        set edge 0.0
+        for {set r [tcl::mathfunc::min {*}$rs]} {$r < [tcl::mathfunc::max {*}$rs]} {incr r} {
+            set edge [expr {max($edge, abs($dx($r)), $dx($r) + $rowwidth($r))}]
+        }
+        set want [expr {$side * ($edge + 2.0)}]
+    }
+
+    for {set k 0} {$k < 4000} {incr k} {
+        if {$outward} {
+            set x [snap [expr {$want + $side * $k * 0.1}]]
+        } else {
+            set x [snap [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.1}]]
+        }
+        if {[free $x $y1 $y2 $room]} break
+    }
+    lappend m4block [list [expr {$x - $room / 2.0}] $y1 [expr {$x + $room / 2.0}] $y2]
     rect metal4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
     foreach r $rs {
         via 3 $x $track($r,$net)
         dict lappend reach "$r,$net" $x
     }
     dict set spine $net [list $x $y1 $y2]
+}
+
+# walls over the floating tracks as they now reach their spines
+for {set r 0} {$r < $nrows} {incr r} {
+    if {$walled($r)} { wall $r }
 }
 
 # tracks
