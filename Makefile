@@ -68,10 +68,12 @@ $(MERGED): build/layout/rhs_opamp_core.gds $(CORE) tools/layout/merge_fingers.py
 picture: layout
 	$(PYTHON_EXE) tools/layout/picture.py build/layout/rhs_opamp_core.gds doc/rhs_opamp_core.png
 
-# own LU.b and wide-metal spacing checks on the drawn core
+# own LU.b and wide-metal spacing checks on the drawn core, and its coupling onto the
+# main stage's floating nets
 rules: layout
 	$(PYTHON_EXE) tools/layout/lu_b.py build/layout/rhs_opamp_core.gds
 	$(PYTHON_EXE) tools/layout/wide_metal.py build/layout/rhs_opamp_core.gds
+	python3 tools/layout/coupling.py $(MERGED)
 
 # the extracted core in the stability and held benches at typical
 pex: layout netlist rtl
