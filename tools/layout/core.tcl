@@ -612,10 +612,17 @@ proc free {x y1 y2 w} {
     }
     return 1
 }
+# a wall covers the floating tracks, or the whole channel over a floating row
 proc wall {r} {
     set xs {}
     dict for {key at} $::reach {
-        if {[lindex [split $key ,] 0] == $r} { lappend xs {*}$at }
+        lassign [split $key ,] kr net
+        if {$kr == $r && $net in $::floating} { lappend xs {*}$at }
+    }
+    if {$xs eq ""} {
+        dict for {key at} $::reach {
+            if {[lindex [split $key ,] 0] == $r} { lappend xs {*}$at }
+        }
     }
     dict lappend ::reach "$r,VSS" [expr {[tcl::mathfunc::min {*}$xs] - 0.6}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
 }
@@ -627,7 +634,8 @@ dict for {key xs} $reach {
     dict lappend chans $net $r
 }
 set spine {}
-foreach net [lsort [dict keys $chans]] {
+# VSS first, since its spine runs the whole height and walls the floating tracks
+foreach net [concat VSS [lsearch -all -inline -not -exact [lsort [dict keys $chans]] VSS]] {
     set rs [dict get $chans $net]
     if {[llength $rs] < 2 && $net ni $ports} continue
     set xs {}
