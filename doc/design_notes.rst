@@ -458,14 +458,14 @@ With the three parts in, the wake bench (schematic, ``signoff sim
 signoff/rideholdsampler.toml wake --corner CORNER``) gives these figures. The CM errors are
 read at the first valid hold against the end of the run.
 
-======  =======  ===========  ==============  =============
-corner  wake_us  x_error_mv   out_cm_error_mv in_cm_error_mv
-======  =======  ===========  ==============  =============
-typ     0.55     0.2          7.0             17
-slow    0.55     -2.7         -16.6           -59
-cold    0.55     -2.7         -94             -70
-fast    0.55     1.1          15.0            66
-======  =======  ===========  ==============  =============
+======  =======  ===========  ===============  =============
+corner  wake_us  x_error_mv   out_cm_error_mv  in_cm_error_mv
+======  =======  ===========  ===============  =============
+typ     0.55     0.2          7.0              17
+slow    0.55     -2.7         -16.6            -59
+cold    0.55     -2.7         -94              -70
+fast    0.55     1.1          15.0             66
+======  =======  ===========  ===============  =============
 
 The held difference settles well ahead of the common modes. At cold the output CM is still
 94 mV off at the first valid hold, from the first hold after release, and it does not reach
@@ -773,7 +773,11 @@ two-finger units with the CM-controlled loads and the CM mirror between them, an
 second stages, switches, resistors and capacitors of half B mirror those of half A. Every
 transistor row has a tap strip on top of it, P+ on VSS or N+ in the row's well. The follower
 PMOS of the NMOS cascode bias has its bulk on ``ncascode``, so it gets a row and a well of
-its own.
+its own. From the bottom up the rows hold the input stage and its bias (the VICM breaker
+resistor among them), the auxiliary stage's idle switches, the output devices of both
+second stages, the main stage's switches, the nulling resistors, the two bias resistors
+(201 um tall) and the capacitors. The routing around the main stage's floating nets is
+described in the next section.
 
 The extracted core passes ``signoff run signoff/rideholdsampler_core.toml`` with zero DRC
 errors, an LVS match and these hold-loop margins (``core`` bench):
@@ -781,16 +785,16 @@ errors, an LVS match and these hold-loop margins (``core`` bench):
 ======  ==================  ===========================
 corner  extracted core      schematic, no wire loads
 ======  ==================  ===========================
-typ     73.3 deg            77.5 deg
-slow    72.5 deg            77.1 deg
-cold    58.8 deg            67.7 deg
-fast    70.9 deg            74.1 deg
+typ     69.4 deg            73.8 deg
+slow    68.5 deg            73.4 deg
+cold    52.8 deg            60.3 deg
+fast    67.6 deg            70.8 deg
 ======  ==================  ===========================
 
 The extracted column is from ``signoff run signoff/rideholdsampler_core.toml``, the other
 from ``signoff sim signoff/rideholdsampler_core.toml core --schematic`` over the four
-corners, both on the stages as merged with the preset rework. Magic finds 1.15 pF of wiring
-and plate capacitance in all, and the layout costs 9 degrees at cold. The sampler's
+corners, both on the current stages and on the routing of the next section. Magic finds
+1.75 pF of wiring and plate capacitance in all, and the layout costs 7.5 degrees at cold. The sampler's
 configuration now simulates the extracted core. At typical its stability bench gives
 ``pm_hold`` 73.1, ``pm_sample`` 77.3 and ``pm_cm`` 68.6 degrees, and its function bench
 a sample error of 0.44 mV with a hold fraction of 0.69. The held bench gives 20.9
@@ -798,7 +802,8 @@ to 26.1 mV on the extracted core and 20.3 to 25.4 mV with the core's schematic, 
 comes from the merged stages and not from the layout.
 
 ``rules`` runs our own LU.b and wide-metal spacing checks (``tools/layout/lu_b.py`` and
-``tools/layout/wide_metal.py``) on the core's GDS. Both find nothing on the core.
+``tools/layout/wide_metal.py``) on the core's GDS and the coupling check of the next section
+on its extracted netlist. None of them finds anything on the core.
 
 What the drawn core ran into:
 
@@ -830,6 +835,101 @@ What the drawn core ran into:
   heads.
 * Single short tracks, spines and Metal2 drops were under the minimum areas (M2.d, M3.d,
   M4.d). They now have minimum lengths.
+
+Coupling onto the floating main stage
+-------------------------------------
+
+Once S5 opens, the gate side of the main stage floats until the next hold phase: MIA and
+MIB, the battery plates (``xmain_batterya/b``), the NMOS gates (``xmain_xa/xb``) and the
+Miller nodes behind the nulling resistors (``xmain_millera/b``). Any charge coupled onto
+them moves the held output. When phi_se rises, S2 and S3 close, and the first-stage
+outputs, the auxiliary stage's inputs (``XIA/XIB``), its Miller nodes and its outputs
+(``AUXP/AUXN``) swing by a few hundred millivolts for about 10 ns. In the first drawing the
+function bench showed the output leaving its end-of-period value by up to 4.4 mV at cold
+and 2.5 mV at slow after phi_se rose, against half an LSB (0.39 mV).
+
+The extracted core coupled those nets onto the floating ones with 20.3 fF on half A and
+11.0 fF on half B. Most of it came from Metal4 spines laid side by side over tens to
+hundreds of micrometres (``XIA`` beside ``xmain_xa``, ``xaux_millera`` beside
+``xmain_batterya``) and from auxiliary spines running under the battery capacitors'
+bottom plates. The spine search placed the two halves differently, hence the imbalance.
+Deleting only these capacitors from the extracted netlist of a cold function run took the
+excursion after phi_se from 4.4 mV to 0.38 mV, which pinned the cause on the layout.
+
+``tools/layout/core.tcl`` now keeps the two groups apart:
+
+* The auxiliary nets (``AUXP/N``, ``XIA/B``, ``x_millera/b``) put their spines outside
+  every row they pass, about 42 um from the axis. The floating nets start their spine
+  search at their terminal nearest the axis and keep 0.6 um clear of other spines. No track
+  of one group then crosses a spine of the other. Each such crossing costs about 0.06 fF
+  in Magic's extraction, so crossings, and not parallel runs, set what is left.
+* In every channel the floating tracks lie at the bottom under a VSS track, and a channel
+  over a row with floating terminals (the Miller capacitors) starts with a VSS track. The
+  VSS spine is placed first, so it takes the middle.
+* No spine comes within 5 um of a battery capacitor's bottom plate.
+* The auxiliary stage's idle switches moved from above the main-stage switches to rows of
+  their own below the output stages, and the VICM breaker resistor moved down among the
+  bias rows. ``XIA/B``, ``x_gatequiet``, ``VICM`` and ``breakgate`` no longer reach the
+  main-stage rows. ``x_gatequiet`` floats in operation and follows the common mode of
+  ``XIA/B`` through the idle switches, so it counts as swinging.
+* The auxiliary output devices of half B are drawn with drain and source exchanged
+  (``swap/`` in the row list), so the main stage's gate taps face a rail finger and not the
+  ``AUXN`` drain.
+
+The largest pairs before and after, in fF (``python3 tools/layout/coupling.py`` on the
+merged extracted netlist):
+
+======================================  ======  =====
+pair                                    before  after
+======================================  ======  =====
+``xmain_xa`` to ``XIA``                 8.85    0.007
+``xmain_batterya`` to ``xaux_millera``  8.41    0.009
+``xmain_batterya`` to ``AUXP``          1.98    0.038
+``xmain_millera`` to ``xaux_millera``   0.09    0.063
+``xmain_xb`` to ``AUXN``                2.37    0.012
+``xmain_batteryb`` to ``AUXN``          2.12    0.038
+``xmain_batteryb`` to ``xaux_millerb``  1.90    0.004
+``xmain_xb`` to ``XIB``                 1.75    0.059
+``MIB`` to ``xinput_breakgate``         0.62    0
+half A in all                           20.33   0.178
+half B in all                           11.02   0.280
+======================================  ======  =====
+
+``make rules`` runs that check. It counts as swinging every net on a device that is not
+floating, a rail, a bias, PRE, PREB, PDI, PDIB or a main output, so a renamed quiet net
+fails rather than passes, and it fails above 0.3 fF for one pair or 0.5 fF for a half.
+
+The table gives the benches before and after, each from ``signoff sim
+signoff/rideholdsampler.toml BENCH --corner CORNER --samples 0``. The excursion is the
+largest distance of the output from its end-of-period value over the 16 judged periods,
+taken from the fall of PHH to the rise of phi_se (S4) and from the rise of phi_se to the
+end of the period.
+
+=============================  ===========  ==========  ===========  ==========
+figure                         cold before  cold after  slow before  slow after
+=============================  ===========  ==========  ===========  ==========
+excursion after phi_se         4.43 mV      0.092 mV    2.49 mV      0.106 mV
+excursion before phi_se (S4)   0.88 mV      0.86 mV     1.31 mV      1.26 mV
+``sample_error_mv``            0.51         0.63        0.39         0.55
+``hold_fraction``              0.558        0.656       0.592        0.643
+``s5_output_error_mv``         0.74         0.64        0.57         0.41
+``opamp_input_error_mv``       0.59         0.67        0.59         0.66
+``pm_hold`` (stability)        54.5 deg     55.5 deg
+``pm_sample`` (stability)      66.6 deg     68.2 deg
+=============================  ===========  ==========  ===========  ==========
+
+``core_pm_hold`` went from 51.8 to 52.8 degrees at cold. The sample error grew because the
+end-of-period value no longer carries the drift after phi_se, which had partly offset the
+error that the hold phase leaves (up to +0.5 mV after a full step up and -0.6 mV after a
+full step down at cold). What is left of the excursion comes before phi_se, from S4.
+
+Two attempts were dropped. VSS lines on both sides of every floating spine cut the coupling
+to 4.9 and 6.3 fF per half at first, but they added 60 to 80 fF to VSS on ``xmain_xa`` and
+``xmain_batterya``, which loads MIA through the battery capacitor, and ``core_pm_hold`` fell
+to 46.3 degrees at cold. With the auxiliary spines outside the rows the shields changed
+nothing, so they are gone. Putting the bias resistors above the capacitors, to shorten the
+floating spines, ran ``xmain_xa`` under the Miller capacitors' OUTP plates (8 fF) and past
+the auxiliary capacitors (2.8 fF per half), so they stay below.
 
 Misses against the plan's budgets
 ---------------------------------
