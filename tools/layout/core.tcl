@@ -120,9 +120,9 @@ set devices {
 # left to right. NAME/F places F
 # fingers of NAME, dummy/NAME one finger of NAME's size with every terminal on
 # the rail, which LVS drops, and swap/NAME the device with drain and source exchanged.
-# The A halves sit left of the axis and mirror the B halves. The auxiliary stage's
-# output devices swap on side B so that its outer terminal, not its drain, faces the
-# main stage's gate tap.
+# The A halves sit left of the axis and mirror the B halves. On side B the auxiliary
+# output devices are swapped, so a rail finger and not the AUXN drain faces the main
+# stage's gate tap.
 set rows {
     {nmos  mcmtail/6 mtail/18 mtail/18 mcmtail/6}
     {nmos  dummy/minn minn/3 minp/3 dummy/minn}
@@ -163,7 +163,7 @@ set wide {VDD 0.6 VSS 0.6}
 
 # The main stage's gate side floats through the sample phase while the first and
 # auxiliary stages swing, and any coupling between them moves the held output. The
-# floating nets keep their spines in the middle, clear of their neighbours, and sit
+# floating nets keep their spines in the middle, clear of the other spines, and sit
 # under a VSS track in every channel. The auxiliary nets run their spines outside
 # the rows, so none of their tracks crosses a floating spine or the other way round.
 set floating {MIA MIB m_XA m_XB m_batterya m_batteryb m_millera m_millerb}
