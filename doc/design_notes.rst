@@ -918,7 +918,8 @@ excursion before phi_se (S4)   0.88 mV      0.86 mV     1.31 mV      1.26 mV
 ``pm_sample`` (stability)      66.6 deg     68.2 deg
 =============================  ===========  ==========  ===========  ==========
 
-``core_pm_hold`` went from 51.8 to 52.8 degrees at cold. The sample error grew because the
+The same bench after the change gives 0.097 mV after phi_se at typical and 0.156 mV at
+fast. ``core_pm_hold`` went from 51.8 to 52.8 degrees at cold. The sample error grew because the
 end-of-period value no longer carries the drift after phi_se, which had partly offset the
 error that the hold phase leaves (up to +0.5 mV after a full step up and -0.6 mV after a
 full step down at cold). What is left of the excursion comes before phi_se, from S4.
