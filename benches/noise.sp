@@ -1,4 +1,4 @@
-noise bench: sampled and held output noise of the sampler, an estimate from .noise
+noise bench: sampled, held and free-stage output noise of the sampler, an estimate from .noise
 vdd vdd 0 {vdd}
 .include $ROOT/benches/fixture.inc
 
@@ -48,8 +48,22 @@ bxa_ref xa_ref 0 v = v(o1n)
 bxb_ref xb_ref 0 v = v(o1p)
 rxa_dc xia xa_ref 1meg noisy=0
 rxb_dc xib xb_ref 1meg noisy=0
-rma_dc mia xa_ref 1meg noisy=0
-rmb_dc mib xb_ref 1meg noisy=0
+rma_dc mia ma_ref 1meg noisy=0
+rmb_dc mib mb_ref 1meg noisy=0
+
+* In sampling S5 is open and the main stage holds the last sample on its own gates. A DC
+* servo sets MIA and MIB so that each output rests at VCM, and the 1 F on its node keeps it
+* out of the small-signal circuit. XA and XB keep their own bias resistors.
+vfree free 0 1
+bma_ref ma_ref 0 v = (1 - v(free))*v(o1n) + v(free)*v(servop)
+bmb_ref mb_ref 0 v = (1 - v(free))*v(o1p) + v(free)*v(servon)
+vservo_base servo_base 0 {vdd - 0.5}
+bservop 0 servop i = v(free)*1m*(v(outp) - v(vcm))
+bservon 0 servon i = v(free)*1m*(v(outn) - v(vcm))
+rservop servop servo_base 1g noisy=0
+rservon servon servo_base 1g noisy=0
+cservop servop 0 1
+cservon servon 0 1
 
 * charge on the sampling capacitors, both sides
 bstored stored 0 v = v(xswitch.lp) - v(rp) - v(xswitch.ln) + v(rn)
@@ -59,8 +73,15 @@ bstored stored 0 v = v(xswitch.lp) - v(rp) - v(xswitch.ln) + v(rn)
 + v(mia)={vdd-0.45} v(mib)={vdd-0.45} v(xia)={vdd-0.45} v(xib)={vdd-0.45} v(vctrl)={vdd/2}
 
 * Noise below 100 kHz is taken out by the offset storing, which runs every period. Above
-* that both phases are counted in full and added as if uncorrelated, so the estimate errs
-* high where the op-amp's flicker noise reaches into the megahertz range.
+* that the sampled and hold terms are counted in full and added as if uncorrelated, so the
+* estimate errs high where the op-amp's flicker noise reaches into the megahertz range.
+*
+* The free term is the main stage's own noise after S5 opens, read when the period ends,
+* tread after the opening. The hold loop set the output at the opening, so what counts is the
+* change x(tread) - x(0) of the free stage's output, whose density is the free density times
+* 4 sin^2(pi f tread). That takes out what the loop had already cancelled (below about
+* 1/(2 pi tread)). It also counts x(0) above the hold loop's bandwidth, where the hold term
+* already holds it, so it errs high there, by at most 2 in power.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -71,16 +92,32 @@ setplot noise1
 let density = onoise_spectrum
 wrdata noise_sample.dat density
 
-* hold: op-amp noise at the outputs through the flip-around loop
-alter vsel dc = 1
+* free main stage in sampling, weighted over each frequency bin
 noise v(outp, outn) vinp_src dec 20 100k 10g
 setplot noise3
+let last = length(frequency) - 1
+let flow = frequency[0, last - 1]
+let fhigh = frequency[1, last]
+let power = onoise_spectrum^2
+let bin_power = (power[0, last - 1] + power[1, last])/2
+let tread = 50e-9
+let bin_weight = 2*(fhigh - flow) - (sin(2*pi*fhigh*tread) - sin(2*pi*flow*tread))/(pi*tread)
+let free_power = mean(bin_power*bin_weight)*length(bin_weight)
+let density = onoise_spectrum*sqrt(4*sin(pi*frequency*tread)^2)
+wrdata noise_free.dat density
+
+* hold: op-amp noise at the outputs through the flip-around loop
+alter vsel dc = 1
+alter vfree dc = 0
+noise v(outp, outn) vinp_src dec 20 100k 10g
+setplot noise5
 let density = onoise_spectrum
 wrdata noise_hold.dat density
 
 let noise_sample_uv = 1e6*noise2.onoise_total
-let noise_hold_uv = 1e6*noise4.onoise_total
-let noise_uv = sqrt(noise_sample_uv^2 + noise_hold_uv^2)
-print noise_sample_uv noise_hold_uv noise_uv
+let noise_hold_uv = 1e6*noise6.onoise_total
+let noise_free_uv = 1e6*sqrt(noise3.free_power)
+let total_uv = sqrt(noise_sample_uv^2 + noise_hold_uv^2 + noise_free_uv^2)
+print noise_sample_uv noise_hold_uv noise_free_uv total_uv
 .endc
 .end
