@@ -120,7 +120,7 @@ DOC_PYTHON ?= python3
 SIM_INPUTS := $(CELLS:%=build/netlist/%.spice) build/layout/rhs_opamp_core.gds benches/fixture.inc \
   netlist/rhs_opamp_core.spice netlist/rhs_opamp.spice netlist/rhs_sampler.spice
 
-$(RUNS)/noise/made: benches/noise.sp benches/resistor_noise.sp $(SIM_INPUTS)
+$(RUNS)/noise/made: benches/noise.sp benches/noise_setup.inc benches/resistor_noise.sp $(SIM_INPUTS)
 	-signoff sim $(TOML) noise resistor_noise --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/noise
 	@mkdir -p $(@D) && touch $@
 

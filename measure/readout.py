@@ -17,6 +17,9 @@ TROUBLE = re.compile(r"error|timestep too small|mismatched xspice|simulation int
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 INPUT_CM_BAND = 0.05
 DC_NAMES = ["offset", "input_cm", "preset", "sample"]
+# Reads that the test procedure averages. Each read re-triggers TEST and so takes a fresh
+# sample of the noise that S2 and S3 freeze.
+READS = 16
 
 
 def inline(text, root):
@@ -129,8 +132,28 @@ def nearest(found):
     return offset, number
 
 
-def error_ratio(read, offset):
-    return abs(read - offset) / (0.1 * abs(offset) + 0.2e-3)
+def frozen_sigma(folder, header, netlist):
+    """Rms of the noise that the auxiliary outputs hold once S2 and S3 open, in volts."""
+    deck = prepare(ROOT / "benches" / "readout_noise.sp", header, netlist)
+    if hierarchical(Path(netlist).read_text()):
+        deck = deck.replace("xcore.xaux_", "xcore.xaux.")
+    sigma = 1e-6 * printed_values(simulate(folder, "noise.sp", deck), ["frozen_uv"])["frozen_uv"]
+    if not sigma > 0:
+        raise metrics.MeasureError(f"frozen noise of {sigma} V")
+    return sigma
+
+
+def hierarchical(netlist_text):
+    """True where the op-amp core is the schematic, whose stages keep their own subcircuits."""
+    return re.search(r"^\.subckt\s+rhs_aux_stage\b", netlist_text, re.I | re.M) is not None
+
+
+def error_ratio(read, offset, sigma, reads=READS):
+    """Reading error plus three standard deviations of the averaged frozen noise, over the
+    bound of 10 % of the offset plus 0.2 mV."""
+    if reads < 1 or not sigma >= 0:
+        raise metrics.MeasureError(f"{reads} reads with a noise of {sigma} V")
+    return (abs(read - offset) + 3 * sigma / np.sqrt(reads)) / (0.1 * abs(offset) + 0.2e-3)
 
 
 def main():
@@ -141,6 +164,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     offset, start = dc_offset(folder, header, netlist, vdd)
+    sigma = frozen_sigma(folder, header, netlist)
 
     simulate(folder, "test.sp", prepare(ROOT / "benches" / "readout.sp", header, netlist))
     read = reading(folder / "readout.dat")
@@ -148,7 +172,9 @@ def main():
     print(f"dc_start = {start}")
     print(f"offset_dc_mv = {1e3 * offset:.6g}")
     print(f"readout_mv = {1e3 * read:.6g}")
-    print(f"error_ratio = {error_ratio(read, offset):.6g}")
+    print(f"sigma_uv = {1e6 * sigma:.6g}")
+    print(f"reads = {READS}")
+    print(f"error_ratio = {error_ratio(read, offset, sigma):.6g}")
 
 
 if __name__ == "__main__":
