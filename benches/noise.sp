@@ -8,12 +8,11 @@ vdd vdd 0 {vdd}
 * that the sampled and hold terms are counted in full and added as if uncorrelated, so the
 * estimate errs high where the op-amp's flicker noise reaches into the megahertz range.
 *
-* The free term is the main stage's own noise after S5 opens, read when the period ends,
-* tread after the opening. The hold loop set the output at the opening, so what counts is the
-* change x(tread) - x(0) of the free stage's output, whose density is the free density times
-* 4 sin^2(pi f tread). That takes out what the loop had already cancelled (below about
-* 1/(2 pi tread)). It also counts x(0) above the hold loop's bandwidth, where the hold term
-* already holds it, so it errs high there, by at most 2 in power.
+* The free term is the main stage's own noise from S5's opening to the read at the period's
+* end, tread later. The hold loop set the output at the opening, so the change x(tread) - x(0)
+* counts, with the density weighted by 4 sin^2(pi f tread). That drops what the loop had
+* cancelled, below about 1/(2 pi tread). Above the hold loop's bandwidth it counts x(0) again,
+* which the hold term already holds, so it errs high there by at most 2 in power.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -35,7 +34,7 @@ let bin_power = (power[0, last - 1] + power[1, last])/2
 let tread = 50e-9
 let bin_weight = 2*(fhigh - flow) - (sin(2*pi*fhigh*tread) - sin(2*pi*flow*tread))/(pi*tread)
 let free_power = mean(bin_power*bin_weight)*length(bin_weight)
-let density = onoise_spectrum*sqrt(4*sin(pi*frequency*tread)^2)
+let density = 2*onoise_spectrum*abs(sin(pi*frequency*tread))
 wrdata noise_free.dat density
 
 * hold: op-amp noise at the outputs through the flip-around loop

@@ -943,6 +943,126 @@ Its time constant with the 0.5 pF battery is therefore about 2.9 us. The resisto
 bench prints its value at each corner (3.8 to 7.8 Mohm) and shows that it and the rppd make
 exactly 4kTR in .noise.
 
+Noise of the free main stage
+----------------------------
+
+The estimate above counts the sampled noise and the hold loop's noise, but not the third
+term of the plan's budget. Once S5 opens, the main stage holds the output on its own gates
+(MIA and MIB through the Miller capacitors, XA and XB through the battery capacitors) with
+no loop around it, and its own noise goes onto the 2 pF loads until the converter reads the
+value at the period's end, about 50 ns later. The noise bench now runs a third .noise in the
+sampling configuration. A DC servo sets MIA and MIB so that each output rests at VCM, through
+1 Mohm from a node held by 1 F, so at signal frequencies the gates float as they do in
+operation. XA and XB keep their own bias resistors.
+
+The hold loop had set the output when S5 opened, so what counts is the change of the free
+stage's output over the time T to the read. Its density is the free density times
+4 sin²(πfT), with T = 50 ns, integrated exactly over each frequency bin. This weight removes
+what the loop had cancelled (below about 1/(2πT), 3 MHz), but above the hold loop's bandwidth
+it counts the free stage's own value at the opening a second time, where the hold term
+already holds it. The term therefore errs high there, by at most a factor of 2 in power. At
+typical the same spectrum integrated from 100 kHz without the weight gives 144 uV.
+
+``signoff sim signoff/rideholdsampler.toml noise --corner typ,slow,cold,fast --samples 0``
+(extracted core) gives, in uV rms differential:
+
+======  =======  ====  ====  =====
+corner  sampled  hold  free  total
+======  =======  ====  ====  =====
+typ     142      173   181   288
+slow    152      196   204   321
+cold    136      203   202   317
+fast    163      183   184   307
+======  =======  ====  ====  =====
+
+The row noise_total (at most 225 uV at every corner) misses everywhere. The bench costs 6.0
+to 6.5 CPU seconds at typical and 2.5 to 3.8 s at the other corners, against 4.5 to 5.4 s at
+typical before.
+
+We found the sources with ``noise ... dec 20 100k 10g 1``, which keeps each device's density
+in the first noise plot. The integrated totals that ngspice prints for each device are wrong
+for the kit's OSDI devices (0.5 V for the rhigh battery resistor, against 144 uV for the whole
+output), so we integrated the per-device densities with the bench's own weights instead. At
+typical on the schematic core (299 uV in all), per side:
+
+* free term (194 uV): main nulling resistor XRZA/XRZB 88 uV (41 % of the power), battery
+  switch PMOS XMCONPA/XMCONPB 64 uV (21 %), main PMOS 62 uV (21 %), main NMOS 51 uV (14 %).
+* hold term (178 uV): main nulling resistor 56 uV (19 %), input pair 55 uV (19 %), PMOS loads
+  48 uV (14 %), CM loads 43 uV (12 %), battery switch PMOS 42 uV (11 %), main PMOS 41 uV (11 %).
+* sampled term (141 uV): input pair 43 uV, auxiliary nulling resistor 40 uV, auxiliary PMOS
+  38 uV, PMOS loads 37 uV, the 500 ohm source 35 uV, CM loads 33 uV, auxiliary NMOS 31 uV.
+
+Note that a resistor in series with the main stage's gate (the nulling resistor to Cc, the
+battery switch to Cbat) acts like a gate resistance in a stage that is closed on itself at
+high frequency, so its thermal noise reaches the output over the free stage's whole
+bandwidth, a few hundred megahertz.
+
+Three attempts were run as hand edits of the schematic core (``signoff sim --schematic`` on a
+copy of the project). None is in the design, since the core's sizes must stay as drawn, and
+none meets the row. Phase margins are the worst over the four corners (both at cold), and the
+sample error and the output common mode are from the function bench at cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Total noise, typ / slow / cold / fast (uV)
+     - pm_sample, pm_hold (deg)
+     - Sample error, output CM at cold (mV)
+   * - Schematic core as drawn
+     - 299 / 338 / 349 / 314
+     - 73.8, 60.9
+     - 0.56, 4.7
+   * - 1: battery switches four times as wide (16 um PMOS, 8 um NMOS), main nulling resistor
+       halved to 0.8 kohm
+     - 262 / 287 / 282 / 289
+     - 73.8, 56.2
+     - 0.56, 4.7
+   * - 2: as 1, with the first stage 1.5 times as wide at 1.5 times the current (tail, pair,
+       breaker, cascodes, loads, CM pair and loads) and both Miller capacitors 1.5 times as large
+     - 247 / 273 / 276 / 269
+     - 62.6, 56.6
+     - 0.99, 36
+   * - 3: as 2, with the sampling capacitors 1.5 times as large (1.72 pF)
+     - 235 / 261 / 267 / 255
+     - 71.9, 55.0
+     - 3.25, 35
+
+Attempt 1 works at the cause of the free term but leaves 262 uV at typical, and pm_hold at
+cold falls by 4.7 degrees, which on the extraction (about 6 degrees under the schematic) would
+leave about 50. A nulling resistor of 0.4 kohm took the free term to 136 uV but pm_hold to
+41 degrees at cold. Attempt 2 raises the active power from 0.512 to 0.590 mW at typical and
+moves the output common mode 36 mV off VCM at cold, against the plan's 10 mV. Attempt 3 takes
+kT/C and the sampling loop's share down (sampled term 99 to 124 uV), but the sample error at
+cold grows to 3.25 mV. The hold term at cold (180 uV) and the free term (150 to 170 uV) are
+what is left. The free stage's own drain noise on 2 pF is about 100 uV under this weight
+whatever its current, so the sampled and hold terms together would have to stay under about
+190 uV at the worst corner. That needs a new noise budget (larger sampling and Miller
+capacitors with more current behind them), not a resize, and it is not mended.
+
+Readout with its frozen noise
+-----------------------------
+
+When S2 and S3 open at the last phi_se edge, the auxiliary stage's input nodes float and hold
+the sampling loop's noise at that instant, so each test-mode read carries one frozen noise
+sample that the noiseless transient does not show. The readout bench now runs a small .noise
+deck (``benches/readout_noise.sp``) beside its two decks and judges the sample by
+(\|error\| + 3 sigma / sqrt(N)) over the bound, where N = 16 is the number of reads that the
+test procedure averages. Each read re-triggers TEST and so takes a fresh noise sample.
+
+Sigma is not the noise of the auxiliary outputs themselves. Once S2 and S3 open, each
+auxiliary stage settles to the output that the charge on its floating input node allows, and
+that charge sits mostly on the Miller capacitor. The deck therefore takes the output minus the
+Miller node, less 5 % of the gate (its own capacitance over Cc). The outputs themselves carry
+255 uV at typical, mostly S3's and the stage's own fast noise, which is not kept. The frozen
+level gives 156 uV at typical without mismatch, and 174, 153 and 195 uV at slow, cold and fast.
+The deck costs about 1.2 CPU seconds a sample, against about 46 for the rest of the bench.
+
+With N = 4 the noise alone would add up to 3 x 195 / 2 = 293 uV, more than the 0.2 mV floor of
+the bound, so a sample with a small offset would fail. With N = 16 it adds at most 0.62 of the
+bound at typical and 0.73 at fast. ``signoff sim signoff/rideholdsampler.toml readout --corner
+typ --samples 3`` gave sigma of 162 to 167 uV and error ratios of 0.45, 0.27 and 0.24.
+
 Real-number model against the transistors
 -----------------------------------------
 
