@@ -297,9 +297,9 @@ def test_readout_own_stop_is_no_trouble():
 
 
 def test_readout_ratio_from_reading():
-    # 0.1 mV over 0.2 + 0.2 mV
-    assert readout.error_ratio(2.1e-3, 2e-3) == pytest.approx(0.25, rel=1e-6)
-    assert readout.error_ratio(-2e-3, 2e-3) > 1
+    # 0.1 mV over 0.2 + 0.2 mV, without noise
+    assert readout.error_ratio(2.1e-3, 2e-3, 0.0) == pytest.approx(0.25, rel=1e-6)
+    assert readout.error_ratio(-2e-3, 2e-3, 0.0) > 1
 
 
 def test_readout_reads_before_tcon_falls(tmp_path):
