@@ -1047,7 +1047,7 @@ When S2 and S3 open at the last phi_se edge, the auxiliary stage's input nodes f
 the sampling loop's noise at that instant, so each test-mode read carries one frozen noise
 sample that the noiseless transient does not show. The readout bench now runs a small .noise
 deck (``benches/readout_noise.sp``) beside its two decks and judges the sample by
-(\|error\| + 3 sigma / sqrt(N)) over the bound, where N = 16 is the number of reads that the
+(\|error\| + 3 sigma / sqrt(N)) over the bound, where N = 25 is the number of reads that the
 test procedure averages. Each read re-triggers TEST and so takes a fresh noise sample.
 
 Sigma is not the noise of the auxiliary outputs themselves. Once S2 and S3 open, each
@@ -1058,10 +1058,16 @@ Miller node, less 5 % of the gate (its own capacitance over Cc). The outputs the
 level gives 156 uV at typical without mismatch, and 174, 153 and 195 uV at slow, cold and fast.
 The deck costs about 1.2 CPU seconds a sample, against about 46 for the rest of the bench.
 
-With N = 4 the noise alone would add up to 3 x 195 / 2 = 293 uV, more than the 0.2 mV floor of
-the bound, so a sample with a small offset would fail. With N = 16 it adds at most 0.62 of the
-bound at typical and 0.73 at fast. ``signoff sim signoff/rideholdsampler.toml readout --corner
-typ --samples 3`` gave sigma of 162 to 167 uV and error ratios of 0.45, 0.27 and 0.24.
+N was first set to 16. ``signoff sim signoff/rideholdsampler.toml readout --corner typ
+--samples 30`` then read every sample, with sigma of 159 to 168 uV and error ratios of 0.24 to
+0.70 (at most 0.13 without the noise). The worst sample has an offset of only -0.02 mV, so
+the bound sits at its 0.2 mV floor. At fast (``--corner fast --samples 30``) sigma is 191 to
+201 uV, and one sample failed at 1.10 (offset 0.23 mV, reading 0.33 mV, 0.44 without the
+noise). That sample needs at least 23 reads, and we take N = 25 (five squared, so the noise
+term is 3 sigma / 5). The same readings then give 0.20 to
+0.57 at typical and 0.25 to 0.97 at fast, and ``--corner slow,cold --samples 30`` read every
+sample, with 0.20 to 0.90 at slow (sigma 170 to 179 uV) and 0.16 to 0.77 at cold (149 to
+158 uV). With N = 4, five samples at typical alone would fail (up to 1.30).
 
 Real-number model against the transistors
 -----------------------------------------

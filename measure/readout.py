@@ -18,8 +18,8 @@ PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 INPUT_CM_BAND = 0.05
 DC_NAMES = ["offset", "input_cm", "preset", "sample"]
 # Reads that the test procedure averages. Each read re-triggers TEST and so takes a fresh
-# sample of the noise that S2 and S3 freeze.
-READS = 16
+# sample of the noise that S2 and S3 freeze. 30 samples at each corner needed at least 23.
+READS = 25
 
 
 def inline(text, root):
