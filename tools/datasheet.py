@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from measure import metrics, netlist, oxide, post, waves  # noqa: E402
+from measure import metrics, netlist, oxide, post, readout, waves  # noqa: E402
 import results_table  # noqa: E402
 
 CONFIG = "signoff/rideholdsampler.toml"
@@ -111,17 +111,19 @@ class Run:
 
     def figures(self, bench, corners):
         """{corner: {name: value}} from what the runs of a bench printed."""
-        figures = {}
-        for corner, folder in self.points(bench, corners):
-            printed = {}
-            for log in ("run.log", "post.log"):
-                if (folder / log).is_file():
-                    for line in (folder / log).read_text(errors="replace").splitlines():
-                        match = FIGURE.match(line)
-                        if match:
-                            printed[match.group(1)] = float(match.group(2))
-            figures[corner] = printed
-        return figures
+        return {corner: self.figures_of(folder) for corner, folder in self.points(bench, corners)}
+
+    @staticmethod
+    def figures_of(folder):
+        """{name: value} that one run printed."""
+        printed = {}
+        for log in ("run.log", "post.log"):
+            if (folder / log).is_file():
+                for line in (folder / log).read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line)
+                    if match:
+                        printed[match.group(1)] = float(match.group(2))
+        return printed
 
     def lines(self, bench, corner, pattern):
         for point, folder in self.points(bench, [corner]):
@@ -413,7 +415,7 @@ def plot_noise(run, out):
         return None
     fig, axis = pyplot().subplots(figsize=(6, 3))
     for index, (corner, folder) in enumerate(points):
-        for name, style in (("noise_sample.dat", "-"), ("noise_hold.dat", "--")):
+        for name, style in (("noise_sample.dat", "-"), ("noise_hold.dat", "--"), ("noise_free.dat", ":")):
             path = folder / name
             if path.is_file():
                 w = waves.load(path, ["frequency", "density"])
@@ -599,30 +601,63 @@ def main(argv):
     text += heading("Noise")
     run = first("noise")
     text += ["ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise",
-             "is an estimate from two .noise runs of the sampler with its clock held. In sampling it integrates",
-             "the density of the voltage across both sampling capacitors, which holds the kT/C noise and the",
-             "op-amp noise that the offset-storing loop puts onto them. In hold it integrates the differential",
-             "output density through the flip-around loop. Both integrals run from 100 kHz to 10 GHz and are",
-             "added as uncorrelated, so the low-frequency noise that the offset storing takes out is counted",
-             "twice and the estimate errs high. For scale, kT/C of 1.15 pF is 85 uV rms differential and the",
-             "quantization noise of a 0.78 mV LSB is 0.23 mV rms.", ""]
+             "is an estimate from three .noise runs of the sampler with its clock held, one for each way the",
+             "noise reaches a held value. The sampled term is the density of the voltage across both",
+             "sampling capacitors in the sampling configuration, which holds kT/C and the op-amp noise that",
+             "the offset-storing loop puts onto them. The hold term is the differential output density",
+             "through the flip-around loop, which S5 freezes onto the main stage's gates as the hold phase",
+             "ends. The free term is the main stage's own noise on the loads after S5 opens, with its gates",
+             "floating, weighted by 4 sin^2(pi f T) for a value read T = 50 ns later, at the period's end.",
+             "Each integral runs from 100 kHz to 10 GHz and the three are added as uncorrelated. The",
+             "estimate errs high, since the low-frequency op-amp noise that the offset storing takes out is",
+             "counted in two terms, and the free term counts its value at the S5 edge again above the hold",
+             "loop's bandwidth (at most twice in power). For scale, kT/C of 1.15 pF is 85 uV rms",
+             "differential and the quantization noise of a 0.78 mV LSB is 225 uV rms, which is the",
+             "row's limit.", ""]
     if run:
         figures = run.figures("noise", corners)
         resistors = run.figures("resistor_noise", corners)
-        text += ["The resistor noise bench checks at each corner that the kit's poly resistors make noise in",
-                 ".noise. It compares the density of an rppd (0.5/14 um) and an rhigh (0.5/200 um, eight bends)",
-                 "at 1 kHz with a plain resistor of the same value, so a ratio of 1 means exactly 4kTR.", ""]
-        text += list_table(["Corner", "Sampled (uV rms)", "Hold (uV rms)", "Total (uV rms)", "rppd ratio",
-                            "rhigh ratio", "rhigh (Mohm)"],
+        text += list_table(["Corner", "Sampled (uV rms)", "Hold (uV rms)", "Free stage (uV rms)", "Total (uV rms)"],
                            [[c, number(f.get("noise_sample_uv")), number(f.get("noise_hold_uv")),
-                             number(f.get("noise_uv")), number(resistors.get(c, {}).get("rppd_noise_ratio")),
-                             number(resistors.get(c, {}).get("rhigh_noise_ratio")),
-                             number(resistors.get(c, {}).get("rhigh_kohm", math.nan) / 1e3)]
+                             number(f.get("noise_free_uv")), number(f.get("total_uv"))]
                             for c, f in figures.items()])
+        text += [f"From {cite(run)}.", ""]
+        if resistors:
+            text += ["The resistor noise bench checks at each corner that the kit's poly resistors make noise in",
+                     ".noise. It compares the density of an rppd (0.5/14 um) and an rhigh (0.5/200 um, eight",
+                     "bends) at 1 kHz with a plain resistor of the same value, so a ratio of 1 means exactly 4kTR.", ""]
+            text += list_table(["Corner", "rppd ratio", "rhigh ratio", "rhigh (Mohm)"],
+                               [[c, number(f.get("rppd_noise_ratio")), number(f.get("rhigh_noise_ratio")),
+                                 number(f.get("rhigh_kohm", math.nan) / 1e3)] for c, f in resistors.items()])
+            text += [f"From {cite(first('resistor_noise'))}.", ""]
+    else:
+        text += ["Not run.", ""]
+    text += figure("datasheet_noise.png", "Noise densities: sampled (solid), hold (dashed) and the free stage's "
+                   "weighted density (dotted).", made)
+
+    text += heading("Offset readout")
+    run = first("readout")
+    text += ["In test mode the sequencer parks the switches in hold and connects the auxiliary outputs to the",
+             "test bus, where the tester reads the op-amp's input offset as V(ATBP) - V(ATBN). When S2 and",
+             "S3 open at the last phi_se edge, the auxiliary stage keeps the sampling loop's noise of that",
+             "instant along with the offset, so a single read carries one frozen noise sample. The test",
+             f"procedure therefore averages N = {readout.READS} reads, each started by a new rising TEST so that it",
+             "takes a fresh sample, and waits at least 200 ns after TCON closes before each read.",
+             "The readout row judges each mismatch sample by its error against a separate DC",
+             "offset bench of the same sample plus 3 sigma / sqrt(N) of the frozen noise, where sigma comes",
+             "from a .noise run of the sampling configuration at the run's corner (an estimate).", ""]
+    if run:
+        rows = []
+        for corner in corners:
+            samples = [run.figures_of(folder) for point, folder in run.points("readout", corners) if point == corner]
+            samples = [f for f in samples if "error_ratio" in f]
+            if samples:
+                rows.append([corner, len(samples), number(max(f.get("sigma_uv", math.nan) for f in samples)),
+                             number(samples[0].get("reads")), number(max(f["error_ratio"] for f in samples))])
+        text += list_table(["Corner", "Samples", "Largest sigma (uV rms)", "Reads N", "Worst error ratio"], rows)
         text += [f"From {cite(run)}.", ""]
     else:
         text += ["Not run.", ""]
-    text += figure("datasheet_noise.png", "Noise densities, sampling (solid) and hold (dashed).", made)
 
     text += heading("Gate-oxide stress")
     run = first("oxide")
