@@ -1,4 +1,4 @@
-clockgen bench: phase gaps and edge order of the clock generator alone
+clockgen bench: phase gaps and edge order of the clock generator on its real loads
 .param per=100n
 vdd vdd 0 {vdd}
 
@@ -11,19 +11,29 @@ vpd pd 0 pwl(0 {vdd} 120n {vdd} 120.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 
-* gate loads of the switch array and the CMFB, plus about 15 fF of wire a line
-cphs phs 0 30f
-cphsb phsb 0 65f
-cphp php 0 45f
+* The lines drive the switch array, the CMFB and the core's preset devices, with every
+* signal node held at its level in operation, plus about 15 fF of wire a line.
+.include $ROOT/benches/clockgen_core_load.inc
+xswitch vdd 0 vcm vcm vcm vcm vicm vicm stage1 stage1 stage1 stage1 stage1 stage1 vicm vicm
++ vcm vicm vcm vcm phs phsb php phpb phse phseb phh phhb phhe phheb pre preb tm tmb rhs_switches
+xcmfb vdd 0 vcm vcm vicm vicm vcm vicm vcm vcm phh phhb phhe phheb phs phsb pre preb rhs_cmfb
+xcore vdd 0 pre preb vcm core_preset_load
+evcm vcm 0 vdd 0 0.5
+evicm vicm 0 vdd 0 0.48
+* first-stage outputs a main PMOS VSG under the supply
+vstage1 vdd stage1 0.45
+cphs phs 0 15f
+cphsb phsb 0 15f
+cphp php 0 15f
 cphpb phpb 0 15f
-cphse phse 0 100f
-cphseb phseb 0 65f
-cphh phh 0 115f
-cphhb phhb 0 215f
-cphhe phhe 0 25f
-cphheb phheb 0 30f
-cpre pre 0 135f
-cpreb preb 0 210f
+cphse phse 0 15f
+cphseb phseb 0 15f
+cphh phh 0 15f
+cphhb phhb 0 15f
+cphhe phhe 0 15f
+cphheb phheb 0 15f
+cpre pre 0 15f
+cpreb preb 0 15f
 
 * edges of the fourth period
 .tran 0.1n {6*per}

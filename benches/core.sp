@@ -39,11 +39,12 @@ xs2pa o1n high xia vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xs2nb o1p low xib 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xs2pb o1p high xib vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
-* S4 closed, flipping the sampling capacitors around the core
-xs4np outp high lp 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-xs4pp outp low lp vdd sg13_lv_pmos w=32u l=0.13u ng=8 m=1
-xs4nn outn high ln 0 sg13_lv_nmos w=16u l=0.13u ng=4 m=1
-xs4pn outn low ln vdd sg13_lv_pmos w=32u l=0.13u ng=8 m=1
+* S4 closed, flipping the sampling capacitors around the core. Its bootstrap holds the
+* gate VDD above the plate side, which a source stands in for here.
+xs4p outp gate4p lp 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xs4n outn gate4n ln 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+eboot4p gate4p lp vdd 0 1
+eboot4n gate4n ln vdd 0 1
 xcp rp lp cap_cmim w=27.7u l=27.7u m=1
 xcn rn ln cap_cmim w=27.7u l=27.7u m=1
 

@@ -41,6 +41,11 @@ bgatep_ref gatep_ref 0 v = (1 - v(sel))*(v(inp) + v(vdd))
 bgaten_ref gaten_ref 0 v = (1 - v(sel))*(v(inn) + v(vdd))
 lgatep_dc xswitch.gatep gatep_ref 100
 lgaten_dc xswitch.gaten gaten_ref 100
+* and S4's boot capacitors the same in hold, so its gate rides VDD above the plate
+bgate4p_ref gate4p_ref 0 v = v(sel)*(v(xswitch.lp) + v(vdd))
+bgate4n_ref gate4n_ref 0 v = v(sel)*(v(xswitch.ln) + v(vdd))
+lgate4p_dc xswitch.gate4p gate4p_ref 100
+lgate4n_dc xswitch.gate4n gate4n_ref 100
 bctl_ref ctl_ref 0 v = v(vbcm) + v(sel)*((v(outp)+v(outn))/2 - v(vcm))
 + + (1-v(sel))*((v(auxp)+v(auxn))/2 - v(vicm))
 lctl_dc vctrl ctl_ref 100

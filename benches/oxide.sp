@@ -25,6 +25,9 @@ vtcon tcon 0 0
 .save v(xdut.xswitch.lp) v(xdut.xswitch.ln) v(xdut.xswitch.gatep) v(xdut.xswitch.gaten)
 + v(xdut.xswitch.topp) v(xdut.xswitch.topn) v(xdut.xswitch.bottomp) v(xdut.xswitch.bottomn)
 + v(xdut.xswitch.controlp) v(xdut.xswitch.controln) v(xdut.xswitch.midp) v(xdut.xswitch.midn)
+.save v(xdut.xswitch.gate4p) v(xdut.xswitch.gate4n) v(xdut.xswitch.top4p) v(xdut.xswitch.top4n)
++ v(xdut.xswitch.bottom4p) v(xdut.xswitch.bottom4n) v(xdut.xswitch.control4p) v(xdut.xswitch.control4n)
++ v(xdut.xswitch.mid4p) v(xdut.xswitch.mid4n)
 .save v(xdut.xamp.vbcm) v(xdut.xamp.vctrl) v(xdut.xamp.xcmfb.ctlm) v(xdut.xamp.xcmfb.ctla)
 + v(xdut.xamp.xcmfb.mainp_out) v(xdut.xamp.xcmfb.mainn_out) v(xdut.xamp.xcmfb.mainp_ctl)
 + v(xdut.xamp.xcmfb.mainn_ctl) v(xdut.xamp.xcmfb.auxp_out) v(xdut.xamp.xcmfb.auxn_out)

@@ -30,6 +30,8 @@ vtcon tcon 0 0
 + v(xdut.xamp.xcmfb.ctlm)={start_level*vdd} v(xdut.xamp.xcmfb.ctla)={start_level*vdd}
 + v(xdut.xswitch.gatep)={start_level*vdd} v(xdut.xswitch.gaten)={start_level*vdd}
 + v(xdut.xswitch.controlp)={start_level*vdd} v(xdut.xswitch.controln)={start_level*vdd}
++ v(xdut.xswitch.gate4p)={start_level*vdd} v(xdut.xswitch.gate4n)={start_level*vdd}
++ v(xdut.xswitch.control4p)={start_level*vdd} v(xdut.xswitch.control4n)={start_level*vdd}
 
 * nothing switches, so the step may grow
 .tran 1n 3u 0 20n

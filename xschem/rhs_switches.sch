@@ -289,227 +289,367 @@ C {lab_pin.sym} 820 1360 0 0 {name=l162 sig_type=std_logic lab=PHSE}
 C {lab_pin.sym} 860 1330 0 1 {name=l163 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 860 1360 0 1 {name=l164 sig_type=std_logic lab=VDD}
 T {half-size dummy} 780 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1360 0 0 {name=S4NP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.13u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1360 0 0 {name=S4P model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
 C {lab_pin.sym} 1280 1330 0 1 {name=l165 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1240 1360 0 0 {name=l166 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 1240 1360 0 0 {name=l166 sig_type=std_logic lab=GATE4P}
 C {lab_pin.sym} 1280 1390 0 1 {name=l167 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 1280 1360 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {300 ohm at mid-rail, typical} 1200 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1360 0 0 {name=S4PP model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=32u l=0.13u}
-C {lab_pin.sym} 1700 1390 0 1 {name=l169 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1660 1360 0 0 {name=l170 sig_type=std_logic lab=PHHB}
-C {lab_pin.sym} 1700 1330 0 1 {name=l171 sig_type=std_logic lab=LP}
-C {lab_pin.sym} 1700 1360 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {300 ohm at mid-rail, typical} 1620 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1360 0 0 {name=S4NN model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=16u l=0.13u}
-C {lab_pin.sym} 2120 1330 0 1 {name=l173 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2080 1360 0 0 {name=l174 sig_type=std_logic lab=PHH}
-C {lab_pin.sym} 2120 1390 0 1 {name=l175 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 2120 1360 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {300 ohm at mid-rail, typical} 2040 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1360 0 0 {name=S4PN model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=32u l=0.13u}
-C {lab_pin.sym} 2540 1390 0 1 {name=l177 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2500 1360 0 0 {name=l178 sig_type=std_logic lab=PHHB}
-C {lab_pin.sym} 2540 1330 0 1 {name=l179 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 2540 1360 0 1 {name=l180 sig_type=std_logic lab=VDD}
-T {300 ohm at mid-rail, typical} 2460 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1360 0 0 {name=S5NA model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 2960 1330 0 1 {name=l181 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 2920 1360 0 0 {name=l182 sig_type=std_logic lab=PHHE}
-C {lab_pin.sym} 2960 1390 0 1 {name=l183 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 2960 1360 0 1 {name=l184 sig_type=std_logic lab=VSS}
-T {in series with the main Miller loop, about 7 kohm at cold} 2880 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=S5PA model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
-C {lab_pin.sym} 20 1650 0 1 {name=l185 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} -20 1620 0 0 {name=l186 sig_type=std_logic lab=PHHEB}
-C {lab_pin.sym} 20 1590 0 1 {name=l187 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 20 1620 0 1 {name=l188 sig_type=std_logic lab=VDD}
-T {pairs the NMOS at 0.6 V} -60 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1620 0 0 {name=S5DNA model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 440 1590 0 1 {name=l189 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 400 1620 0 0 {name=l190 sig_type=std_logic lab=PHHEB}
-C {lab_pin.sym} 440 1650 0 1 {name=l191 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 440 1620 0 1 {name=l192 sig_type=std_logic lab=VSS}
-T {half-size dummy} 360 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1620 0 0 {name=S5DPA model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 860 1650 0 1 {name=l193 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 820 1620 0 0 {name=l194 sig_type=std_logic lab=PHHE}
-C {lab_pin.sym} 860 1590 0 1 {name=l195 sig_type=std_logic lab=MIA}
-C {lab_pin.sym} 860 1620 0 1 {name=l196 sig_type=std_logic lab=VDD}
-T {half-size dummy} 780 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1620 0 0 {name=S5NB model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 1280 1590 0 1 {name=l197 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 1240 1620 0 0 {name=l198 sig_type=std_logic lab=PHHE}
-C {lab_pin.sym} 1280 1650 0 1 {name=l199 sig_type=std_logic lab=MIB}
-C {lab_pin.sym} 1280 1620 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {in series with the main Miller loop, about 7 kohm at cold} 1200 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1620 0 0 {name=S5PB model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
-C {lab_pin.sym} 1700 1650 0 1 {name=l201 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 1660 1620 0 0 {name=l202 sig_type=std_logic lab=PHHEB}
-C {lab_pin.sym} 1700 1590 0 1 {name=l203 sig_type=std_logic lab=MIB}
-C {lab_pin.sym} 1700 1620 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {pairs the NMOS at 0.6 V} 1620 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1620 0 0 {name=S5DNB model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 2120 1590 0 1 {name=l205 sig_type=std_logic lab=MIB}
-C {lab_pin.sym} 2080 1620 0 0 {name=l206 sig_type=std_logic lab=PHHEB}
-C {lab_pin.sym} 2120 1650 0 1 {name=l207 sig_type=std_logic lab=MIB}
-C {lab_pin.sym} 2120 1620 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {half-size dummy} 2040 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1620 0 0 {name=S5DPB model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 2540 1650 0 1 {name=l209 sig_type=std_logic lab=MIB}
-C {lab_pin.sym} 2500 1620 0 0 {name=l210 sig_type=std_logic lab=PHHE}
-C {lab_pin.sym} 2540 1590 0 1 {name=l211 sig_type=std_logic lab=MIB}
-C {lab_pin.sym} 2540 1620 0 1 {name=l212 sig_type=std_logic lab=VDD}
-T {half-size dummy} 2460 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1620 0 0 {name=TESTNP model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 2960 1590 0 1 {name=l213 sig_type=std_logic lab=AUXP}
-C {lab_pin.sym} 2920 1620 0 0 {name=l214 sig_type=std_logic lab=TM}
-C {lab_pin.sym} 2960 1650 0 1 {name=l215 sig_type=std_logic lab=ATBP}
-C {lab_pin.sym} 2960 1620 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {5 pF bus, tau under 5 ns} 2880 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=TESTPP model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 20 1910 0 1 {name=l217 sig_type=std_logic lab=AUXP}
-C {lab_pin.sym} -20 1880 0 0 {name=l218 sig_type=std_logic lab=TMB}
-C {lab_pin.sym} 20 1850 0 1 {name=l219 sig_type=std_logic lab=ATBP}
-C {lab_pin.sym} 20 1880 0 1 {name=l220 sig_type=std_logic lab=VDD}
-T {5 pF bus, tau under 5 ns} -60 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1880 0 0 {name=TESTNN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 440 1850 0 1 {name=l221 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 400 1880 0 0 {name=l222 sig_type=std_logic lab=TM}
-C {lab_pin.sym} 440 1910 0 1 {name=l223 sig_type=std_logic lab=ATBN}
-C {lab_pin.sym} 440 1880 0 1 {name=l224 sig_type=std_logic lab=VSS}
-T {5 pF bus, tau under 5 ns} 360 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1880 0 0 {name=TESTPN model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 860 1910 0 1 {name=l225 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 820 1880 0 0 {name=l226 sig_type=std_logic lab=TMB}
-C {lab_pin.sym} 860 1850 0 1 {name=l227 sig_type=std_logic lab=ATBN}
-C {lab_pin.sym} 860 1880 0 1 {name=l228 sig_type=std_logic lab=VDD}
-T {5 pF bus, tau under 5 ns} 780 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1880 0 0 {name=PARKNOP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=10u l=0.13u}
-C {lab_pin.sym} 1280 1850 0 1 {name=l229 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1240 1880 0 0 {name=l230 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 1280 1910 0 1 {name=l231 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1280 1880 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {about 200 ohm, wins against the main stage} 1200 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1880 0 0 {name=PARKPOP model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=20u l=0.13u}
-C {lab_pin.sym} 1700 1910 0 1 {name=l233 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1660 1880 0 0 {name=l234 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 1700 1850 0 1 {name=l235 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1700 1880 0 1 {name=l236 sig_type=std_logic lab=VDD}
-T {about 200 ohm, wins against the main stage} 1620 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1880 0 0 {name=PARKNON model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=10u l=0.13u}
-C {lab_pin.sym} 2120 1850 0 1 {name=l237 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2080 1880 0 0 {name=l238 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 2120 1910 0 1 {name=l239 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2120 1880 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {about 200 ohm, wins against the main stage} 2040 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1880 0 0 {name=PARKPON model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=20u l=0.13u}
-C {lab_pin.sym} 2540 1910 0 1 {name=l241 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2500 1880 0 0 {name=l242 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 2540 1850 0 1 {name=l243 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2540 1880 0 1 {name=l244 sig_type=std_logic lab=VDD}
-T {about 200 ohm, wins against the main stage} 2460 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1880 0 0 {name=PARKNAP model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 2960 1850 0 1 {name=l245 sig_type=std_logic lab=AUXP}
-C {lab_pin.sym} 2920 1880 0 0 {name=l246 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 2960 1910 0 1 {name=l247 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2960 1880 0 1 {name=l248 sig_type=std_logic lab=VSS}
-T {holds against 30 uA} 2880 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2140 0 0 {name=PARKPAP model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
-C {lab_pin.sym} 20 2170 0 1 {name=l249 sig_type=std_logic lab=AUXP}
-C {lab_pin.sym} -20 2140 0 0 {name=l250 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 20 2110 0 1 {name=l251 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 20 2140 0 1 {name=l252 sig_type=std_logic lab=VDD}
-T {holds against 30 uA} -60 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2140 0 0 {name=PARKNAN model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
-C {lab_pin.sym} 440 2110 0 1 {name=l253 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 400 2140 0 0 {name=l254 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 440 2170 0 1 {name=l255 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 440 2140 0 1 {name=l256 sig_type=std_logic lab=VSS}
-T {holds against 30 uA} 360 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2140 0 0 {name=PARKPAN model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
-C {lab_pin.sym} 860 2170 0 1 {name=l257 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 820 2140 0 0 {name=l258 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 860 2110 0 1 {name=l259 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 860 2140 0 1 {name=l260 sig_type=std_logic lab=VDD}
-T {holds against 30 uA} 780 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=PARKNRP model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
-C {lab_pin.sym} 1280 2110 0 1 {name=l261 sig_type=std_logic lab=RP}
-C {lab_pin.sym} 1240 2140 0 0 {name=l262 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 1280 2170 0 1 {name=l263 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1280 2140 0 1 {name=l264 sig_type=std_logic lab=VSS}
-T {gate and plate only} 1200 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2140 0 0 {name=PARKPRP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 1700 2170 0 1 {name=l265 sig_type=std_logic lab=RP}
-C {lab_pin.sym} 1660 2140 0 0 {name=l266 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 1700 2110 0 1 {name=l267 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1700 2140 0 1 {name=l268 sig_type=std_logic lab=VDD}
-T {gate and plate only} 1620 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2140 0 0 {name=PARKNRN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
-C {lab_pin.sym} 2120 2110 0 1 {name=l269 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 2080 2140 0 0 {name=l270 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 2120 2170 0 1 {name=l271 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2120 2140 0 1 {name=l272 sig_type=std_logic lab=VSS}
-T {gate and plate only} 2040 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 2140 0 0 {name=PARKPRN model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
-C {lab_pin.sym} 2540 2170 0 1 {name=l273 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 2500 2140 0 0 {name=l274 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 2540 2110 0 1 {name=l275 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2540 2140 0 1 {name=l276 sig_type=std_logic lab=VDD}
-T {gate and plate only} 2460 2190 0 0 0.18 0.18 {}
-C {capa.sym} 2940 2140 0 0 {name=C1 m=1 value=25f}
-C {lab_pin.sym} 2940 2110 0 1 {name=l277 sig_type=std_logic lab=LP}
-C {lab_pin.sym} 2940 2170 0 1 {name=l278 sig_type=std_logic lab=VSS}
-T {wire load estimate, CP bottom plate} 2880 2190 0 0 0.18 0.18 {}
-C {capa.sym} 0 2400 0 0 {name=C2 m=1 value=25f}
-C {lab_pin.sym} 0 2370 0 1 {name=l279 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 0 2430 0 1 {name=l280 sig_type=std_logic lab=VSS}
-T {wire load estimate, CN bottom plate} -60 2450 0 0 0.18 0.18 {}
-C {capa.sym} 420 2400 0 0 {name=C3 m=1 value=5f}
-C {lab_pin.sym} 420 2370 0 1 {name=l281 sig_type=std_logic lab=RP}
-C {lab_pin.sym} 420 2430 0 1 {name=l282 sig_type=std_logic lab=VSS}
-T {wire load estimate} 360 2450 0 0 0.18 0.18 {}
-C {capa.sym} 840 2400 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 840 2370 0 1 {name=l283 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 840 2430 0 1 {name=l284 sig_type=std_logic lab=VSS}
-T {wire load estimate} 780 2450 0 0 0.18 0.18 {}
-C {capa.sym} 1260 2400 0 0 {name=C5 m=1 value=12f}
-C {lab_pin.sym} 1260 2370 0 1 {name=l285 sig_type=std_logic lab=BOTTOMP}
-C {lab_pin.sym} 1260 2430 0 1 {name=l286 sig_type=std_logic lab=VSS}
-T {wire load estimate, boot cap bottom plate} 1200 2450 0 0 0.18 0.18 {}
-C {capa.sym} 1680 2400 0 0 {name=C6 m=1 value=12f}
-C {lab_pin.sym} 1680 2370 0 1 {name=l287 sig_type=std_logic lab=BOTTOMN}
-C {lab_pin.sym} 1680 2430 0 1 {name=l288 sig_type=std_logic lab=VSS}
-T {wire load estimate, boot cap bottom plate} 1620 2450 0 0 0.18 0.18 {}
-C {capa.sym} 2100 2400 0 0 {name=C7 m=1 value=3f}
-C {lab_pin.sym} 2100 2370 0 1 {name=l289 sig_type=std_logic lab=GATEP}
-C {lab_pin.sym} 2100 2430 0 1 {name=l290 sig_type=std_logic lab=VSS}
-T {wire load estimate} 2040 2450 0 0 0.18 0.18 {}
-C {capa.sym} 2520 2400 0 0 {name=C8 m=1 value=3f}
-C {lab_pin.sym} 2520 2370 0 1 {name=l291 sig_type=std_logic lab=GATEN}
-C {lab_pin.sym} 2520 2430 0 1 {name=l292 sig_type=std_logic lab=VSS}
-T {wire load estimate} 2460 2450 0 0 0.18 0.18 {}
-C {capa.sym} 2940 2400 0 0 {name=C9 m=1 value=2f}
-C {lab_pin.sym} 2940 2370 0 1 {name=l293 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 2940 2430 0 1 {name=l294 sig_type=std_logic lab=VSS}
-T {wire load estimate} 2880 2450 0 0 0.18 0.18 {}
-C {capa.sym} 0 2660 0 0 {name=C10 m=1 value=2f}
-C {lab_pin.sym} 0 2630 0 1 {name=l295 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 0 2690 0 1 {name=l296 sig_type=std_logic lab=VSS}
-T {wire load estimate} -60 2710 0 0 0.18 0.18 {}
-C {capa.sym} 420 2660 0 0 {name=C11 m=1 value=10f}
-C {lab_pin.sym} 420 2630 0 1 {name=l297 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 420 2690 0 1 {name=l298 sig_type=std_logic lab=VSS}
-T {wire load estimate} 360 2710 0 0 0.18 0.18 {}
-C {capa.sym} 840 2660 0 0 {name=C12 m=1 value=10f}
-C {lab_pin.sym} 840 2630 0 1 {name=l299 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 840 2690 0 1 {name=l300 sig_type=std_logic lab=VSS}
-T {wire load estimate} 780 2710 0 0 0.18 0.18 {}
-C {capa.sym} 1260 2660 0 0 {name=C13 m=1 value=5f}
-C {lab_pin.sym} 1260 2630 0 1 {name=l301 sig_type=std_logic lab=AUXP}
-C {lab_pin.sym} 1260 2690 0 1 {name=l302 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1200 2710 0 0 0.18 0.18 {}
-C {capa.sym} 1680 2660 0 0 {name=C14 m=1 value=5f}
-C {lab_pin.sym} 1680 2630 0 1 {name=l303 sig_type=std_logic lab=AUXN}
-C {lab_pin.sym} 1680 2690 0 1 {name=l304 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1620 2710 0 0 0.18 0.18 {}
+T {about 300 ohm, keeps pm_hold at cold} 1200 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1360 0 0 {name=BOOT4P model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
+C {lab_pin.sym} 1680 1330 0 1 {name=l169 sig_type=std_logic lab=TOP4P}
+C {lab_pin.sym} 1680 1390 0 1 {name=l170 sig_type=std_logic lab=BOTTOM4P}
+T {150 fF, ten times the gate load} 1620 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1360 0 0 {name=CHARGE4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 2120 1390 0 1 {name=l171 sig_type=std_logic lab=TOP4P}
+C {lab_pin.sym} 2080 1360 0 0 {name=l172 sig_type=std_logic lab=GATE4P}
+C {lab_pin.sym} 2120 1330 0 1 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 1360 0 1 {name=l174 sig_type=std_logic lab=TOP4P}
+T {recharges boot cap in sample, well on TOP4P} 2040 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1360 0 0 {name=GROUND4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 2540 1330 0 1 {name=l175 sig_type=std_logic lab=BOTTOM4P}
+C {lab_pin.sym} 2500 1360 0 0 {name=l176 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2540 1390 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 1360 0 1 {name=l178 sig_type=std_logic lab=VSS}
+T {bottom plate to VSS in sample} 2460 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1360 0 0 {name=FOLLOW4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 2960 1330 0 1 {name=l179 sig_type=std_logic lab=LP}
+C {lab_pin.sym} 2920 1360 0 0 {name=l180 sig_type=std_logic lab=GATE4P}
+C {lab_pin.sym} 2960 1390 0 1 {name=l181 sig_type=std_logic lab=BOTTOM4P}
+C {lab_pin.sym} 2960 1360 0 1 {name=l182 sig_type=std_logic lab=VSS}
+T {bottom plate to the plate side} 2880 1410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=PASS4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 20 1650 0 1 {name=l183 sig_type=std_logic lab=GATE4P}
+C {lab_pin.sym} -20 1620 0 0 {name=l184 sig_type=std_logic lab=CONTROL4P}
+C {lab_pin.sym} 20 1590 0 1 {name=l185 sig_type=std_logic lab=TOP4P}
+C {lab_pin.sym} 20 1620 0 1 {name=l186 sig_type=std_logic lab=TOP4P}
+T {boot cap onto gate, well on TOP4P} -60 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1620 0 0 {name=OFF4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 440 1650 0 1 {name=l187 sig_type=std_logic lab=CONTROL4P}
+C {lab_pin.sym} 400 1620 0 0 {name=l188 sig_type=std_logic lab=GATE4P}
+C {lab_pin.sym} 440 1590 0 1 {name=l189 sig_type=std_logic lab=TOP4P}
+C {lab_pin.sym} 440 1620 0 1 {name=l190 sig_type=std_logic lab=TOP4P}
+T {holds pass device off in sample} 360 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1620 0 0 {name=KICK4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 860 1590 0 1 {name=l191 sig_type=std_logic lab=CONTROL4P}
+C {lab_pin.sym} 820 1620 0 0 {name=l192 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 860 1650 0 1 {name=l193 sig_type=std_logic lab=BOTTOM4P}
+C {lab_pin.sym} 860 1620 0 1 {name=l194 sig_type=std_logic lab=VSS}
+T {starts the boost} 780 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1620 0 0 {name=TRACK4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 1280 1590 0 1 {name=l195 sig_type=std_logic lab=CONTROL4P}
+C {lab_pin.sym} 1240 1620 0 0 {name=l196 sig_type=std_logic lab=GATE4P}
+C {lab_pin.sym} 1280 1650 0 1 {name=l197 sig_type=std_logic lab=BOTTOM4P}
+C {lab_pin.sym} 1280 1620 0 1 {name=l198 sig_type=std_logic lab=VSS}
+T {keeps pass VSG at VDD} 1200 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1620 0 0 {name=CASC4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 1700 1590 0 1 {name=l199 sig_type=std_logic lab=GATE4P}
+C {lab_pin.sym} 1660 1620 0 0 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 1650 0 1 {name=l201 sig_type=std_logic lab=MID4P}
+C {lab_pin.sym} 1700 1620 0 1 {name=l202 sig_type=std_logic lab=VSS}
+T {wide, so MID4P leads the gate down} 1620 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1620 0 0 {name=LIFT4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 2120 1650 0 1 {name=l203 sig_type=std_logic lab=MID4P}
+C {lab_pin.sym} 2080 1620 0 0 {name=l204 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2120 1590 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 1620 0 1 {name=l206 sig_type=std_logic lab=VDD}
+T {MID4P at VDD in hold} 2040 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1620 0 0 {name=DISC4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 2540 1590 0 1 {name=l207 sig_type=std_logic lab=MID4P}
+C {lab_pin.sym} 2500 1620 0 0 {name=l208 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 2540 1650 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 1620 0 1 {name=l210 sig_type=std_logic lab=VSS}
+T {gate off inside the gap} 2460 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1620 0 0 {name=S4N model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 2960 1590 0 1 {name=l211 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2920 1620 0 0 {name=l212 sig_type=std_logic lab=GATE4N}
+C {lab_pin.sym} 2960 1650 0 1 {name=l213 sig_type=std_logic lab=LN}
+C {lab_pin.sym} 2960 1620 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {about 300 ohm, keeps pm_hold at cold} 2880 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1880 0 0 {name=BOOT4N model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
+C {lab_pin.sym} 0 1850 0 1 {name=l215 sig_type=std_logic lab=TOP4N}
+C {lab_pin.sym} 0 1910 0 1 {name=l216 sig_type=std_logic lab=BOTTOM4N}
+T {150 fF, ten times the gate load} -60 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1880 0 0 {name=CHARGE4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 440 1910 0 1 {name=l217 sig_type=std_logic lab=TOP4N}
+C {lab_pin.sym} 400 1880 0 0 {name=l218 sig_type=std_logic lab=GATE4N}
+C {lab_pin.sym} 440 1850 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 1880 0 1 {name=l220 sig_type=std_logic lab=TOP4N}
+T {recharges boot cap in sample, well on TOP4N} 360 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1880 0 0 {name=GROUND4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 860 1850 0 1 {name=l221 sig_type=std_logic lab=BOTTOM4N}
+C {lab_pin.sym} 820 1880 0 0 {name=l222 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 860 1910 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 1880 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {bottom plate to VSS in sample} 780 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1880 0 0 {name=FOLLOW4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 1280 1850 0 1 {name=l225 sig_type=std_logic lab=LN}
+C {lab_pin.sym} 1240 1880 0 0 {name=l226 sig_type=std_logic lab=GATE4N}
+C {lab_pin.sym} 1280 1910 0 1 {name=l227 sig_type=std_logic lab=BOTTOM4N}
+C {lab_pin.sym} 1280 1880 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {bottom plate to the plate side} 1200 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1880 0 0 {name=PASS4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 1700 1910 0 1 {name=l229 sig_type=std_logic lab=GATE4N}
+C {lab_pin.sym} 1660 1880 0 0 {name=l230 sig_type=std_logic lab=CONTROL4N}
+C {lab_pin.sym} 1700 1850 0 1 {name=l231 sig_type=std_logic lab=TOP4N}
+C {lab_pin.sym} 1700 1880 0 1 {name=l232 sig_type=std_logic lab=TOP4N}
+T {boot cap onto gate, well on TOP4N} 1620 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1880 0 0 {name=OFF4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 2120 1910 0 1 {name=l233 sig_type=std_logic lab=CONTROL4N}
+C {lab_pin.sym} 2080 1880 0 0 {name=l234 sig_type=std_logic lab=GATE4N}
+C {lab_pin.sym} 2120 1850 0 1 {name=l235 sig_type=std_logic lab=TOP4N}
+C {lab_pin.sym} 2120 1880 0 1 {name=l236 sig_type=std_logic lab=TOP4N}
+T {holds pass device off in sample} 2040 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1880 0 0 {name=KICK4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 2540 1850 0 1 {name=l237 sig_type=std_logic lab=CONTROL4N}
+C {lab_pin.sym} 2500 1880 0 0 {name=l238 sig_type=std_logic lab=PHH}
+C {lab_pin.sym} 2540 1910 0 1 {name=l239 sig_type=std_logic lab=BOTTOM4N}
+C {lab_pin.sym} 2540 1880 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {starts the boost} 2460 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1880 0 0 {name=TRACK4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 2960 1850 0 1 {name=l241 sig_type=std_logic lab=CONTROL4N}
+C {lab_pin.sym} 2920 1880 0 0 {name=l242 sig_type=std_logic lab=GATE4N}
+C {lab_pin.sym} 2960 1910 0 1 {name=l243 sig_type=std_logic lab=BOTTOM4N}
+C {lab_pin.sym} 2960 1880 0 1 {name=l244 sig_type=std_logic lab=VSS}
+T {keeps pass VSG at VDD} 2880 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2140 0 0 {name=CASC4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 20 2110 0 1 {name=l245 sig_type=std_logic lab=GATE4N}
+C {lab_pin.sym} -20 2140 0 0 {name=l246 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2170 0 1 {name=l247 sig_type=std_logic lab=MID4N}
+C {lab_pin.sym} 20 2140 0 1 {name=l248 sig_type=std_logic lab=VSS}
+T {wide, so MID4N leads the gate down} -60 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2140 0 0 {name=LIFT4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {lab_pin.sym} 440 2170 0 1 {name=l249 sig_type=std_logic lab=MID4N}
+C {lab_pin.sym} 400 2140 0 0 {name=l250 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 440 2110 0 1 {name=l251 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 2140 0 1 {name=l252 sig_type=std_logic lab=VDD}
+T {MID4N at VDD in hold} 360 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2140 0 0 {name=DISC4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 860 2110 0 1 {name=l253 sig_type=std_logic lab=MID4N}
+C {lab_pin.sym} 820 2140 0 0 {name=l254 sig_type=std_logic lab=PHHB}
+C {lab_pin.sym} 860 2170 0 1 {name=l255 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 2140 0 1 {name=l256 sig_type=std_logic lab=VSS}
+T {gate off inside the gap} 780 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=S5NA model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 1280 2110 0 1 {name=l257 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 1240 2140 0 0 {name=l258 sig_type=std_logic lab=PHHE}
+C {lab_pin.sym} 1280 2170 0 1 {name=l259 sig_type=std_logic lab=MIA}
+C {lab_pin.sym} 1280 2140 0 1 {name=l260 sig_type=std_logic lab=VSS}
+T {in series with the main Miller loop, about 7 kohm at cold} 1200 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2140 0 0 {name=S5PA model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
+C {lab_pin.sym} 1700 2170 0 1 {name=l261 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 1660 2140 0 0 {name=l262 sig_type=std_logic lab=PHHEB}
+C {lab_pin.sym} 1700 2110 0 1 {name=l263 sig_type=std_logic lab=MIA}
+C {lab_pin.sym} 1700 2140 0 1 {name=l264 sig_type=std_logic lab=VDD}
+T {pairs the NMOS at 0.6 V} 1620 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2140 0 0 {name=S5DNA model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 2120 2110 0 1 {name=l265 sig_type=std_logic lab=MIA}
+C {lab_pin.sym} 2080 2140 0 0 {name=l266 sig_type=std_logic lab=PHHEB}
+C {lab_pin.sym} 2120 2170 0 1 {name=l267 sig_type=std_logic lab=MIA}
+C {lab_pin.sym} 2120 2140 0 1 {name=l268 sig_type=std_logic lab=VSS}
+T {half-size dummy} 2040 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 2140 0 0 {name=S5DPA model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 2540 2170 0 1 {name=l269 sig_type=std_logic lab=MIA}
+C {lab_pin.sym} 2500 2140 0 0 {name=l270 sig_type=std_logic lab=PHHE}
+C {lab_pin.sym} 2540 2110 0 1 {name=l271 sig_type=std_logic lab=MIA}
+C {lab_pin.sym} 2540 2140 0 1 {name=l272 sig_type=std_logic lab=VDD}
+T {half-size dummy} 2460 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 2140 0 0 {name=S5NB model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 2960 2110 0 1 {name=l273 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 2920 2140 0 0 {name=l274 sig_type=std_logic lab=PHHE}
+C {lab_pin.sym} 2960 2170 0 1 {name=l275 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 2960 2140 0 1 {name=l276 sig_type=std_logic lab=VSS}
+T {in series with the main Miller loop, about 7 kohm at cold} 2880 2190 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=S5PB model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
+C {lab_pin.sym} 20 2430 0 1 {name=l277 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} -20 2400 0 0 {name=l278 sig_type=std_logic lab=PHHEB}
+C {lab_pin.sym} 20 2370 0 1 {name=l279 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 20 2400 0 1 {name=l280 sig_type=std_logic lab=VDD}
+T {pairs the NMOS at 0.6 V} -60 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=S5DNB model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 440 2370 0 1 {name=l281 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 400 2400 0 0 {name=l282 sig_type=std_logic lab=PHHEB}
+C {lab_pin.sym} 440 2430 0 1 {name=l283 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 440 2400 0 1 {name=l284 sig_type=std_logic lab=VSS}
+T {half-size dummy} 360 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2400 0 0 {name=S5DPB model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 860 2430 0 1 {name=l285 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 820 2400 0 0 {name=l286 sig_type=std_logic lab=PHHE}
+C {lab_pin.sym} 860 2370 0 1 {name=l287 sig_type=std_logic lab=MIB}
+C {lab_pin.sym} 860 2400 0 1 {name=l288 sig_type=std_logic lab=VDD}
+T {half-size dummy} 780 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2400 0 0 {name=TESTNP model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 1280 2370 0 1 {name=l289 sig_type=std_logic lab=AUXP}
+C {lab_pin.sym} 1240 2400 0 0 {name=l290 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 1280 2430 0 1 {name=l291 sig_type=std_logic lab=ATBP}
+C {lab_pin.sym} 1280 2400 0 1 {name=l292 sig_type=std_logic lab=VSS}
+T {5 pF bus, tau under 5 ns} 1200 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2400 0 0 {name=TESTPP model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 1700 2430 0 1 {name=l293 sig_type=std_logic lab=AUXP}
+C {lab_pin.sym} 1660 2400 0 0 {name=l294 sig_type=std_logic lab=TMB}
+C {lab_pin.sym} 1700 2370 0 1 {name=l295 sig_type=std_logic lab=ATBP}
+C {lab_pin.sym} 1700 2400 0 1 {name=l296 sig_type=std_logic lab=VDD}
+T {5 pF bus, tau under 5 ns} 1620 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2400 0 0 {name=TESTNN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 2120 2370 0 1 {name=l297 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 2080 2400 0 0 {name=l298 sig_type=std_logic lab=TM}
+C {lab_pin.sym} 2120 2430 0 1 {name=l299 sig_type=std_logic lab=ATBN}
+C {lab_pin.sym} 2120 2400 0 1 {name=l300 sig_type=std_logic lab=VSS}
+T {5 pF bus, tau under 5 ns} 2040 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 2400 0 0 {name=TESTPN model=sg13_lv_pmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 2540 2430 0 1 {name=l301 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 2500 2400 0 0 {name=l302 sig_type=std_logic lab=TMB}
+C {lab_pin.sym} 2540 2370 0 1 {name=l303 sig_type=std_logic lab=ATBN}
+C {lab_pin.sym} 2540 2400 0 1 {name=l304 sig_type=std_logic lab=VDD}
+T {5 pF bus, tau under 5 ns} 2460 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 2400 0 0 {name=PARKNOP model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=10u l=0.13u}
+C {lab_pin.sym} 2960 2370 0 1 {name=l305 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2920 2400 0 0 {name=l306 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2960 2430 0 1 {name=l307 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2960 2400 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {about 200 ohm, wins against the main stage} 2880 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2660 0 0 {name=PARKPOP model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=20u l=0.13u}
+C {lab_pin.sym} 20 2690 0 1 {name=l309 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} -20 2660 0 0 {name=l310 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 20 2630 0 1 {name=l311 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 20 2660 0 1 {name=l312 sig_type=std_logic lab=VDD}
+T {about 200 ohm, wins against the main stage} -60 2710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2660 0 0 {name=PARKNON model=sg13_lv_nmos spiceprefix=X ng=4 m=1 w=10u l=0.13u}
+C {lab_pin.sym} 440 2630 0 1 {name=l313 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 400 2660 0 0 {name=l314 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 440 2690 0 1 {name=l315 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 440 2660 0 1 {name=l316 sig_type=std_logic lab=VSS}
+T {about 200 ohm, wins against the main stage} 360 2710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2660 0 0 {name=PARKPON model=sg13_lv_pmos spiceprefix=X ng=8 m=1 w=20u l=0.13u}
+C {lab_pin.sym} 860 2690 0 1 {name=l317 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 820 2660 0 0 {name=l318 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 860 2630 0 1 {name=l319 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 860 2660 0 1 {name=l320 sig_type=std_logic lab=VDD}
+T {about 200 ohm, wins against the main stage} 780 2710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2660 0 0 {name=PARKNAP model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 1280 2630 0 1 {name=l321 sig_type=std_logic lab=AUXP}
+C {lab_pin.sym} 1240 2660 0 0 {name=l322 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1280 2690 0 1 {name=l323 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1280 2660 0 1 {name=l324 sig_type=std_logic lab=VSS}
+T {holds against 30 uA} 1200 2710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2660 0 0 {name=PARKPAP model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
+C {lab_pin.sym} 1700 2690 0 1 {name=l325 sig_type=std_logic lab=AUXP}
+C {lab_pin.sym} 1660 2660 0 0 {name=l326 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 1700 2630 0 1 {name=l327 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1700 2660 0 1 {name=l328 sig_type=std_logic lab=VDD}
+T {holds against 30 uA} 1620 2710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2660 0 0 {name=PARKNAN model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
+C {lab_pin.sym} 2120 2630 0 1 {name=l329 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 2080 2660 0 0 {name=l330 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2120 2690 0 1 {name=l331 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2120 2660 0 1 {name=l332 sig_type=std_logic lab=VSS}
+T {holds against 30 uA} 2040 2710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 2660 0 0 {name=PARKPAN model=sg13_lv_pmos spiceprefix=X ng=4 m=1 w=8u l=0.13u}
+C {lab_pin.sym} 2540 2690 0 1 {name=l333 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 2500 2660 0 0 {name=l334 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 2540 2630 0 1 {name=l335 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2540 2660 0 1 {name=l336 sig_type=std_logic lab=VDD}
+T {holds against 30 uA} 2460 2710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 2660 0 0 {name=PARKNRP model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 2960 2630 0 1 {name=l337 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 2920 2660 0 0 {name=l338 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2960 2690 0 1 {name=l339 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2960 2660 0 1 {name=l340 sig_type=std_logic lab=VSS}
+T {gate and plate only} 2880 2710 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2920 0 0 {name=PARKPRP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 20 2950 0 1 {name=l341 sig_type=std_logic lab=RP}
+C {lab_pin.sym} -20 2920 0 0 {name=l342 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 20 2890 0 1 {name=l343 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 20 2920 0 1 {name=l344 sig_type=std_logic lab=VDD}
+T {gate and plate only} -60 2970 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2920 0 0 {name=PARKNRN model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {lab_pin.sym} 440 2890 0 1 {name=l345 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 400 2920 0 0 {name=l346 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 440 2950 0 1 {name=l347 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 440 2920 0 1 {name=l348 sig_type=std_logic lab=VSS}
+T {gate and plate only} 360 2970 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2920 0 0 {name=PARKPRN model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=0.13u}
+C {lab_pin.sym} 860 2950 0 1 {name=l349 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 820 2920 0 0 {name=l350 sig_type=std_logic lab=PREB}
+C {lab_pin.sym} 860 2890 0 1 {name=l351 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 860 2920 0 1 {name=l352 sig_type=std_logic lab=VDD}
+T {gate and plate only} 780 2970 0 0 0.18 0.18 {}
+C {capa.sym} 1260 2920 0 0 {name=C1 m=1 value=25f}
+C {lab_pin.sym} 1260 2890 0 1 {name=l353 sig_type=std_logic lab=LP}
+C {lab_pin.sym} 1260 2950 0 1 {name=l354 sig_type=std_logic lab=VSS}
+T {wire load estimate, CP bottom plate} 1200 2970 0 0 0.18 0.18 {}
+C {capa.sym} 1680 2920 0 0 {name=C2 m=1 value=25f}
+C {lab_pin.sym} 1680 2890 0 1 {name=l355 sig_type=std_logic lab=LN}
+C {lab_pin.sym} 1680 2950 0 1 {name=l356 sig_type=std_logic lab=VSS}
+T {wire load estimate, CN bottom plate} 1620 2970 0 0 0.18 0.18 {}
+C {capa.sym} 2100 2920 0 0 {name=C3 m=1 value=5f}
+C {lab_pin.sym} 2100 2890 0 1 {name=l357 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 2100 2950 0 1 {name=l358 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2040 2970 0 0 0.18 0.18 {}
+C {capa.sym} 2520 2920 0 0 {name=C4 m=1 value=5f}
+C {lab_pin.sym} 2520 2890 0 1 {name=l359 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 2520 2950 0 1 {name=l360 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2460 2970 0 0 0.18 0.18 {}
+C {capa.sym} 2940 2920 0 0 {name=C5 m=1 value=12f}
+C {lab_pin.sym} 2940 2890 0 1 {name=l361 sig_type=std_logic lab=BOTTOMP}
+C {lab_pin.sym} 2940 2950 0 1 {name=l362 sig_type=std_logic lab=VSS}
+T {wire load estimate, boot cap bottom plate} 2880 2970 0 0 0.18 0.18 {}
+C {capa.sym} 0 3180 0 0 {name=C6 m=1 value=12f}
+C {lab_pin.sym} 0 3150 0 1 {name=l363 sig_type=std_logic lab=BOTTOMN}
+C {lab_pin.sym} 0 3210 0 1 {name=l364 sig_type=std_logic lab=VSS}
+T {wire load estimate, boot cap bottom plate} -60 3230 0 0 0.18 0.18 {}
+C {capa.sym} 420 3180 0 0 {name=C7 m=1 value=3f}
+C {lab_pin.sym} 420 3150 0 1 {name=l365 sig_type=std_logic lab=GATEP}
+C {lab_pin.sym} 420 3210 0 1 {name=l366 sig_type=std_logic lab=VSS}
+T {wire load estimate} 360 3230 0 0 0.18 0.18 {}
+C {capa.sym} 840 3180 0 0 {name=C8 m=1 value=3f}
+C {lab_pin.sym} 840 3150 0 1 {name=l367 sig_type=std_logic lab=GATEN}
+C {lab_pin.sym} 840 3210 0 1 {name=l368 sig_type=std_logic lab=VSS}
+T {wire load estimate} 780 3230 0 0 0.18 0.18 {}
+C {capa.sym} 1260 3180 0 0 {name=C9 m=1 value=2f}
+C {lab_pin.sym} 1260 3150 0 1 {name=l369 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} 1260 3210 0 1 {name=l370 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1200 3230 0 0 0.18 0.18 {}
+C {capa.sym} 1680 3180 0 0 {name=C10 m=1 value=2f}
+C {lab_pin.sym} 1680 3150 0 1 {name=l371 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} 1680 3210 0 1 {name=l372 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1620 3230 0 0 0.18 0.18 {}
+C {capa.sym} 2100 3180 0 0 {name=C11 m=1 value=10f}
+C {lab_pin.sym} 2100 3150 0 1 {name=l373 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 2100 3210 0 1 {name=l374 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2040 3230 0 0 0.18 0.18 {}
+C {capa.sym} 2520 3180 0 0 {name=C12 m=1 value=10f}
+C {lab_pin.sym} 2520 3150 0 1 {name=l375 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 2520 3210 0 1 {name=l376 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2460 3230 0 0 0.18 0.18 {}
+C {capa.sym} 2940 3180 0 0 {name=C13 m=1 value=5f}
+C {lab_pin.sym} 2940 3150 0 1 {name=l377 sig_type=std_logic lab=AUXP}
+C {lab_pin.sym} 2940 3210 0 1 {name=l378 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2880 3230 0 0 0.18 0.18 {}
+C {capa.sym} 0 3440 0 0 {name=C14 m=1 value=5f}
+C {lab_pin.sym} 0 3410 0 1 {name=l379 sig_type=std_logic lab=AUXN}
+C {lab_pin.sym} 0 3470 0 1 {name=l380 sig_type=std_logic lab=VSS}
+T {wire load estimate} -60 3490 0 0 0.18 0.18 {}
+C {capa.sym} 420 3440 0 0 {name=C15 m=1 value=4f}
+C {lab_pin.sym} 420 3410 0 1 {name=l381 sig_type=std_logic lab=BOTTOM4P}
+C {lab_pin.sym} 420 3470 0 1 {name=l382 sig_type=std_logic lab=VSS}
+T {wire load estimate, boot cap bottom plate} 360 3490 0 0 0.18 0.18 {}
+C {capa.sym} 840 3440 0 0 {name=C16 m=1 value=4f}
+C {lab_pin.sym} 840 3410 0 1 {name=l383 sig_type=std_logic lab=BOTTOM4N}
+C {lab_pin.sym} 840 3470 0 1 {name=l384 sig_type=std_logic lab=VSS}
+T {wire load estimate, boot cap bottom plate} 780 3490 0 0 0.18 0.18 {}
+C {capa.sym} 1260 3440 0 0 {name=C17 m=1 value=2f}
+C {lab_pin.sym} 1260 3410 0 1 {name=l385 sig_type=std_logic lab=GATE4P}
+C {lab_pin.sym} 1260 3470 0 1 {name=l386 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1200 3490 0 0 0.18 0.18 {}
+C {capa.sym} 1680 3440 0 0 {name=C18 m=1 value=2f}
+C {lab_pin.sym} 1680 3410 0 1 {name=l387 sig_type=std_logic lab=GATE4N}
+C {lab_pin.sym} 1680 3470 0 1 {name=l388 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1620 3490 0 0 0.18 0.18 {}
+C {capa.sym} 2100 3440 0 0 {name=C19 m=1 value=1f}
+C {lab_pin.sym} 2100 3410 0 1 {name=l389 sig_type=std_logic lab=TOP4P}
+C {lab_pin.sym} 2100 3470 0 1 {name=l390 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2040 3490 0 0 0.18 0.18 {}
+C {capa.sym} 2520 3440 0 0 {name=C20 m=1 value=1f}
+C {lab_pin.sym} 2520 3410 0 1 {name=l391 sig_type=std_logic lab=TOP4N}
+C {lab_pin.sym} 2520 3470 0 1 {name=l392 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2460 3490 0 0 0.18 0.18 {}

@@ -60,11 +60,37 @@ XS3PN AUXN PHSEB RN VDD sg13_lv_pmos w=28u l=0.13u ng=8 m=1 ; carries S3 at cold
 XS3DNN RN PHSEB RN VSS sg13_lv_nmos w=14u l=0.13u ng=4 m=1 ; half-size dummy
 XS3DPN RN PHSE RN VDD sg13_lv_pmos w=14u l=0.13u ng=4 m=1 ; half-size dummy
 
-* S4 flip-around
-XS4NP OUTP PHH LP VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; 300 ohm at mid-rail, typical
-XS4PP OUTP PHHB LP VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; 300 ohm at mid-rail, typical
-XS4NN OUTN PHH LN VSS sg13_lv_nmos w=16u l=0.13u ng=4 m=1 ; 300 ohm at mid-rail, typical
-XS4PN OUTN PHHB LN VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1 ; 300 ohm at mid-rail, typical
+* S4 positive side, bootstrapped on the hold phase
+* The gate rides VDD above the plate side, so the channel charge that S4 drops as it opens
+* does not follow the output and cancels between the sides. The boot cap's bottom plate
+* follows LP rather than the output, so its own charge lands on the plate, which S1
+* overwrites next.
+XS4P OUTP GATE4P LP VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; about 300 ohm, keeps pm_hold at cold
+XBOOT4P TOP4P BOTTOM4P cap_cmim w=10u l=10u m=1 ; 150 fF, ten times the gate load
+XCHARGE4P TOP4P GATE4P VDD TOP4P sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; recharges boot cap in sample, well on TOP4P
+XGROUND4P BOTTOM4P PHHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; bottom plate to VSS in sample
+XFOLLOW4P LP GATE4P BOTTOM4P VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; bottom plate to the plate side
+XPASS4P GATE4P CONTROL4P TOP4P TOP4P sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; boot cap onto gate, well on TOP4P
+XOFF4P CONTROL4P GATE4P TOP4P TOP4P sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; holds pass device off in sample
+XKICK4P CONTROL4P PHH BOTTOM4P VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; starts the boost
+XTRACK4P CONTROL4P GATE4P BOTTOM4P VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; keeps pass VSG at VDD
+XCASC4P GATE4P VDD MID4P VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; wide, so MID4P leads the gate down
+XLIFT4P MID4P PHHB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; MID4P at VDD in hold
+XDISC4P MID4P PHHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; gate off inside the gap
+
+* S4 negative side, bootstrapped on the hold phase
+XS4N OUTN GATE4N LN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; about 300 ohm, keeps pm_hold at cold
+XBOOT4N TOP4N BOTTOM4N cap_cmim w=10u l=10u m=1 ; 150 fF, ten times the gate load
+XCHARGE4N TOP4N GATE4N VDD TOP4N sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; recharges boot cap in sample, well on TOP4N
+XGROUND4N BOTTOM4N PHHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; bottom plate to VSS in sample
+XFOLLOW4N LN GATE4N BOTTOM4N VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; bottom plate to the plate side
+XPASS4N GATE4N CONTROL4N TOP4N TOP4N sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; boot cap onto gate, well on TOP4N
+XOFF4N CONTROL4N GATE4N TOP4N TOP4N sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; holds pass device off in sample
+XKICK4N CONTROL4N PHH BOTTOM4N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; starts the boost
+XTRACK4N CONTROL4N GATE4N BOTTOM4N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; keeps pass VSG at VDD
+XCASC4N GATE4N VDD MID4N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; wide, so MID4N leads the gate down
+XLIFT4N MID4N PHHB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; MID4N at VDD in hold
+XDISC4N MID4N PHHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; gate off inside the gap
 
 * S5 with dummies on the main stage input, opened early so S4's charge never reaches the output
 XS5NA O1N PHHE MIA VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; in series with the main Miller loop, about 7 kohm at cold
@@ -114,4 +140,10 @@ C11 OUTP VSS 10f ; wire load estimate
 C12 OUTN VSS 10f ; wire load estimate
 C13 AUXP VSS 5f ; wire load estimate
 C14 AUXN VSS 5f ; wire load estimate
+C15 BOTTOM4P VSS 4f ; wire load estimate, boot cap bottom plate
+C16 BOTTOM4N VSS 4f ; wire load estimate, boot cap bottom plate
+C17 GATE4P VSS 2f ; wire load estimate
+C18 GATE4N VSS 2f ; wire load estimate
+C19 TOP4P VSS 1f ; wire load estimate
+C20 TOP4N VSS 1f ; wire load estimate
 .ends
