@@ -353,12 +353,12 @@ C {lab_pin.sym} 2080 1620 0 0 {name=l204 sig_type=std_logic lab=PHHB}
 C {lab_pin.sym} 2120 1590 0 1 {name=l205 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1620 0 1 {name=l206 sig_type=std_logic lab=VDD}
 T {MID4P at VDD in hold} 2040 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1620 0 0 {name=DISC4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1620 0 0 {name=DISC4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 2540 1590 0 1 {name=l207 sig_type=std_logic lab=MID4P}
 C {lab_pin.sym} 2500 1620 0 0 {name=l208 sig_type=std_logic lab=PHHB}
 C {lab_pin.sym} 2540 1650 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2540 1620 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {gate off inside the gap} 2460 1670 0 0 0.18 0.18 {}
+T {slows the gate's fall, so the ground device holds the bottom plate} 2460 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1620 0 0 {name=S4N model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
 C {lab_pin.sym} 2960 1590 0 1 {name=l211 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2920 1620 0 0 {name=l212 sig_type=std_logic lab=GATE4N}
@@ -423,12 +423,12 @@ C {lab_pin.sym} 400 2140 0 0 {name=l250 sig_type=std_logic lab=PHHB}
 C {lab_pin.sym} 440 2110 0 1 {name=l251 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 2140 0 1 {name=l252 sig_type=std_logic lab=VDD}
 T {MID4N at VDD in hold} 360 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2140 0 0 {name=DISC4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2140 0 0 {name=DISC4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 860 2110 0 1 {name=l253 sig_type=std_logic lab=MID4N}
 C {lab_pin.sym} 820 2140 0 0 {name=l254 sig_type=std_logic lab=PHHB}
 C {lab_pin.sym} 860 2170 0 1 {name=l255 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 2140 0 1 {name=l256 sig_type=std_logic lab=VSS}
-T {gate off inside the gap} 780 2190 0 0 0.18 0.18 {}
+T {slows the gate's fall, so the ground device holds the bottom plate} 780 2190 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=S5NA model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
 C {lab_pin.sym} 1280 2110 0 1 {name=l257 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 1240 2140 0 0 {name=l258 sig_type=std_logic lab=PHHE}

@@ -76,7 +76,7 @@ XKICK4P CONTROL4P PHH BOTTOM4P VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; starts
 XTRACK4P CONTROL4P GATE4P BOTTOM4P VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; keeps pass VSG at VDD
 XCASC4P GATE4P VDD MID4P VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; wide, so MID4P leads the gate down
 XLIFT4P MID4P PHHB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; MID4P at VDD in hold
-XDISC4P MID4P PHHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; gate off inside the gap
+XDISC4P MID4P PHHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; slows the gate's fall, so the ground device holds the bottom plate
 
 * S4 negative side, bootstrapped on the hold phase
 XS4N OUTN GATE4N LN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; about 300 ohm, keeps pm_hold at cold
@@ -90,7 +90,7 @@ XKICK4N CONTROL4N PHH BOTTOM4N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; starts
 XTRACK4N CONTROL4N GATE4N BOTTOM4N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; keeps pass VSG at VDD
 XCASC4N GATE4N VDD MID4N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; wide, so MID4N leads the gate down
 XLIFT4N MID4N PHHB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; MID4N at VDD in hold
-XDISC4N MID4N PHHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; gate off inside the gap
+XDISC4N MID4N PHHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; slows the gate's fall, so the ground device holds the bottom plate
 
 * S5 with dummies on the main stage input, opened early so S4's charge never reaches the output
 XS5NA O1N PHHE MIA VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; in series with the main Miller loop, about 7 kohm at cold
