@@ -294,11 +294,11 @@ C {lab_pin.sym} 1280 1330 0 1 {name=l165 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1240 1360 0 0 {name=l166 sig_type=std_logic lab=GATE4P}
 C {lab_pin.sym} 1280 1390 0 1 {name=l167 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 1280 1360 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {about 300 ohm, keeps pm_hold at cold} 1200 1410 0 0 0.18 0.18 {}
+T {little charge, pm_hold at cold still rises} 1200 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 1360 0 0 {name=BOOT4P model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
 C {lab_pin.sym} 1680 1330 0 1 {name=l169 sig_type=std_logic lab=TOP4P}
 C {lab_pin.sym} 1680 1390 0 1 {name=l170 sig_type=std_logic lab=BOTTOM4P}
-T {150 fF, ten times the gate load} 1620 1410 0 0 0.18 0.18 {}
+T {150 fF, gate at 85 % of VDD above the plate} 1620 1410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1360 0 0 {name=CHARGE4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 2120 1390 0 1 {name=l171 sig_type=std_logic lab=TOP4P}
 C {lab_pin.sym} 2080 1360 0 0 {name=l172 sig_type=std_logic lab=GATE4P}
@@ -317,18 +317,18 @@ C {lab_pin.sym} 2920 1360 0 0 {name=l180 sig_type=std_logic lab=GATE4P}
 C {lab_pin.sym} 2960 1390 0 1 {name=l181 sig_type=std_logic lab=BOTTOM4P}
 C {lab_pin.sym} 2960 1360 0 1 {name=l182 sig_type=std_logic lab=VSS}
 T {bottom plate to the plate side} 2880 1410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=PASS4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=PASS4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 20 1650 0 1 {name=l183 sig_type=std_logic lab=GATE4P}
 C {lab_pin.sym} -20 1620 0 0 {name=l184 sig_type=std_logic lab=CONTROL4P}
 C {lab_pin.sym} 20 1590 0 1 {name=l185 sig_type=std_logic lab=TOP4P}
 C {lab_pin.sym} 20 1620 0 1 {name=l186 sig_type=std_logic lab=TOP4P}
-T {boot cap onto gate, well on TOP4P} -60 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1620 0 0 {name=OFF4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+T {narrow, so the top plate lags the falling gate, well on TOP4P} -60 1670 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1620 0 0 {name=OFF4P model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 440 1650 0 1 {name=l187 sig_type=std_logic lab=CONTROL4P}
 C {lab_pin.sym} 400 1620 0 0 {name=l188 sig_type=std_logic lab=GATE4P}
 C {lab_pin.sym} 440 1590 0 1 {name=l189 sig_type=std_logic lab=TOP4P}
 C {lab_pin.sym} 440 1620 0 1 {name=l190 sig_type=std_logic lab=TOP4P}
-T {holds pass device off in sample} 360 1670 0 0 0.18 0.18 {}
+T {holds pass device off in sample and cuts it off as the gate falls} 360 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1620 0 0 {name=KICK4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 860 1590 0 1 {name=l191 sig_type=std_logic lab=CONTROL4P}
 C {lab_pin.sym} 820 1620 0 0 {name=l192 sig_type=std_logic lab=PHH}
@@ -353,22 +353,22 @@ C {lab_pin.sym} 2080 1620 0 0 {name=l204 sig_type=std_logic lab=PHHB}
 C {lab_pin.sym} 2120 1590 0 1 {name=l205 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1620 0 1 {name=l206 sig_type=std_logic lab=VDD}
 T {MID4P at VDD in hold} 2040 1670 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1620 0 0 {name=DISC4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1620 0 0 {name=DISC4P model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 2540 1590 0 1 {name=l207 sig_type=std_logic lab=MID4P}
 C {lab_pin.sym} 2500 1620 0 0 {name=l208 sig_type=std_logic lab=PHHB}
 C {lab_pin.sym} 2540 1650 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2540 1620 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {slows the gate's fall, so the ground device holds the bottom plate} 2460 1670 0 0 0.18 0.18 {}
+T {fast gate fall, so the boot charge stays off the output} 2460 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1620 0 0 {name=S4N model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
 C {lab_pin.sym} 2960 1590 0 1 {name=l211 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2920 1620 0 0 {name=l212 sig_type=std_logic lab=GATE4N}
 C {lab_pin.sym} 2960 1650 0 1 {name=l213 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 2960 1620 0 1 {name=l214 sig_type=std_logic lab=VSS}
-T {about 300 ohm, keeps pm_hold at cold} 2880 1670 0 0 0.18 0.18 {}
+T {little charge, pm_hold at cold still rises} 2880 1670 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1880 0 0 {name=BOOT4N model=cap_cmim spiceprefix=X m=1 w=10u l=10u}
 C {lab_pin.sym} 0 1850 0 1 {name=l215 sig_type=std_logic lab=TOP4N}
 C {lab_pin.sym} 0 1910 0 1 {name=l216 sig_type=std_logic lab=BOTTOM4N}
-T {150 fF, ten times the gate load} -60 1930 0 0 0.18 0.18 {}
+T {150 fF, gate at 85 % of VDD above the plate} -60 1930 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1880 0 0 {name=CHARGE4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 440 1910 0 1 {name=l217 sig_type=std_logic lab=TOP4N}
 C {lab_pin.sym} 400 1880 0 0 {name=l218 sig_type=std_logic lab=GATE4N}
@@ -387,18 +387,18 @@ C {lab_pin.sym} 1240 1880 0 0 {name=l226 sig_type=std_logic lab=GATE4N}
 C {lab_pin.sym} 1280 1910 0 1 {name=l227 sig_type=std_logic lab=BOTTOM4N}
 C {lab_pin.sym} 1280 1880 0 1 {name=l228 sig_type=std_logic lab=VSS}
 T {bottom plate to the plate side} 1200 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1880 0 0 {name=PASS4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1880 0 0 {name=PASS4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 1700 1910 0 1 {name=l229 sig_type=std_logic lab=GATE4N}
 C {lab_pin.sym} 1660 1880 0 0 {name=l230 sig_type=std_logic lab=CONTROL4N}
 C {lab_pin.sym} 1700 1850 0 1 {name=l231 sig_type=std_logic lab=TOP4N}
 C {lab_pin.sym} 1700 1880 0 1 {name=l232 sig_type=std_logic lab=TOP4N}
-T {boot cap onto gate, well on TOP4N} 1620 1930 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1880 0 0 {name=OFF4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+T {narrow, so the top plate lags the falling gate, well on TOP4N} 1620 1930 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1880 0 0 {name=OFF4N model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 2120 1910 0 1 {name=l233 sig_type=std_logic lab=CONTROL4N}
 C {lab_pin.sym} 2080 1880 0 0 {name=l234 sig_type=std_logic lab=GATE4N}
 C {lab_pin.sym} 2120 1850 0 1 {name=l235 sig_type=std_logic lab=TOP4N}
 C {lab_pin.sym} 2120 1880 0 1 {name=l236 sig_type=std_logic lab=TOP4N}
-T {holds pass device off in sample} 2040 1930 0 0 0.18 0.18 {}
+T {holds pass device off in sample and cuts it off as the gate falls} 2040 1930 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1880 0 0 {name=KICK4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
 C {lab_pin.sym} 2540 1850 0 1 {name=l237 sig_type=std_logic lab=CONTROL4N}
 C {lab_pin.sym} 2500 1880 0 0 {name=l238 sig_type=std_logic lab=PHH}
@@ -423,12 +423,12 @@ C {lab_pin.sym} 400 2140 0 0 {name=l250 sig_type=std_logic lab=PHHB}
 C {lab_pin.sym} 440 2110 0 1 {name=l251 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 2140 0 1 {name=l252 sig_type=std_logic lab=VDD}
 T {MID4N at VDD in hold} 360 2190 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2140 0 0 {name=DISC4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.5u l=0.13u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2140 0 0 {name=DISC4N model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.13u}
 C {lab_pin.sym} 860 2110 0 1 {name=l253 sig_type=std_logic lab=MID4N}
 C {lab_pin.sym} 820 2140 0 0 {name=l254 sig_type=std_logic lab=PHHB}
 C {lab_pin.sym} 860 2170 0 1 {name=l255 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 2140 0 1 {name=l256 sig_type=std_logic lab=VSS}
-T {slows the gate's fall, so the ground device holds the bottom plate} 780 2190 0 0 0.18 0.18 {}
+T {fast gate fall, so the boot charge stays off the output} 780 2190 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2140 0 0 {name=S5NA model=sg13_lv_nmos spiceprefix=X ng=2 m=1 w=4u l=0.13u}
 C {lab_pin.sym} 1280 2110 0 1 {name=l257 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 1240 2140 0 0 {name=l258 sig_type=std_logic lab=PHHE}

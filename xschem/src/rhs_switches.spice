@@ -65,32 +65,32 @@ XS3DPN RN PHSE RN VDD sg13_lv_pmos w=14u l=0.13u ng=4 m=1 ; half-size dummy
 * does not follow the output and cancels between the sides. The boot cap's bottom plate
 * follows LP rather than the output, so its own charge lands on the plate, which S1
 * overwrites next.
-XS4P OUTP GATE4P LP VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; about 300 ohm, keeps pm_hold at cold
-XBOOT4P TOP4P BOTTOM4P cap_cmim w=10u l=10u m=1 ; 150 fF, ten times the gate load
+XS4P OUTP GATE4P LP VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; little charge, pm_hold at cold still rises
+XBOOT4P TOP4P BOTTOM4P cap_cmim w=10u l=10u m=1 ; 150 fF, gate at 85 % of VDD above the plate
 XCHARGE4P TOP4P GATE4P VDD TOP4P sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; recharges boot cap in sample, well on TOP4P
 XGROUND4P BOTTOM4P PHHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; bottom plate to VSS in sample
 XFOLLOW4P LP GATE4P BOTTOM4P VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; bottom plate to the plate side
-XPASS4P GATE4P CONTROL4P TOP4P TOP4P sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; boot cap onto gate, well on TOP4P
-XOFF4P CONTROL4P GATE4P TOP4P TOP4P sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; holds pass device off in sample
+XPASS4P GATE4P CONTROL4P TOP4P TOP4P sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; narrow, so the top plate lags the falling gate, well on TOP4P
+XOFF4P CONTROL4P GATE4P TOP4P TOP4P sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; holds pass device off in sample and cuts it off as the gate falls
 XKICK4P CONTROL4P PHH BOTTOM4P VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; starts the boost
 XTRACK4P CONTROL4P GATE4P BOTTOM4P VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; keeps pass VSG at VDD
 XCASC4P GATE4P VDD MID4P VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; wide, so MID4P leads the gate down
 XLIFT4P MID4P PHHB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; MID4P at VDD in hold
-XDISC4P MID4P PHHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; slows the gate's fall, so the ground device holds the bottom plate
+XDISC4P MID4P PHHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; fast gate fall, so the boot charge stays off the output
 
 * S4 negative side, bootstrapped on the hold phase
-XS4N OUTN GATE4N LN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; about 300 ohm, keeps pm_hold at cold
-XBOOT4N TOP4N BOTTOM4N cap_cmim w=10u l=10u m=1 ; 150 fF, ten times the gate load
+XS4N OUTN GATE4N LN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; little charge, pm_hold at cold still rises
+XBOOT4N TOP4N BOTTOM4N cap_cmim w=10u l=10u m=1 ; 150 fF, gate at 85 % of VDD above the plate
 XCHARGE4N TOP4N GATE4N VDD TOP4N sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; recharges boot cap in sample, well on TOP4N
 XGROUND4N BOTTOM4N PHHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; bottom plate to VSS in sample
 XFOLLOW4N LN GATE4N BOTTOM4N VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; bottom plate to the plate side
-XPASS4N GATE4N CONTROL4N TOP4N TOP4N sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; boot cap onto gate, well on TOP4N
-XOFF4N CONTROL4N GATE4N TOP4N TOP4N sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; holds pass device off in sample
+XPASS4N GATE4N CONTROL4N TOP4N TOP4N sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; narrow, so the top plate lags the falling gate, well on TOP4N
+XOFF4N CONTROL4N GATE4N TOP4N TOP4N sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; holds pass device off in sample and cuts it off as the gate falls
 XKICK4N CONTROL4N PHH BOTTOM4N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; starts the boost
 XTRACK4N CONTROL4N GATE4N BOTTOM4N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; keeps pass VSG at VDD
 XCASC4N GATE4N VDD MID4N VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; wide, so MID4N leads the gate down
 XLIFT4N MID4N PHHB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; MID4N at VDD in hold
-XDISC4N MID4N PHHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; slows the gate's fall, so the ground device holds the bottom plate
+XDISC4N MID4N PHHB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; fast gate fall, so the boot charge stays off the output
 
 * S5 with dummies on the main stage input, opened early so S4's charge never reaches the output
 XS5NA O1N PHHE MIA VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1 ; in series with the main Miller loop, about 7 kohm at cold
