@@ -1110,6 +1110,56 @@ signoff took it for a misprinted unit, so the bench lists it in ``as_printed``. 
 That figure is the worst held output CM, which comes from the first judged periods after
 the preset.
 
+Clock generator bench loads
+---------------------------
+
+The clock generator bench loaded each line with a capacitor from before S3 and S5 grew,
+for example 100 fF on PHSE where the switches present about 240 fF, and 25 fF on PHHE
+against 60. The bench now drives the switch array and the CMFB themselves, with every
+signal node held by a source at its level in operation: outputs, inputs, VCM and the test
+bus at VDD/2, auxiliary outputs, op-amp inputs and VICM at 0.48 VDD, and the first-stage
+outputs with the main and auxiliary stage inputs 0.45 V under VDD. The op-amp core's own
+devices on PRE and PREB (26 um of gate on PRE and 16 um on PREB, about as much as the
+park switches) are copied into the bench with drain and source at VDD/2.
+``tools/make_core_preset_load.py`` types them out from the stages' sources into
+``benches/clockgen_core_load.inc``, and must be rerun when those devices change. Each line
+also keeps 15 fF of wire.
+
+``signoff sim signoff/rideholdsampler.toml clockgen --corner typ,slow,cold,fast`` gave, in
+ns, with the old capacitors, then the real loads with the S4 transmission gate, then the
+real loads with the bootstrapped S4 of the design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clock_gap
+     - phse_lead
+     - phhe_lead
+   * - typ
+     - 1.60 to 1.98, 1.67 to 1.80, 1.67 to 1.74
+     - 1.00, 0.94, 0.94
+     - 1.11, 1.05, 0.98
+   * - slow
+     - 2.08 to 2.63, 2.17 to 2.38, 2.17 to 2.30
+     - 1.32, 1.23, 1.23
+     - 1.44, 1.34, 1.25
+   * - cold
+     - 2.25 to 2.73, 2.33 to 2.48, 2.33 to 2.40
+     - 1.40, 1.31, 1.31
+     - 1.50, 1.40, 1.30
+   * - fast
+     - 1.17 to 1.49, 1.22 to 1.36, 1.22 to 1.31
+     - 0.75, 0.71, 0.71
+     - 0.85, 0.81, 0.76
+
+PHSE now carries its real load and falls later, so the phi_se lead at fast shrank from 0.75
+to 0.71 ns. The bootstrapped S4 puts two 0.5 um kick devices on PHH and its ground, lift
+and discharge devices on PHHB, where the transmission gate had 32 um of NMOS gate on PHH
+and 64 um of PMOS gate on PHHB. PHH therefore falls sooner after PHHE, and the PHHE lead at
+fast shrank from 0.81 to 0.76 ns. Every row keeps its limit at every corner, so the
+generator is unchanged. The bench now takes about 30 CPU seconds a corner against 11.
+
 Output common mode after the preset
 -----------------------------------
 
@@ -1242,15 +1292,22 @@ loads.
 Output kick as the hold phase ends
 ----------------------------------
 
-The function bench reads ``s5_output_error_mv`` at the falling PHH edge, which opens S4,
-0.85 ns (fast) to 1.5 ns (cold) after S5 has opened. We traced it period by period in a hand
-run of the function deck at fast. Before S5 opens, the output sits 0.15 mV (at +0.4 V held)
-and 0.07 mV (at -0.4 V) away from its value at the period end. The S5 edge moves it by about
-0.1 mV more, in the direction of the signal, and the main-stage inputs move together by 0.7
-mV, so the charge of S5 and its half-size dummies is nearly common mode. Then S4 opens and
-the output jumps by up to 3.6 mV, in proportion to the held value (0.9 %), and comes back
-within 0.2 mV in 5 ns. The bench reads the output at the PHH crossing, partway into that
-jump: 1.0 mV at fast and less at the other corners, where the crossing falls earlier in it.
+The output must stay within half an LSB of its end-of-period value from the fall of PHH to
+the end of the period. We read the worst distance from that value over the window in two
+parts, from the function bench's waveforms at every judged period: event 1 from the fall of
+PHH to the rise of PHSE, and event 2 from there to the period end. Event 2 comes from
+coupling inside the drawn core, from the auxiliary stage's input and Miller nodes onto the
+main stage's battery node and plate, which S2 and S3 set off as they close. It is not
+treated here. The bench's own ``s5_output_error_mv`` reads the output at the PHH crossing,
+partway into event 1. With S4 as a 16/32 um transmission gate, event 1 was 1.88 mV at
+typical, 1.31 slow, 0.88 cold and 3.60 fast.
+
+We first traced it period by period in a hand run of the function deck at fast. Before S5
+opens, the output sits 0.15 mV (at +0.4 V held) and 0.07 mV (at -0.4 V) away from its value
+at the period end. The S5 edge moves it by about 0.1 mV more, in the direction of the
+signal, and the main-stage inputs move together by 0.7 mV, so the charge of S5 and its
+half-size dummies is nearly common mode. Then S4 opens and the output jumps by up to 3.6 mV,
+in proportion to the held value (0.9 %), and comes back within 0.2 mV in 5 ns.
 
 The jump is the channel charge of S4, a 16/32 um transmission gate. Both of its halves carry
 more charge the higher the output, so the complementary pair cancels only the part that is
@@ -1291,62 +1348,60 @@ A smaller gate cannot go far, because the extracted core has only 2.2 degrees of
 ``pm_hold`` in hand at cold. Dummies on the output side do not help either, since the two
 halves open on edges one inverter apart and each dummy sits on the other edge.
 
-The bootstrapped S4 in the last row is a 4 um NMOS with a bootstrap built as the one of S1,
-on the hold phase. Its gate sits VDD above the plate, so its charge no longer follows the
-output and cancels between the two sides. The bootstrap's bottom plate follows the plate
-side (LP, LN), not the output, so the charge that it drops as it opens lands on the plate,
-which S1 overwrites next. A first version with the bottom plate on the output kicked the
-output common mode by 9 mV and the difference by 1.4 mV. Hand runs of the function deck with
-it (schematic switches, extracted core, the options of the last clean-clone run, that is
-without ``chgtol``) gave:
+S4 is now a 4 um NMOS on each side with a bootstrap built as the one of S1, on the hold
+phase (``XS4P`` to ``XDISC4P`` and their N-side twins). Its gate rides about 85 % of VDD
+above the plate side, so its channel charge no longer follows the output and cancels
+between the two sides. The bootstrap's bottom plate follows the plate side (LP, LN), not the
+output, so the charge that it drops as it opens lands on the plate, which S1 overwrites next.
+A first version with the bottom plate on the output kicked the output common mode by 9 mV
+and the difference by 1.4 mV. In a hand run of the function deck at fast with the switch
+gates saved, S4 is off (gate less than 0.35 V above either terminal) 0.1 ns after PHH falls,
+and S1 conducts 1.3 ns after that. At the start of the hold phase S1 is off 1.4 ns before S4
+conducts.
+
+The bootstrap's sizes were set by its oxide stress, which must stay below that of S1's own
+bootstrap (largest VGS or VGD 1.364 V, on ``XKICKP`` at fast). Hand runs of the oxide deck
+and the function deck at fast, one change each from the first sizes, gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - ``s5_output_error_mv``
-     - ``sample_error_mv``
-     - ``hold_fraction``
-   * - typ
-     - 0.23 to 0.14 mV
-     - 0.133 to 0.116 mV
-     - 0.686 to 0.697
-   * - fast
-     - 1.05 to 0.25 mV
-     - 0.164 to 0.161 mV
-     - 0.708 to 0.731
-   * - slow
-     - 0.40 to 0.13 mV
-     - 0.227 to 0.240 mV
-     - 0.590 to 0.598
-   * - cold
-     - 0.54 to 0.15 mV
-     - 0.339 to 0.376 mV
-     - 0.569 to 0.567
+   * - Ground, pass, cut-off, discharge (um)
+     - Largest VGS or VGD in the S4 bootstrap
+     - Event 1 at fast
+   * - 0.5, 1, 0.5, 1 (first sizes)
+     - 1.380 V, ``XGROUND4P`` gate to drain, end of hold
+     - 0.29 mV
+   * - 2, 1, 0.5, 1
+     - 1.383 V, ``XKICK4P`` gate to source, start of hold
+     -
+   * - 1, 1, 0.5, 1, boot capacitor 294 fF
+     - 1.376 V, ``XKICK4P``
+     -
+   * - 0.5, 1, 0.5, 0.5
+     - 1.336 V, ``XGROUND4P``
+     - 0.75 mV
+   * - 0.5, 0.5, 0.5, 1
+     - 1.317 V, ``XGROUND4P``
+     - 0.25 mV
+   * - 0.5, 0.5, 1, 1 (in the design)
+     - 1.306 V, ``XGROUND4P``
+     - 0.25 mV
 
-With the same options THD went from -76.2 to -77.6 dBc at typical and from -65.4 to -66.2
-dBc at slow. ``pm_hold`` on the extracted core went from 68.4, 67.5, 52.2 and 67.1 to 69.6,
-69.2, 56.8 and 67.7 degrees (typ, slow, cold, fast), with the core bench's S4 written as the
-4 um NMOS and a source of VDD from plate to gate. ``pm_sample`` did not move. At the
-configuration's own options the offset bench gave 0.151, 0.214 and -0.021 mV for samples 1
-to 3 (0.100, 0.244 and 0.020 before), and the power-down current rose from 64 to 67 nA at typical and from 1401 to 1414 nA at fast.
-The bootstrap shares the oxide stress of S1 (VGB 1.93 V at fast).
+At the end of the hold phase the cascode pulls the gate down, and the pass device, whose gate
+the tracking device holds at the bottom plate, lets the top plate follow. The bottom plate,
+no longer held by the follower, goes below VSS (-0.12 V at fast), and the ground device sees
+1.38 V from gate to drain once PHHB is high. A wider ground device held the bottom plate, but
+PHHB's falling edge then coupled through it onto the floating bottom plate at the start of
+the boost, and the stress moved to the kick device. A slower discharge kept the stress down
+but left S4 and the follower conducting while the top plate fell, so the boot capacitor's
+charge reached the output and event 1 rose to 0.75 mV. A narrow pass device with a wider
+cut-off device lets the top plate lag the falling gate, so the cut-off device turns on and
+stops it. The follower, tracking device and S4 itself reach 1.89 V gate to bulk at fast,
+below the 2.03 V of S1 and its follower.
 
-It is not in the design yet, for two reasons. The sample error at slow and cold grows a
-little. It is the sampling loop's unsettled residue, the memory of the previous sample
-described under THD at the ss corners, and the op-amp input at the phi_se edge
-(``opamp_input_error_mv``) reads 0.29 to 0.62 mV against 0.08 to 0.46 mV before. The charge
-of the transmission gate on the plates happened to offset part of that residue, and the
-ideal switch without charge reads 0.25 mV there at fast as well. Second, at ``chgtol=1e-13``
-the function deck stops with 'timestep too small' (reported at ``ibref`` or ``ibias_m``)
-already with the present S4 at fast, and with the bootstrapped S4 at typical, cold and fast,
-and the THD deck at slow and typical. The failures come at PHH edges and move with any small
-change: the 8/16 um transmission gate stops at cold, and 30 fF on the PHH lines moves the
-failures from typical and cold to slow. Every run above without ``chgtol`` went through.
-
-The benches are back at the default ``chgtol`` since (see "Bench time"). With the changes
-of "Output common mode after the preset" in place, single runs of the bootstrapped S4
-(``signoff sim``, default options) gave:
+Runs of the design (``signoff sim signoff/rideholdsampler.toml function --corner CORNER
+--samples 0``), with the transmission gate before each arrow:
 
 .. list-table::
    :header-rows: 1
@@ -1356,48 +1411,45 @@ of "Output common mode after the preset" in place, single runs of the bootstrapp
      - slow
      - cold
      - fast
+   * - event 1 (mV)
+     - 1.88 to 0.25
+     - 1.31 to 0.25
+     - 0.88 to 0.28
+     - 3.60 to 0.25
+   * - event 2 (mV)
+     - 0.98 to 0.96
+     - 2.55
+     - 4.43 to 4.63
+     - 0.55 to 0.76
    * - ``s5_output_error_mv``
-     - 0.13
+     - 0.22 to 0.13
      - 0.14
-     - 0.16
-     - 0.21
+     - 0.74 to 0.16
+     - 1.11 to 0.21
    * - sample error (mV)
-     - 0.219
-     - 0.399
-     - 0.520
-     - 0.284
+     - 0.232 to 0.221
+     - 0.391
+     - 0.509 to 0.514
+     - 0.288 to 0.289
    * - hold fraction
-     - 0.710
-     - 0.601
-     - 0.560
-     - 0.732
-   * - output CM (mV)
-     - 5.7
-     - 6.2
-     - 4.5
-     - 6.1
-   * - THD (dBc)
-     -
-     - -65.5
-     - -64.3
-     -
-   * - ``core_pm_hold`` (deg)
-     - 69.3
-     - 68.8
-     - 56.5
-     - 67.5
+     - 0.697 to 0.709
+     - 0.599
+     - 0.558 to 0.556
+     - 0.704 to 0.731
 
-``pm_hold`` on the whole sampler was 59.0 degrees at cold (54.5 without the bootstrap).
-Start-up (0.75 us) and overload (1 period) at fast, wake-up (0.55 us) and power (0.513 mW)
-at typical did not move, the power-down current at typical rose from 65 to 68 nA, and three
-offset samples at typical gave 0.120 to 0.259 mV. The held bench at cold with incm_mv = 50 stopped at 553 ns with 'timestep too
-small' at ``ibias_m``, though, and a capacitor on that node, the reference diode's
-capacitor moved to the mirror's supply or a resistor in place of the IBIAS ammeter each let
-that run through. With the solver stops not understood, the bootstrapped S4 is not in the
-design.
+Event 1 is now what S5's own kick and the end-of-period offset left by event 2 add up to. At
+fast S5 moves the output by 0.12 mV at a held value of 0.4 V, S4 by about 0.1 mV, and the
+output ends the period 0.07 to 0.09 mV from where it stood before S5 opened. Event 2 grew by
+0.2 mV at cold and fast, and ``opamp_input_error_mv`` reads 0.26 to 0.81 mV against 0.05 to
+0.59 before, because the charge of the transmission gate on the plates happened to offset
+part of the sampling loop's unsettled residue (see "THD at the ss corners").
 
-The output also moves by 0.7 to 0.85 mV at fast about 8 ns after PHH falls, when PHS closes
-S1. That is outside what ``s5_output_error_mv`` reads and was not traced.
+RUNS_PLACEHOLDER
+
+The core bench now writes S4 as the 4 um NMOS with a source of VDD from plate to gate, and the
+stability and noise benches hold S4's gates VDD above the plates in hold through chokes, as
+they do for S1 in sampling. The oxide bench saves the bootstrap's nodes and the power-down
+bench starts S4's gate and cut-off nodes at a rail with the others.
 
 Power-down leakage at the fast corner
 -------------------------------------

@@ -653,3 +653,19 @@ C {capa.sym} 2520 3440 0 0 {name=C20 m=1 value=1f}
 C {lab_pin.sym} 2520 3410 0 1 {name=l391 sig_type=std_logic lab=TOP4N}
 C {lab_pin.sym} 2520 3470 0 1 {name=l392 sig_type=std_logic lab=VSS}
 T {wire load estimate} 2460 3490 0 0 0.18 0.18 {}
+C {capa.sym} 2940 3440 0 0 {name=C21 m=1 value=2f}
+C {lab_pin.sym} 2940 3410 0 1 {name=l393 sig_type=std_logic lab=MID4P}
+C {lab_pin.sym} 2940 3470 0 1 {name=l394 sig_type=std_logic lab=VSS}
+T {wire load estimate} 2880 3490 0 0 0.18 0.18 {}
+C {capa.sym} 0 3700 0 0 {name=C22 m=1 value=2f}
+C {lab_pin.sym} 0 3670 0 1 {name=l395 sig_type=std_logic lab=MID4N}
+C {lab_pin.sym} 0 3730 0 1 {name=l396 sig_type=std_logic lab=VSS}
+T {wire load estimate} -60 3750 0 0 0.18 0.18 {}
+C {capa.sym} 420 3700 0 0 {name=C23 m=1 value=1f}
+C {lab_pin.sym} 420 3670 0 1 {name=l397 sig_type=std_logic lab=CONTROL4P}
+C {lab_pin.sym} 420 3730 0 1 {name=l398 sig_type=std_logic lab=VSS}
+T {wire load estimate} 360 3750 0 0 0.18 0.18 {}
+C {capa.sym} 840 3700 0 0 {name=C24 m=1 value=1f}
+C {lab_pin.sym} 840 3670 0 1 {name=l399 sig_type=std_logic lab=CONTROL4N}
+C {lab_pin.sym} 840 3730 0 1 {name=l400 sig_type=std_logic lab=VSS}
+T {wire load estimate} 780 3750 0 0 0.18 0.18 {}

@@ -146,4 +146,8 @@ C17 GATE4P VSS 2f ; wire load estimate
 C18 GATE4N VSS 2f ; wire load estimate
 C19 TOP4P VSS 1f ; wire load estimate
 C20 TOP4N VSS 1f ; wire load estimate
+C21 MID4P VSS 2f ; wire load estimate
+C22 MID4N VSS 2f ; wire load estimate
+C23 CONTROL4P VSS 1f ; wire load estimate
+C24 CONTROL4N VSS 1f ; wire load estimate
 .ends
