@@ -1354,8 +1354,8 @@ above the plate side, so its channel charge no longer follows the output and can
 between the two sides. The bootstrap's bottom plate follows the plate side (LP, LN), not the
 output, so the charge that it drops as it opens lands on the plate, which S1 overwrites next.
 A first version with the bottom plate on the output kicked the output common mode by 9 mV
-and the difference by 1.4 mV. In a hand run of the function deck at fast with the switch
-gates saved, S4 is off (gate less than 0.35 V above either terminal) 0.1 ns after PHH falls,
+and the difference by 1.4 mV. In a hand run of the function deck at fast with the first
+sizes below and the switch gates saved, S4 is off (gate less than 0.35 V above either terminal) 0.1 ns after PHH falls,
 and S1 conducts 1.3 ns after that. At the start of the hold phase S1 is off 1.4 ns before S4
 conducts.
 
@@ -1397,11 +1397,10 @@ the boost, and the stress moved to the kick device. A slower discharge kept the 
 but left S4 and the follower conducting while the top plate fell, so the boot capacitor's
 charge reached the output and event 1 rose to 0.75 mV. A narrow pass device with a wider
 cut-off device lets the top plate lag the falling gate, so the cut-off device turns on and
-stops it. The follower, tracking device and S4 itself reach 1.89 V gate to bulk at fast,
-below the 2.03 V of S1 and its follower.
+stops it.
 
 Runs of the design (``signoff sim signoff/rideholdsampler.toml function --corner CORNER
---samples 0``), with the transmission gate before each arrow:
+--samples 0``) gave, with the transmission gate first where we ran it:
 
 .. list-table::
    :header-rows: 1
@@ -1414,10 +1413,10 @@ Runs of the design (``signoff sim signoff/rideholdsampler.toml function --corner
    * - event 1 (mV)
      - 1.88 to 0.25
      - 1.31 to 0.25
-     - 0.88 to 0.28
+     - 0.88 to 0.27
      - 3.60 to 0.25
    * - event 2 (mV)
-     - 0.98 to 0.96
+     - 0.98 to 0.95
      - 2.55
      - 4.43 to 4.63
      - 0.55 to 0.76
@@ -1428,23 +1427,114 @@ Runs of the design (``signoff sim signoff/rideholdsampler.toml function --corner
      - 1.11 to 0.21
    * - sample error (mV)
      - 0.232 to 0.221
-     - 0.391
-     - 0.509 to 0.514
-     - 0.288 to 0.289
+     - 0.397
+     - 0.509 to 0.523
+     - 0.288 to 0.290
    * - hold fraction
      - 0.697 to 0.709
      - 0.599
-     - 0.558 to 0.556
+     - 0.558 to 0.558
      - 0.704 to 0.731
 
 Event 1 is now what S5's own kick and the end-of-period offset left by event 2 add up to. At
 fast S5 moves the output by 0.12 mV at a held value of 0.4 V, S4 by about 0.1 mV, and the
 output ends the period 0.07 to 0.09 mV from where it stood before S5 opened. Event 2 grew by
-0.2 mV at cold and fast, and ``opamp_input_error_mv`` reads 0.26 to 0.81 mV against 0.05 to
+0.2 mV at cold and fast, and ``opamp_input_error_mv`` reads 0.26 to 0.79 mV against 0.05 to
 0.59 before, because the charge of the transmission gate on the plates happened to offset
 part of the sampling loop's unsettled residue (see "THD at the ss corners").
 
-RUNS_PLACEHOLDER
+Every run listed here went through with the configuration's own solver options: function,
+held (each at incm_mv -50, 0 and 50), stability, power, power-down, stack, overload, wake
+and clockgen at all four corners, thd at slow and cold, startup at fast and cold, offset at
+typical over three samples and oxide at fast. ``signoff run
+signoff/rideholdsampler_core.toml`` passed. The figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - cold
+     - fast
+   * - held error (mV), worst of the three input CMs
+     - 0.272
+     - 0.468
+     - 0.464
+     - 0.322
+   * - THD (dBc)
+     -
+     - -65.6
+     - -64.5
+     -
+   * - ``pm_sample``, ``pm_hold``, ``pm_cm`` (deg)
+     - 81.3, 71.0, 69.0
+     - 78.8, 70.8, 71.2
+     - 66.6, 59.0, 66.1
+     - 75.9, 68.0, 68.0
+   * - ``core_pm_hold`` (deg)
+     - 69.3
+     - 68.8
+     - 56.5
+     - 67.5
+   * - start-up (us)
+     -
+     -
+     - 0.85
+     - 0.75
+   * - wake-up (us)
+     - 0.55
+     - 0.45
+     - 0.45
+     - 0.55
+   * - power (mW)
+     - 0.512
+     - 0.468
+     - 0.455
+     - 0.602
+   * - power-down current (nA)
+     - 68
+     - 114
+     - 34
+     - 1463
+   * - overload recovery (periods)
+     - 1
+     - 1
+     - 2
+     - 1
+
+Against the clean-clone run with the transmission gate, ``pm_hold`` at cold rose from 54.5
+to 59.0 degrees and ``core_pm_hold`` at cold from 51.8 to 56.5, as the hand runs in the
+first table showed for a switch with low resistance and little capacitance. THD at slow is
+-65.6 dBc in both designs (our own run of each). Wake-up at slow and cold came one CLK edge
+earlier, at 0.45 us against 0.55. The power-down current at typical rose from 65 to 68 nA.
+Three offset samples at typical gave 0.207, 0.258 and 0.120 mV. The largest VGS or VGD in
+S4's bootstrap is 1.302 V at fast, on its ground device at the end of hold, against 1.365 V
+in S1's. S4, its follower and its tracking device reach 1.84 V gate to bulk, which is over
+the 1.65 V of the process specification as S1's 2.03 V is, and for the same reason.
+
+Before the discharge nodes (MID4P, MID4N) and the cut-off nodes (CONTROL4P, CONTROL4N) got
+their wire loads, the overload bench stopped at slow with 'timestep too small' at 601.6 ns,
+reported at ``ibref`` as the earlier stops were. That time is the fall of PHH after the
+first overload burst, while the outputs sit at 0.16 and 0.97 V, so the N-side S4 gate is
+1.92 V above VSS. In the last accepted steps PHHB rises, the discharge node is kicked 26 mV
+above VDD through the overlap of the lift and discharge devices and starts to fall, and the
+cascode begins to pull the gate down. Both nodes had only their devices' own capacitance.
+With 2 fF on each discharge node and 1 fF on each cut-off node, which their wiring will
+have, the run went through (69 CPU seconds, against 68 with the transmission gate, which ran
+through too). Breakpoints 1.0 to 1.8 ns after each CLK fall, from a pulse source in the
+deck, also let it through in 71 s, so they remain a cheap option if a stop comes back at a
+phase edge. One run cannot tell whether those nodes were the cause or the change only moved
+the step sequence, but every run listed above has the wire loads. The first bootstrap of
+this kind, whose sizes were not kept, had stopped the held bench at cold with
+incm_mv = 50. This one ran the held bench through at every corner.
+
+The bootstrap adds 20 MOS devices to about 330 in the sampler and more time points at the
+hold edges. Run in pairs, the design with the transmission gate and this one started together
+from the same commit's benches, the function bench at typical took 64.0 and 69.3 CPU seconds
+(8 % more) and the THD bench at slow 218.0 and 244.8 s (12 % more). Single runs on the loaded
+machine took 62 to 68 s for the function bench at each corner and 228 to 293 s for the THD
+bench at slow and cold, so the THD bench stays under the 5 minutes a bench may take.
 
 The core bench now writes S4 as the 4 um NMOS with a source of VDD from plate to gate, and the
 stability and noise benches hold S4's gates VDD above the plates in hold through chokes, as
