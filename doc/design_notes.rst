@@ -1508,10 +1508,12 @@ to 59.0 degrees and ``core_pm_hold`` at cold from 51.8 to 56.5, as the hand runs
 first table showed for a switch with low resistance and little capacitance. THD at slow is
 -65.6 dBc in both designs (our own run of each). Wake-up at slow and cold came one CLK edge
 earlier, at 0.45 us against 0.55. The power-down current at typical rose from 65 to 68 nA.
-Three offset samples at typical gave 0.207, 0.258 and 0.120 mV. The largest VGS or VGD in
-S4's bootstrap is 1.302 V at fast, on its ground device at the end of hold, against 1.365 V
-in S1's. S4, its follower and its tracking device reach 1.84 V gate to bulk, which is over
-the 1.65 V of the process specification as S1's 2.03 V is, and for the same reason.
+Power at fast, which no row binds, is 0.602 mW in both designs, and the noise bench at
+typical gives 223 uV rms as before. Three offset samples at typical gave 0.207, 0.258 and
+0.120 mV. The largest VGS or VGD in S4's bootstrap is 1.302 V at fast, on its ground device
+at the end of hold, against 1.365 V in S1's. S4, its follower and its tracking device reach
+1.84 V gate to bulk, which is over the 1.65 V of the process specification as S1's 2.03 V
+is, and for the same reason.
 
 Before the discharge nodes (MID4P, MID4N) and the cut-off nodes (CONTROL4P, CONTROL4N) got
 their wire loads, the overload bench stopped at slow with 'timestep too small' at 601.6 ns,
@@ -1529,12 +1531,12 @@ the step sequence, but every run listed above has the wire loads. The first boot
 this kind, whose sizes were not kept, had stopped the held bench at cold with
 incm_mv = 50. This one ran the held bench through at every corner.
 
-The bootstrap adds 20 MOS devices to about 330 in the sampler and more time points at the
-hold edges. Run in pairs, the design with the transmission gate and this one started together
-from the same commit's benches, the function bench at typical took 64.0 and 69.3 CPU seconds
-(8 % more) and the THD bench at slow 218.0 and 244.8 s (12 % more). Single runs on the loaded
-machine took 62 to 68 s for the function bench at each corner and 228 to 293 s for the THD
-bench at slow and cold, so the THD bench stays under the 5 minutes a bench may take.
+The bootstrap adds 20 MOS devices to about 330 in the sampler. In runs started in pairs,
+one of the design with the transmission gate and one of this design, the function bench at
+typical took 64.0 and 69.3 CPU seconds (8 % more) and the THD bench at slow 218.0 and
+244.8 s (12 % more). Single runs on the loaded machine took 62 to 68 s for the function
+bench at each corner and 228 and 239 s for the THD bench at slow and cold, so the THD bench
+stays under the 5 minutes that a bench may take.
 
 The core bench now writes S4 as the 4 um NMOS with a source of VDD from plate to gate, and the
 stability and noise benches hold S4's gates VDD above the plates in hold through chokes, as
