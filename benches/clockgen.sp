@@ -18,10 +18,14 @@ xswitch vdd 0 vcm vcm vcm vcm vicm vicm stage1 stage1 stage1 stage1 stage1 stage
 + vcm vicm vcm vcm phs phsb php phpb phse phseb phh phhb phhe phheb pre preb tm tmb rhs_switches
 xcmfb vdd 0 vcm vcm vicm vicm vcm vicm vcm vcm phh phhb phhe phheb phs phsb pre preb rhs_cmfb
 xcore vdd 0 pre preb vcm core_preset_load
+
+* signal levels
 evcm vcm 0 vdd 0 0.5
 evicm vicm 0 vdd 0 0.48
 * first-stage outputs a main PMOS VSG under the supply
 vstage1 vdd stage1 0.45
+
+* wire
 cphs phs 0 15f
 cphsb phsb 0 15f
 cphp php 0 15f

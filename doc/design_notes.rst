@@ -1155,8 +1155,8 @@ real loads with the bootstrapped S4 of the design:
 
 PHSE now carries its real load and falls later, so the phi_se lead at fast shrank from 0.75
 to 0.71 ns. The bootstrapped S4 puts two 0.5 um kick devices on PHH and its ground, lift and
-discharge devices on PHHB, where the transmission gate had 32 um of NMOS gate on PHH and 64
-um of PMOS gate on PHHB. PHH therefore falls sooner after PHHE, and the PHHE lead at fast
+discharge devices on PHHB, where the transmission gate had 32 um of NMOS gate on PHH and
+64 um of PMOS gate on PHHB. PHH therefore falls sooner after PHHE, and the PHHE lead at fast
 shrank from 0.81 to 0.76 ns. Every row keeps its limit at every corner, and at ff, 1.26 V
 and 0 C the bench gives 1.27, 0.73 and 0.77 ns, so the generator is unchanged. The bench now
 takes about 30 CPU seconds a corner against 11.
