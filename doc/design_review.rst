@@ -177,10 +177,10 @@ extracted core comes later.
        comment gave), a 54 ns time constant. At 0.54 Mohm the drift is a fifth as fast.
        What is left is the turn-off kick of the S4 transmission gate, which the figure
        reads at the PHH edge (design notes, "Output kick as the hold phase ends").
-     - ``function`` prints ``s5_output_error_mv``: 0.22 mV typical, 0.57 slow, 0.74 cold
-       and 1.11 fast in the clean-clone run, against 0.39 mV. Open. A bootstrapped S4 gave
-       0.13 to 0.21 mV in single runs and is not in the design. Hold fraction at fast
-       0.70 (0.45 before).
+     - ``function`` printed ``s5_output_error_mv``: 0.22 mV typical, 0.57 slow, 0.74 cold
+       and 1.11 fast in the clean-clone run, against 0.39 mV. That figure read the S4 kick
+       mid-edge and missed most of it; X1 below replaces it with the whole sample phase.
+       Hold fraction at fast 0.70 (0.45 before).
    * - V5
      - The output common mode sat about 40 mV below VCM.
      - minor
@@ -285,4 +285,167 @@ the cases by hand and ran nothing. Its findings, with what the runs show:
      - None yet.
      - ``wake`` prints every park level as PD falls (within 0.3 mV) and settles in 0.55 us;
        the offset and readout samples show no CM fault.
+
+Review of the landed design
+---------------------------
+
+With every row of the specification met at every corner on the extracted core, the waveforms
+of a clean-clone run were read, and one fresh reviewer read the whole design and ran two
+noise analyses. The findings that concern the held output, the noise and the clock bench
+are below, each with what the runs show now. X4 to X6 (THD margin at the ss corners, the
+stack margin and the datasheet's labels) are entered as found and are not worked on yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - X1
+     - The output left its end-of-period value in every sample phase, by up to 1.88 mV at
+       typical, 2.49 slow, 4.43 cold and 3.60 fast (single runs of the function bench), for
+       10 to 30 ns. A converter reading the output early in the period would see it.
+     - serious
+     - Two causes, each traced in a hand run (design notes, "Output kick as the hold phase
+       ends" and "Coupling onto the floating main stage"). As PHH fell, the channel charge
+       of the S4 transmission gate, which grows with the signal in both devices, landed on
+       the output: S4 is now a bootstrapped 4 um NMOS whose bootstrap follows the plate
+       side. As phi_se rose, the auxiliary stage's input, Miller node and output coupled up
+       to 20 fF in the drawn core onto the main stage's floating battery plates and NMOS
+       gates: the core's routing now keeps the two groups apart, and ``make rules`` fails
+       above 0.3 fF for a pair or 0.5 fF for a half.
+     - ``function`` prints ``sample_phase_excursion_mv``, the largest distance of the
+       output from its end-of-period value between the fall of PHH and the period end, and
+       the row ``sample_phase_excursion`` holds it to 0.39 mV (half an LSB): 0.194 typical,
+       0.184 slow, 0.168 cold and 0.281 fast in single runs of the merged design. The
+       datasheet plots the output through two periods at cold.
+   * - X2
+     - The noise estimate left out the main stage's own noise after S5 opens, which goes
+       onto the loads until the held value is read. With it the total is well over the
+       225 uV rms quantization noise of a 0.78 mV LSB.
+     - serious
+     - The noise bench counts three terms (sampled, hold, and the free main stage weighted
+       for a read 50 ns after S5 opens). Three attempts at the core (wider battery
+       switches with a smaller nulling resistor, a 1.5 times first stage and Miller
+       capacitors, 1.5 times sampling capacitors) reached 235 to 267 uV on the schematic
+       and each broke another figure (design notes, "Noise of the free main stage").
+     - ``noise`` prints each term and ``total_uv``, and the row ``noise_total`` holds it to
+       225 uV: 295, 328, 321 and 313 uV (typ, slow, cold, fast). Open, on the pending list;
+       it needs a new noise budget.
+   * - X3
+     - A test-mode read freezes one sample of the sampling loop's noise on the auxiliary
+       stage, about 160 uV rms, which the noiseless readout bench could not see, so on
+       silicon a third of single reads would miss.
+     - serious
+     - The test procedure averages 25 reads, each started by its own rising TEST, and the
+       readout bench judges the error plus 3 sigma over the square root of 25, with sigma
+       from a .noise run of the sampling configuration (``benches/readout_noise.sp``).
+     - ``readout`` prints ``sigma_uv``, ``reads`` and the judged ``error_ratio``. Hand runs
+       of 30 samples at each corner before the S4 and layout changes gave at most 0.57 at
+       typical and 0.97 at fast with 25 reads (one sample at fast failed with 16). CI runs
+       30 samples at typical.
+   * - X4
+     - THD at the ss corners has about 5 dB to spare against 14.5 dB at typical, and the
+       op-amp inputs carry 15 mV of signal at the sampling instant at slow.
+     - serious
+     - Not worked on yet.
+     - ``thd`` at every corner: -65.6 dBc at slow and -64.5 at cold in single runs with the
+       bootstrapped S4.
+   * - X5
+     - ``stack_margin`` is negative at slow and fast, and two levers of the design notes'
+       analysis were never tried.
+     - serious
+     - Not worked on yet.
+     - ``stack``; on the pending list.
+   * - X6
+     - The datasheet labelled every row of the sampler's configuration "extracted",
+       including the logic, model and schematic-only rows.
+     - minor
+     - Not worked on yet.
+     - ``make datasheet``.
+   * - X7
+     - The clock generator bench loaded its lines with the switch widths of an earlier
+       design (PHSE 100 fF against about 240 fF).
+     - minor
+     - The bench instantiates the switch array and the CMFB, and copies the core's preset
+       devices in through ``benches/clockgen_core_load.inc``, typed out by
+       ``tools/make_core_preset_load.py``.
+     - ``clockgen`` at every corner: least ``clock_gap`` 1.22 ns, ``phse_lead`` 0.71 ns and
+       ``phhe_lead`` 0.76 ns, all at fast (1.27, 0.73 and 0.77 ns at ff, 1.26 V, 0 C).
+   * - X8
+     - ``make typ``, the first command of the README, ended in a make error on a fresh
+       clone whenever a stretch row or a pending row missed, as it always does.
+     - minor
+     - ``make typ`` closes with one line from ``tools/run_summary.py`` that counts the
+       misses and names the pending and stretch ones, and fails only for a miss that the
+       pending list does not hold or a row that was not measured.
+     - ``tests/test_run_summary.py``, and ``make typ`` on this design.
+
+Review of the changed plan after the landed-design review
+---------------------------------------------------------
+
+The plan with the bootstrapped S4, the coupling rule for the core, the sample-phase and
+noise rows, the averaged readout and the clock bench on its real loads was given to one
+fresh reviewer with only the specification and the changed plan. The reviewer worked the
+cases by hand and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - Y1
+     - Lower bounds by hand for the three noise terms give at least 239 uV at fast, with
+       the frozen sampling-loop noise (195 uV) as the first term, so the 225 uV row cannot
+       be met with this budget.
+     - serious
+     - None in this design. The lever named is a larger auxiliary Miller capacitor or a
+       narrower sampling loop as phi_se falls, with a new budget.
+     - ``noise`` (295 to 328 uV); ``noise_total`` on the pending list, as X2.
+   * - Y2
+     - The function bench has no mismatch, so the swings as phi_p and phi_se start are
+       common mode. With an input offset the first stage amplifies it open loop during
+       phi_p, and the halves swing apart, so the coupling that remains could still move the
+       output by 0.26 to 0.5 mV.
+     - minor
+     - The coupling per half is 0.18 and 0.28 fF after the layout change, under the 0.5 fF
+       that the estimate assumed.
+     - ``function`` at cold over four mismatch samples (``signoff sim ... function --corner
+       cold --samples 4``): 0.168 to 0.208 mV against 0.39. The same run shows the held output
+       common mode 16.5 mV off VCM in one sample, which is on the pending list.
+   * - Y3
+     - An AC operating point leaves a bootstrapped gate at VDD instead of the plate plus
+       0.85 VDD, so the stability bench would see S4 four times too resistive or off.
+     - minor
+     - The stability and noise benches hold S4's gate VDD above the plate side with a 100 H
+       choke in hold, as they do for S1; the core bench uses a source of VDD from plate to
+       gate. This is a little stronger than the real 0.85 VDD boost.
+     - ``stability`` at every corner: ``pm_hold`` 59.0 to 71.0 degrees.
+   * - Y4
+     - With the count at 0 the test mode parks the switches for 25.8 us, over which leakage
+       on the floating auxiliary inputs and S4's gate eats into the readout margin at fast.
+     - note
+     - None yet.
+     - Not run. The readout bench parks for four periods.
+   * - Y5
+     - The plan's rule of at most VDD across any two terminals of the bootstrap is broken as
+       written: the gates of S1 and S4 reach about 1.95 V against the bulk at fast, while
+       the oxide itself sees at most about 1.1 V.
+     - note
+     - The recharge PMOS of each bootstrap has its well on the top plate. The wording of
+       the rule is left to the plan.
+     - ``oxide`` at fast; the VGB figures stay on the pending list (``oxide-vgb``).
+   * - Y6
+     - Simulating 25 reads a sample would cost about 10 CPU minutes a sample.
+     - note
+     - Transients are noiseless, so the bench simulates one read and adds 3 sigma over the
+       square root of N from .noise.
+     - ``readout``: about 1.2 CPU seconds of .noise a sample on top of the read.
 
