@@ -9,7 +9,7 @@ CELLS := rhs_input_stage rhs_main_stage rhs_aux_stage rhs_cmfb rhs_switches rhs_
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := function thd held wake startup stability power pd thd20 clockgen stack overload
+BENCHES := function thd held wake startup stability power pd thd20 clockgen stack overload noise
 TOML := signoff/rideholdsampler.toml
 JOBS ?= $(shell nproc)
 # Four runs at once cost a fifth to a third more CPU time each than one alone on an 8-core

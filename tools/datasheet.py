@@ -243,14 +243,19 @@ def plot_held(run, out):
     top.plot(t, w["vout"][keep], color="C0", label="output OUTP - OUTN")
     top.set_ylabel("V")
     top.legend(loc="upper right", fontsize=8)
-    level = post.half(w["clk"])
-    bottom.plot(t, w["phse"][keep] > level, color="C1", label="phi_se")
-    bottom.plot(t, 1.2 * (w["phh"][keep] > level), color="C2", label="phi_h")
-    bottom.set_yticks([])
-    bottom.set_xlabel("time (ns)")
-    bottom.legend(loc="upper right", fontsize=8, ncol=2)
+    phase_panel(bottom, t, w, keep)
     save(fig, out)
     return "typ"
+
+
+def phase_panel(axis, ns, w, keep):
+    """phi_se and PHH as logic levels under a waveform plot."""
+    level = post.half(w["clk"])
+    axis.plot(ns, w["phse"][keep] > level, color="C1", label="phi_se")
+    axis.plot(ns, 1.2 * (w["phh"][keep] > level), color="C2", label="PHH")
+    axis.set_yticks([])
+    axis.set_xlabel("time (ns)")
+    axis.legend(loc="upper right", fontsize=8, ncol=2)
 
 
 def worst_pair(excursions):
@@ -292,11 +297,7 @@ def plot_sample_phase(run, out, corner="cold"):
     middle.set_ylim(-3, 3)
     middle.set_ylabel("mV")
     middle.legend(loc="upper right", fontsize=8)
-    bottom.plot(ns, w["phse"][keep] > level, color="C1", label="phi_se")
-    bottom.plot(ns, 1.2 * (w["phh"][keep] > level), color="C2", label="PHH")
-    bottom.set_yticks([])
-    bottom.set_xlabel("time (ns)")
-    bottom.legend(loc="upper right", fontsize=8, ncol=2)
+    phase_panel(bottom, ns, w, keep)
     save(fig, out)
     return f"{corner}, periods from {1e9 * start:.0f} ns, worst {1e3 * np.max(np.abs(excursions[k:k + 2])):.2f} mV"
 
@@ -702,7 +703,7 @@ def main(argv):
     text += heading("Plots")
     captions = (
         ("datasheet_held.png", "Held output over four periods after the wake preset, with the sampling-end (phi_se) "
-                               "and hold (phi_h) phases"),
+                               "and hold (PHH) phases"),
         ("datasheet_sample_phase.png", "Output over the two periods at cold that leave their held values "
                                        "the most, against each period's end value, with the half-LSB band "
                                        "and the hold (PHH) and sampling-end (phi_se) phases"),
