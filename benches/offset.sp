@@ -12,7 +12,7 @@ vpd pd 0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
 vpark park 0 0
 vtcon tcon 0 0
 
-.tran 0.5n {7.7*per}
+.tran 0.5n {6.7*per}
 .save v(outp) v(outn) v(clk)
 .control
 run

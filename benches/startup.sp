@@ -30,6 +30,11 @@ binn inn_src 0 v = v(vcm) - 0.15
 + v(xdut.o1p)={latched*vdd} v(xdut.o1n)={latched*vdd} v(xdut.mia)={latched*vdd} v(xdut.mib)={latched*vdd}
 + v(xdut.xia)={latched*vdd} v(xdut.xib)={latched*vdd} v(xdut.rp)=0 v(xdut.rn)=0 v(outp)=0 v(outn)=0
 
+* Breakpoints just after each rising CLK edge in the latched start, where S4's bootstrap
+* lifts its gate. Without them that run stopped there at cold with 'timestep too small'.
+* The other two runs get one breakpoint only, so their steps are as before.
+vbreak breakpoints 0 pulse(0 1 {per/2+0.8n} 0.4n 0.4n 0.4n {per + (1 - latched)*10u})
+rbreak breakpoints 0 1meg
 .tran 1n 2.8u uic
 .save v(outp) v(outn) v(clk) v(vdd) v(xdut.pre)
 .control

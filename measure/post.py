@@ -124,10 +124,10 @@ def offset(folder):
     w = waves.load(folder / "offset.dat", ["time", "vout", "clk"])
     windows = clock_windows(w)
     values = metrics.held_values(w["time"], w["vout"], windows)
-    # the preset ends in the fourth period, so the last three are settled
-    if values.size < 7:
+    # the preset ends in the fourth period, so the fifth and sixth held values are settled
+    if values.size < 6:
         raise metrics.MeasureError("too few periods for the offset")
-    return {"residual_mv": 1e3 * float(np.mean(values[-3:]))}
+    return {"residual_mv": 1e3 * float(np.mean(values[-2:]))}
 
 
 def settling(folder, name, start, extra=()):

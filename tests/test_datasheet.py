@@ -106,3 +106,11 @@ def test_worst_pair_holds_the_largest_excursion(values, first):
 def test_worst_pair_needs_two_periods():
     with pytest.raises(datasheet.metrics.MeasureError):
         datasheet.worst_pair([1.0])
+
+
+def test_figures_of_a_command_bench(tmp_path):
+    point = tmp_path / "spec" / "readout" / "typ_sample_2"
+    point.mkdir(parents=True)
+    (point / "command.log").write_text("offset_dc_mv = -0.41\nsigma_uv = 162.5\nreads = 25\nerror_ratio = 0.31\n")
+    figures = datasheet.Run(tmp_path, "").figures_of(point)
+    assert figures == {"offset_dc_mv": -0.41, "sigma_uv": 162.5, "reads": 25.0, "error_ratio": 0.31}

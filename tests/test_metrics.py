@@ -516,3 +516,27 @@ def test_startup_without_supply_fails(tmp_path):
     startup_table(tmp_path / "dead.dat", lambda t: np.zeros_like(t))
     with pytest.raises(metrics.MeasureError):
         post.settling(tmp_path, "dead.dat", "vdd")
+
+
+# offset bench
+
+def offset_waves(levels, period=100e-9, step=0.5e-9):
+    """A differential output that holds one level a period, each taken at the rising CLK edge."""
+    t = np.arange(0, (len(levels) + 0.7) * period, step)
+    phase = np.mod(t, period)
+    clk = np.where(phase >= period / 2, 1.2, 0.0)
+    index = np.clip(np.floor((t - period / 2 - 5e-9) / period).astype(int), 0, len(levels) - 1)
+    return {"time": t, "vout": np.asarray(levels)[index], "clk": clk}
+
+
+def test_offset_averages_the_last_two_held_values(tmp_path, monkeypatch):
+    write_table(tmp_path / "offset.dat", offset_waves([0.0, 5e-3, 3e-3, -2e-3, 0.4e-3, 0.6e-3, 0.6e-3]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.offset(post.run_folder())["residual_mv"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_offset_of_a_short_run_fails(tmp_path, monkeypatch):
+    write_table(tmp_path / "offset.dat", offset_waves([0.0, 5e-3, 3e-3, 0.5e-3]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(metrics.MeasureError):
+        post.offset(post.run_folder())

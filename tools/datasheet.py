@@ -117,7 +117,7 @@ class Run:
     def figures_of(folder):
         """{name: value} that one run printed."""
         printed = {}
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             if (folder / log).is_file():
                 for line in (folder / log).read_text(errors="replace").splitlines():
                     match = FIGURE.match(line)

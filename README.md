@@ -13,7 +13,7 @@ capacitors during hold, so the main output only ever moves from one sample to th
   INN --500R--o/o--+----||----+-- RN --+    CM pair)      |                     |
                    |          |                           |   S5     main stage |
                    |          +-- S6 (phi_p)              +--o/o-- (class AB) --+-- OUTP, OUTN
-                   +------------------ S4 (phi_h) --------------------------------+   2 pF each
+                   +------------------ S4 (phi_h, bootstrapped) ------------------+   2 pF each
   S3 (phi_se): auxiliary outputs back to RP, RN;  test mux: auxiliary outputs to ATBP, ATBN
   switched-capacitor CMFB: main outputs in phi_h, auxiliary outputs in phi_s, onto the CM pair
   clock generator: phi_s, phi_p, phi_se, phi_h, wake preset and power-on reset from CLK, PD, PARK
@@ -73,6 +73,7 @@ Two commands set everything up on a fresh machine:
 
 ```
 make typ     # the whole sampler on transistors at typical, every bench side by side, printing every figure
+             # and closing with one line that counts the misses and names the pending and stretch ones
 make test    # the measurement code's tests, signoff run on each configuration, our own layout rules
 ```
 
@@ -137,13 +138,15 @@ two. The design notes give the measurements behind the solver settings and deck 
 | `xschem/*.sch` | the leaf-cell schematics, typed out from the sources by `tools/spice2sch.py` |
 | `netlist/` | hand-written levels above: `rhs_opamp_core.spice` (the drawn core), `rhs_opamp.spice`, `rhs_sampler.spice` |
 | `tools/gen_clockgen.py` | types out the clock generator's source |
-| `tools/layout/` | the core's Magic script, its resistor-layer repair, the finger merge of its extraction, our own LU.b and wide-metal spacing checks, the layout picture |
+| `tools/layout/` | the core's Magic script, its resistor-layer repair, the finger merge of its extraction, our own LU.b and wide-metal spacing checks, the coupling check onto the main stage's floating nets, the layout picture |
 | `rtl/rhs_test_seq.sv` | test sequencer |
 | `rtl/rhs_sampler_model.sv` | real-number model of the sampler |
 | `benches/` | ngspice decks, the sequencer's testbench and reset test; `function_levels.inc` and `overload_levels.inc` are typed out by `tools/make_levels.py` and `tools/make_overload_levels.py` |
 | `measure/` | THD, sample error, settling, loop-gain, oxide-stress and model-fit figures computed from the decks' output; the readout, model and logic command benches |
 | `tools/flow/` | the sequencer's OpenROAD flow script, constraints and timing script |
 | `tools/datasheet.py`, `tools/results_table.py` | the datasheet and the results tables from signoff's run folders |
+| `tools/run_summary.py` | the closing line of `make typ`, which fails only for a miss that `signoff/pending` does not hold or a row that was not measured |
+| `tools/make_core_preset_load.py` | types out `benches/clockgen_core_load.inc`, the core's preset devices that load the clock lines in the clock generator bench |
 | `tests/` | tests of the measurement code; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes, the design review, the datasheet, the results tables and the plots |
