@@ -17,91 +17,91 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - Status
    * - function_typ
      - at most 5 mV
-     - 0.2318
+     - 0.2129
      - 
      - 
      - 
      - met on the schematic
    * - function
      - at most 5 mV
-     - 0.2318
-     - 0.3903
-     - 0.5094
-     - 0.2875
+     - 0.2129
+     - 0.5362
+     - 0.6312
+     - 0.2977
      - met on the schematic
    * - hold_fraction
      - at least 0.5 and at most 1
-     - 0.6966
-     - 0.5921
-     - 0.558
-     - 0.7036
+     - 0.7218
+     - 0.652
+     - 0.6575
+     - 0.7347
      - met on the schematic
    * - thd
      - at most -60 dBc
-     - -74.5
-     - -65.58
-     - -64.71
-     - -77.98
+     - -75.64
+     - -64.93
+     - -63.36
+     - -78.13
      - met on the schematic
    * - offset
      - at least -3 and at most 3 mV
-     - -0.2519 to 0.4011
+     - -0.4049 to 0.1554
      - 
      - 
      - 
      - met on the schematic
    * - held_error
      - at most 5 mV
-     - 0.1543 to 0.2859
-     - 0.3836 to 0.4669
-     - 0.3971 to 0.46
-     - 0.2033 to 0.3309
+     - 0.208 to 0.2336
+     - 0.358 to 0.3703
+     - 0.4085 to 0.4215
+     - 0.2772 to 0.3215
      - met on the schematic
    * - wakeup
      - at most 1.5 us
      - 0.55
      - 0.55
-     - 0.55
+     - 0.45
      - 0.55
      - met on the schematic
    * - startup
      - at most 2 us
      - 0.3501 to 0.8507
-     - 0.2501 to 0.9507
-     - 0.5501 to 0.9509
-     - 0.3501 to 0.7505
+     - 0.3501 to 0.9506
+     - 0.5501 to 0.8502
+     - 0.3501 to 0.7504
      - met on the schematic
    * - pm_sample
      - at least 50 deg
-     - 81.28
-     - 78.81
-     - 66.55
-     - 75.95
+     - 82.72
+     - 80.2
+     - 68.17
+     - 77.42
      - met on the schematic
    * - pm_hold
      - at least 50 deg
-     - 69.95
-     - 69.15
-     - 54.47
-     - 67.57
+     - 72.41
+     - 72.32
+     - 60.28
+     - 68.84
      - met on the schematic
    * - pm_cm
      - at least 50 deg
-     - 68.85 to 76.06
-     - 71.14 to 77.49
-     - 66.12 to 74.79
-     - 67.76 to 72.52
+     - 69.33 to 77.48
+     - 71.59 to 78.68
+     - 66.67 to 76.29
+     - 68.16 to 73.97
      - met on the schematic
    * - power
      - at most 0.6 mW
-     - 0.5123
+     - 0.5117
      - 
      - 
      - 
      - met on the schematic
    * - readout
      - at most 1
-     - 0.002567 to 0.1261
+     - 0.1625 to 0.554
      - 
      - 
      - 
@@ -111,18 +111,18 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - 
      - 
      - 
-     - 1456
+     - 1463
      - missed on the schematic (stretch)
    * - thd_20msps
      - at most -60 dBc
-     - -40.9
+     - -43.62
      - 
      - 
      - 
      - missed on the schematic (stretch)
    * - model_thd
      - at most 3 dB
-     - 1.011
+     - 0.1244
      - 
      - 
      - 
@@ -162,26 +162,33 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - 
      - 
      - met
+   * - sample_phase_excursion
+     - at most 0.39 mV
+     - 0.1945
+     - 0.1839
+     - 0.1676
+     - 0.2805
+     - met on the schematic
    * - clock_gap
      - at least 1 ns
-     - 1.597 to 1.978
-     - 2.084 to 2.633
-     - 2.248 to 2.73
-     - 1.169 to 1.492
+     - 1.667 to 1.74
+     - 2.169 to 2.296
+     - 2.334 to 2.4
+     - 1.22 to 1.309
      - met on the schematic
    * - phse_lead
      - at least 0.5 ns
-     - 1.001
-     - 1.321
-     - 1.401
-     - 0.7522
+     - 0.9405
+     - 1.227
+     - 1.306
+     - 0.7134
      - met on the schematic
    * - phhe_lead
      - at least 0.5 ns
-     - 1.11
-     - 1.437
-     - 1.5
-     - 0.8452
+     - 0.9788
+     - 1.251
+     - 1.3
+     - 0.7632
      - met on the schematic
    * - stack_margin
      - at least 50 mV
@@ -199,15 +206,22 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - met on the schematic
    * - s1_ron_variation
      - at most 15 ohm
-     - 7.836
-     - 10.54
-     - 11.37
-     - 5.261
+     - 7.821
+     - 10.53
+     - 11.35
+     - 5.26
      - met on the schematic
+   * - noise_total
+     - at most 225 uV
+     - 294.6
+     - 328.3
+     - 320.9
+     - 313.2
+     - missed on the schematic
    * - pd_current_all
      - at most 200 nA
-     - 65.13
-     - 111.9
-     - 29.76
+     - 68.22
+     - 114.6
+     - 34.35
      - 
      - met on the schematic

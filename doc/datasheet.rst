@@ -136,43 +136,43 @@ as the row states (mean and 3 sigma for the offset).
    * - function_typ
      - Held output equals each sampled input, random full-scale levels, typical
      - at most 5 mV
-     - 0.2318
-     - 4.77
+     - 0.2129
+     - 4.79
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - function
      - Held output equals each sampled input, random full-scale levels
      - at most 5 mV
-     - 0.5094
-     - 4.49
+     - 0.6312
+     - 4.37
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - hold_fraction
      - Share of every period in which the output stays within 0.78 mV of the value it holds at the period's end
      - at least 0.5 and at most 1
-     - 0.558
-     - 0.058
+     - 0.652
+     - 0.152
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - thd
      - THD, 0.8 Vpp differential at 4.84 MHz (31 cycles in 64 samples), 10 MS/s, held value at the end of each period
      - at most -60 dBc
-     - -64.71
-     - 4.71
+     - -63.36
+     - 3.36
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - offset
      - Residual input-referred offset after cancellation, mean and 3 sigma, 30 mismatch samples
      - at least -3 and at most 3 mV
-     - -1.311 to 1.46
-     - 1.54
+     - -1.313 to 1.064
+     - 1.69
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - held_error
      - Held-value error, pedestal plus gain, across the input range and the input common-mode range VCM +- 50 mV (extracted core)
      - at most 5 mV
-     - 0.4669
-     - 4.53
+     - 0.4215
+     - 4.58
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - wakeup
@@ -185,64 +185,64 @@ as the row states (mean and 3 sigma for the offset).
    * - startup
      - Start-up from a supply ramp with PD low to a held sample within 1 mV of final
      - at most 2 us
-     - 0.9509
+     - 0.9506
      - 1.05
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_sample
      - Phase margin of the sampling loop (extracted core)
      - at least 50 deg
-     - 66.55
-     - 16.6
+     - 68.17
+     - 18.2
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_hold
      - Phase margin of the hold loop (extracted core)
      - at least 50 deg
-     - 54.47
-     - 4.47
+     - 60.28
+     - 10.3
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pm_cm
      - Phase margin of the common-mode loop in each phase (extracted core)
      - at least 50 deg
-     - 66.12
-     - 16.1
+     - 66.67
+     - 16.7
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - power
      - Active power at 10 MS/s, switch drivers and non-overlap generator included
      - at most 0.6 mW
-     - 0.5123
-     - 0.0877
+     - 0.5117
+     - 0.0883
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - readout
      - Test-mode offset readout against the DC offset bench, error over (10 % + 0.2 mV), every mismatch sample
      - at most 1
-     - 0.1261
-     - 0.874
+     - 0.554
+     - 0.446
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pd_current
      - Power-down current at fast, 1.26 V, 85 C
      - at most 200 nA
-     - 1456
+     - 1463
      - -1.26e+03
      - missed (stretch)
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - thd_20msps
      - THD at 20 MS/s, 0.8 Vpp differential, 31 cycles in 64 samples
      - at most -60 dBc
-     - -40.9
-     - -19.1
+     - -43.62
+     - -16.4
      - missed (stretch)
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - model_thd
      - Real-number model THD against the transistors, 1.2 V, 27 C
      - at most 3 dB
-     - 1.011
-     - 1.99
+     - 0.1244
+     - 2.88
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - logic_bench
@@ -280,25 +280,32 @@ as the row states (mean and 3 sigma for the offset).
      - 0.206
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
+   * - sample_phase_excursion
+     - Largest distance of the differential output from its end-of-period value between the fall of PHH and the period end (half an LSB)
+     - at most 0.39 mV
+     - 0.2805
+     - 0.109
+     - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - clock_gap
      - Non-overlap gaps between the hold and sample phase lines, both edges
      - at least 1 ns
-     - 1.169
-     - 0.169
+     - 1.22
+     - 0.22
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - phse_lead
      - phi_se falls before phi_s (bottom-plate sampling)
      - at least 0.5 ns
-     - 0.7522
-     - 0.252
+     - 0.7134
+     - 0.213
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - phhe_lead
      - The early hold phase opens S5 and the main refresh before S4
      - at least 0.5 ns
-     - 0.8452
-     - 0.345
+     - 0.7632
+     - 0.263
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - stack_margin
@@ -318,15 +325,22 @@ as the row states (mean and 3 sigma for the offset).
    * - s1_ron_variation
      - S1 on-resistance spread over the signal span (VCM +- 0.25 V a side), as the model fits it
      - at most 15 ohm
-     - 11.37
-     - 3.63
+     - 11.35
+     - 3.65
      - met
+     - ``signoff run signoff/rideholdsampler.toml``, extracted
+   * - noise_total
+     - Output noise, differential rms, from .noise with the clock held: the sampled noise, the hold loop's noise and the free main stage's noise over the 50 ns to the period's end, added as uncorrelated
+     - at most 225 uV
+     - 328.3
+     - -103
+     - missed
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - pd_current_all
      - Power-down current with every analog gate node started at each rail, VCM pin included
      - at most 200 nA
-     - 111.9
-     - 88.1
+     - 114.6
+     - 85.4
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
 
@@ -347,79 +361,79 @@ as in the table above. An empty cell is a corner that the row or its run does no
      - fast
    * - function_typ
      - at most 5 mV
-     - 0.2318 (4.77)
+     - 0.2129 (4.79)
      -  
      -  
      -  
    * - function
      - at most 5 mV
-     - 0.2318 (4.77)
-     - 0.3903 (4.61)
-     - 0.5094 (4.49)
-     - 0.2875 (4.71)
+     - 0.2129 (4.79)
+     - 0.5362 (4.46)
+     - 0.6312 (4.37)
+     - 0.2977 (4.7)
    * - hold_fraction
      - at least 0.5 and at most 1
-     - 0.6966 (0.197)
-     - 0.5921 (0.0921)
-     - 0.558 (0.058)
-     - 0.7036 (0.204)
+     - 0.7218 (0.222)
+     - 0.652 (0.152)
+     - 0.6575 (0.157)
+     - 0.7347 (0.235)
    * - thd
      - at most -60 dBc
-     - -74.5 (14.5)
-     - -65.58 (5.58)
-     - -64.71 (4.71)
-     - -77.98 (18)
+     - -75.64 (15.6)
+     - -64.93 (4.93)
+     - -63.36 (3.36)
+     - -78.13 (18.1)
    * - offset
      - at least -3 and at most 3 mV
-     - -1.311 to 1.46 (1.54)
+     - -1.313 to 1.064 (1.69)
      -  
      -  
      -  
    * - held_error
      - at most 5 mV
-     - 0.2859 (4.71)
-     - 0.4669 (4.53)
-     - 0.46 (4.54)
-     - 0.3309 (4.67)
+     - 0.2336 (4.77)
+     - 0.3703 (4.63)
+     - 0.4215 (4.58)
+     - 0.3215 (4.68)
    * - wakeup
      - at most 1.5 us
      - 0.55 (0.95)
      - 0.55 (0.95)
-     - 0.55 (0.95)
+     - 0.45 (1.05)
      - 0.55 (0.95)
    * - startup
      - at most 2 us
      - 0.8507 (1.15)
-     - 0.9507 (1.05)
-     - 0.9509 (1.05)
-     - 0.7505 (1.25)
+     - 0.9506 (1.05)
+     - 0.8502 (1.15)
+     - 0.7504 (1.25)
    * - pm_sample
      - at least 50 deg
-     - 81.28 (31.3)
-     - 78.81 (28.8)
-     - 66.55 (16.6)
-     - 75.95 (25.9)
+     - 82.72 (32.7)
+     - 80.2 (30.2)
+     - 68.17 (18.2)
+     - 77.42 (27.4)
    * - pm_hold
      - at least 50 deg
-     - 69.95 (20)
-     - 69.15 (19.1)
-     - 54.47 (4.47)
-     - 67.57 (17.6)
+     - 72.41 (22.4)
+     - 72.32 (22.3)
+     - 60.28 (10.3)
+     - 68.84 (18.8)
    * - pm_cm
      - at least 50 deg
-     - 68.85 (18.8)
-     - 71.14 (21.1)
-     - 66.12 (16.1)
-     - 67.76 (17.8)
+     - 69.33 (19.3)
+     - 71.59 (21.6)
+     - 66.67 (16.7)
+     - 68.16 (18.2)
    * - power
      - at most 0.6 mW
-     - 0.5123 (0.0877)
+     - 0.5117 (0.0883)
      -  
      -  
      -  
    * - readout
      - at most 1
-     - 0.1261 (0.874)
+     - 0.554 (0.446)
      -  
      -  
      -  
@@ -428,16 +442,16 @@ as in the table above. An empty cell is a corner that the row or its run does no
      -  
      -  
      -  
-     - 1456 (-1.26e+03)
+     - 1463 (-1.26e+03)
    * - thd_20msps
      - at most -60 dBc
-     - -40.9 (-19.1)
+     - -43.62 (-16.4)
      -  
      -  
      -  
    * - model_thd
      - at most 3 dB
-     - 1.011 (1.99)
+     - 0.1244 (2.88)
      -  
      -  
      -  
@@ -471,24 +485,30 @@ as in the table above. An empty cell is a corner that the row or its run does no
      -  
      -  
      -  
+   * - sample_phase_excursion
+     - at most 0.39 mV
+     - 0.1945 (0.196)
+     - 0.1839 (0.206)
+     - 0.1676 (0.222)
+     - 0.2805 (0.109)
    * - clock_gap
      - at least 1 ns
-     - 1.597 (0.597)
-     - 2.084 (1.08)
-     - 2.248 (1.25)
-     - 1.169 (0.169)
+     - 1.667 (0.667)
+     - 2.169 (1.17)
+     - 2.334 (1.33)
+     - 1.22 (0.22)
    * - phse_lead
      - at least 0.5 ns
-     - 1.001 (0.501)
-     - 1.321 (0.821)
-     - 1.401 (0.901)
-     - 0.7522 (0.252)
+     - 0.9405 (0.441)
+     - 1.227 (0.727)
+     - 1.306 (0.806)
+     - 0.7134 (0.213)
    * - phhe_lead
      - at least 0.5 ns
-     - 1.11 (0.61)
-     - 1.437 (0.937)
-     - 1.5 (1)
-     - 0.8452 (0.345)
+     - 0.9788 (0.479)
+     - 1.251 (0.751)
+     - 1.3 (0.8)
+     - 0.7632 (0.263)
    * - stack_margin
      - at least 50 mV
      - 20.72 (-29.3)
@@ -503,32 +523,40 @@ as in the table above. An empty cell is a corner that the row or its run does no
      - 1 (0)
    * - s1_ron_variation
      - at most 15 ohm
-     - 7.836 (7.16)
-     - 10.54 (4.46)
-     - 11.37 (3.63)
-     - 5.261 (9.74)
+     - 7.821 (7.18)
+     - 10.53 (4.47)
+     - 11.35 (3.65)
+     - 5.26 (9.74)
+   * - noise_total
+     - at most 225 uV
+     - 294.6 (-69.6)
+     - 328.3 (-103)
+     - 320.9 (-95.9)
+     - 313.2 (-88.2)
    * - pd_current_all
      - at most 200 nA
-     - 65.13 (135)
-     - 111.9 (88.1)
-     - 29.76 (170)
+     - 68.22 (132)
+     - 114.6 (85.4)
+     - 34.35 (166)
      -  
 
 Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
-is an estimate from two .noise runs of the sampler with its clock held. In sampling it integrates
-the density of the voltage across both sampling capacitors, which holds the kT/C noise and the
-op-amp noise that the offset-storing loop puts onto them. In hold it integrates the differential
-output density through the flip-around loop. Both integrals run from 100 kHz to 10 GHz and are
-added as uncorrelated, so the low-frequency noise that the offset storing takes out is counted
-twice and the estimate errs high. For scale, kT/C of 1.15 pF is 85 uV rms differential and the
-quantization noise of a 0.78 mV LSB is 0.23 mV rms.
-
-The resistor noise bench checks at each corner that the kit's poly resistors make noise in
-.noise. It compares the density of an rppd (0.5/14 um) and an rhigh (0.5/200 um, eight bends)
-at 1 kHz with a plain resistor of the same value, so a ratio of 1 means exactly 4kTR.
+is an estimate from three .noise runs of the sampler with its clock held, one for each way the
+noise reaches a held value. The sampled term is the density of the voltage across both
+sampling capacitors in the sampling configuration, which holds kT/C and the op-amp noise that
+the offset-storing loop puts onto them. The hold term is the differential output density
+through the flip-around loop, which S5 freezes onto the main stage's gates as the hold phase
+ends. The free term is the main stage's own noise on the loads after S5 opens, with its gates
+floating, weighted by 4 sin^2(pi f T) for a value read T = 50 ns later, at the period's end.
+Each integral runs from 100 kHz to 10 GHz and the three are added as uncorrelated. The
+estimate errs high, since the low-frequency op-amp noise that the offset storing takes out is
+counted in two terms, and the free term counts its value at the S5 edge again above the hold
+loop's bandwidth (at most twice in power). For scale, kT/C of 1.15 pF is 85 uV rms
+differential and the quantization noise of a 0.78 mV LSB is 225 uV rms, which is the
+row's limit.
 
 .. list-table::
    :header-rows: 1
@@ -536,45 +564,64 @@ at 1 kHz with a plain resistor of the same value, so a ratio of 1 means exactly 
    * - Corner
      - Sampled (uV rms)
      - Hold (uV rms)
+     - Free stage (uV rms)
      - Total (uV rms)
-     - rppd ratio
-     - rhigh ratio
-     - rhigh (Mohm)
    * - typ
-     - 142.3
-     - 172.6
-     - 223.7
-     - 1
-     - 1
-     - 5.84
+     - 142.1
+     - 175
+     - 189.6
+     - 294.6
    * - slow
-     - 152
-     - 195.6
-     - 247.7
-     - 1
-     - 1
-     - 6.377
+     - 151.6
+     - 196.3
+     - 215.1
+     - 328.3
    * - cold
-     - 135.7
-     - 202.6
-     - 243.9
-     - 1
-     - 1
-     - 7.761
+     - 134.9
+     - 193.2
+     - 217.9
+     - 320.9
    * - fast
-     - 163.1
-     - 183.4
-     - 245.4
-     - 1
-     - 1
-     - 3.828
+     - 163
+     - 187.6
+     - 190.7
+     - 313.2
 
-From ``make datasheet``, extracted.
+From ``signoff run signoff/rideholdsampler.toml``, extracted.
 
 .. figure:: datasheet_noise.png
    :width: 90 %
 
-   Noise densities, sampling (solid) and hold (dashed).
+   Noise densities: sampled (solid), hold (dashed) and the free stage's weighted density (dotted).
+
+Offset readout
+--------------
+
+In test mode the sequencer parks the switches in hold and connects the auxiliary outputs to the
+test bus, where the tester reads the op-amp's input offset as V(ATBP) - V(ATBN). When S2 and
+S3 open at the last phi_se edge, the auxiliary stage keeps the sampling loop's noise of that
+instant along with the offset, so a single read carries one frozen noise sample. The test
+procedure therefore averages N = 25 reads, each started by a new rising TEST so that it
+takes a fresh sample, and waits at least 200 ns after TCON closes before each read.
+The readout row judges each mismatch sample by its error against a separate DC
+offset bench of the same sample plus 3 sigma / sqrt(N) of the frozen noise, where sigma comes
+from a .noise run of the sampling configuration at the run's corner (an estimate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Largest sigma (uV rms)
+     - Reads N
+     - Worst error ratio
+   * - typ
+     - 30
+     - 165.9
+     - 25
+     - 0.554
+
+From ``signoff run signoff/rideholdsampler.toml``, extracted.
 
 Gate-oxide stress
 -----------------
@@ -598,63 +645,38 @@ check counts VGB all the same, and so does this table.
      - Largest (V)
      - Devices over 1.65 V
    * - fast
-     - 1.36
-     - 1.35
+     - 1.37
+     - 1.33
      - 2.03
      - 2.03
-     - 6
+     - 12
 
 At fast:
 
-* largest VGS 1.364 V on xdut.xswitch.xkickp at 402.5 ns
-* largest VGD 1.346 V on xdut.xswitch.xs5na at 10.7 ns
-* largest VGB 2.025 V on xdut.xswitch.xs1n at 650.5 ns
-* over 1.65 V: VGB 2.025 V on xdut.xswitch.xs1p
-* over 1.65 V: VGB 2.025 V on xdut.xswitch.xfollowp
-* over 1.65 V: VGB 2.025 V on xdut.xswitch.xtrackp
-* over 1.65 V: VGB 2.025 V on xdut.xswitch.xs1n
-* over 1.65 V: VGB 2.025 V on xdut.xswitch.xfollown
-* over 1.65 V: VGB 2.025 V on xdut.xswitch.xtrackn
+* largest VGS 1.365 V on xdut.xswitch.xkickp at 402.3 ns
+* largest VGD 1.334 V on xdut.xswitch.xs5nb at 10.7 ns
+* largest VGB 2.031 V on xdut.xswitch.xs1p at 550.5 ns
+* over 1.65 V: VGB 2.031 V on xdut.xswitch.xs1p
+* over 1.65 V: VGB 2.031 V on xdut.xswitch.xfollowp
+* over 1.65 V: VGB 2.031 V on xdut.xswitch.xtrackp
+* over 1.65 V: VGB 2.030 V on xdut.xswitch.xs1n
+* over 1.65 V: VGB 2.030 V on xdut.xswitch.xfollown
+* over 1.65 V: VGB 2.030 V on xdut.xswitch.xtrackn
+* over 1.65 V: VGB 1.840 V on xdut.xswitch.xs4p
+* over 1.65 V: VGB 1.840 V on xdut.xswitch.xfollow4p
+* over 1.65 V: VGB 1.840 V on xdut.xswitch.xtrack4p
+* over 1.65 V: VGB 1.839 V on xdut.xswitch.xs4n
+* over 1.65 V: VGB 1.839 V on xdut.xswitch.xfollow4n
+* over 1.65 V: VGB 1.839 V on xdut.xswitch.xtrack4n
 
 From ``make datasheet``, extracted.
 
 Model
 -----
 
-Row model_thd: 1.011 dB, from ``signoff run signoff/rideholdsampler.toml``, extracted.
+Row model_thd: 0.1244 dB, from ``signoff run signoff/rideholdsampler.toml``, extracted.
 
-.. list-table::
-   :header-rows: 1
-
-   * - File
-     - Figure
-     - Value
-   * - thd_long.txt
-     - typ thd_dbc
-     - -75.53
-   * - thd_long.txt
-     - typ sfdr_db
-     - 75.54
-   * - thd_long.txt
-     - slow thd_dbc
-     - -61.4
-   * - thd_long.txt
-     - slow sfdr_db
-     - 61.79
-   * - thd_long.txt
-     - cold thd_dbc
-     - -62.38
-   * - thd_long.txt
-     - cold sfdr_db
-     - 62.75
-   * - thd_long.txt
-     - fast thd_dbc
-     - -79.61
-   * - thd_long.txt
-     - fast sfdr_db
-     - 79.64
-
-From ``make model`` and ``make thd-long`` (model, ``build/model``).
+``make model`` and ``make thd-long``: not run (nothing in ``build/model``).
 
 Plots
 -----
@@ -662,7 +684,12 @@ Plots
 .. figure:: datasheet_held.png
    :width: 90 %
 
-   Held output over four periods after the wake preset, with the sampling-end (phi_se) and hold (phi_h) phases (typ; ``signoff run signoff/rideholdsampler.toml``, extracted).
+   Held output over four periods after the wake preset, with the sampling-end (phi_se) and hold (PHH) phases (typ; ``signoff run signoff/rideholdsampler.toml``, extracted).
+
+.. figure:: datasheet_sample_phase.png
+   :width: 90 %
+
+   Output over the two periods at cold that leave their held values the most, against each period's end value, with the half-LSB band and the hold (PHH) and sampling-end (phi_se) phases (cold, periods from 550 ns, worst 0.17 mV; ``signoff run signoff/rideholdsampler.toml``, extracted).
 
 .. figure:: datasheet_thd.png
    :width: 90 %
@@ -677,7 +704,7 @@ Plots
 .. figure:: datasheet_offset.png
    :width: 90 %
 
-   Residual offset over the mismatch samples (typ, signoff run signoff/rideholdsampler.toml; slow, make mismatch; cold, make mismatch; fast, make mismatch).
+   Residual offset over the mismatch samples (typ, signoff run signoff/rideholdsampler.toml).
 
 .. figure:: datasheet_wake.png
    :width: 90 %
@@ -708,8 +735,8 @@ Runs read
      -  
      -  
    * - ``build/signoff/mismatch``
-     - ``make mismatch``
-     - extracted
+     - not run
+     -  
      -  
    * - ``build/signoff/typ``
      - not run

@@ -385,6 +385,23 @@ The readout bench now lets TCON close for four periods instead of eight and ends
 three samples at typical gave error ratios of 0.021, 0.017 and 0.0049 against 0.019, 0.018
 and 0.0043 with eight periods. A sample takes 42 CPU seconds alone.
 
+With the bootstrapped S4, the redrawn core, the three-term noise bench, the readout's noise
+deck and the clock generator bench on the switch array, a clean-clone ``.ci/run`` took 95.1
+CPU minutes of user time before it stopped, and it had not yet run the core's configuration
+or the layout rules. The startup bench's latched start at cold had stopped with 'timestep
+too small' at 753 ns, 3 ns after a rising CLK edge, where S4's bootstrap lifts its gate. A
+hand run of that start alone stopped at the same instant. Either 3 fF more on S4's gate and
+top-plate nodes or a breakpoint source 0.8 to 1.6 ns after each rising CLK edge let it
+through. The bench now has the breakpoints in the latched start only (the other two starts
+get a single one, so their time steps are as in the run that passed), because a change of
+the circuit would move the time steps of every other bench as well. All four corners then
+settled in 0.35 to 0.95 us.
+
+The offset bench now runs 6.7 periods instead of 7.7 and averages its last two held values
+instead of three, which saves a period in each of its 30 runs. Over the 30 samples of that
+clean-clone run the two averages differ by at most 8 uV, the last two held values by at
+most 10 uV, and their 3 sigma moves from 0.279 to 0.280 mV and their mean by 0.3 uV.
+
 Battery capacitors charged under the preset
 -------------------------------------------
 

@@ -22,16 +22,14 @@ capacitors during hold, so the main output only ever moves from one sample to th
 ## Results
 
 Every figure below comes from `make test` as `.ci/run` ran it on a clean clone of commit
-6315f23, which has the same circuits and benches as this one (a clean-clone run of 4f5795e
-before it gave the same figures). There `signoff run` ended SIGNOFF OPEN for the whole
-sampler, with stack_margin as its only failing row (on the pending list), and SIGNOFF PASS
-for the drawn core. doc/corners.rst has every row at every corner from the same run,
-doc/mismatch.rst the offset and readout over 30 samples at slow, cold and fast from
-`make mismatch` (every sample read, offset within -0.62 to 0.71 mV, readout error ratios up
-to 0.44),
-doc/crossings.rst the crossings of the ranges from `make crossings`, and doc/datasheet.rst
-is typed out by `make datasheet` from the same run, `make mismatch`, its own noise and
-oxide-stress runs of this design, and `make model` and `make thd-long` on a clean clone.
+04b477f, with an empty HOME. There `signoff run` ended SIGNOFF OPEN for the whole sampler,
+with stack_margin and noise_total as its only failing rows (both on the pending list), and
+SIGNOFF PASS for the drawn core. doc/corners.rst has every row at every corner from the same
+run, and doc/datasheet.rst is typed out by `make datasheet` from it and from its own noise
+and oxide-stress runs of this design. doc/mismatch.rst (offset and readout over 30 samples at
+slow, cold and fast), doc/crossings.rst and the model's long spectrum are from earlier runs,
+of the design before the bootstrapped S4 and the redrawn core routing, and were not run again
+on this one.
 
 The whole-sampler benches simulate the drawn op-amp core's extraction and the other cells on
 their schematics, so every analog row is on transistors, and held_error and the phase
@@ -42,30 +40,32 @@ still unmet.
 
 | row | what | limit | figure | status |
 | --- | --- | --- | --- | --- |
-| function | sample error, random full-scale levels | <= 5 mV | 0.232 typ, 0.39 slow, 0.509 cold, 0.288 fast | met |
-| output CM (function bench, own figure) | worst held output common mode against VCM | +-10 mV (plan) | 5.77 typ, 6.27 slow, 4.62 cold, 5.87 fast | met |
-| hold_fraction | least share of a period within 0.78 mV of the held value | >= 0.5 | 0.697 typ, 0.592 slow, 0.558 cold, 0.704 fast | met |
-| thd | THD at 4.84 MHz, 10 MS/s, 0.8 Vpp | <= -60 dBc | -74.5 typ, -65.6 slow, -64.7 cold, -78.0 fast | met |
-| held_error | held error, incm_mv -50, 0, 50 (extracted core) | <= 5 mV | 0.286 typ, 0.467 slow, 0.46 cold, 0.331 fast | met |
-| offset | residual offset, mean and 3 sigma, 30 samples at typ | <= 3 mV | -0.252 to 0.401 mV | met |
-| readout | readout against the DC offset, error over its bound, 30 samples at typ | <= 1 | 0.00257 to 0.126, every sample read | met |
-| wakeup | wake-up to a held sample within 1 mV | <= 1.5 us | 0.55 typ, 0.55 slow, 0.55 cold, 0.55 fast | met |
-| startup | start-up from a 1 us ramp, worst of three start states | <= 2 us | 0.851 typ, 0.951 slow, 0.951 cold, 0.75 fast | met |
-| pm_sample | sampling-loop phase margin (extracted core) | >= 50 deg | 81.3 typ, 78.8 slow, 66.6 cold, 75.9 fast | met |
-| pm_hold | hold-loop phase margin (extracted core) | >= 50 deg | 70.0 typ, 69.1 slow, 54.5 cold, 67.6 fast | met |
-| pm_cm | CM-loop phase margin, worst phase (extracted core) | >= 50 deg | 68.8 typ, 71.1 slow, 66.1 cold, 67.8 fast | met |
+| function | sample error, random full-scale levels | <= 5 mV | 0.213 typ, 0.536 slow, 0.631 cold, 0.298 fast | met |
+| sample_phase_excursion (own row) | largest distance of the output from its end-of-period value, from the fall of PHH to the period end | <= 0.39 mV | 0.194 typ, 0.184 slow, 0.168 cold, 0.281 fast | met |
+| output CM (function bench, own figure) | worst held output common mode against VCM | +-10 mV (plan) | 6.34 typ, 6.47 slow, 4.63 cold, 6.80 fast | met without mismatch; 16.5 mV in one of four mismatch samples at cold (pending) |
+| hold_fraction | least share of a period within 0.78 mV of the held value | >= 0.5 | 0.722 typ, 0.652 slow, 0.658 cold, 0.735 fast | met |
+| thd | THD at 4.84 MHz, 10 MS/s, 0.8 Vpp | <= -60 dBc | -75.6 typ, -64.9 slow, -63.4 cold, -78.1 fast | met |
+| held_error | held error, incm_mv -50, 0, 50 (extracted core) | <= 5 mV | 0.234 typ, 0.370 slow, 0.422 cold, 0.322 fast | met |
+| offset | residual offset, mean and 3 sigma, 30 samples at typ | <= 3 mV | -0.405 to 0.155 mV | met |
+| readout | readout against the DC offset plus 3 sigma of the frozen noise over the square root of 25 reads, over its bound, 30 samples at typ | <= 1 | 0.163 to 0.554, every sample read | met |
+| noise_total (own row) | .noise estimate of the sampled, hold and free-stage noise, differential | <= 225 uV | 295 typ, 328 slow, 321 cold, 313 fast | missed, pending |
+| wakeup | wake-up to a held sample within 1 mV | <= 1.5 us | 0.55 typ, 0.55 slow, 0.45 cold, 0.55 fast | met |
+| startup | start-up from a 1 us ramp, worst of three start states | <= 2 us | 0.851 typ, 0.951 slow, 0.850 cold, 0.750 fast | met |
+| pm_sample | sampling-loop phase margin (extracted core) | >= 50 deg | 82.7 typ, 80.2 slow, 68.2 cold, 77.4 fast | met |
+| pm_hold | hold-loop phase margin (extracted core) | >= 50 deg | 72.4 typ, 72.3 slow, 60.3 cold, 68.8 fast | met |
+| pm_cm | CM-loop phase margin, worst phase (extracted core) | >= 50 deg | 69.3 typ, 71.6 slow, 66.7 cold, 68.2 fast | met |
 | power | active power at typ | <= 0.6 mW | 0.512 typ | met |
-| core_pm_hold | hold loop of the drawn core alone, with DRC and LVS | >= 50 deg | 68.1 typ, 67.1 slow, 51.8 cold, 66.9 fast | met |
-| model_thd | model's THD against the transistors at typ | <= 3 dB | 1.01 typ | met |
+| core_pm_hold | hold loop of the drawn core alone, with DRC and LVS | >= 50 deg | 70.6 typ, 70.3 slow, 57.6 cold, 68.2 fast | met |
+| model_thd | model's THD against the transistors at typ | <= 3 dB | 0.124 typ | met |
 | logic_bench, logic_reset | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0 and 0 | met |
 | flow_violations, flow_setup, flow_hold | sequencer flow: violations, worst setup (slow) and hold (fast) slack with 5 % derate | 0, >= 0, >= 0 ns | 0, 23.2 ns, 0.206 ns | met |
-| clock_gap, phse_lead, phhe_lead | phase gaps and leads, least over corners | >= 1, 0.5, 0.5 ns | 1.17, 0.752, 0.845 | met |
+| clock_gap, phse_lead, phhe_lead | phase gaps and leads on the switch array's own loads, least over corners | >= 1, 0.5, 0.5 ns | 1.22, 0.713, 0.763 (fast) | met |
 | overload_recovery | periods to valid samples after an overload | 1 to 2 | 1 typ, 1 slow, 2 cold, 1 fast | met |
-| s1_ron_variation | S1's on-resistance spread over the signal, as the model fits it | <= 15 ohm | 7.84 typ, 10.5 slow, 11.4 cold, 5.26 fast | met |
-| pd_current_all | power-down current, every gate node from each rail | <= 200 nA | 65 typ, 112 slow, 30 cold | met |
+| s1_ron_variation | S1's on-resistance spread over the signal, as the model fits it | <= 15 ohm | 7.82 typ, 10.5 slow, 11.4 cold, 5.26 fast | met |
+| pd_current_all | power-down current, every gate node from each rail | <= 200 nA | 68 typ, 115 slow, 34 cold | met |
 | stack_margin | least VDS over VDSAT in the telescopic stack (schematic) | >= 50 mV | 20.7 typ, -24.1 slow, 21.6 cold, -16.7 fast | missed, pending |
-| pd_current | power-down current at fast (stretch) | <= 200 nA | 1456 fast | stretch, missed |
-| thd_20msps | THD at 20 MS/s at typ (stretch) | <= -60 dBc | -40.9 typ | stretch, missed |
+| pd_current | power-down current at fast (stretch) | <= 200 nA | 1463 fast | stretch, missed |
+| thd_20msps | THD at 20 MS/s at typ (stretch) | <= -60 dBc | -43.6 typ | stretch, missed |
 
 ## Use
 
@@ -106,14 +106,15 @@ block of this size can't.
 
 Bench time is the user CPU time of every process that `.ci/run` starts, taken with
 `/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME. `signoff run` keeps to
-two runs at once, as a 2-core machine would. The run above took 88.5 CPU minutes of user
-time and 0.8 of system time, 45 minutes wall, on an 8-core machine with nothing else
-running. The readout, THD, start-up and offset benches cost the most (16, 15, 13 and 12
-minutes over their runs). The longest single run is the model bench at 4.8 CPU minutes
-(its own transistor THD run takes 3.5), then the THD bench at 3.9 minutes at its slowest
-corner. With three runs at once CI took 32 minutes wall and 91.8 CPU minutes, but the
-model bench then took 5.4 CPU minutes, over the 5 that a bench may take, so it keeps to
-two. The design notes give the measurements behind the solver settings and deck lengths.
+two runs at once, as a 2-core machine would. The run above took 97.8 CPU minutes of user
+time and 0.9 of system time, 50 minutes wall, on an 8-core machine with nothing else
+running, which leaves little of the 100 minutes that `make test` may take. Read from the
+run folders' times (wall time of single-threaded runs, two at once), the readout, THD,
+start-up and offset benches cost the most (18, 17, 14 and 12 minutes over their runs). The
+longest single run is the model bench at about 5.5 minutes (its own transistor THD run
+takes 4), over the 5 minutes that a bench may take, which is on the pending list; then the
+THD bench at 4.5 minutes at cold. The bootstrapped S4 made every transient about a tenth
+slower. The design notes give the measurements behind the solver settings and deck lengths.
 
 ## Ports of rhs_sampler
 
