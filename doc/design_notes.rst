@@ -811,8 +811,11 @@ fast    67.6 deg            70.8 deg
 The extracted column is from ``signoff run signoff/rideholdsampler_core.toml``, the other
 from ``signoff sim signoff/rideholdsampler_core.toml core --schematic`` over the four
 corners, both on the current stages and on the routing of the next section. Magic finds
-1.75 pF of wiring and plate capacitance in all, and the layout costs 7.5 degrees at cold. The sampler's
-configuration now simulates the extracted core. At typical its stability bench gives
+1.75 pF of wiring and plate capacitance in all, and the layout costs 7.5 degrees at cold. With
+the bootstrapped S4 in the core bench (a 4 um NMOS whose gate sits VDD above the plate side)
+the clean-clone run of 04b477f gives 70.6, 70.3, 57.6 and 68.2 degrees (typ, slow, cold,
+fast). When the core was first drawn and the sampler's configuration began to simulate its
+extraction, the stability bench at typical gave
 ``pm_hold`` 73.1, ``pm_sample`` 77.3 and ``pm_cm`` 68.6 degrees, and its function bench
 a sample error of 0.44 mV with a hold fraction of 0.69. The held bench gives 20.9
 to 26.1 mV on the extracted core and 20.3 to 25.4 mV with the core's schematic, so that miss
