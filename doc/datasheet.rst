@@ -676,7 +676,38 @@ Model
 
 Row model_thd: 0.1244 dB, from ``signoff run signoff/rideholdsampler.toml``, extracted.
 
-``make model`` and ``make thd-long``: not run (nothing in ``build/model``).
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Figure
+     - Value
+   * - thd_long.txt
+     - typ thd_dbc
+     - -75.54
+   * - thd_long.txt
+     - typ sfdr_db
+     - 75.54
+   * - thd_long.txt
+     - slow thd_dbc
+     - -60.21
+   * - thd_long.txt
+     - slow sfdr_db
+     - 60.51
+   * - thd_long.txt
+     - cold thd_dbc
+     - -60.99
+   * - thd_long.txt
+     - cold sfdr_db
+     - 61.16
+   * - thd_long.txt
+     - fast thd_dbc
+     - -82.05
+   * - thd_long.txt
+     - fast sfdr_db
+     - 82.11
+
+From ``make model`` and ``make thd-long`` (model, ``build/model``).
 
 Plots
 -----
@@ -735,8 +766,8 @@ Runs read
      -  
      -  
    * - ``build/signoff/mismatch``
-     - not run
-     -  
+     - ``make mismatch``
+     - extracted
      -  
    * - ``build/signoff/typ``
      - not run

@@ -343,10 +343,10 @@ stack margin and the datasheet's labels) are entered as found and are not worked
      - The test procedure averages 25 reads, each started by its own rising TEST, and the
        readout bench judges the error plus 3 sigma over the square root of 25, with sigma
        from a .noise run of the sampling configuration (``benches/readout_noise.sp``).
-     - ``readout`` prints ``sigma_uv``, ``reads`` and the judged ``error_ratio``. Hand runs
-       of 30 samples at each corner before the S4 and layout changes gave at most 0.57 at
-       typical and 0.97 at fast with 25 reads (one sample at fast failed with 16). CI runs
-       30 samples at typical.
+     - ``readout`` prints ``sigma_uv``, ``reads`` and the judged ``error_ratio``: 0.16 to
+       0.55 over 30 samples at typical in the clean-clone run, and up to 0.92 (slow), 0.82
+       (cold) and 0.90 (fast) over 30 samples each in ``make mismatch``. With 16 reads one
+       sample at fast had failed in hand runs of the earlier design.
    * - X4
      - THD at the ss corners has about 5 dB to spare against 14.5 dB at typical, and the
        op-amp inputs carry 15 mV of signal at the sampling instant at slow.

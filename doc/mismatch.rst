@@ -14,15 +14,15 @@ Where a row has several figures at a corner (sweeps, samples) the range is given
      - cold
      - fast
      - Status
-   * - offset
-     - at least -3 and at most 3 mV
-     - -0.1779 to 0.4259
-     - -0.1014 to 0.2967
-     - -0.62 to 0.713
-     - met on the schematic
    * - readout
      - at most 1
-     - 0.005404 to 0.3838
-     - 0.0004342 to 0.3265
-     - 0.009963 to 0.44
+     - 0.2213 to 0.9193
+     - 0.2071 to 0.8214
+     - 0.229 to 0.8985
      - met on the schematic
+   * - offset
+     - at least -3 and at most 3 mV
+     - 
+     - 
+     - 
+     - not measured

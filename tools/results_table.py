@@ -84,6 +84,9 @@ def main(config, folder, title, command):
     for corner in corners:
         print(f"     - {corner}")
     print("     - Status")
+    # rows that signoff judged without a value (not measured) have no line in values.csv
+    by_about = {row.get("about", ""): name for name, row in specs.items()}
+    names += [by_about[about] for about in status if about in by_about and by_about[about] not in names]
     for name in names:
         row = specs[name]
         print(f"   * - {name}")

@@ -25,11 +25,14 @@ Every figure below comes from `make test` as `.ci/run` ran it on a clean clone o
 04b477f, with an empty HOME. There `signoff run` ended SIGNOFF OPEN for the whole sampler,
 with stack_margin and noise_total as its only failing rows (both on the pending list), and
 SIGNOFF PASS for the drawn core. doc/corners.rst has every row at every corner from the same
-run, and doc/datasheet.rst is typed out by `make datasheet` from it and from its own noise
-and oxide-stress runs of this design. doc/mismatch.rst (offset and readout over 30 samples at
-slow, cold and fast), doc/crossings.rst and the model's long spectrum are from earlier runs,
-of the design before the bootstrapped S4 and the redrawn core routing, and were not run again
-on this one.
+run. doc/mismatch.rst has the readout over 30 samples at slow, cold and fast from
+`make mismatch` on this design (every sample read, error ratios up to 0.92 at slow). In the
+same run the offset bench gave -0.52 to 0.29 mV a sample at slow and fast, but one of its 30
+runs at cold stopped with 'timestep too small', so that row reads not measured there (on the
+pending list). doc/datasheet.rst is typed out by `make datasheet` from these runs, its own
+noise and oxide-stress runs, and `make model` and `make thd-long`, all of this design in a
+clean clone of 04b477f. doc/crossings.rst is from the design before the bootstrapped S4 and
+the redrawn core routing, and was not run again.
 
 The whole-sampler benches simulate the drawn op-amp core's extraction and the other cells on
 their schematics, so every analog row is on transistors, and held_error and the phase
