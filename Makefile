@@ -6,6 +6,7 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := rhs_input_stage rhs_main_stage rhs_aux_stage rhs_cmfb rhs_switches rhs_clockgen
+STAGES := rhs_input_stage rhs_main_stage rhs_aux_stage
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -30,15 +31,17 @@ xschem/%.sch: xschem/src/%.spice tools/spice2sch.py
 xschem/src/rhs_clockgen.spice: tools/gen_clockgen.py
 	python3 tools/gen_clockgen.py > $@
 
-# netlists from the schematics
-netlist: $(CELLS:%=build/netlist/%.spice)
+# netlists from the schematics, and the core's preset load that the clock generator bench copies
+netlist: $(CELLS:%=build/netlist/%.spice) benches/clockgen_core_load.inc
+
+benches/clockgen_core_load.inc: tools/make_core_preset_load.py $(STAGES:%=xschem/src/%.spice)
+	python3 tools/make_core_preset_load.py
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o ../build/netlist $*.sch
 
 # the drawn core's schematic in one file, without the stages' wire-load estimates
-STAGES := rhs_input_stage rhs_main_stage rhs_aux_stage
 CORE := build/netlist/rhs_opamp_core.spice
 MERGED := build/extracted/rhs_opamp_core.merged.spice
 
@@ -126,7 +129,7 @@ DOC_PYTHON ?= python3
 SIM_INPUTS := $(CELLS:%=build/netlist/%.spice) build/layout/rhs_opamp_core.gds benches/fixture.inc \
   netlist/rhs_opamp_core.spice netlist/rhs_opamp.spice netlist/rhs_sampler.spice
 
-$(RUNS)/noise/made: benches/noise.sp benches/noise_setup.inc benches/resistor_noise.sp $(SIM_INPUTS)
+$(RUNS)/noise/made: benches/noise.sp benches/noise_setup.inc benches/held_clock.inc benches/resistor_noise.sp $(SIM_INPUTS)
 	-signoff sim $(TOML) noise resistor_noise --corner typ,slow,cold,fast --samples 0 -j $(JOBS) --out $(RUNS)/noise
 	@mkdir -p $(@D) && touch $@
 

@@ -9,23 +9,11 @@ could not be measured, or when the log holds no row at all.
 import fnmatch
 import re
 import sys
-import tomllib
 from pathlib import Path
 
+from results_table import specs_of
+
 ROW = re.compile(r"^row (\w+), (.*)$")
-
-
-def config_rows(path):
-    """Rows of a configuration and the files it includes, by name, with their stretch flag."""
-    path = Path(path)
-    data = tomllib.loads(path.read_text())
-    rows = {}
-    includes = data.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        rows.update(config_rows(name))
-    for spec in data.get("spec", []):
-        rows[spec["name"]] = bool(spec.get("stretch", False))
-    return rows
 
 
 def pending_rows(path, config_name):
@@ -53,7 +41,7 @@ def outcomes(log):
 
 def summary(config, log, pending="signoff/pending"):
     """The closing line and whether the run passes."""
-    stretch = config_rows(config)
+    stretch = {name: bool(row.get("stretch", False)) for name, row in specs_of(config).items()}
     held = pending_rows(pending, Path(config).name.removesuffix(".toml"))
     rows = outcomes(log)
     if not rows:
