@@ -402,6 +402,26 @@ instead of three, which saves a period in each of its 30 runs. Over the 30 sampl
 clean-clone run the two averages differ by at most 8 uV, the last two held values by at
 most 10 uV, and their 3 sigma moves from 0.279 to 0.280 mV and their mean by 0.3 uV.
 
+The clean-clone run of 04b477f, with both changes, took 97.8 CPU minutes of user time (50
+minutes wall), so ``make test`` fits its 100 minutes with little to spare. The model bench
+then ran for about 5.5 minutes by its run folder's times, over the 5 that a bench may take:
+its own transistor THD deck is as long as the THD bench's, and the bootstrapped S4 made that
+a tenth slower. It is on the pending list and not mended yet. ``make mismatch`` on the same
+design stopped one of 30 offset runs at cold with 'timestep too small' at 503 ns (reported at
+``ibref``), 3 ns after a falling CLK edge, where S1's bootstrap lifts its gate. We did not
+trace it, so the offset row reads not measured at cold in doc/mismatch.rst.
+
+Output common mode with mismatch
+--------------------------------
+
+Four mismatch samples of the function bench at cold (``signoff sim
+signoff/rideholdsampler.toml function --corner cold --samples 4``) held the output common
+mode at -16.5 to 14.9 mV from VCM, against 4.6 mV without mismatch and the plan's 10 mV. The
+same runs kept the sample-phase excursion at 0.168 to 0.208 mV. The CM loop regulates the
+average of the outputs through the sense capacitors, so a mismatch in the main stage's halves
+or the sense and refresh capacitors is a likely cause, but no run has separated them. It is
+on the pending list.
+
 Battery capacitors charged under the preset
 -------------------------------------------
 
@@ -1928,3 +1948,13 @@ Three failures of our own flow came up with the output common-mode work.
 * ``make datasheet`` read only ``name = value`` lines, and ``make thd-long`` writes a corner
   and then its figures on one line, so the model section said "not run" after both had run.
   The reader now takes those lines too, and its tests cover both forms and a garbled line.
+
+Two more came up with the sample-phase and noise work.
+
+* ``make typ`` ended in a make error on every fresh clone, because ``signoff sim`` exits
+  non-zero for a stretch or pending row that misses. It now closes with
+  ``tools/run_summary.py``, which counts the misses, names the pending and stretch ones, and
+  fails only for a miss off the pending list or a row that was not measured.
+* ``tools/results_table.py`` took its rows from signoff's values.csv, which has no line for a
+  row that was not measured, so the offset row vanished from doc/mismatch.rst when one run
+  stopped. It now lists every row of signoff's table with its status.

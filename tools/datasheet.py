@@ -422,6 +422,8 @@ def plot_noise(run, out):
                 w = waves.load(path, ["frequency", "density"])
                 axis.loglog(w["frequency"], 1e9 * w["density"], style, color=f"C{index}", lw=0.8,
                             label=f"{corner}, {name[6:-4]}")
+    # the free term's weight has zeros at multiples of 1/T, which would stretch the axis
+    axis.set_ylim(bottom=0.1)
     axis.set_xlabel("Hz")
     axis.set_ylabel("nV/sqrt(Hz)")
     axis.legend(fontsize=6, ncol=2)
