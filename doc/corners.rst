@@ -4,6 +4,7 @@ Results at the corners
 Typed out by ``tools/results_table.py`` from one run of ``make test``, with the drawn op-amp core
 extracted and the other cells on their schematics, as the configuration names them.
 Where a row has several figures at a corner (sweeps, samples) the range is given.
+The offset row gives its statistic over the samples instead: mean - 3 sigma to mean + 3 sigma.
 
 .. list-table::
    :header-rows: 1

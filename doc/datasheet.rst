@@ -120,7 +120,7 @@ Results against the specification
 
 Each row of the specification, with its worst figure over the corners that its run reached. The
 margin is the distance to the nearer limit, positive inside. Rows of a mismatch run are judged
-as the row states (mean and 3 sigma for the offset).
+as the row states: the offset row gives mean - 3 sigma to mean + 3 sigma over its samples.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +164,8 @@ as the row states (mean and 3 sigma for the offset).
    * - offset
      - Residual input-referred offset after cancellation, mean and 3 sigma, 30 mismatch samples
      - at least -3 and at most 3 mV
-     - -1.313 to 1.064
-     - 1.69
+     - -0.4049 to 0.1554
+     - 2.6
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - held_error
@@ -176,7 +176,7 @@ as the row states (mean and 3 sigma for the offset).
      - met
      - ``signoff run signoff/rideholdsampler.toml``, extracted
    * - wakeup
-     - Wake-up from power-down to a held sample within 1 mV of final
+     - Wake-up from power-down to a held sample within 1 mV of final, with 0.3 V differential in
      - at most 1.5 us
      - 0.55
      - 0.95
@@ -385,7 +385,7 @@ as in the table above. An empty cell is a corner that the row or its run does no
      - -78.13 (18.1)
    * - offset
      - at least -3 and at most 3 mV
-     - -1.313 to 1.064 (1.69)
+     - -0.4049 to 0.1554 (2.6)
      -  
      -  
      -  
@@ -602,7 +602,9 @@ test bus, where the tester reads the op-amp's input offset as V(ATBP) - V(ATBN).
 S3 open at the last phi_se edge, the auxiliary stage keeps the sampling loop's noise of that
 instant along with the offset, so a single read carries one frozen noise sample. The test
 procedure therefore averages N = 25 reads, each started by a new rising TEST so that it
-takes a fresh sample, and waits at least 200 ns after TCON closes before each read.
+takes a fresh sample, and reads just before TCON opens, with a count of 4 (TCON closed for
+400 ns at 10 MS/s), as the readout bench does. A read 200 ns after TCON closes fails the
+readout row at cold; longer counts were not run.
 The readout row judges each mismatch sample by its error against a separate DC
 offset bench of the same sample plus 3 sigma / sqrt(N) of the frozen noise, where sigma comes
 from a .noise run of the sampling configuration at the run's corner (an estimate).

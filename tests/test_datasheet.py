@@ -30,9 +30,16 @@ def test_judged_minimum_row_in_any_order(values):
     assert datasheet.judged({"min": 50}, values) == pytest.approx((55.0, 5.0))
 
 
-def test_judged_three_sigma_about_the_mean():
-    values = [1.0, 2.0, 3.0]
+@pytest.mark.parametrize("values", [[-0.4049, 0.1554], [0.1554, -0.4049]])
+def test_judged_three_sigma_takes_the_ends_that_signoff_gives(values):
+    # values.csv holds mean - 3 sigma and mean + 3 sigma of a 3sigma row, not its samples
     (low, high), room = datasheet.judged({"min": -3, "max": 3, "statistic": "3sigma"}, values)
+    assert (low, high) == pytest.approx((-0.4049, 0.1554))
+    assert room == pytest.approx(2.5951)
+
+
+def test_judged_three_sigma_outside_a_limit():
+    (low, high), room = datasheet.judged({"min": -3, "max": 3, "statistic": "3sigma"}, [-1.0, 5.0])
     assert (low, high) == pytest.approx((-1.0, 5.0))
     assert room == pytest.approx(-2.0)
 
@@ -114,3 +121,31 @@ def test_figures_of_a_command_bench(tmp_path):
     (point / "command.log").write_text("offset_dc_mv = -0.41\nsigma_uv = 162.5\nreads = 25\nerror_ratio = 0.31\n")
     figures = datasheet.Run(tmp_path, "").figures_of(point)
     assert figures == {"offset_dc_mv": -0.41, "sigma_uv": 162.5, "reads": 25.0, "error_ratio": 0.31}
+
+
+# bench conditions named in the rows
+
+def test_wake_input_of_the_wake_bench():
+    assert datasheet.wake_input() == pytest.approx(0.3)
+    about = datasheet.row_about("wakeup", {"about": "Wake-up within 1 mV"})
+    assert about == "Wake-up within 1 mV, with 0.3 V differential in"
+
+
+def test_wake_input_that_cannot_be_read_stops(tmp_path):
+    deck = tmp_path / "wake.sp"
+    deck.write_text("wake bench\nbinp inp_src 0 v = v(vcm) + v(vd)/2\nbinn inn_src 0 v = v(vcm) - v(vd)/2\n")
+    with pytest.raises(SystemExit):
+        datasheet.wake_input(deck)
+
+
+def test_other_rows_keep_their_words():
+    assert datasheet.row_about("offset", {"about": "Residual offset"}) == "Residual offset"
+
+
+def test_offset_samples_from_each_sample_folder(tmp_path):
+    for name, value in (("typ_s1", "-0.2"), ("typ_s2", "0.1"), ("typ_s3", "0.05"), ("slow", "0.3")):
+        folder = tmp_path / "spec" / "offset" / name
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"residual_mv = {value}\n")
+    samples = datasheet.offset_samples([datasheet.Run(tmp_path, "make x")], CORNERS)
+    assert samples == [("typ, make x", pytest.approx([-0.2, 0.1, 0.05]))]

@@ -146,6 +146,25 @@ def corner_of(point, corners):
     return names[0] if names else None
 
 
+def wake_input(deck=None):
+    """The wake bench's differential input in volts, from its two input sources."""
+    text = Path(deck or ROOT / "benches" / "wake.sp").read_text()
+    sides = [re.search(rf"^b{pin}\s+{pin}_src\s+0\s+v\s*=\s*v\(vcm\)\s*([-+])\s*([\d.]+)\s*$", text, re.M)
+             for pin in ("inp", "inn")]
+    if not all(sides):
+        sys.exit("tools/datasheet.py: the wake bench's inputs are not v(vcm) +- a number")
+    (sign_p, volts_p), (sign_n, volts_n) = (side.groups() for side in sides)
+    return float(sign_p + volts_p) - float(sign_n + volts_n)
+
+
+# rows whose bench holds a condition that the row's own words leave out
+def row_about(name, row):
+    about = row.get("about", "")
+    if name == "wakeup":
+        about += f", with {wake_input():g} V differential in"
+    return about
+
+
 def corner_table():
     data = tomllib.loads((ROOT / LIMITS).read_text())
     return data.get("corner", [])
@@ -164,12 +183,13 @@ def margin(row, value):
 
 
 def judged(row, values):
-    """The figure that a row judges from its values at one corner, and its margin."""
+    """The figure that a row judges from its values at one corner (as signoff's values.csv
+    holds them), and its margin. For a row with a statistic over its samples, values.csv holds
+    that statistic already (mean - 3 sigma and mean + 3 sigma for 3sigma), not the samples."""
     if not values:
         return None, None
-    if row.get("statistic") == "3sigma" and len(values) > 1:
-        mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
-        low, high = mean - 3 * sigma, mean + 3 * sigma
+    if row.get("statistic", "worst") != "worst" and len(values) > 1:
+        low, high = min(values), max(values)
         return (low, high), min(margin(row, low), margin(row, high))
     margins = [margin(row, v) for v in values]
     at = int(np.argmin(margins)) if margins[0] is not None else 0
@@ -369,6 +389,21 @@ def plot_loops(run, out):
     return ", ".join(c for c, _ in points)
 
 
+def offset_samples(runs, corners):
+    """[(label, residual offsets in mV)] of each run and corner with more than one mismatch
+    sample, each from its own run folder, since values.csv holds only the offset row's
+    mean - 3 sigma and mean + 3 sigma."""
+    samples = []
+    for run in runs:
+        for corner in corners:
+            values = [run.figures_of(folder).get("residual_mv") for point, folder in run.points("offset", corners)
+                      if point == corner]
+            values = [v for v in values if v is not None]
+            if len(values) > 1:
+                samples.append((f"{corner}, {run.command}", values))
+    return samples
+
+
 def plot_offsets(samples, out):
     """samples: [(label, values in mV)]"""
     if not samples:
@@ -525,13 +560,7 @@ def main(argv):
         if not shown:
             (doc / name).unlink(missing_ok=True)
 
-    samples = []
-    for run in present:
-        names, values = run.values()
-        if "offset" in values:
-            for corner in corners:
-                if len(values["offset"].get(corner, [])) > 1:
-                    samples.append((f"{corner}, {run.command}", values["offset"][corner]))
+    samples = offset_samples(present, corners)
     if plot_offsets(samples, doc / "datasheet_offset.png"):
         made["datasheet_offset.png"] = "; ".join(label for label, _ in samples)
     else:
@@ -572,12 +601,12 @@ def main(argv):
     text += heading("Results against the specification")
     text += ["Each row of the specification, with its worst figure over the corners that its run reached. The",
              "margin is the distance to the nearer limit, positive inside. Rows of a mismatch run are judged",
-             "as the row states (mean and 3 sigma for the offset).", ""]
+             "as the row states: the offset row gives mean - 3 sigma to mean + 3 sigma over its samples.", ""]
     rows, at_corners = [], []
     for name, row in specs.items():
         run = next((r for r in present if name in r.values()[1]), None)
         if run is None:
-            rows.append([name, row.get("about", ""), results_table.limit(row), "", "", "not run", "not run"])
+            rows.append([name, row_about(name, row), results_table.limit(row), "", "", "not run", "not run"])
             continue
         values = run.values()[1][name]
         cells = []
@@ -591,7 +620,7 @@ def main(argv):
         status = run.statuses().get(row.get("about", ""), "not in the run's table").split(" on the ")[0]
         if row.get("stretch"):
             status += " (stretch)"
-        rows.append([name, row.get("about", ""), results_table.limit(row), number(worst[0]), number(worst[1], 3),
+        rows.append([name, row_about(name, row), results_table.limit(row), number(worst[0]), number(worst[1], 3),
                      status, cite(run)])
         at_corners.append([name, results_table.limit(row), *cells[:len(corners)]])
     text += list_table(["Row", "About", "Limit", "Worst", "Margin", "Status", "Run"], rows, [10, 30, 10, 9, 7, 10, 24])
@@ -645,7 +674,9 @@ def main(argv):
              "S3 open at the last phi_se edge, the auxiliary stage keeps the sampling loop's noise of that",
              "instant along with the offset, so a single read carries one frozen noise sample. The test",
              f"procedure therefore averages N = {readout.READS} reads, each started by a new rising TEST so that it",
-             "takes a fresh sample, and waits at least 200 ns after TCON closes before each read.",
+             "takes a fresh sample, and reads just before TCON opens, with a count of 4 (TCON closed for",
+             "400 ns at 10 MS/s), as the readout bench does. A read 200 ns after TCON closes fails the",
+             "readout row at cold; longer counts were not run.",
              "The readout row judges each mismatch sample by its error against a separate DC",
              "offset bench of the same sample plus 3 sigma / sqrt(N) of the frozen noise, where sigma comes",
              "from a .noise run of the sampling configuration at the run's corner (an estimate).", ""]
@@ -713,8 +744,8 @@ def main(argv):
                               "the transistors and the model's long record where there is one"),
         ("datasheet_loops.png", "Loop gains of the sampling, hold and common-mode loops"),
         ("datasheet_offset.png", "Residual offset over the mismatch samples"),
-        ("datasheet_wake.png", "Wake-up from power-down with 0.3 V differential in, and the held error at each "
-                               "period end"),
+        ("datasheet_wake.png", f"Wake-up from power-down with {wake_input():g} V differential in, and the held "
+                               "error at each period end"),
     )
     for name, caption in captions:
         if name in made:

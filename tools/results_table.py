@@ -10,6 +10,9 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("typ", "slow", "cold", "fast")
+# what values.csv holds for a row judged by a statistic over its samples
+STATISTICS = {"3sigma": "mean - 3 sigma to mean + 3 sigma", "mean": "the mean", "sigma": "sigma",
+              "sigma/mean": "sigma over the mean"}
 
 
 def specs_of(config):
@@ -69,12 +72,22 @@ def main(config, folder, title, command):
         sys.exit(f"rows {unknown} are not in {config}")
     seen = [c for n in names for c in values[n]]
     corners = [c for c in CORNERS if c in seen] + [c for c in dict.fromkeys(seen) if c not in CORNERS]
+    # rows that signoff judged without a value (not measured) have no line in values.csv
+    by_about = {row.get("about", ""): name for name, row in specs.items()}
+    names += [by_about[about] for about in status if about in by_about and by_about[about] not in names]
+    judged_by = [(name, specs[name]["statistic"]) for name in names
+                 if specs[name].get("statistic", "worst") != "worst"]
+    unknown = [statistic for _, statistic in judged_by if statistic not in STATISTICS]
+    if unknown:
+        sys.exit(f"statistics {unknown} have no words in tools/results_table.py")
     print(title)
     print("=" * len(title))
     print()
     print(f"Typed out by ``tools/results_table.py`` from one run of ``{command}``, with the drawn op-amp core")
     print("extracted and the other cells on their schematics, as the configuration names them.")
     print("Where a row has several figures at a corner (sweeps, samples) the range is given.")
+    for name, statistic in judged_by:
+        print(f"The {name} row gives its statistic over the samples instead: {STATISTICS[statistic]}.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
@@ -84,9 +97,6 @@ def main(config, folder, title, command):
     for corner in corners:
         print(f"     - {corner}")
     print("     - Status")
-    # rows that signoff judged without a value (not measured) have no line in values.csv
-    by_about = {row.get("about", ""): name for name, row in specs.items()}
-    names += [by_about[about] for about in status if about in by_about and by_about[about] not in names]
     for name in names:
         row = specs[name]
         print(f"   * - {name}")

@@ -49,10 +49,10 @@ still unmet.
 | hold_fraction | least share of a period within 0.78 mV of the held value | >= 0.5 | 0.722 typ, 0.652 slow, 0.658 cold, 0.735 fast | met |
 | thd | THD at 4.84 MHz, 10 MS/s, 0.8 Vpp | <= -60 dBc | -75.6 typ, -64.9 slow, -63.4 cold, -78.1 fast | met |
 | held_error | held error, incm_mv -50, 0, 50 (extracted core) | <= 5 mV | 0.234 typ, 0.370 slow, 0.422 cold, 0.322 fast | met |
-| offset | residual offset, mean and 3 sigma, 30 samples at typ | <= 3 mV | -0.405 to 0.155 mV | met |
+| offset | residual offset, mean - 3 sigma to mean + 3 sigma over 30 samples at typ | <= 3 mV | -0.405 to 0.155 mV (mean -0.125, sigma 0.093) | met |
 | readout | readout against the DC offset plus 3 sigma of the frozen noise over the square root of 25 reads, over its bound, 30 samples at typ | <= 1 | 0.163 to 0.554, every sample read | met |
 | noise_total (own row) | .noise estimate of the sampled, hold and free-stage noise, differential | <= 225 uV | 295 typ, 328 slow, 321 cold, 313 fast | missed, pending |
-| wakeup | wake-up to a held sample within 1 mV | <= 1.5 us | 0.55 typ, 0.55 slow, 0.45 cold, 0.55 fast | met |
+| wakeup | wake-up to a held sample within 1 mV, with 0.3 V differential in | <= 1.5 us | 0.55 typ, 0.55 slow, 0.45 cold, 0.55 fast | met |
 | startup | start-up from a 1 us ramp, worst of three start states | <= 2 us | 0.851 typ, 0.951 slow, 0.850 cold, 0.750 fast | met |
 | pm_sample | sampling-loop phase margin (extracted core) | >= 50 deg | 82.7 typ, 80.2 slow, 68.2 cold, 77.4 fast | met |
 | pm_hold | hold-loop phase margin (extracted core) | >= 50 deg | 72.4 typ, 72.3 slow, 60.3 cold, 68.8 fast | met |
