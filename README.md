@@ -111,7 +111,10 @@ Bench time is the user CPU time of every process that `.ci/run` starts, taken wi
 `/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME. `signoff run` keeps to
 two runs at once, as a 2-core machine would. The run above took 97.8 CPU minutes of user
 time and 0.9 of system time, 50 minutes wall, on an 8-core machine with nothing else
-running, which leaves little of the 100 minutes that `make test` may take. Read from the
+running, which leaves little of the 100 minutes that `make test` may take. A clean-clone
+run of ae91d8c, the same circuits and benches with changes to documents and the datasheet
+generator only, took 108.2 CPU minutes of user time and 1.1 of system time (55 minutes wall,
+8 cores), over the 100 minutes; this is on the pending list and not traced. Read from the
 run folders' times (wall time of single-threaded runs, two at once), the readout, THD,
 start-up and offset benches cost the most (18, 17, 14 and 12 minutes over their runs). The
 longest single run is the model bench at about 5.5 minutes (its own transistor THD run
