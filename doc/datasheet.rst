@@ -120,7 +120,8 @@ Results against the specification
 
 Each row of the specification, with its worst figure over the corners that its run reached. The
 margin is the distance to the nearer limit, positive inside. Rows of a mismatch run are judged
-as the row states: the offset row gives mean - 3 sigma to mean + 3 sigma over its samples.
+as the row states.
+The offset row gives its statistic over the samples instead: mean - 3 sigma to mean + 3 sigma.
 
 .. list-table::
    :header-rows: 1

@@ -149,3 +149,11 @@ def test_offset_samples_from_each_sample_folder(tmp_path):
         (folder / "post.log").write_text(f"residual_mv = {value}\n")
     samples = datasheet.offset_samples([datasheet.Run(tmp_path, "make x")], CORNERS)
     assert samples == [("typ, make x", pytest.approx([-0.2, 0.1, 0.05]))]
+
+
+def test_readout_count_of_the_readout_bench(tmp_path):
+    assert datasheet.readout_count() == 4
+    deck = tmp_path / "readout.sp"
+    deck.write_text("readout bench\n.param per=100n\n")
+    with pytest.raises(SystemExit):
+        datasheet.readout_count(deck)

@@ -157,6 +157,15 @@ def wake_input(deck=None):
     return float(sign_p + volts_p) - float(sign_n + volts_n)
 
 
+def readout_count(deck=None):
+    """The count that the readout bench gives the sequencer: TCON stays closed that many periods."""
+    text = Path(deck or ROOT / "benches" / "readout.sp").read_text()
+    found = re.search(r"^\.param\b.*\btest_count\s*=\s*(\d+)\b", text, re.M)
+    if not found:
+        sys.exit("tools/datasheet.py: the readout bench sets no test_count")
+    return int(found.group(1))
+
+
 # rows whose bench holds a condition that the row's own words leave out
 def row_about(name, row):
     about = row.get("about", "")
@@ -601,7 +610,7 @@ def main(argv):
     text += heading("Results against the specification")
     text += ["Each row of the specification, with its worst figure over the corners that its run reached. The",
              "margin is the distance to the nearer limit, positive inside. Rows of a mismatch run are judged",
-             "as the row states: the offset row gives mean - 3 sigma to mean + 3 sigma over its samples.", ""]
+             "as the row states.", *results_table.statistic_sentences(specs, list(specs)), ""]
     rows, at_corners = [], []
     for name, row in specs.items():
         run = next((r for r in present if name in r.values()[1]), None)
@@ -674,8 +683,9 @@ def main(argv):
              "S3 open at the last phi_se edge, the auxiliary stage keeps the sampling loop's noise of that",
              "instant along with the offset, so a single read carries one frozen noise sample. The test",
              f"procedure therefore averages N = {readout.READS} reads, each started by a new rising TEST so that it",
-             "takes a fresh sample, and reads just before TCON opens, with a count of 4 (TCON closed for",
-             "400 ns at 10 MS/s), as the readout bench does. A read 200 ns after TCON closes fails the",
+             f"takes a fresh sample, and reads just before TCON opens, with a count of {readout_count()} (TCON closed for",
+             f"{readout_count() * 1e3 / RATE:g} ns at {RATE:g} MS/s), as the readout bench does. A read 200 ns after TCON "
+             "closes fails the",
              "readout row at cold; longer counts were not run.",
              "The readout row judges each mismatch sample by its error against a separate DC",
              "offset bench of the same sample plus 3 sigma / sqrt(N) of the frozen noise, where sigma comes",

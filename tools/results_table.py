@@ -27,6 +27,18 @@ def specs_of(config):
     return specs
 
 
+def statistic_sentences(specs, names):
+    """A sentence for each named row that signoff judges by a statistic over its samples,
+    saying what its figures are; stops on a statistic that has no words here."""
+    judged_by = [(name, specs[name]["statistic"]) for name in names
+                 if specs[name].get("statistic", "worst") != "worst"]
+    unknown = [statistic for _, statistic in judged_by if statistic not in STATISTICS]
+    if unknown:
+        sys.exit(f"statistics {unknown} have no words in tools/results_table.py")
+    return [f"The {name} row gives its statistic over the samples instead: {STATISTICS[statistic]}."
+            for name, statistic in judged_by]
+
+
 def limit(row):
     unit = row.get("unit", "")
     parts = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
@@ -75,19 +87,15 @@ def main(config, folder, title, command):
     # rows that signoff judged without a value (not measured) have no line in values.csv
     by_about = {row.get("about", ""): name for name, row in specs.items()}
     names += [by_about[about] for about in status if about in by_about and by_about[about] not in names]
-    judged_by = [(name, specs[name]["statistic"]) for name in names
-                 if specs[name].get("statistic", "worst") != "worst"]
-    unknown = [statistic for _, statistic in judged_by if statistic not in STATISTICS]
-    if unknown:
-        sys.exit(f"statistics {unknown} have no words in tools/results_table.py")
+    sentences = statistic_sentences(specs, names)
     print(title)
     print("=" * len(title))
     print()
     print(f"Typed out by ``tools/results_table.py`` from one run of ``{command}``, with the drawn op-amp core")
     print("extracted and the other cells on their schematics, as the configuration names them.")
     print("Where a row has several figures at a corner (sweeps, samples) the range is given.")
-    for name, statistic in judged_by:
-        print(f"The {name} row gives its statistic over the samples instead: {STATISTICS[statistic]}.")
+    for sentence in sentences:
+        print(sentence)
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
