@@ -381,9 +381,11 @@ fixture are back as they were. We suspect the step control at the clock edges ra
 the bias node, because every change at the bias node moved a stop instead of removing it.
 
 The readout bench now lets TCON close for four periods instead of eight and ends at
-1.25 us. At typical the test bus is within 1 uV of its final reading 200 ns after TCON
-closes, and three samples there gave error ratios of 0.021, 0.017 and 0.0049 against 0.019,
-0.018 and 0.0043 with eight periods. A sample takes 42 CPU seconds alone.
+1.25 us. Three samples at typical gave error ratios of 0.021, 0.017 and 0.0049 against
+0.019, 0.018 and 0.0043 with eight periods. A sample takes 42 CPU seconds alone. In the
+clean-clone run of ae91d8c the test bus at typical was at most 14.4 uV (median 2.1 uV) from
+the bench's read 200 ns after TCON closes, over the 30 samples, against a bound of at least
+200 uV; at cold the 200 ns read is not enough (datasheet, Offset readout).
 
 With the bootstrapped S4, the redrawn core, the three-term noise bench, the readout's noise
 deck and the clock generator bench on the switch array, a clean-clone ``.ci/run`` took 95.1
